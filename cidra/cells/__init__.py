@@ -1,0 +1,34 @@
+"""The CIDRA cell list: one entry per cell, with what the views need to know.
+
+kind:
+  logic   tapless cell with devices: checked between two cidra_tap
+  tap     carries its own ties: checked alone
+"""
+from dataclasses import dataclass
+from typing import Callable
+
+from . import decap, tap
+
+
+@dataclass(frozen=True)
+class CellSpec:
+    name: str
+    build: Callable
+    lef_class: str           # CLASS line of the LEF macro
+    kind: str                # logic | tap
+    function: dict           # output pin -> Verilog expression of the inputs ({} = no logic)
+    description: str
+
+
+def _specs():
+    yield CellSpec("cidra_tap", tap.tap, "CORE WELLTAP", "tap", {},
+                   "Well tap: NWell and substrate ties, one per tap pitch of tapless cells")
+    for n in (2, 4):
+        yield CellSpec(f"cidra_tapfill_{n}", lambda n=n: tap.tapfill(n), "CORE SPACER", "tap", {},
+                       f"Tap-filler, {n} site(s): rail strips that tie NWell and substrate")
+    for n in (4, 8, 16):
+        yield CellSpec(f"cidra_decap_{n}", lambda n=n: decap.decap(n), "CORE SPACER", "logic", {},
+                       f"MOS decoupling capacitor, {n} sites")
+
+
+CELLS = {s.name: s for s in _specs()}
