@@ -7,7 +7,7 @@ kind:
 from dataclasses import dataclass
 from typing import Callable
 
-from . import decap, tap
+from . import antenna, decap, spare, tap, tie
 
 
 @dataclass(frozen=True)
@@ -29,6 +29,13 @@ def _specs():
     for n in (4, 8, 16):
         yield CellSpec(f"cidra_decap_{n}", lambda n=n: decap.decap(n), "CORE SPACER", "logic", {},
                        f"MOS decoupling capacitor, {n} sites")
+    yield CellSpec("cidra_tiehilo", tie.tiehilo, "CORE", "logic", {"HI": "1'b1", "LO": "1'b0"},
+                   "Tie-high (HI) and tie-low (LO) outputs, no gate on a rail")
+    yield CellSpec("cidra_antenna", antenna.antenna, "CORE ANTENNACELL", "logic", {},
+                   "Antenna diode (dantenna, N+ to substrate) on input A")
+    yield CellSpec("cidra_spare", spare.spare, "CORE", "logic",
+                   {"Y_INV": "1'b1", "Y_NAND": "1'b0", "Y_NOR": "1'b1"},
+                   "Spare gates for metal-only ECO: INV, NAND2, NOR2 with tied inputs")
 
 
 CELLS = {s.name: s for s in _specs()}

@@ -90,7 +90,10 @@ def parse_blocks(path) -> Block:
         if u == "END":
             name = toks[i + 1][0] if i + 1 < len(toks) and toks[i + 1][1] == ln else ""
             i += 2 if name else 1
-            if name.upper() == "LIBRARY" and not stack:
+            if name.upper() == "LIBRARY":
+                if stack:
+                    raise PinAccessError(f"{path}:{ln}: unterminated {cur.kind} {cur.name} "
+                                         f"(opened line {cur.line}) at END LIBRARY")
                 break
             if not stack:
                 raise PinAccessError(f"{path}:{ln}: END {name} without an open block")
@@ -347,7 +350,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m cidra.checks.pin_access",
                                  description=__doc__.split("\n")[0])
     ap.add_argument("--lef", action="append", default=[], help="cell LEF (repeatable)")
-    ap.add_argument("--kit", action="store_true", help="also report the kit stdcell LEF (never enforced)")
+    ap.add_argument("--kit", action="store_true", help="also report the kit LEF (never enforced)")
     ap.add_argument("--grid", choices=("tracks", "techlef", "both"), default="both")
     ap.add_argument("--min", type=int, default=2, help="required min tracks per INPUT pin")
     ap.add_argument("--cells", help="regex selecting macros")
@@ -360,10 +363,11 @@ def main(argv=None) -> int:
         gs, via = grids(a.grid), read_tech()[1]
         srcs = [(p, not a.compare_only) for p in a.lef] + \
             ([(kit_lef("sg13g2_stdcell.lef"), False)] if a.kit else [])
-        rows = ["| lef | cell | pin | dir | " + " | ".join(f"{g.name} min | {g.name} mean" for g in gs)
-                + " | status |", "|" + "---|" * (5 + 2 * len(gs))]
-        fail, mins = 0, {g.name: [] for g in gs}
+        cols = " | ".join(f"{g.name} min | {g.name} mean" for g in gs)
+        rows = [f"| lef | cell | pin | dir | {cols} | status |", "|" + "---|" * (5 + 2 * len(gs))]
+        fail, mins = 0, {}  # (lef, grid) -> per-pin min over placements, INPUT pins
         for path, enforce in srcs:
+            lef = Path(path).name
             for m in (m for m in read_lef(path) if not a.cells or re.search(a.cells, m.name)):
                 res = [count_access(m, g, via) for g in gs]
                 for pin in res[0]:
@@ -371,20 +375,21 @@ def main(argv=None) -> int:
                     bad = d == "INPUT" and min(lows) < a.min
                     fail += bad and enforce
                     for g, low in zip(gs, lows if d == "INPUT" else []):
-                        mins[g.name].append(low)
+                        mins.setdefault((lef, g), []).append(low)
                     cols = " | ".join(f"{r[pin]['min']} | {r[pin]['mean']:.2f}" for r in res)
-                    status = ("FAIL" if enforce else "low") if bad else "ok" if d == "INPUT" else "info"
-                    rows.append(f"| {Path(path).name} | {m.name} | {pin} | {d} | {cols} | {status} |")
-        rows += [f"\n{g.name} grid (offset {g.offset} nm, pitch {g.pitch} nm): {len(mins[g.name])} "
-                 f"INPUT pins, per-pin min tracks: min {min(mins[g.name])}, "
-                 f"median {statistics.median(mins[g.name])}" for g in gs if mins[g.name]]
+                    st = ("FAIL" if enforce else "low") if bad else "ok" if d == "INPUT" else "info"
+                    rows.append(f"| {lef} | {m.name} | {pin} | {d} | {cols} | {st} |")
+        rows += [f"\n{lef}, {g.name} grid (offset {g.offset} nm, pitch {g.pitch} nm): {len(v)} "
+                 f"INPUT pins; per-pin min tracks: min {min(v)}, median {statistics.median(v)}"
+                 for (lef, g), v in mins.items()]
         print("\n".join(rows))
         if a.report:
             Path(a.report).write_text("\n".join(rows) + "\n")
     except PinAccessError as e:
         print(f"pin_access: error: {e}", file=sys.stderr)
         return 2
-    print(f"\n{fail} enforced INPUT pin(s) below {a.min} tracks" if fail else "\nall enforced pins pass")
+    print(f"\n{fail} enforced INPUT pin(s) below {a.min} tracks" if fail
+          else "\nall enforced pins pass")
     return 1 if fail else 0
 
 

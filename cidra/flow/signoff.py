@@ -17,7 +17,7 @@ from pathlib import Path
 import gdstk
 
 from ..cells import CELLS
-from .benches import build_cells, drc_bench, write_library
+from .benches import drc_bench
 from .kit import run_drc, run_lvs
 
 PROBE = "cidra_decap_4"      # the devices whose bulks prove a tap cell's ties
@@ -122,10 +122,10 @@ def signoff(layouts: dict, build: Path) -> Signoff:
                    lvs, t1 - t0, t2 - t1)
 
 
-def main(build: Path = ROOT / "build"):
-    layouts = build_cells()
-    write_library(layouts, build / "gds" / "cidra.gds")
-    s = signoff(layouts, build)
+def main(build_dir: Path = ROOT / "build"):
+    from ..build import build
+    layouts = build(build_dir)
+    s = signoff(layouts, build_dir)
     t = layouts[next(iter(layouts))].t
     print(f"{'cell':24} {'sites':>5} {'area um2':>9} {'DRC':>4} {'abut':>5}  LVS")
     ok = True

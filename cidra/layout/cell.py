@@ -121,7 +121,7 @@ class CellLayout:
         Returns (bottom, top) of the cut column; Metal1 covers it with the M1.c1 endcap."""
         r = self.t.rules
         a, b = r["Cnt_a"], r["Cnt_b"]
-        n = max(1, int((y1 - y0 - a) // (a + b) + 1 + 1e-9))
+        n = max(1, int((y1 - y0 - a) / (a + b) + 1e-9) + 1)
         for i in range(n):
             yb = y0 + i * (a + b)
             self.rect("Cont", xc - a / 2, yb, xc + a / 2, yb + a)
@@ -135,7 +135,7 @@ class CellLayout:
         """Like cont_column, but packed against y_top (cut top) down to y_min."""
         r = self.t.rules
         a, b = r["Cnt_a"], r["Cnt_b"]
-        n = max(1, int((y_top - y_min - a) // (a + b) + 1 + 1e-9))
+        n = max(1, int((y_top - y_min - a) / (a + b) + 1e-9) + 1)
         return self.cont_column(xc, round(y_top - a - (n - 1) * (a + b), 4), y_top, metal=metal)
 
     def poly_contact(self, xc, y_cont):

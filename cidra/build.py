@@ -1,0 +1,22 @@
+"""`python -m cidra.build`: draw every cell, write GDS (build/) and LEF/Verilog (lib/)."""
+from pathlib import Path
+
+from .flow.benches import build_cells, write_library
+from .views.lef import write_lef
+from .views.verilog import write_verilog
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def build(build_dir: Path = ROOT / "build", lib_dir: Path = ROOT / "lib") -> dict:
+    layouts = build_cells()
+    write_library(layouts, build_dir / "gds" / "cidra.gds")
+    lib_dir.mkdir(exist_ok=True)
+    (lib_dir / "cidra.lef").write_text(write_lef(layouts))
+    (lib_dir / "cidra.v").write_text(write_verilog(layouts))
+    return layouts
+
+
+if __name__ == "__main__":
+    for name, lay in build().items():
+        print(f"built {name}: {lay.sites} sites")

@@ -1,0 +1,73 @@
+"""Planted faults: each damages a fresh copy of a cell (or a view) so that one
+check must fail.  The tests run every fault and expect it caught.
+
+  drc_spacing      Metal1 drawn M1.b - one grid step from a contact column (DRC)
+  cut_contact      the only contact of a gate node removed (LVS)
+  tie_swap         tie cell with its HI and LO labels exchanged (LVS)
+  spare_swap       spare cell with the NAND2 and NOR2 input straps exchanged (LVS)
+  lef_pin_moved    a LEF pin RECT shifted off its Metal1 (LEF-vs-layout)
+"""
+from __future__ import annotations
+
+import re
+
+import gdstk
+
+from ..cells import CELLS
+
+
+def _layer_polys(lay, key):
+    n, dt = lay.t.layers[key]
+    return [p for p in lay.cell.polygons if p.layer == n and p.datatype == dt]
+
+
+def drc_spacing(name="cidra_decap_4"):
+    """A Metal1 bar parallel to the first contact column, one grid step too close."""
+    lay = CELLS[name].build()
+    r = lay.t.rules
+    cont = min(_layer_polys(lay, "Cont"), key=lambda p: (p.bounding_box()[0][0], p.bounding_box()[0][1]))
+    (_, y0), (x1, _) = cont.bounding_box()      # the column's Metal1 is as wide as its cuts
+    x = round(x1 + r["M1_b"] - r["grid"], 4)
+    lay.rect("Metal1", x, y0, x + r["M1_a"], y0 + lay.t.snap(r["M1_d"] / r["M1_a"]))
+    return lay
+
+
+def cut_contact(name="cidra_decap_4"):
+    """Remove every contact on GatPoly outside Activ; the cell's gate nets float."""
+    lay = CELLS[name].build()
+    activ = _layer_polys(lay, "Activ")
+    poly = _layer_polys(lay, "GatPoly")
+    for c in _layer_polys(lay, "Cont"):
+        on_poly = gdstk.boolean(c, poly, "and")
+        on_activ = gdstk.boolean(c, activ, "and")
+        if on_poly and not on_activ:
+            lay.cell.remove(c)
+    return lay
+
+
+def swap_labels(lay, a: str, b: str):
+    """Exchange the LVS texts (and pin records) of pins a and b."""
+    for label in lay.cell.labels:
+        if label.text in (a, b):
+            label.text = b if label.text == a else a
+    lay.pins[a], lay.pins[b] = lay.pins[b], lay.pins[a]
+    return lay
+
+
+def tie_swap(name="cidra_tiehilo"):
+    return swap_labels(CELLS[name].build(), "HI", "LO")
+
+
+def spare_swap(name="cidra_spare"):
+    from ..cells.spare import spare
+    return spare(swap_inputs=True)
+
+
+def lef_pin_moved(lef: str, macro: str, pin: str, dx: float = 0.0, dy: float = -1.0) -> str:
+    """Shift the first RECT of one pin in one macro."""
+    m = re.search(rf"(MACRO {macro}\n.*?  PIN {pin}\n.*?RECT )([-\d. ]+)( ;)", lef, re.S)
+    if not m:
+        raise ValueError(f"pin {pin} of {macro} not found")
+    x0, y0, x1, y1 = (float(v) for v in m.group(2).split())
+    moved = f"{x0 + dx:g} {y0 + dy:g} {x1 + dx:g} {y1 + dy:g}"
+    return lef[:m.start(2)] + moved + lef[m.end(2):]

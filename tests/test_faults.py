@@ -1,0 +1,39 @@
+"""Planted faults: each damaged copy must be caught by its check."""
+import pytest
+
+from cidra.cells import CELLS
+from cidra.checks import faults
+from cidra.flow.benches import build_cells, drc_bench
+from cidra.flow.kit import run_drc
+from cidra.flow.signoff import lvs_all
+from cidra.views.lef import lef_vs_layout, write_lef
+
+
+def test_drc_catches_spacing_cut(tmp_path):
+    bad = faults.drc_spacing()
+    gds, top, regions = drc_bench({bad.name: bad}, tmp_path / "bench.gds")
+    result = run_drc(gds, top, tmp_path / "run")
+    assert "M1.b" in result.categories_in(regions[bad.name])
+
+
+LVS_FAULTS = {"cut_contact": faults.cut_contact}
+if "cidra_tiehilo" in CELLS:
+    LVS_FAULTS["tie_swap"] = faults.tie_swap
+if "cidra_spare" in CELLS:
+    LVS_FAULTS["spare_swap"] = faults.spare_swap
+
+
+@pytest.mark.parametrize("fault", list(LVS_FAULTS))
+def test_lvs_catches(tmp_path, fault):
+    bad = LVS_FAULTS[fault]()
+    result = lvs_all({bad.name: bad}, tmp_path)[bad.name]
+    assert not result.match, f"{fault} passed LVS"
+
+
+def test_lef_check_catches_moved_pin():
+    layouts = build_cells()
+    lef = write_lef(layouts)
+    assert lef_vs_layout(lef, layouts) == []
+    moved = faults.lef_pin_moved(lef, "cidra_decap_4", "VDD")
+    problems = lef_vs_layout(moved, layouts)
+    assert problems and "cidra_decap_4: LEF pin VDD" in problems[0]
