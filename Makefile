@@ -8,6 +8,8 @@ export PYTHONPATH := $(CURDIR)
 .PHONY: all test venv clean
 all: $(VENV)/.done
 	$(PY) -m cidra.flow.signoff
+	$(PY) -m cidra.checks.pin_access --lef lib/cidra.lef --kit --report reports/pin_access.md | tail -4
+	$(PY) -m cidra.checks.xor | tee reports/xor.md
 
 test: $(VENV)/.done
 	$(PY) -m pytest -q -n $(shell nproc) --dist loadfile tests

@@ -37,3 +37,13 @@ def test_lef_check_catches_moved_pin():
     moved = faults.lef_pin_moved(lef, "cidra_decap_4", "VDD")
     problems = lef_vs_layout(moved, layouts)
     assert problems and "cidra_decap_4: LEF pin VDD" in problems[0]
+
+
+def test_xor_finds_no_copy_and_catches_one():
+    import gdstk
+    from cidra.checks.xor import closest_kit_cells
+    from cidra.flow.benches import kit_cells
+    ours = {n: lay.cell for n, lay in build_cells().items()}
+    assert [r.cell for r in closest_kit_cells(ours) if r.equal] == []
+    copy = kit_cells(["sg13g2_fill_2"])["sg13g2_fill_2"].copy("cidra_fill_renamed")
+    assert closest_kit_cells({"cidra_fill_renamed": copy})[0].equal

@@ -79,7 +79,18 @@ changes it, errors name file and key), `test_signoff.py` (DRC, abutment, LVS, vi
 regenerated, LEF vs layout), `test_dc.py` (decap capacitance, tie levels at typ and
 slow), `test_pin_access.py`, and `test_faults.py`: a spacing cut below M1.b (DRC),
 the only contact of a gate node removed (LVS), tie HI/LO swapped (LVS), spare NAND2
-and NOR2 inputs exchanged (LVS), a LEF pin moved off its shape (LEF-vs-layout).
+and NOR2 inputs exchanged (LVS), a LEF pin moved off its shape (LEF-vs-layout), a
+renamed copy of a kit cell (XOR).
+
+## Reports (written by `make`, committed)
+
+* `reports/pin_access.md`: for every input pin of CIDRA and (for comparison only) of
+  sg13g2_stdcell, the vertical Metal2 tracks from which a legal Via1 lands, min and
+  mean over all site placements and both orientations, on the platform track file
+  (`$FLOW_HOME/platforms/ihp-sg13g2/make_tracks.tcl`, pitch 0.42) and the tech-LEF
+  grid (0.48). Every CIDRA input must reach two tracks at every placement.
+* `reports/xor.md`: XOR of Activ, GatPoly and Metal1 against every kit cell (origin
+  aligned, also mirrored): the closest kit cell per CIDRA cell; none may be equal.
 
 Run one stage alone: `PYTHONPATH=. .venv/bin/python -m cidra.flow.signoff`,
 `... -m cidra.build`, `... -m cidra.checks.pin_access --lef lib/cidra.lef --kit`, or

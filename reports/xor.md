@@ -1,0 +1,13 @@
+| cell | closest kit cell | mirrored | XOR area um2 |
+|---|---|---|---|
+| cidra_tap | sg13g2_antennanp | N | 2.749 |
+| cidra_tapfill_2 | sg13g2_fill_1 | N | 1.094 |
+| cidra_tapfill_4 | sg13g2_fill_1 | N | 2.515 |
+| cidra_decap_4 | sg13g2_decap_4 | FN | 5.313 |
+| cidra_decap_8 | sg13g2_decap_8 | N | 14.155 |
+| cidra_decap_16 | sg13g2_ebufn_4 | FN | 34.400 |
+| cidra_tiehilo | sg13g2_antennanp | FN | 6.670 |
+| cidra_antenna | sg13g2_inv_1 | N | 5.487 |
+| cidra_spare | sg13g2_xor2_1 | N | 12.155 |
+
+0 cell(s) equal to a kit cell
