@@ -8,7 +8,6 @@ schematics of both (KLayout's align flattens the schematic to match).
 from __future__ import annotations
 
 import os
-import re
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -16,27 +15,13 @@ from pathlib import Path
 
 import gdstk
 
+from .. import schematic
 from ..cells import CELLS
 from .benches import drc_bench
 from .kit import run_drc, run_lvs
 
 PROBE = "cidra_decap_4"      # the devices whose bulks prove a tap cell's ties
 ROOT = Path(__file__).resolve().parents[2]
-SCHEMATICS = ROOT / "schematics"
-
-
-def schematic(name: str) -> Path:
-    p = SCHEMATICS / f"{name}.sp"
-    if not p.is_file():
-        raise FileNotFoundError(f"hand schematic missing: {p}")
-    return p
-
-
-def subckt_ports(path: Path, name: str) -> list:
-    m = re.search(rf"^\.subckt\s+{name}\b([^\n]*)", path.read_text(), re.M | re.I)
-    if not m:
-        raise ValueError(f"{path}: no .subckt {name}")
-    return m.group(1).split()
 
 
 # Kit devices that ngspice instantiates as subcircuits (X cards) but KLayout's LVS
@@ -57,7 +42,7 @@ def for_klayout(spice: str) -> str:
     return "\n".join(out) + "\n"
 
 
-def lvs_wrapper(lay, layouts: dict, out_dir: Path, schematic_of=schematic):
+def lvs_wrapper(lay, layouts: dict, out_dir: Path):
     """(gds, netlist, top) for the LVS of one cell, always in a flat three-cell row.
 
     A tapless cell sits between two cidra_tap.  A tap cell has no devices of its
@@ -79,12 +64,9 @@ def lvs_wrapper(lay, layouts: dict, out_dir: Path, schematic_of=schematic):
     lib = gdstk.Library("LVS", unit=1e-6, precision=1e-9)
     lib.add(cell)
     lib.write_gds(str(gds))
-    ports = subckt_ports(schematic_of(name), name)
-    calls = []
-    for k, member in enumerate(row):
-        p = ports if member is lay else subckt_ports(schematic_of(member.name), member.name)
-        calls.append(f"X{k} {' '.join(p)} {member.name}")
-    texts = [schematic_of(n).read_text() for n in dict.fromkeys(m.name for m in row)]
+    ports = schematic.ports(name)
+    calls = [f"X{k} {' '.join(schematic.ports(m.name))} {m.name}" for k, m in enumerate(row)]
+    texts = [schematic.netlist(n) for n in dict.fromkeys(m.name for m in row)]
     net = out_dir / f"{top}.cir"
     net.write_text(for_klayout(
         f"* LVS row: {' | '.join(m.name for m in row)}\n" + "\n".join(texts) +
@@ -101,9 +83,9 @@ class Signoff:
     lvs_seconds: float
 
 
-def lvs_all(layouts: dict, work: Path, schematic_of=schematic) -> dict:
+def lvs_all(layouts: dict, work: Path) -> dict:
     helpers = {n: layouts.get(n) or CELLS[n].build() for n in ("cidra_tap", PROBE)}
-    jobs = {n: lvs_wrapper(lay, {**helpers, **layouts}, work / n, schematic_of)
+    jobs = {n: lvs_wrapper(lay, {**helpers, **layouts}, work / n)
             for n, lay in layouts.items()}
     with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
         futures = {n: pool.submit(run_lvs, g, net, top, work / n / "run") for n, (g, net, top) in jobs.items()}

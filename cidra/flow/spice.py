@@ -15,7 +15,7 @@ import tempfile
 from pathlib import Path
 
 from ..tech import TechError, pdk_dir
-from .signoff import schematic, subckt_ports
+from .. import schematic
 
 CORNERS = {"typ": ("mos_tt", 1.20, 25), "slow": ("mos_ss", 1.08, 125)}
 
@@ -51,7 +51,7 @@ def measured(out: str, name: str) -> float:
 
 def instance(name: str, nets: dict, ref: str = "X1") -> str:
     """An X line for cell `name`, ports connected by name, in its .subckt order."""
-    ports = subckt_ports(schematic(name), name)
+    ports = schematic.ports(name)
     missing = [p for p in ports if p not in nets]
     if missing:
         raise SpiceError(f"{name}: no net given for port(s) {missing}")
@@ -66,7 +66,7 @@ def header(corner: str) -> tuple[str, float]:
 def decap_capacitance(name: str, corner: str = "typ", freq: float = 1e6) -> float:
     """Small-signal VDD-to-VSS capacitance (F) of a decap's hand schematic."""
     head, vdd = header(corner)
-    deck = (f"* {name} capacitance\n{head}.include {schematic(name)}\n"
+    deck = (f"* {name} capacitance\n{head}{schematic.netlist(name)}"
             f"{instance(name, {'VDD': 'vdd', 'VSS': '0'})}V1 vdd 0 DC {vdd} AC 1\n"
             f".ac lin 1 {freq} {freq}\n.control\nrun\n"
             f"let c = -imag(i(V1)) / (2*{math.pi}*{freq})\nprint c\n.endc\n.end\n")
@@ -76,7 +76,7 @@ def decap_capacitance(name: str, corner: str = "typ", freq: float = 1e6) -> floa
 def tie_levels(name: str = "cidra_tiehilo", corner: str = "typ") -> dict:
     """DC operating point of HI and LO at a corner (V), outputs unloaded."""
     head, vdd = header(corner)
-    deck = (f"* {name} levels\n{head}.include {schematic(name)}\n"
+    deck = (f"* {name} levels\n{head}{schematic.netlist(name)}"
             f"{instance(name, {'HI': 'hi', 'LO': 'lo', 'VDD': 'vdd', 'VSS': '0'})}V1 vdd 0 DC {vdd}\n"
             f".op\n.control\nrun\nprint v(hi) v(lo)\n.endc\n.end\n")
     out = run(deck)

@@ -1,0 +1,142 @@
+"""Cycle-based transient benches for the dynamic muxes (ngspice, kit models).
+
+A run is a list of cycles (select index, data word).  The clock has period T,
+high for the first half.  Timing contract, as written in schematics/README.md:
+  * SSPD: S and D change while CLK is low (at T/2 + T/8 after the rise), selects
+    break before make; Z is valid T/4 after CLK rises and held until the next rise.
+  * footless: S is the one-hot select ANDed with CLK (a clocked word line, low
+    during precharge), D is static; Z is valid in the second half of CLK high and
+    returns to 0 in precharge.
+Z is sampled just before CLK falls.  The output drives `fo` kit sg13g2_inv_1 loads.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .. import schematic
+from .spice import header, instance, run
+
+EDGE = 30e-12
+
+
+@dataclass
+class Bench:
+    cell: str
+    n: int                       # inputs
+    cycles: list                 # [(select, data bits as int)]
+    period: float = 2e-9
+    corner: str = "typ"
+    fo: int = 2                  # sg13g2_inv_1 loads on Z
+    netlist: str | None = None   # cell netlist text (default: hand schematic)
+    probes: tuple = ("z", "clk")
+    extra: dict = field(default_factory=dict)
+
+    @property
+    def sspd(self) -> bool:
+        return "sspd" in self.cell
+
+
+def _pwl(points) -> str:
+    return "PWL(" + " ".join(f"{t:.4e} {v:.4g}" for t, v in points) + ")"
+
+
+def _wave(levels, times, vdd) -> str:
+    """Piecewise-linear source switching to levels[k] at times[k]."""
+    pts, prev = [(0.0, levels[0] * vdd)], levels[0]
+    for lv, t in zip(levels[1:], times[1:]):
+        if lv != prev:
+            pts += [(t, prev * vdd), (t + EDGE, lv * vdd)]
+            prev = lv
+    return _pwl(pts)
+
+
+def deck(b: Bench, out: str) -> tuple[str, float]:
+    head, vdd = header(b.corner)
+    T = b.period
+    nc = len(b.cycles)
+    stop = (nc + 0.5) * T
+    # CLK: low for the first half period (set-up, precharge), then rises at T/2 + kT
+    rises = [T / 2 + k * T for k in range(nc)]
+    clk = [(0.0, 0.0)]
+    for r in rises:
+        clk += [(r, 0.0), (r + EDGE, vdd), (r + T / 2, vdd), (r + T / 2 + EDGE, 0.0)]
+    lines = [f"* {b.cell} cycle bench", head,
+             b.netlist or schematic.netlist(b.cell),
+             f".include sg13g2_stdcell.spice",
+             f"VDD vdd 0 DC {vdd}", f"VCLK clk 0 {_pwl(clk)}"]
+    change = [r - T / 2 + T / 8 for r in rises]          # while CLK is low
+    for i in range(b.n):
+        d = [(data >> i) & 1 for _, data in b.cycles]
+        lines.append(f"VD{i} d{i} 0 {_wave([d[0]] + d, [0.0] + change, vdd)}")
+        sel = [1 if s == i else 0 for s, _ in b.cycles]
+        if b.sspd:
+            # break before make: a select falls at the change time, rises 100 ps later
+            pts, prev = [(0.0, 0.0)], 0
+            for lv, t in zip(sel, change):
+                if lv != prev:
+                    t0 = t if lv == 0 else t + 100e-12
+                    pts += [(t0, prev * vdd), (t0 + EDGE, lv * vdd)]
+                    prev = lv
+            lines.append(f"VS{i} s{i} 0 {_pwl(pts)}")
+        else:
+            pts = [(0.0, 0.0)]
+            for lv, r in zip(sel, rises):
+                if lv:   # clocked word line: high from just after the rise to the fall
+                    pts += [(r + EDGE, 0.0), (r + 2 * EDGE, vdd), (r + T / 2 - EDGE, vdd), (r + T / 2, 0.0)]
+            lines.append(f"VS{i} s{i} 0 {_pwl(pts)}")
+    nets = {"CLK": "clk", "Z": "z", "VDD": "vdd", "VSS": "0"}
+    nets.update({f"S{i}": f"s{i}" for i in range(b.n)})
+    nets.update({f"D{i}": f"d{i}" for i in range(b.n)})
+    lines.append(instance(b.cell, nets, "XDUT"))
+    for k in range(b.fo):
+        lines.append(f"XLOAD{k} zl{k} z vdd 0 sg13g2_inv_1")
+    probes = " ".join(f"v({p})" for p in b.probes)
+    lines += [f".tran 10p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames",
+              "run", f"wrdata {out} {probes} i(VDD)", ".endc", ".end"]
+    return "\n".join(lines) + "\n", vdd
+
+
+@dataclass
+class Waves:
+    t: np.ndarray
+    v: dict
+    vdd: float
+    rises: list
+    period: float
+
+    def sample(self, node, times) -> np.ndarray:
+        return np.interp(times, self.t, self.v[node])
+
+    def crossings(self, node) -> int:
+        hi = self.v[node] > self.vdd / 2
+        return int(np.count_nonzero(hi[1:] != hi[:-1]))
+
+    def energy(self) -> float:
+        """Supply energy over the run (J), from the VDD source current."""
+        return float(-np.trapz(self.v["i(vdd)"], self.t) * self.vdd)
+
+
+def simulate(b: Bench, workdir: Path | None = None) -> Waves:
+    import tempfile
+    with tempfile.TemporaryDirectory() as tmp:
+        d = Path(workdir or tmp)
+        text, vdd = deck(b, "waves.txt")
+        run(text, d)
+        raw = np.loadtxt(d / "waves.txt", skiprows=1)
+        names = (d / "waves.txt").read_text().split("\n", 1)[0].split()
+    cols = {re.sub(r"^v\((.*)\)$", r"\1", n.lower()): raw[:, k] for k, n in enumerate(names)}
+    t = cols.pop("time")
+    return Waves(t, cols, vdd, [b.period / 2 + k * b.period for k in range(len(b.cycles))], b.period)
+
+
+def z_at_end_of_evaluate(w: Waves) -> list:
+    times = [r + w.period / 2 - 40e-12 for r in w.rises]
+    return [int(v > w.vdd / 2) for v in w.sample("z", times)]
+
+
+def expected(b: Bench) -> list:
+    return [(data >> sel) & 1 for sel, data in b.cycles]
