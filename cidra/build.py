@@ -2,6 +2,7 @@
 from pathlib import Path
 
 from .flow.benches import build_cells, write_library
+from .views.area import area_table
 from .views.lef import write_lef
 from .views.verilog import write_verilog
 
@@ -14,6 +15,11 @@ def build(build_dir: Path = ROOT / "build", lib_dir: Path = ROOT / "lib") -> dic
     lib_dir.mkdir(exist_ok=True)
     (lib_dir / "cidra.lef").write_text(write_lef(layouts))
     (lib_dir / "cidra.v").write_text(write_verilog(layouts))
+    if any("mux" in n for n in layouts):
+        (ROOT / "reports").mkdir(exist_ok=True)
+        (ROOT / "reports" / "area.md").write_text(
+            "# Area: CIDRA muxes against the kit's mux4/mux2 tree (one output bit)\n\n"
+            + area_table(layouts))
     return layouts
 
 

@@ -21,6 +21,9 @@ if "cidra_tiehilo" in CELLS:
     LVS_FAULTS["tie_swap"] = faults.tie_swap
 if "cidra_spare" in CELLS:
     LVS_FAULTS["spare_swap"] = faults.spare_swap
+if "cidra_cpg" in CELLS:
+    LVS_FAULTS["cpg_feedback_cut"] = faults.cpg_feedback_cut
+    LVS_FAULTS["sspd_feedback_cut"] = faults.sspd_feedback_cut
 
 
 @pytest.mark.parametrize("fault", list(LVS_FAULTS))

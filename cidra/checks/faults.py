@@ -6,6 +6,9 @@ check must fail.  The tests run every fault and expect it caught.
   tie_swap         tie cell with its HI and LO labels exchanged (LVS)
   spare_swap       spare cell with the NAND2 and NOR2 input straps exchanged (LVS)
   lef_pin_moved    a LEF pin RECT shifted off its Metal1 (LEF-vs-layout)
+  cpg_feedback_cut / sspd_feedback_cut
+                   the DYN1 feedback into the pulse generator cut (LVS; the extracted
+                   CPG is also simulated, tests/test_postlayout.py)
 """
 from __future__ import annotations
 
@@ -61,6 +64,16 @@ def tie_swap(name="cidra_tiehilo"):
 def spare_swap(name="cidra_spare"):
     from ..cells.spare import spare
     return spare(swap_inputs=True)
+
+
+def cpg_feedback_cut():
+    from ..cells.cpg import cpg
+    return cpg(cut_feedback=True)
+
+
+def sspd_feedback_cut():
+    from ..cells.sspd import sspd_mux
+    return sspd_mux(8, 1, cut_feedback=True)
 
 
 def lef_pin_moved(lef: str, macro: str, pin: str, dx: float = 0.0, dy: float = -1.0) -> str:

@@ -31,7 +31,9 @@ class Bench:
     period: float = 2e-9
     corner: str = "typ"
     fo: int = 2                  # sg13g2_inv_1 loads on Z
-    netlist: str | None = None   # cell netlist text (default: hand schematic)
+    netlist: str | None = None   # cell netlist text (default: hand schematic) ...
+    subckt: str | None = None    # ... its .subckt name and port order (extracted netlists)
+    ports: list | None = None
     probes: tuple = ("z", "clk")
     extra: dict = field(default_factory=dict)
 
@@ -91,7 +93,7 @@ def deck(b: Bench, out: str) -> tuple[str, float]:
     nets = {"CLK": "clk", "Z": "z", "VDD": "vdd", "VSS": "0"}
     nets.update({f"S{i}": f"s{i}" for i in range(b.n)})
     nets.update({f"D{i}": f"d{i}" for i in range(b.n)})
-    lines.append(instance(b.cell, nets, "XDUT"))
+    lines.append(instance(b.subckt or b.cell, nets, "XDUT", ports=b.ports))
     for k in range(b.fo):
         lines.append(f"XLOAD{k} zl{k} z vdd 0 sg13g2_inv_1")
     probes = " ".join(f"v({p})" for p in b.probes)
@@ -140,3 +142,56 @@ def z_at_end_of_evaluate(w: Waves) -> list:
 
 def expected(b: Bench) -> list:
     return [(data >> sel) & 1 for sel, data in b.cycles]
+
+
+def exhaustive_cycles(n: int) -> list:
+    """Every select with data 0 and 1, other rows holding the opposite value, and a
+    repeated 1 (the static-switching case): four cycles per select."""
+    mask = (1 << n) - 1
+    cycles = []
+    for i in range(n):
+        one, zero = 1 << i, mask ^ (1 << i)
+        cycles += [(i, one), (i, zero), (i, mask), (i, mask)]
+    return cycles
+
+
+def clk_to_z(w: Waves) -> dict:
+    """Mean CLK(50 %) -> Z(50 %) delay for Z rising and falling edges after a rise."""
+    half = w.vdd / 2
+    z = w.v["z"]
+    above = z > half
+    idx = np.nonzero(above[1:] != above[:-1])[0]
+    out = {"rise": [], "fall": []}
+    for k in idx:
+        tz = np.interp(half, [z[k], z[k + 1]], [w.t[k], w.t[k + 1]]) if z[k] != z[k + 1] else w.t[k]
+        edge = max((r for r in w.rises if r <= tz), default=None)
+        if edge is None or tz - edge > w.period / 2:
+            continue                       # not caused by a rising edge (footless precharge)
+        out["rise" if z[k + 1] > z[k] else "fall"].append(tz - edge - EDGE / 2)
+    return {k: float(np.mean(v)) if v else float("nan") for k, v in out.items()}
+
+
+def cpg_pulses(dyn1_high: bool, corner: str = "typ", cycles: int = 4, netlist=None,
+               subckt=None, ports=None, period: float = 2e-9) -> int:
+    """Pull-up pulses (PUb falling below VDD/2) of cidra_cpg over `cycles` clock
+    cycles with DYN1 held low or high.  Expected: one per cycle, or none."""
+    import tempfile
+    head, vdd = header(corner)
+    rises = [period / 2 + k * period for k in range(cycles)]
+    clk = [(0.0, 0.0)]
+    for r in rises:
+        clk += [(r, 0.0), (r + EDGE, vdd), (r + period / 2, vdd), (r + period / 2 + EDGE, 0.0)]
+    nets = {"CLK": "clk", "DYN1": "dyn1", "CLKd": "clkd", "CLKi": "clki", "PUb": "pub",
+            "VDD": "vdd", "VSS": "0"}
+    text = "\n".join([
+        "* cidra_cpg pulse bench", head, netlist or schematic.netlist("cidra_cpg"),
+        f"VDD vdd 0 DC {vdd}", f"VCLK clk 0 {_pwl(clk)}",
+        f"VDYN1 dyn1 0 DC {vdd if dyn1_high else 0}",
+        instance(subckt or "cidra_cpg", nets, "XDUT", ports=ports).strip(),
+        "CPUB pub 0 2f", f".tran 5p {(cycles + 0.5) * period:.4e}", ".control", "set wr_singlescale",
+        "set wr_vecnames", "run", "wrdata waves.txt v(pub)", ".endc", ".end"]) + "\n"
+    with tempfile.TemporaryDirectory() as tmp:
+        run(text, Path(tmp))
+        data = np.loadtxt(Path(tmp) / "waves.txt", skiprows=1)
+    low = data[:, 1] < vdd / 2
+    return int(np.count_nonzero(low[1:] & ~low[:-1]))

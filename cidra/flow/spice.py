@@ -49,9 +49,10 @@ def measured(out: str, name: str) -> float:
     return float(m.group(1))
 
 
-def instance(name: str, nets: dict, ref: str = "X1") -> str:
-    """An X line for cell `name`, ports connected by name, in its .subckt order."""
-    ports = schematic.ports(name)
+def instance(name: str, nets: dict, ref: str = "X1", ports: list | None = None) -> str:
+    """An X line for cell `name`, ports connected by name, in its .subckt order
+    (the hand schematic's, unless an extracted netlist's ports are given)."""
+    ports = ports or schematic.ports(name)
     missing = [p for p in ports if p not in nets]
     if missing:
         raise SpiceError(f"{name}: no net given for port(s) {missing}")
