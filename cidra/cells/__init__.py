@@ -7,7 +7,7 @@ kind:
 from dataclasses import dataclass
 from typing import Callable
 
-from . import antenna, decap, spare, tap, tie
+from . import antenna, decap, domino, spare, tap, tie
 
 
 @dataclass(frozen=True)
@@ -36,6 +36,9 @@ def _specs():
     yield CellSpec("cidra_spare", spare.spare, "CORE", "logic",
                    {"Y_INV": "1'b1", "Y_NAND": "1'b0", "Y_NOR": "1'b1"},
                    "Spare gates for metal-only ECO: INV, NAND2, NOR2 with tied inputs")
+    for n in (8, 16):
+        yield CellSpec(f"cidra_dmux{n}", getattr(domino, f"dmux{n}"), "CORE", "logic", {},
+                       f"Footless domino {n}:1 read mux (reference)")
 
 
 CELLS = {s.name: s for s in _specs()}

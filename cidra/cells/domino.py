@@ -11,7 +11,7 @@ XPRE (b..a); the neck widens Gat.d clear of the keeper gate on both sides.
 Between the bands the DYN strip runs from gI's contact (jogged right, M1.b clear of
 the Z column) over b to the seam.  Below it, in the NMOS band right of XINVN:
   Z wire   from column d over c to gK's contact (also the Z pin: a two-track bar)
-  CLK bar  M1.b above the VSS rail, on gC's contact.
+  CLK bar  M1.e above the (wide) VSS rail, on gC's contact.
 The NMOS Z drain is at c and the VSS source at d (kept low, under the Z wire),
 so the Z wire crosses nothing.
 """
@@ -98,7 +98,7 @@ def _head(c: CellLayout, sz: dict, x_left: float, draw=True, seam=None) -> float
     c.pin("Z", z_x0, zw0, z_x1, zw0 + bar_h, direction="OUTPUT")
     c.rect("Metal1", d - a / 2, zw0, d + a / 2, p_z_lo)          # Z up to the PMOS drain
     # gC: precharge gate down to the CLK bar
-    yb = t.snap(t.rail_w / 2 + m1b)
+    yb = t.snap(t.rail_w / 2 + max(m1b, r["M1_e"]))    # M1.e: a long run beside the wide rail
     assert z_x1 + m1b <= clk_x0 or zw0 >= yb + bar_h + m1b
     _, pad = bar_pin(c, "CLK", gC + L / 2, yb, clk_x0, seam - m1b / 2)
     c.gate(gC, L, pad[0], p0 + wpre + gc)

@@ -51,12 +51,14 @@ def bar_rows(c: CellLayout) -> list:
     pitch = t.snap(max(h + r["M1_b"], pad + r["Gat_b"]))
     y = t.snap(dyn_strip_y(c)[1] + r["M1_b"])
     ys = [round(y + k * pitch, 4) for k in range(PIN_ROWS)]
-    assert ys[-1] + h + r["M1_b"] <= c.height - t.rail_w / 2 + 1e-6, "pin rows hit VDD rail"
+    # the top bar runs long beside the wide VDD rail: M1.e as well as M1.b
+    assert ys[-1] + h + max(r["M1_b"], r["M1_e"]) <= c.height - t.rail_w / 2 + 1e-6, \
+        "pin rows hit the VDD rail"
     return ys
 
 
-def bar_pin(c: CellLayout, name: str, gx: float, row_y: float, x_lo: float, x_hi: float,
-            y_pad_lo: float | None = None):
+def bar_pin(c: CellLayout, name: str, gx: float, row_y: float, x_lo: float,
+            x_hi: float | None = None):
     """Input pin `name`: a poly contact centred at gx in a bar at row_y, placed as far
     left as x_lo allows (x_lo: leftmost bar start); returns the bar's right end.
     The caller brings its gate poly to the contact pad (pad y range returned too)."""
@@ -67,7 +69,7 @@ def bar_pin(c: CellLayout, name: str, gx: float, row_y: float, x_lo: float, x_hi
     bx0 = t.snap(max(x_lo, gx + half - length))
     assert bx0 <= gx - half + 1e-6, f"{name}: no room for its bar"
     bx1 = round(bx0 + length, 4)
-    assert bx1 <= x_hi + 1e-6, f"{name}: bar runs past {x_hi}"
+    assert x_hi is None or bx1 <= x_hi + 1e-6, f"{name}: bar runs past {x_hi}"
     cy = t.snap(row_y + (h - a) / 2)           # contact cut centred in the bar
     c.poly_contact(gx, cy)
     c.pin(name, bx0, row_y, bx1, row_y + h, direction="INPUT")
@@ -116,7 +118,7 @@ def draw_legs(c: CellLayout, x0: float, n: int, wleg: float, node: str) -> dict:
     row_end = [x0 + m1b / 2 - m1b] * PIN_ROWS      # so the first bar starts at x0 + M1.b/2
     for k, (name, gx) in enumerate(gates):
         row = k % PIN_ROWS
-        row_end[row], pad = bar_pin(c, name, gx + L / 2, ys[row], row_end[row] + m1b, 1e9)
+        row_end[row], pad = bar_pin(c, name, gx + L / 2, ys[row], row_end[row] + m1b)
         c.gate(gx, L, rows.n_y0 - r["Gat_c"], pad[1])
     width = t.snap(max(cols[-1] + end + rows.margin, max(row_end) + m1b / 2) - x0)
     c.rect("Metal1", x0, strip[0], x0 + width, strip[1])

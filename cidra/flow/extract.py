@@ -11,6 +11,7 @@ import subprocess
 from pathlib import Path
 
 from ..tech import TechError, pdk_dir
+from .. import schematic
 from .signoff import lvs_wrapper
 
 SCRIPT = """gds readonly true
@@ -52,6 +53,16 @@ def magic_extract(gds: Path, top: str, work: Path) -> Path:
 def extract_cell(lay, layouts: dict, work: Path) -> tuple[str, str, list]:
     """(netlist text, subckt name, ports) of the cell extracted in its sign-off row."""
     gds, _, top = lvs_wrapper(lay, layouts, work)
-    text = magic_extract(gds, top, work).read_text()
-    ports = re.search(rf"^\.subckt {top}\b(.*)$", text, re.M).group(1).split()
+    text = re.sub(r"\n\+", " ", magic_extract(gds, top, work).read_text())   # join continuations
+    head = re.search(rf"^\.subckt {top}\b(.*)$", text, re.M)
+    ports = head.group(1).split()
+    # Magic does not always make a labelled net a port (seen on a pin bar at the
+    # row's right end); a schematic port that is a named net of the body is added.
+    body = text[head.end():]
+    for p in schematic.ports(lay.name):
+        if p not in ports:
+            if not re.search(rf"(?<![\w#]){re.escape(p)}(?![\w#])", body):
+                raise ExtractError(f"{lay.name}: port {p} not found in the extracted netlist")
+            ports.append(p)
+    text = text[:head.start()] + f".subckt {top} {' '.join(ports)}" + text[head.end():]
     return text, top, ports

@@ -1,6 +1,56 @@
 | lef | cell | pin | dir | tracks min | tracks mean | techlef min | techlef mean | status |
 |---|---|---|---|---|---|---|---|---|
 | cidra.lef | cidra_antenna | A | INPUT | 2 | 2.43 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux8 | CLK | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux8 | D0 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux8 | S0 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux8 | S1 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux8 | D1 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux8 | D2 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux8 | S2 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux8 | S3 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux8 | D3 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux8 | D4 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux8 | S4 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux8 | S5 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux8 | D5 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux8 | D6 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux8 | S6 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux8 | S7 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux8 | D7 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux16 | CLK | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux16 | D0 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux16 | S0 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux16 | S1 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux16 | D1 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux16 | D2 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux16 | S2 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux16 | S3 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux16 | D3 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux16 | D4 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux16 | S4 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux16 | S5 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux16 | D5 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux16 | D6 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux16 | S6 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux16 | S7 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux16 | D7 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux16 | D8 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux16 | S8 | INPUT | 2 | 2.43 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux16 | S9 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux16 | D9 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux16 | D10 | INPUT | 2 | 2.43 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux16 | S10 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux16 | S11 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux16 | D11 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux16 | D12 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux16 | S12 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux16 | S13 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux16 | D13 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux16 | D14 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux16 | S14 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux16 | S15 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_dmux16 | D15 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | sg13g2_stdcell.lef | sg13g2_a21o_1 | A2 | INPUT | 0 | 0.43 | 1 | 1.00 | low |
 | sg13g2_stdcell.lef | sg13g2_a21o_1 | A1 | INPUT | 0 | 0.14 | 1 | 1.00 | low |
 | sg13g2_stdcell.lef | sg13g2_a21o_1 | B1 | INPUT | 0 | 0.29 | 1 | 1.00 | low |
@@ -202,9 +252,9 @@
 | sg13g2_stdcell.lef | sg13g2_xor2_1 | B | INPUT | 2 | 2.57 | 2 | 2.00 | ok |
 | sg13g2_stdcell.lef | sg13g2_xor2_1 | A | INPUT | 0 | 0.86 | 1 | 1.00 | low |
 
-cidra.lef, tracks grid (offset 0 nm, pitch 420 nm): 1 INPUT pins; per-pin min tracks: min 2, median 2
+cidra.lef, tracks grid (offset 0 nm, pitch 420 nm): 51 INPUT pins; per-pin min tracks: min 2, median 2
 
-cidra.lef, techlef grid (offset 0 nm, pitch 480 nm): 1 INPUT pins; per-pin min tracks: min 2, median 2
+cidra.lef, techlef grid (offset 0 nm, pitch 480 nm): 51 INPUT pins; per-pin min tracks: min 2, median 2
 
 sg13g2_stdcell.lef, tracks grid (offset 0 nm, pitch 420 nm): 199 INPUT pins; per-pin min tracks: min 0, median 0
 

@@ -9,5 +9,7 @@
 | cidra_tiehilo | sg13g2_antennanp | FN | 6.670 |
 | cidra_antenna | sg13g2_inv_1 | N | 5.487 |
 | cidra_spare | sg13g2_xor2_1 | N | 12.155 |
+| cidra_dmux8 | sg13g2_antennanp | FN | 34.390 |
+| cidra_dmux16 | sg13g2_antennanp | FN | 59.683 |
 
 0 cell(s) equal to a kit cell
