@@ -65,7 +65,7 @@ module cidra_spare (Y_INV, Y_NOR, Y_NAND);
   endspecify
 endmodule
 
-// cidra_dmux8: Footless domino 8:1 read mux (reference)
+// cidra_dmux8: Footless domino 8:1 read mux (reference); Z = 0 while CLK is low
 module cidra_dmux8 (Z, CLK, D0, S0, S1, D1, D2, S2, S3, D3, D4, S4, S5, D5, D6, S6, S7, D7);
   output Z;
   input CLK;
@@ -85,11 +85,31 @@ module cidra_dmux8 (Z, CLK, D0, S0, S1, D1, D2, S2, S3, D3, D4, S4, S5, D5, D6, 
   input S6;
   input S7;
   input D7;
+  wire [7:0] D = {D7, D6, D5, D4, D3, D2, D1, D0};
+  wire [7:0] S = {S7, S6, S5, S4, S3, S2, S1, S0};
+  assign Z = CLK & |(S & D);
   specify
+    (CLK => Z) = (0, 0);
+    (D0 => Z) = (0, 0);
+    (S0 => Z) = (0, 0);
+    (S1 => Z) = (0, 0);
+    (D1 => Z) = (0, 0);
+    (D2 => Z) = (0, 0);
+    (S2 => Z) = (0, 0);
+    (S3 => Z) = (0, 0);
+    (D3 => Z) = (0, 0);
+    (D4 => Z) = (0, 0);
+    (S4 => Z) = (0, 0);
+    (S5 => Z) = (0, 0);
+    (D5 => Z) = (0, 0);
+    (D6 => Z) = (0, 0);
+    (S6 => Z) = (0, 0);
+    (S7 => Z) = (0, 0);
+    (D7 => Z) = (0, 0);
   endspecify
 endmodule
 
-// cidra_dmux16: Footless domino 16:1 read mux (reference)
+// cidra_dmux16: Footless domino 16:1 read mux (reference); Z = 0 while CLK is low
 module cidra_dmux16 (Z, CLK, D0, S0, S1, D1, D2, S2, S3, D3, D4, S4, S5, D5, D6, S6, S7, D7, D8, S8, S9, D9, D10, S10, S11, D11, D12, S12, S13, D13, D14, S14, S15, D15);
   output Z;
   input CLK;
@@ -125,6 +145,42 @@ module cidra_dmux16 (Z, CLK, D0, S0, S1, D1, D2, S2, S3, D3, D4, S4, S5, D5, D6,
   input S14;
   input S15;
   input D15;
+  wire [15:0] D = {D15, D14, D13, D12, D11, D10, D9, D8, D7, D6, D5, D4, D3, D2, D1, D0};
+  wire [15:0] S = {S15, S14, S13, S12, S11, S10, S9, S8, S7, S6, S5, S4, S3, S2, S1, S0};
+  assign Z = CLK & |(S & D);
   specify
+    (CLK => Z) = (0, 0);
+    (D0 => Z) = (0, 0);
+    (S0 => Z) = (0, 0);
+    (S1 => Z) = (0, 0);
+    (D1 => Z) = (0, 0);
+    (D2 => Z) = (0, 0);
+    (S2 => Z) = (0, 0);
+    (S3 => Z) = (0, 0);
+    (D3 => Z) = (0, 0);
+    (D4 => Z) = (0, 0);
+    (S4 => Z) = (0, 0);
+    (S5 => Z) = (0, 0);
+    (D5 => Z) = (0, 0);
+    (D6 => Z) = (0, 0);
+    (S6 => Z) = (0, 0);
+    (S7 => Z) = (0, 0);
+    (D7 => Z) = (0, 0);
+    (D8 => Z) = (0, 0);
+    (S8 => Z) = (0, 0);
+    (S9 => Z) = (0, 0);
+    (D9 => Z) = (0, 0);
+    (D10 => Z) = (0, 0);
+    (S10 => Z) = (0, 0);
+    (S11 => Z) = (0, 0);
+    (D11 => Z) = (0, 0);
+    (D12 => Z) = (0, 0);
+    (S12 => Z) = (0, 0);
+    (S13 => Z) = (0, 0);
+    (D13 => Z) = (0, 0);
+    (D14 => Z) = (0, 0);
+    (S14 => Z) = (0, 0);
+    (S15 => Z) = (0, 0);
+    (D15 => Z) = (0, 0);
   endspecify
 endmodule

@@ -8,6 +8,7 @@ import pytest
 
 from cidra.cells import CELLS
 from cidra.flow.dynsim import Bench, exhaustive_cycles, expected, simulate, z_at_end_of_evaluate
+from cidra.flow.vsim import verilog_samples
 
 MUXES = [n for n in CELLS if "mux" in n]
 
@@ -24,7 +25,9 @@ def test_schematic_function(name, corner):
     b = Bench(name, n, exhaustive_cycles(n), corner=corner,
               probes=("z", "clk", "xdut.dyn1" if sspd else "xdut.dyn"))
     w = simulate(b)
-    assert z_at_end_of_evaluate(w) == expected(b)
+    model = verilog_samples(name, n, b.cycles)
+    assert model == expected(b)
+    assert z_at_end_of_evaluate(w) == model
     if sspd:
         assert w.crossings("xdut.dyn1") == w.crossings("z")
 

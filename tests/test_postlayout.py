@@ -1,11 +1,13 @@
 """The dynamic cells after Magic extraction (C), in their tap row, at typ and slow:
-the same cycle benches as before layout, and the CPG's conditional pulse."""
+the same cycle benches as before layout, compared with the Verilog model in Icarus,
+and the CPG's conditional pulse."""
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 from cidra.cells import CELLS
-from cidra.flow.dynsim import Bench, exhaustive_cycles, expected, simulate, z_at_end_of_evaluate
+from cidra.flow.dynsim import Bench, exhaustive_cycles, simulate, z_at_end_of_evaluate
+from cidra.flow.vsim import verilog_samples
 from cidra.flow.extract import extract_cell
 
 MUXES = [n for n in CELLS if "mux" in n]
@@ -26,7 +28,7 @@ def test_extracted_function(extracted, name, corner):
     text, top, ports = extracted[name]
     n = int(name.split("mux")[1].split("_")[0])
     b = Bench(name, n, exhaustive_cycles(n), corner=corner, netlist=text, subckt=top, ports=ports)
-    assert z_at_end_of_evaluate(simulate(b)) == expected(b)
+    assert z_at_end_of_evaluate(simulate(b)) == verilog_samples(name, n, b.cycles)
 
 
 def _cpg_extracted(tmp_path, cut_feedback=False):

@@ -16,8 +16,10 @@ class CellSpec:
     build: Callable
     lef_class: str           # CLASS line of the LEF macro
     kind: str                # logic | tap
-    function: dict           # output pin -> Verilog expression of the inputs ({} = no logic)
+    function: dict           # output pin -> Verilog expression of the inputs ({} = no logic);
+                             # S and D name the buses {S<n-1>..S0}, {D<n-1>..D0}
     description: str
+    clock: str = ""          # outputs are stored on this clock's rising edge (SSPD)
 
 
 def _specs():
@@ -37,8 +39,9 @@ def _specs():
                    {"Y_INV": "1'b1", "Y_NAND": "1'b0", "Y_NOR": "1'b1"},
                    "Spare gates for metal-only ECO: INV, NAND2, NOR2 with tied inputs")
     for n in (8, 16):
-        yield CellSpec(f"cidra_dmux{n}", getattr(domino, f"dmux{n}"), "CORE", "logic", {},
-                       f"Footless domino {n}:1 read mux (reference)")
+        yield CellSpec(f"cidra_dmux{n}", getattr(domino, f"dmux{n}"), "CORE", "logic",
+                       {"Z": "CLK & |(S & D)"},
+                       f"Footless domino {n}:1 read mux (reference); Z = 0 while CLK is low")
 
 
 CELLS = {s.name: s for s in _specs()}

@@ -1,0 +1,1161 @@
+"""Liberty characterisation of the CIDRA cells with ngspice and the kit models.
+
+    python -m cidra.flow.charlib [--corner typ|slow|all] [--cells REGEX] [--extracted]
+                                 [--out DIR] [--jobs N]
+
+writes <out>/cidra_typ_1p20V_25C.lib and/or <out>/cidra_slow_1p08V_125C.lib (default
+out: lib/).  Every number in the files comes from a simulation run here; the table
+grids (7x7 delay/power, 4x4 constraint, 4 min-pulse-width, 7 passive power) are read
+at run time from the kit's own Liberty of the same corner.
+
+Conventions (all stated again in the Liberty header comment):
+  * input ramps are linear; a table slew s is the 20-80 % time, so the 0-100 % ramp
+    lasts s/0.6; delays are 50 % -> 50 %, output transitions 20-80 % (thresholds and
+    slew_derate_from_library 1 as in the kit's header);
+  * loads are ideal capacitors on the output;
+  * pin capacitance: charge delivered by the pin's source over a ramp (and 150 ps
+    after it) divided by VDD, other inputs low, CLK low;
+  * leakage: DC operating point, total power drawn from the supply (VDD x I(VDD));
+    inputs at 1 are tied to VDD, so their gate/junction current is included;
+  * internal power (pJ): supply energy of the window after a CLK edge, minus the same
+    window's energy in a cycle where Z does not change (that energy is the CLK pin's
+    own internal power), minus C_load*VDD^2 for an output rise (the charge of the load;
+    STA adds 1/2 C V^2 per output toggle);
+  * setup / hold / min_pulse_width by bisection (secant-guided) on the data or pulse
+    timing; failure criterion: Z must make exactly the expected 50 % crossing (or none),
+    end on the right value, and (for a crossing) cross no later than 1.10 x the
+    CLK->Z delay measured with the data long settled; resolution 3 ps.
+A netlist other than the hand schematic (e.g. a Magic extraction) is characterised by
+the same code: Dut(cell, netlist, subckt, ports) as cidra.flow.dynsim.Bench.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import re
+import sys
+import tempfile
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+_trapz = getattr(np, "trapezoid", None) or np.trapz
+
+from .. import schematic
+from ..tech import pdk_dir
+from ..views import liberty as lv
+from .spice import CORNERS, SpiceError, header, instance, run
+
+ROOT = Path(__file__).resolve().parents[2]
+LIB_NAMES = {"typ": "cidra_typ_1p20V_25C", "slow": "cidra_slow_1p08V_125C"}
+KIT_LIBS = {"typ": "sg13g2_stdcell_typ_1p20V_25C", "slow": "sg13g2_stdcell_slow_1p08V_125C"}
+DELAY_T, CONS_T, MPW_T = "TIMING_DELAY_7x7ds1", "CONSTRAINT_4x4", "mpw_CONSTRAINT_4x4"
+POWER_T, PPOWER_T = "POWER_7x7ds1", "passive_POWER_7x1ds1"
+DYNAMIC = ["cidra_cpg", "cidra_dmux8", "cidra_dmux16", "cidra_sspd_mux8_x1", "cidra_sspd_mux8_x2",
+           "cidra_sspd_mux16_x1", "cidra_sspd_mux16_x2"]
+PUSHOUT = 0.10            # constraint failure: CLK->Z delay pushed out by more than 10 %
+TOL = 3e-12               # bisection resolution (s)
+SLOWDOWN = {"typ": 1.0, "slow": 1.8}   # time margins scale (only margins, never results)
+LO, HI, MID = 0.2, 0.8, 0.5
+
+# ------------------------------------------------------------------ bookkeeping
+
+
+class CharError(RuntimeError):
+    pass
+
+
+class Progress:
+    def __init__(self, label=""):
+        self.lock = threading.Lock()
+        self.sims = 0
+        self.tasks = 0
+        self.done = 0
+        self.t0 = time.time()
+        self.label = label
+        self._stop = threading.Event()
+        self._thr = None
+
+    def sim(self):
+        with self.lock:
+            self.sims += 1
+
+    def reset(self, label):
+        self.__init__(label)
+
+    def start(self, quiet=False):
+        if quiet:
+            return
+        def loop():
+            while not self._stop.wait(5.0):
+                self.report()
+        self._thr = threading.Thread(target=loop, daemon=True)
+        self._thr.start()
+
+    def report(self):
+        dt = time.time() - self.t0
+        print(f"[charlib {self.label}] {self.done}/{self.tasks} tasks, {self.sims} sims, "
+              f"{dt:.0f} s", file=sys.stderr, flush=True)
+
+    def stop(self):
+        self._stop.set()
+
+
+PROGRESS = Progress()
+
+
+@dataclass
+class Dut:
+    """A cell netlist to characterise: the hand schematic by default, or any netlist
+    text with its .subckt name and port order (an extraction)."""
+    cell: str
+    netlist: str | None = None
+    subckt: str | None = None
+    ports: list | None = None
+
+    def text(self) -> str:
+        return self.netlist or schematic.netlist(self.cell)
+
+    def port_list(self) -> list:
+        return self.ports or schematic.ports(self.subckt or self.cell)
+
+    def line(self, nets: dict) -> str:
+        return instance(self.subckt or self.cell, nets, "XDUT", ports=self.port_list())
+
+    def pins(self) -> list:
+        return [p for p in self.port_list() if p not in ("VDD", "VSS")]
+
+
+@dataclass
+class Grids:
+    slew: list        # 7, ns (input_net_transition)
+    load: list        # 7, pF
+    cdata: list       # 4, ns (constrained_pin_transition)
+    cclk: list        # 4, ns (related_pin_transition)
+    mpw: list         # 4, ns
+    pslew: list       # 7, ns (passive power)
+    templates: dict
+
+
+def kit_liberty(corner: str) -> Path:
+    p = pdk_dir() / "libs.ref/sg13g2_stdcell/lib" / f"{KIT_LIBS[corner]}.lib"
+    if not p.is_file():
+        raise CharError(f"kit Liberty not found: {p}")
+    return p
+
+
+def grids(corner: str) -> Grids:
+    t = lv.templates(kit_liberty(corner).read_text(), [DELAY_T, POWER_T, CONS_T, MPW_T, PPOWER_T])
+    d, c, m, pp = t[DELAY_T], t[CONS_T], t[MPW_T], t[PPOWER_T]
+    if d[1] != ["input_net_transition", "total_output_net_capacitance"]:
+        raise CharError(f"unexpected kit delay template variables {d[1]}")
+    if c[1] != ["constrained_pin_transition", "related_pin_transition"]:
+        raise CharError(f"unexpected kit constraint template variables {c[1]}")
+    return Grids(d[2][0], d[2][1], c[2][0], c[2][1], m[2][0], pp[2][0], t)
+
+# ------------------------------------------------------------------ simulation
+
+
+class Wave:
+    """A piecewise-linear source: edges given by their 50 % time and 20-80 % slew."""
+
+    def __init__(self, level: float):
+        self.pts = [(0.0, level)]
+        self.level = level
+
+    def edge(self, t50: float, level: float, slew: float) -> "Wave":
+        if level == self.level:
+            return self
+        full = slew / (HI - LO)
+        t0 = t50 - full / 2
+        if t0 < self.pts[-1][0] - 1e-15 or t0 < 0:
+            raise CharError(f"overlapping edges in a stimulus (edge at {t50:.3e} s)")
+        self.pts += [(t0, self.level), (t0 + full, level)]
+        self.level = level
+        return self
+
+    def spice(self) -> str:
+        if len(self.pts) == 1:
+            return f"DC {self.pts[0][1]:.6g}"
+        return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in self.pts) + ")"
+
+
+DIODE_LIBS = {"typ": "dio_tt", "slow": "dio_ss"}
+
+
+def _head(corner: str, text: str) -> tuple:
+    """spice.header(corner), plus the kit's diode corner when the netlist has a diode."""
+    head, vdd = header(corner)
+    if re.search(r"\bd(p)?antenna\b", text, re.I):
+        head += f".lib cornerDIO.lib {DIODE_LIBS[corner]}\n"
+    return head, vdd
+
+
+def _net(p: str) -> str:
+    return {"VDD": "vdd", "VSS": "0"}.get(p, p.lower())
+
+
+def tran(dut: Dut, corner: str, waves: dict, static: dict, loads: dict, stop: float,
+         tstep: float, probes: list, currents: list = ()) -> dict:
+    """One transient.  waves: pin -> Wave; static: pin -> 0/1 (tied to VSS/VDD);
+    loads: pin -> pF.  Returns arrays by lower-case name ('time', pins, 'i(vdd)', ...)."""
+    head, vdd = _head(corner, dut.text())
+    nets = {}
+    for p in dut.port_list():
+        if p in static:
+            nets[p] = "vdd" if static[p] else "0"
+        else:
+            nets[p] = _net(p)
+    missing = [p for p in dut.pins() if p not in waves and p not in static and p not in loads]
+    if missing:
+        raise CharError(f"{dut.cell}: pins {missing} neither driven nor loaded")
+    lines = [f"* charlib {dut.cell}", head, dut.text(), f"VDD vdd 0 DC {vdd}"]
+    for p, w in waves.items():
+        lines.append(f"V{_net(p)} {_net(p)} 0 {w.spice()}")
+    lines.append(dut.line(nets).strip())
+    for p, c in loads.items():
+        if c > 0:
+            lines.append(f"CL{_net(p)} {_net(p)} 0 {c:.6g}p")
+    vec = " ".join([f"v({_net(p)})" for p in probes] + ["i(VDD)"] + [f"i(V{_net(p)})" for p in currents])
+    lines += [f".tran {tstep:.4e} {stop:.6e} 0 {tstep:.4e}", ".control", "set wr_singlescale",
+              "set wr_vecnames", "run", f"wrdata waves.txt {vec}", ".endc", ".end"]
+    with tempfile.TemporaryDirectory() as tmp:
+        run("\n".join(lines) + "\n", Path(tmp))
+        PROGRESS.sim()
+        f = Path(tmp) / "waves.txt"
+        names = f.read_text().split("\n", 1)[0].split()
+        raw = np.loadtxt(f, skiprows=1)
+    out = {}
+    for k, n in enumerate(names):
+        n = n.lower()
+        n = re.sub(r"^v\((.*)\)$", r"\1", n)
+        out[n] = raw[:, k]
+    return out
+
+
+def op_power(dut: Dut, corner: str, static: dict, nodeset: dict | None = None) -> float:
+    """Leakage (pW) at a DC state: inputs tied, outputs open; nodeset picks a latch state."""
+    head, vdd = _head(corner, dut.text())
+    nets = {p: ("vdd" if static[p] else "0") if p in static else _net(p) for p in dut.port_list()}
+    lines = [f"* charlib leakage {dut.cell}", head, dut.text(), f"VDD vdd 0 DC {vdd}",
+             dut.line(nets).strip()]
+    if nodeset:
+        lines.append(".nodeset " + " ".join(f"v({_net(k)})={v * vdd:.4g}" for k, v in nodeset.items()))
+    probes = [f"v({_net(k)})" for k in (nodeset or {})]
+    lines += [".options gmin=1e-15", ".control", "op", "print i(VDD)", *[f"print {p}" for p in probes],
+              ".endc", ".end"]
+    out = run("\n".join(lines) + "\n")
+    PROGRESS.sim()
+    m = re.search(r"^\s*i\(vdd\)\s*=\s*([-+0-9.eE]+)", out, re.M | re.I)
+    if not m:
+        raise CharError(f"{dut.cell}: no supply current in the operating point")
+    for k, v in (nodeset or {}).items():
+        mv = re.search(rf"^\s*v\({_net(k)}\)\s*=\s*([-+0-9.eE]+)", out, re.M | re.I)
+        if not mv or (float(mv.group(1)) > vdd / 2) != bool(v):
+            raise CharError(f"{dut.cell}: operating point did not settle with {k}={v}")
+    return -float(m.group(1)) * vdd * 1e12
+
+
+def crossings(t, v, level, t0, t1) -> list:
+    """[(time, +1|-1)] of v crossing level within [t0, t1]."""
+    sel = (t >= t0) & (t <= t1)
+    idx = np.nonzero(sel)[0]
+    if len(idx) < 2:
+        return []
+    tt, vv = t[idx], v[idx]
+    above = vv > level
+    out = []
+    for k in np.nonzero(above[1:] != above[:-1])[0]:
+        x = tt[k] + (level - vv[k]) * (tt[k + 1] - tt[k]) / (vv[k + 1] - vv[k])
+        out.append((float(x), 1 if above[k + 1] else -1))
+    return out
+
+
+def edge_after(t, v, vdd, t0, t1, sense):
+    """(t50, transition 20-80) of the first output edge of `sense` in [t0, t1], or None."""
+    c = [x for x, s in crossings(t, v, MID * vdd, t0, t1) if s == sense]
+    if not c:
+        return None
+    t50 = c[0]
+    lo = [x for x, s in crossings(t, v, LO * vdd, t0, t1) if s == sense]
+    hi = [x for x, s in crossings(t, v, HI * vdd, t0, t1) if s == sense]
+    if sense > 0:
+        a = [x for x in lo if x <= t50]
+        b = [x for x in hi if x >= t50]
+    else:
+        a = [x for x in hi if x <= t50]
+        b = [x for x in lo if x >= t50]
+    if not a or not b:
+        return None
+    return t50, b[0] - a[-1]
+
+
+def energy(w: dict, vdd: float, t0: float, t1: float) -> float:
+    """Supply energy (pJ) drawn over [t0, t1]."""
+    t, i = w["time"], w["i(vdd)"]
+    sel = (t >= t0) & (t <= t1)
+    tt = np.concatenate([[t0], t[sel], [t1]])
+    ii = np.concatenate([[np.interp(t0, t, i)], i[sel], [np.interp(t1, t, i)]])
+    return float(-_trapz(ii, tt) * vdd * 1e12)
+
+
+def search(test, s_lo: float, s_hi: float, tol: float = TOL, metric_tol: float = 2e-12, first=None):
+    """Smallest s in [s_lo, s_hi] for which test(s) passes (pass is monotone in s).
+    test(s) -> (passed, metric) with metric <= 0 passing and > 0 failing, or None when
+    there is no continuous margin (e.g. a wrong value).  Returns (s, bounded) where
+    bounded means s_lo itself passed."""
+    ok, m_hi = first if first is not None else test(s_hi)
+    if not ok:
+        raise CharError(f"constraint search: the safe end {s_hi:.4e} s fails")
+    ok, m_lo = test(s_lo)
+    if ok:
+        return s_lo, True
+    k = 0
+    while s_hi - s_lo > tol:
+        if m_hi is not None and -metric_tol <= m_hi <= 0:
+            break
+        w = s_hi - s_lo
+        if k % 2 == 0 and m_hi is not None and m_lo is not None and m_lo > m_hi:
+            s = s_hi - m_hi * w / (m_hi - m_lo)          # secant through the bracket
+            s = min(max(s, s_lo + 0.05 * w), s_hi - 0.05 * w)
+        else:
+            s = 0.5 * (s_lo + s_hi)
+        ok, m = test(s)
+        if ok:
+            s_hi, m_hi = s, m
+        else:
+            s_lo, m_lo = s, m
+        k += 1
+    return s_hi, False
+
+# ------------------------------------------------------------------ dynamic muxes
+
+
+class Mux:
+    """Characterisation benches of one dynamic mux (SSPD or footless) at one corner.
+    Leg 0 (S0, D0) is the tested leg; the other legs are off (S=0, D=0)."""
+
+    def __init__(self, dut: Dut, corner: str, g: Grids):
+        self.dut, self.corner, self.g = dut, corner, g
+        self.vdd = CORNERS[corner][1]
+        self.f = SLOWDOWN[corner]
+        pins = dut.pins()
+        self.n = len([p for p in pins if re.fullmatch(r"S\d+", p)])
+        if not self.n or "CLK" not in pins or "Z" not in pins:
+            raise CharError(f"{dut.cell}: not a mux pin list {pins}")
+        self.sspd = "sspd" in dut.cell
+        self.fast = g.slew[0] * 1e-9
+
+    def _statics(self, skip=()):
+        st = {}
+        for i in range(self.n):
+            for p in (f"S{i}", f"D{i}"):
+                if p not in skip:
+                    st[p] = 0
+        return st
+
+    def _settle(self, load_pf):
+        return (0.6 + 12.0 * load_pf) * 1e-9 * self.f
+
+    def _sim(self, clk, waves, static, load_pf, stop, step_hint):
+        allw = {"CLK": clk, **waves}
+        st = {**self._statics(skip=set(allw)), **static}
+        tstep = min(max(step_hint / 20, 5e-12), 40e-12)
+        return tran(self.dut, self.corner, allw, st, {"Z": load_pf}, stop, tstep, ["clk", "z"])
+
+    def _wordline(self, rises, falls):
+        """Footless select: a clocked word line rising at each CLK rise (50 %) and falling
+        at each CLK fall, fast edges (the zero-skew reference of the timing contract)."""
+        w = Wave(0.0)
+        for r, f in sorted([(r, 1) for r in rises] + [(f, 0) for f in falls]):
+            w.edge(r, f * self.vdd, self.fast)
+        return w
+
+    # ---------------- arcs: one transient per (CLK slew, load)
+    def arc(self, slew_ns: float, load_pf: float, tries: int = 3) -> dict:
+        for k in range(tries):
+            try:
+                return self._arc(slew_ns, load_pf, 2 ** k)
+            except _Unsettled:
+                continue
+        raise CharError(f"{self.dut.cell}: Z did not settle at slew {slew_ns} ns, load {load_pf} pF")
+
+    def _arc(self, slew_ns, load_pf, scale):
+        vdd, fast = self.vdd, self.fast
+        rc = slew_ns * 1e-9 / (HI - LO)
+        settle = self._settle(load_pf) * scale
+        H = L = rc + settle + fast
+        h0 = self._settle(load_pf) * scale + fast
+        r, f_ = [h0], [2 * h0]
+        clk = Wave(0.0).edge(r[0], vdd, fast).edge(f_[0], 0.0, fast)
+        ncyc = 3 if self.sspd else 2
+        data = [0, 1, 0, 0] if self.sspd else [0, 1, 0]
+        t = f_[0]
+        for _ in range(ncyc):
+            t += L
+            r.append(t)
+            t += H
+            f_.append(t)
+        s = slew_ns * 1e-9
+        for k in range(1, ncyc + 1):
+            clk.edge(r[k], vdd, s).edge(f_[k], 0.0, s)
+        d = Wave(0.0)
+        for k in range(1, ncyc + 1):
+            d.edge(r[k] - L / 2, data[k] * vdd, self.fast)
+        stop = f_[-1] + L - rc / 2
+        if self.sspd:
+            waves, static = {"D0": d}, {"S0": 1}
+        else:
+            waves, static = {"D0": d, "S0": self._wordline(r, f_)}, {}
+        w = self._sim(clk, waves, static, load_pf, stop, min(rc, settle))
+        t, z = w["time"], w["z"]
+        st = lambda k: r[k] - rc / 2           # CLK rise starts
+        sf = lambda k: f_[k] - rc / 2          # CLK fall starts
+        out = {}
+        e = lambda a, b: energy(w, vdd, a, b)
+        cv2 = load_pf * vdd ** 2              # pJ
+        if self.sspd:
+            er = edge_after(t, z, vdd, st(1), sf(1), +1)
+            ef = edge_after(t, z, vdd, st(2), sf(2), -1)
+            if er is None or ef is None or abs(z[-1]) > 0.1 * vdd:
+                raise _Unsettled()
+            clk_r, clk_f = e(st(3), sf(3)), e(sf(3), stop)
+            out["rise"] = ((er[0] - r[1]) * 1e9, er[1] * 1e9)
+            out["fall"] = ((ef[0] - r[2]) * 1e9, ef[1] * 1e9)
+            out["rise_power"] = e(st(1), sf(1)) - clk_r - cv2
+            out["fall_power"] = e(st(2), sf(2)) - clk_r
+        else:
+            er = edge_after(t, z, vdd, st(1), sf(1), +1)
+            ef = edge_after(t, z, vdd, sf(1), st(2), -1)
+            if er is None or ef is None or max(z[t >= st(2)]) > 0.5 * vdd:
+                raise _Unsettled()
+            clk_r, clk_f = e(st(2), sf(2)), e(sf(2), stop)
+            out["rise"] = ((er[0] - r[1]) * 1e9, er[1] * 1e9)
+            out["prech"] = ((ef[0] - f_[1]) * 1e9, ef[1] * 1e9)
+            out["rise_power"] = e(st(1), sf(1)) - clk_r - cv2
+            out["fall_power"] = e(sf(1), st(2)) - clk_f
+        out["clk_rise_power"], out["clk_fall_power"] = clk_r, clk_f
+        return out
+
+    # ---------------- constraints
+    def _frame(self, dslew, cslew, load_pf):
+        rc, rd = cslew / (HI - LO), dslew / (HI - LO)
+        settle = self._settle(load_pf)
+        h0 = settle + self.fast
+        fr = dict(rc=rc, rd=rd, settle=settle, r0=h0, f0=2 * h0)
+        fr["Llow"] = 2 * rd + rc + settle + 0.2e-9
+        fr["H"] = rc + rd + settle
+        fr["Lafter"] = rc + rd + settle + 0.2e-9
+        fr["r1"] = fr["f0"] + fr["Llow"]
+        return fr
+
+    def _judge(self, w, fr, f1, expect, ref, window_end):
+        """(passed, metric, delay) for the test cycle starting at r1."""
+        vdd = self.vdd
+        t, z = w["time"], w["z"]
+        r1, rc = fr["r1"], fr["rc"]
+        c = crossings(t, z, MID * vdd, r1 - rc / 2, window_end)
+        if expect == 0:
+            seg = z[(t >= r1 - rc / 2) & (t <= window_end)]
+            m = float(seg.max() - MID * vdd) if len(seg) else 0.0
+            return (not c), m, None
+        if len(c) != 1 or c[0][1] != expect:
+            return False, None, None
+        delay = c[0][0] - r1
+        if ref is None:
+            return True, None, delay
+        m = delay - (1 + PUSHOUT) * ref
+        return m <= 0, m, delay
+
+    def constraint(self, kind: str, pin: str, dslew_ns: float, cslew_ns: float) -> float:
+        """Constraint value (ns) at one (data slew, CLK slew) point.
+        kind: setup_rise | setup_fall | hold_rising_fall | hold_falling_rise."""
+        vdd, fast = self.vdd, self.fast
+        load = self.g.load[1]
+        fr = self._frame(dslew_ns * 1e-9, cslew_ns * 1e-9, load)
+        rc, rd, r1, H = fr["rc"], fr["rd"], fr["r1"], fr["H"]
+        f1 = r1 + H
+        stop = f1 + fr["Lafter"] - rc / 2
+        ds = dslew_ns * 1e-9
+        partner = "D0" if pin == "S0" else "S0"
+        foot_s = (not self.sspd) and pin == "S0"
+        foot_d = (not self.sspd) and pin == "D0"
+        ref = {}
+
+        def waves_for(pw: Wave):
+            clk = Wave(0.0).edge(fr["r0"], vdd, fast).edge(fr["f0"], 0.0, fast)
+            clk.edge(r1, vdd, cslew_ns * 1e-9).edge(f1, 0.0, cslew_ns * 1e-9)
+            waves, static = {pin: pw}, {}
+            if foot_d:
+                waves["S0"] = self._wordline([fr["r0"], r1], [fr["f0"], f1])
+            else:
+                static[partner] = 1
+            return clk, waves, static
+
+        if kind == "setup_rise":
+            expect = 1
+            init = 0
+        elif kind == "setup_fall":
+            expect = 0 if not self.sspd else -1
+            init = 1
+        elif kind == "hold_rising_fall":
+            expect, init = 1, 0
+        elif kind == "hold_falling_rise":
+            expect, init = 0, 0
+        else:
+            raise ValueError(kind)
+        if foot_s and kind in ("setup_fall", "hold_falling_rise"):
+            raise CharError("footless S: excluded by the timing contract (low while CLK is low)")
+
+        def build(s):
+            if foot_s:
+                # the word line: low in the conditioning cycle; rises at r1 - s, falls at f1
+                pw = Wave(0.0)
+                if kind == "setup_rise":
+                    pw.edge(r1 - s, vdd, ds).edge(f1, 0.0, fast)
+                else:        # hold_rising_fall: rises with CLK, falls at r1 + s
+                    pw.edge(r1, vdd, fast).edge(r1 + s, 0.0, ds)
+                return pw
+            pw = Wave(init * vdd)
+            if kind in ("setup_rise", "setup_fall"):
+                pw.edge(r1 - s, (1 - init) * vdd, ds)
+            elif kind == "hold_rising_fall":
+                pw.edge(fr["f0"] + fast + 0.1e-9 + rd / 2, vdd, ds).edge(r1 + s, 0.0, ds)
+            else:
+                pw.edge(f1 + s, vdd, ds)
+            return pw
+
+        end = stop if (self.sspd or kind == "hold_falling_rise") else f1 - rc / 2
+
+        def test(s):
+            clk, waves, static = waves_for(build(s))
+            w = self._sim(clk, waves, static, load, stop, min(rc, rd, fr["settle"]))
+            ok, m, delay = self._judge(w, fr, f1, expect, ref.get("d"), end)
+            if "d" not in ref and expect != 0:
+                if not ok:
+                    raise CharError(f"{self.dut.cell} {kind} {pin}: no valid reference run")
+                ref["d"] = delay
+                return True, -PUSHOUT * delay
+            return ok, m
+
+        settle = fr["settle"]
+        if kind in ("setup_rise", "setup_fall"):
+            s_hi = 0.0 if foot_s else rd / 2 + rc / 2 + 0.2e-9
+            first = test(s_hi)                   # the reference run
+            dref = ref.get("d", settle)
+            s_lo = -(dref + rd / 2 + 0.05e-9)
+            s_lo = max(s_lo, -(H - rc / 2 - rd / 2 - 0.02e-9))
+        elif kind == "hold_rising_fall":
+            s_hi = H - rc / 2 - rd / 2 - 0.02e-9
+            first = test(s_hi)
+            s_lo = fast / (HI - LO) / 2 + rd / 2 + 1e-12 if foot_s else -(rc / 2 + rd / 2)
+        else:
+            s_hi = rc / 2 + rd / 2 + 0.2e-9
+            first = None
+            s_lo = -(H / 2)
+        s, bounded = search(test, s_lo, s_hi, first=first)
+        return s * 1e9
+
+    # ---------------- minimum pulse width
+    def mpw(self, which: str, cslew_ns: float) -> float:
+        """Smallest CLK pulse (50 %-50 %, ns) with a correct Z.  which: high_rise,
+        high_fall (SSPD), low."""
+        vdd, fast = self.vdd, self.fast
+        load = self.g.load[1]
+        fr = self._frame(self.g.cdata[0] * 1e-9, cslew_ns * 1e-9, load)
+        rc, r1, H = fr["rc"], fr["r1"], fr["H"]
+        cs = cslew_ns * 1e-9
+
+        def test(wd):
+            clk = Wave(0.0).edge(fr["r0"], vdd, fast).edge(fr["f0"], 0.0, fast)
+            waves, static = {}, {}
+            if which.startswith("high"):
+                f1 = r1 + wd
+                clk.edge(r1, vdd, cs).edge(f1, 0.0, cs)
+                stop = f1 + fr["Lafter"] - rc / 2
+                rise = which == "high_rise"
+                d = Wave((0 if rise else 1) * vdd).edge(r1 - fr["Llow"] / 2, (1 if rise else 0) * vdd, fast)
+                waves["D0"] = d
+                if self.sspd:
+                    static["S0"] = 1
+                else:
+                    waves["S0"] = self._wordline([fr["r0"], r1], [fr["f0"], f1])
+            else:
+                f1 = r1 + H
+                r2 = f1 + wd
+                f2 = r2 + H
+                clk.edge(r1, vdd, cs).edge(f1, 0.0, cs).edge(r2, vdd, cs).edge(f2, 0.0, cs)
+                stop = f2 + fr["Lafter"] - rc / 2 if self.sspd else f2 - rc / 2
+                waves["D0"] = Wave(vdd).edge(r1 + H / 2, 0.0, fast)
+                if self.sspd:
+                    static["S0"] = 1
+                else:
+                    waves["S0"] = self._wordline([fr["r0"], r1, r2], [fr["f0"], f1, f2])
+            w = self._sim(clk, waves, static, load, stop, min(rc, fr["settle"]))
+            t, z = w["time"], w["z"]
+            if which.startswith("high"):
+                c = crossings(t, z, MID * vdd, r1 - rc / 2, stop)
+                if self.sspd:
+                    want = +1 if which == "high_rise" else -1
+                    return (len(c) == 1 and c[0][1] == want), None
+                return any(s == 1 for _, s in c), None
+            zend = float(np.interp(stop, t, z))
+            if self.sspd:
+                c = crossings(t, z, MID * vdd, f1, stop)
+                return (len(c) == 1 and c[0][1] == -1 and zend < LO * vdd), None
+            return zend < LO * vdd, None
+
+        s_hi = H if which.startswith("high") else fr["Llow"]
+        s, _ = search(test, rc, s_hi)
+        return s * 1e9
+
+    # ---------------- pin capacitance and leakage
+    def caps(self) -> dict:
+        return pin_caps(self.dut, self.corner, self.g, order=["CLK"] + [p for p in self.dut.pins()
+                                                                       if p not in ("CLK", "Z")])
+
+    def leakage(self) -> list:
+        out = []
+        if self.sspd:
+            states = [("!CLK&!Z", 0, 0), ("!CLK&Z", 0, 1), ("CLK&!Z", 1, 0), ("CLK&Z", 1, 1)]
+        else:
+            states = [("!CLK&!Z", 0, 0), ("CLK&!Z", 1, 0), ("CLK&Z", 1, 1)]
+        for when, c, zv in states:
+            st = self._statics()
+            st["CLK"] = c
+            if self.sspd or c:
+                st["S0"], st["D0"] = 1, zv
+            out.append((when, op_power(self.dut, self.corner, st, {"Z": zv})))
+        return out
+
+
+class _Unsettled(Exception):
+    pass
+
+
+def pin_caps(dut: Dut, corner: str, g: Grids, order: list, static: dict | None = None) -> dict:
+    """pin -> (rise C, fall C) in pF from charge integration, one transient for all pins."""
+    _, vdd = header(corner)
+    f = SLOWDOWN[corner]
+    slew = g.slew[1] * 1e-9
+    full = slew / (HI - LO)
+    gap = full + 0.4e-9 * f
+    t = 0.2e-9
+    waves, wins = {}, {}
+    for p in order:
+        t += gap
+        t_r = t
+        t += gap
+        t_f = t
+        waves[p] = Wave(0.0).edge(t_r, vdd, slew).edge(t_f, 0.0, slew)
+        wins[p] = ((t_r - full / 2 - 5e-12, t_r + full / 2 + 0.15e-9 * f),
+                   (t_f - full / 2 - 5e-12, t_f + full / 2 + 0.15e-9 * f))
+    stop = t + gap
+    outs = [p for p in dut.pins() if p not in waves and p not in (static or {})]
+    w = tran(dut, corner, waves, dict(static or {}), {p: 0.0 for p in outs}, stop,
+             min(5e-12, full / 20), [], currents=order)
+    res = {}
+    tt = w["time"]
+    for p in order:
+        i = w[f"i(v{_net(p)})"]
+        q = []
+        for a, b in wins[p]:
+            sel = (tt >= a) & (tt <= b)
+            q.append(float(_trapz(i[sel], tt[sel])))
+        res[p] = (-q[0] / vdd * 1e12, q[1] / vdd * 1e12)
+    return res
+
+def ac_caps(dut: Dut, corner: str, pins: list, points: int = 13) -> dict:
+    """pin -> (C, C) in pF: quasi-static charge of a 0 -> VDD swing, from the small-signal
+    capacitance at `points` DC biases (trapezoid over V) / VDD.  Used for junction-only
+    pins (the antenna diode): a transient of the kit's dantenna model stalls in ngspice
+    (its transit time tt=7e-7 s, seen on the bare darea model)."""
+    head, vdd = _head(corner, dut.text())
+    res = {}
+    for pin in pins:
+        nets = {p: ("0" if p != pin else "a") for p in dut.port_list()}
+        nets["VDD"], nets["VSS"] = "vdd", "0"
+        vs = [vdd * k / (points - 1) for k in range(points)]
+        body = [f"* charlib ac cap {dut.cell} {pin}", head, dut.text(), f"VDD vdd 0 DC {vdd}",
+                "VA a 0 DC 0 AC 1", dut.line(nets).strip(), ".control"]
+        for k, v in enumerate(vs):
+            body += [f"alter VA dc={v:.6g}", "ac lin 1 1e6 1e6",
+                     f"let c{k} = -imag(i(VA))/(2*{math.pi}*1e6)", f"print c{k}"]
+        body += [".endc", ".end"]
+        out = run("\n".join(body) + "\n")
+        PROGRESS.sim()
+        cs = []
+        for k in range(points):
+            m = re.search(rf"^\s*c{k}\s*=\s*([-+0-9.eE]+)", out, re.M)
+            if not m:
+                raise CharError(f"{dut.cell}: AC capacitance of {pin} missing")
+            cs.append(float(m.group(1)))
+        c = float(_trapz(cs, vs)) / vdd * 1e12
+        res[pin] = (c, c)
+    return res
+
+# ------------------------------------------------------------------ CPG
+
+
+class Cpg:
+    OUTS = ("CLKd", "CLKi", "PUb")
+
+    def __init__(self, dut: Dut, corner: str, g: Grids):
+        self.dut, self.corner, self.g = dut, corner, g
+        self.vdd = CORNERS[corner][1]
+        self.f = SLOWDOWN[corner]
+        self.fast = g.slew[0] * 1e-9
+
+    def arc(self, slew_ns: float, load_pf: float, loaded: tuple, tries: int = 3) -> dict:
+        for k in range(tries):
+            try:
+                return self._arc(slew_ns, load_pf, loaded, 2 ** k)
+            except _Unsettled:
+                continue
+        raise CharError(f"cidra_cpg: outputs did not settle at {slew_ns} ns, {load_pf} pF")
+
+    def _arc(self, slew_ns, load_pf, loaded, scale):
+        """DYN1 held low (the case that pulses).  Outputs in `loaded` get load_pf, the
+        others the smallest grid load."""
+        vdd = self.vdd
+        s = slew_ns * 1e-9
+        rc = s / (HI - LO)
+        settle = (0.6 + 25.0 * load_pf) * 1e-9 * self.f * scale
+        r1 = rc / 2 + 0.1e-9
+        f1 = r1 + rc + settle
+        stop = f1 + rc / 2 + settle
+        clk = Wave(0.0).edge(r1, vdd, s).edge(f1, 0.0, s)
+        cmin = self.g.load[0]
+        loads = {o: (load_pf if o in loaded else cmin) for o in self.OUTS}
+        w = tran(self.dut, self.corner, {"CLK": clk}, {"DYN1": 0}, loads, stop,
+                 min(max(min(rc, settle) / 20, 5e-12), 40e-12), [o for o in self.OUTS])
+        t = w["time"]
+        out = {}
+        spec = {"CLKd": (+1, -1), "CLKi": (+1, -1), "PUb": (-1, +1)}
+        for o in loaded:
+            a, b = spec[o]
+            e1 = edge_after(t, w[o.lower()], vdd, r1 - rc / 2, f1 - rc / 2, a)
+            e2 = edge_after(t, w[o.lower()], vdd, f1 - rc / 2, stop, b)
+            if e1 is None or e2 is None:
+                raise _Unsettled()
+            out[o] = {"rclk": ((e1[0] - r1) * 1e9, e1[1] * 1e9, a),
+                      "fclk": ((e2[0] - f1) * 1e9, e2[1] * 1e9, b)}
+        # the CLK pin's energy per edge, minus the loads that rise on that edge
+        rising = [o for o in self.OUTS if spec[o][0] > 0]
+        out["clk_rise_power"] = energy(w, vdd, r1 - rc / 2, f1 - rc / 2) - sum(loads[o] for o in rising) * vdd ** 2
+        out["clk_fall_power"] = energy(w, vdd, f1 - rc / 2, stop) - sum(
+            loads[o] for o in self.OUTS if spec[o][1] > 0) * vdd ** 2
+        return out
+
+    def caps(self) -> dict:
+        return pin_caps(self.dut, self.corner, self.g, order=["DYN1", "CLK"])
+
+    def leakage(self) -> list:
+        out = []
+        for c in (0, 1):
+            for d in (0, 1):
+                when = f"{'' if c else '!'}CLK&{'' if d else '!'}DYN1"
+                out.append((when, op_power(self.dut, self.corner, {"CLK": c, "DYN1": d})))
+        return out
+
+# ------------------------------------------------------------------ cells without arcs
+
+
+def row_cell(name: str, dut: Dut, corner: str, g: Grids) -> dict:
+    """Leakage (and pin capacitance of inputs) of a tie / spare / antenna / decap / tap."""
+    from ..cells import CELLS
+    pins = dut.pins()
+    spec = CELLS.get(name)
+    inputs = [p for p in pins if not (spec and p in spec.function)]
+    res = {"caps": {}, "leakage": []}
+    if inputs:
+        if re.search(r"\bd(p)?antenna\b", dut.text(), re.I):
+            res["caps"] = ac_caps(dut, corner, inputs)
+        else:
+            res["caps"] = pin_caps(dut, corner, g, order=inputs)
+        for p in inputs:
+            for v in (1, 0):
+                res["leakage"].append((p if v else f"!{p}", op_power(dut, corner, {p: v})))
+    else:
+        res["leakage"].append((None, op_power(dut, corner, {})))
+    return res
+
+# ------------------------------------------------------------------ orchestration
+
+
+def cell_kind(name: str) -> str:
+    if name == "cidra_cpg":
+        return "cpg"
+    if "mux" in name:
+        return "mux"
+    return "row"
+
+
+def area(name: str):
+    from ..cells import CELLS
+    if name not in CELLS:
+        return None
+    lay = CELLS[name].build()
+    return lay.width * lay.height
+
+
+class Job:
+    """A unit of work for the pool: fn() -> value stored at key."""
+
+    def __init__(self, key, fn, weight=1.0):
+        self.key, self.fn, self.weight = key, fn, weight
+
+
+def plan(name: str, dut: Dut, corner: str, g: Grids) -> list:
+    kind = cell_kind(name)
+    jobs = []
+    if kind == "row":
+        jobs.append(Job((name, "row"), lambda: row_cell(name, dut, corner, g), 1))
+        return jobs
+    if kind == "cpg":
+        c = Cpg(dut, corner, g)
+        for i, s in enumerate(g.slew):
+            for j, l in enumerate(g.load):
+                jobs.append(Job((name, "arcA", i, j), lambda s=s, l=l: c.arc(s, l, ("CLKd", "PUb")), 1))
+                jobs.append(Job((name, "arcB", i, j), lambda s=s, l=l: c.arc(s, l, ("CLKi",)), 1))
+        jobs.append(Job((name, "caps"), c.caps, 1))
+        jobs.append(Job((name, "leak"), c.leakage, 1))
+        return jobs
+    m = Mux(dut, corner, g)
+    big = m.n / 8
+    for i, s in enumerate(g.slew):
+        for j, l in enumerate(g.load):
+            jobs.append(Job((name, "arc", i, j), lambda s=s, l=l: m.arc(s, l), 2 * big))
+    for pin in ("S0", "D0"):
+        kinds = ["setup_rise", "setup_fall", "hold_rising_fall", "hold_falling_rise"]
+        if not m.sspd and pin == "S0":
+            kinds = ["setup_rise", "hold_rising_fall"]
+        for k in kinds:
+            for i, ds in enumerate(g.cdata):
+                for j, cs in enumerate(g.cclk):
+                    jobs.append(Job((name, "cons", pin, k, i, j),
+                                    lambda k=k, pin=pin, ds=ds, cs=cs: m.constraint(k, pin, ds, cs), 8 * big))
+    whiches = ["high_rise", "high_fall", "low"] if m.sspd else ["high_rise", "low"]
+    for wch in whiches:
+        for i, cs in enumerate(g.mpw):
+            jobs.append(Job((name, "mpw", wch, i), lambda wch=wch, cs=cs: m.mpw(wch, cs), 8 * big))
+    jobs.append(Job((name, "caps"), m.caps, 1))
+    jobs.append(Job((name, "leak"), m.leakage, 1))
+    return jobs
+
+
+def execute(jobs: list, workers: int) -> dict:
+    PROGRESS.tasks += len(jobs)
+    res = {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futs = {pool.submit(j.fn): j for j in sorted(jobs, key=lambda j: -j.weight)}
+        for fu in list(futs):
+            j = futs[fu]
+            try:
+                res[j.key] = fu.result()
+            except Exception as e:
+                for other in futs:
+                    other.cancel()
+                raise CharError(f"{j.key}: {e}") from e
+            PROGRESS.done += 1
+    return res
+
+# ------------------------------------------------------------------ Liberty assembly
+
+
+def _t(kind, template, g: Grids, values, two=True):
+    tpl = g.templates[template]
+    ix = tpl[2]
+    return lv.Table(kind, template, ix[0], values, ix[1] if two and len(ix) > 1 else None)
+
+
+def _grid(res, key, g, fn):
+    return [[fn(res[key + (i, j)]) for j in range(len(g.load))] for i in range(len(g.slew))]
+
+
+def _cap_attrs(c, g):
+    r, f = c
+    return {"capacitance": round((r + f) / 2, 9), "rise_capacitance": r, "fall_capacitance": f,
+            "max_transition": g.slew[-1]}
+
+
+def build_cell(name: str, res: dict, g: Grids, dut: Dut, source: str) -> lv.Cell:
+    from ..cells import CELLS
+    kind = cell_kind(name)
+    spec = CELLS.get(name)
+    lef_class = spec.lef_class if spec else "CORE"
+    cell = lv.Cell(name, area(name), name, [])
+    if kind == "row":
+        r = res[(name, "row")]
+        cell.leakage = r["leakage"]
+        if "ANTENNACELL" in lef_class:
+            cell.flags = {"dont_touch": True, "dont_use": True}
+        elif name.startswith("cidra_decap"):
+            cell.flags = {"dont_touch": True, "dont_use": True, "is_decap_cell": True}
+        elif "WELLTAP" in lef_class or "SPACER" in lef_class:
+            cell.flags = {"dont_touch": True, "dont_use": True, "is_filler_cell": True}
+        elif name == "cidra_spare":
+            cell.flags = {"dont_touch": True, "dont_use": True}
+        for p in dut.pins():
+            if spec and p in spec.function:
+                fn = spec.function[p].replace("1'b1", "1").replace("1'b0", "0")
+                cell.pins.append(lv.Pin(p, "output", {"function": fn}))
+            else:
+                cell.pins.append(lv.Pin(p, "input", _cap_attrs(r["caps"][p], g)))
+        cell.comment = f"{name}: no timing arcs ({'constant outputs' if cell.pins else 'no signal pins'}); " \
+                       f"leakage and pin capacitance from ngspice ({source})"
+        return cell
+    if kind == "cpg":
+        cell.flags = {"dont_touch": True, "dont_use": True}
+        cell.leakage = res[(name, "leak")]
+        caps = res[(name, "caps")]
+        clk = lv.Pin("CLK", "input", {"clock": True, **_cap_attrs(caps["CLK"], g)})
+        clk.powers.append(lv.Power([
+            lv.Table("rise_power", PPOWER_T, g.pslew, [res[(name, "arcA", i, 0)]["clk_rise_power"]
+                                                       for i in range(len(g.slew))]),
+            lv.Table("fall_power", PPOWER_T, g.pslew, [res[(name, "arcA", i, 0)]["clk_fall_power"]
+                                                       for i in range(len(g.slew))])]))
+        cell.pins += [clk, lv.Pin("DYN1", "input", _cap_attrs(caps["DYN1"], g))]
+        for o in Cpg.OUTS:
+            key = "arcB" if o == "CLKi" else "arcA"
+            p = lv.Pin(o, "output", {"max_capacitance": g.load[-1]})
+            def tabs(edge):
+                sense = res[(name, key, 0, 0)][o][edge][2]
+                d = _grid(res, (name, key), g, lambda x: x[o][edge][0])
+                s = _grid(res, (name, key), g, lambda x: x[o][edge][1])
+                w = "rise" if sense > 0 else "fall"
+                return [_t(f"cell_{w}", DELAY_T, g, d), _t(f"{w}_transition", DELAY_T, g, s)]
+            if o == "CLKd":
+                p.attrs["function"] = "CLK"
+                p.timings.append(lv.Timing("CLK", "combinational", tabs("rclk") + tabs("fclk"),
+                                           timing_sense="positive_unate"))
+            else:
+                p.timings.append(lv.Timing("CLK", "rising_edge", tabs("rclk")))
+                p.timings.append(lv.Timing("CLK", "falling_edge", tabs("fclk")))
+            cell.pins.append(p)
+        cell.comment = (f"cidra_cpg ({source}): CLKd = CLK delayed (combinational); CLKi rises and PUb "
+                        "falls on CLK rising only if DYN1 was low at the edge (rising_edge arcs, "
+                        "measured with DYN1 low), both return on CLK falling (falling_edge arcs). "
+                        "Each output's table is measured with that output loaded, the others at "
+                        "the smallest grid load.")
+        return cell
+    # mux
+    m_sspd = "sspd" in name
+    n = len([p for p in dut.pins() if re.fullmatch(r"S\d+", p)])
+    cell.flags = {"dont_touch": True, "dont_use": True}
+    cell.leakage = res[(name, "leak")]
+    caps = res[(name, "caps")]
+    clk = lv.Pin("CLK", "input", {"clock": True, **_cap_attrs(caps["CLK"], g)})
+    whiches = ["high_rise", "high_fall", "low"] if m_sspd else ["high_rise", "low"]
+    hi = [max(res[(name, "mpw", w, i)] for w in whiches if w.startswith("high")) for i in range(len(g.mpw))]
+    lo = [res[(name, "mpw", "low", i)] for i in range(len(g.mpw))]
+    clk.timings.append(lv.Timing("CLK", "min_pulse_width", [
+        lv.Table("rise_constraint", MPW_T, g.mpw, hi), lv.Table("fall_constraint", MPW_T, g.mpw, lo)]))
+    arc0 = lambda i: res[(name, "arc", i, 0)]
+    clk.powers.append(lv.Power([
+        lv.Table("rise_power", PPOWER_T, g.pslew, [arc0(i)["clk_rise_power"] for i in range(len(g.slew))]),
+        lv.Table("fall_power", PPOWER_T, g.pslew, [arc0(i)["clk_fall_power"] for i in range(len(g.slew))])]))
+    cell.pins.append(clk)
+
+    def cons(pin, k):
+        return [[res[(name, "cons", pin, k, i, j)] for j in range(len(g.cclk))] for i in range(len(g.cdata))]
+
+    def ct(kind, values):
+        return lv.Table(kind, CONS_T, g.cdata, values, g.cclk)
+
+    timing = {}
+    for pin in ("S0", "D0"):
+        ts = []
+        if not m_sspd and pin == "S0":
+            ts.append(lv.Timing("CLK", "setup_rising", [ct("rise_constraint", cons(pin, "setup_rise"))]))
+            ts.append(lv.Timing("CLK", "hold_rising", [ct("fall_constraint", cons(pin, "hold_rising_fall"))]))
+        else:
+            ts.append(lv.Timing("CLK", "setup_rising", [ct("rise_constraint", cons(pin, "setup_rise")),
+                                                        ct("fall_constraint", cons(pin, "setup_fall"))]))
+            ts.append(lv.Timing("CLK", "hold_rising", [ct("fall_constraint", cons(pin, "hold_rising_fall"))]))
+            ts.append(lv.Timing("CLK", "hold_falling", [ct("rise_constraint", cons(pin, "hold_falling_rise"))]))
+        timing[pin[0]] = ts
+    for i in range(n):
+        for kind_ in ("S", "D"):
+            p = f"{kind_}{i}"
+            cell.pins.append(lv.Pin(p, "input", _cap_attrs(caps[p], g), timings=timing[kind_]))
+    z = lv.Pin("Z", "output", {"max_capacitance": g.load[-1]})
+    a = (name, "arc")
+    rise = [_t("cell_rise", DELAY_T, g, _grid(res, a, g, lambda x: x["rise"][0])),
+            _t("rise_transition", DELAY_T, g, _grid(res, a, g, lambda x: x["rise"][1]))]
+    if m_sspd:
+        fall = [_t("cell_fall", DELAY_T, g, _grid(res, a, g, lambda x: x["fall"][0])),
+                _t("fall_transition", DELAY_T, g, _grid(res, a, g, lambda x: x["fall"][1]))]
+        z.timings.append(lv.Timing("CLK", "rising_edge", rise + fall))
+    else:
+        z.timings.append(lv.Timing("CLK", "rising_edge", rise))
+        z.timings.append(lv.Timing("CLK", "falling_edge", [
+            _t("cell_fall", DELAY_T, g, _grid(res, a, g, lambda x: x["prech"][0])),
+            _t("fall_transition", DELAY_T, g, _grid(res, a, g, lambda x: x["prech"][1]))]))
+    z.powers.append(lv.Power([_t("rise_power", POWER_T, g, _grid(res, a, g, lambda x: x["rise_power"])),
+                              _t("fall_power", POWER_T, g, _grid(res, a, g, lambda x: x["fall_power"]))],
+                             related_pin="CLK"))
+    cell.pins.append(z)
+    if m_sspd:
+        desc = ("SSPD: Z = OR(Si & Di) evaluated at CLK rising and held (static-like); CLK->Z "
+                "rising_edge arc for Z rise and fall")
+    else:
+        desc = ("footless domino: Z = OR(Si & Di) during CLK high, 0 in precharge; CLK->Z rising_edge "
+                "(Z rise) and falling_edge (precharge, Z fall); S is a clocked word line: the "
+                "characterisation drives it rising with CLK (50 % to 50 %, zero skew) and the timing "
+                "contract (S low whenever CLK is low) is not a Liberty check")
+    cell.comment = (f"{name} ({source}): {desc}. Constraints measured on leg 0 (S0, D0) and given to "
+                    "every leg. setup_rising / hold_rising (data falling) / hold_falling (data rising: "
+                    "the cell is transparent while CLK is high, so a rising select or data must wait "
+                    "for CLK to fall) measured at a load of "
+                    f"{g.load[1]} pF. min_pulse_width: high = Z makes its evaluation, low = the next "
+                    "evaluation after a discharge is correct.")
+    return cell
+
+
+def header_comment(corner: str, source: str) -> str:
+    lib, vdd, temp = CORNERS[corner]
+    return "\n".join([
+        f"CIDRA cell library, corner {corner}: {lib}, {vdd} V, {temp} C. Written by cidra.flow.charlib",
+        f"from ngspice runs with the IHP SG13G2 models on the {source}; table grids read from the",
+        f"kit Liberty {KIT_LIBS[corner]}.lib. Input ramps linear, slew = 20-80 % time; delay 50-50 %;",
+        "loads ideal capacitors. Pin capacitance: charge over the ramp / VDD. Leakage: DC operating",
+        "point, VDD x I(VDD), per `when` state; cell_leakage_power = mean of the states.",
+        "Internal power (pJ): supply energy after a CLK edge minus the energy of the same edge with",
+        "Z unchanged (that is the CLK pin's own table) minus C_load*VDD^2 for an output rise.",
+        f"Setup/hold/min_pulse_width: bisection to {TOL * 1e12:.0f} ps; FAILURE CRITERION: Z must make",
+        "exactly the expected 50 % crossing (or none), end on the right value, and cross no later",
+        f"than {1 + PUSHOUT:.2f} x the CLK->Z delay measured with the data long settled.",
+    ])
+
+
+def characterize(corner: str, names: list, duts: dict | None = None, workers: int | None = None,
+                 source: str = "hand schematics") -> lv.Library:
+    g = grids(corner)
+    duts = duts or {}
+    jobs = []
+    for n in names:
+        jobs += plan(n, duts.get(n) or Dut(n), corner, g)
+    res = execute(jobs, workers or os.cpu_count() or 1)
+    cells = [build_cell(n, res, g, duts.get(n) or Dut(n), source) for n in names]
+    lib, vdd, temp = CORNERS[corner]
+    return lv.Library(LIB_NAMES[corner], vdd, temp, 1, g.templates, cells,
+                      comment=header_comment(corner, source),
+                      slew_lower=LO * 100, slew_upper=HI * 100, delay_threshold=MID * 100)
+
+
+def candidates() -> list:
+    from ..cells import CELLS
+    names = list(CELLS)
+    names += [d for d in DYNAMIC if d not in CELLS and schematic.path(d).is_file()]
+    return names
+
+
+def extracted_duts(names: list, work: Path) -> dict:
+    from ..cells import CELLS
+    from .extract import extract_cell
+    need = [n for n in names if n in CELLS and schematic.ports(n) != ["VDD", "VSS"]]
+    layouts = {n: CELLS[n].build() for n in set(need) | {"cidra_tap", "cidra_decap_4"} if n in CELLS}
+    out = {}
+    with ThreadPoolExecutor(max_workers=os.cpu_count()) as pool:
+        jobs = {n: pool.submit(extract_cell, layouts[n], layouts, work / n) for n in need}
+        for n, j in jobs.items():
+            text, top, ports = j.result()
+            out[n] = Dut(n, text, top, ports)
+    return out
+
+# ------------------------------------------------------------------ re-check of a table entry
+
+
+def recheck(lib_text: str, cell: str, corner: str, dut: Dut | None = None) -> tuple:
+    """Re-simulate one entry of `cell` in a Liberty text: the mid-grid point of its first
+    delay table if it has one, else an input pin capacitance, else the leakage.
+    Returns (label, table value, simulated value)."""
+    lib = lv.parse(lib_text)
+    c = lib.one("cell", cell)
+    g = grids(corner)
+    dut = dut or Dut(cell)
+    for pin in c.find("pin"):
+        for tm in pin.find("timing"):
+            for kind in ("cell_rise", "cell_fall"):
+                tabs = tm.find(kind)
+                if not tabs:
+                    continue
+                tab = tabs[0]
+                i1, i2 = lv.floats(tab.attrs["index_1"]), lv.floats(tab.attrs["index_2"])
+                i, j = len(i1) // 2, len(i2) // 2
+                table = lv.table_values(tab)[i][j]
+                ttype = tm.attrs.get("timing_type")
+                label = f"{cell} {pin.args[0]} {ttype} {kind} [{i}][{j}]"
+                if cell_kind(cell) == "mux":
+                    r = Mux(dut, corner, g).arc(i1[i], i2[j])
+                    key = "prech" if ttype == "falling_edge" else ("rise" if kind == "cell_rise" else "fall")
+                    return label, table, r[key][0]
+                o = pin.args[0]
+                loaded = ("CLKi",) if o == "CLKi" else ("CLKd", "PUb")
+                r = Cpg(dut, corner, g).arc(i1[i], i2[j], loaded)[o]
+                edge = "fclk" if ttype == "falling_edge" else "rclk"
+                if ttype == "combinational":
+                    edge = "rclk" if kind == "cell_rise" else "fclk"
+                return label, table, r[edge][0]
+    for pin in c.find("pin"):
+        if pin.attrs.get("direction") == "input" and "rise_capacitance" in pin.attrs:
+            if cell_kind(cell) == "row":
+                caps = row_cell(cell, dut, corner, g)["caps"]
+            else:
+                caps = pin_caps(dut, corner, g, order=[pin.args[0]])
+            return f"{cell} {pin.args[0]} rise_capacitance", float(pin.attrs["rise_capacitance"]), \
+                caps[pin.args[0]][0]
+    r = row_cell(cell, dut, corner, g)
+    sim = sum(v for _, v in r["leakage"]) / len(r["leakage"])
+    return f"{cell} cell_leakage_power", float(c.attrs["cell_leakage_power"]), sim
+
+# ------------------------------------------------------------------ CLI
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", default="all", choices=["typ", "slow", "all"])
+    ap.add_argument("--cells", default=None, help="regex on cell names (default: every registered cell)")
+    ap.add_argument("--extracted", action="store_true", help="characterise Magic-extracted netlists")
+    ap.add_argument("--out", default=str(ROOT / "lib"))
+    ap.add_argument("--jobs", type=int, default=os.cpu_count())
+    a = ap.parse_args(argv)
+    from ..cells import CELLS
+    if a.cells:
+        names = [n for n in candidates() if re.search(a.cells, n)]
+    else:
+        names = list(CELLS)
+    if not names:
+        raise SystemExit("no cells selected")
+    unreg = [n for n in names if n not in CELLS]
+    if unreg:
+        print(f"[charlib] not registered in CELLS (no layout, no area): {unreg}", file=sys.stderr)
+    corners = ["typ", "slow"] if a.corner == "all" else [a.corner]
+    out = Path(a.out)
+    out.mkdir(parents=True, exist_ok=True)
+    duts, source = {}, "hand schematics (pre-layout)"
+    if a.extracted:
+        work = Path(tempfile.mkdtemp(prefix="charlib_pex_"))
+        duts = extracted_duts(names, work)
+        source = "Magic-extracted netlists (C parasitics, cell in its tap row)"
+    for corner in corners:
+        PROGRESS.reset(corner)
+        PROGRESS.start()
+        t0 = time.time()
+        lib = characterize(corner, names, duts, a.jobs, source)
+        PROGRESS.stop()
+        dt = time.time() - t0
+        path = out / f"{LIB_NAMES[corner]}.lib"
+        path.write_text(lv.write_liberty(lib))
+        print(f"[charlib] wrote {path}: {len(names)} cells, {PROGRESS.sims} simulations in {dt:.1f} s "
+              f"wall ({PROGRESS.sims / dt:.1f} sims/s, {a.jobs} workers)", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()
