@@ -34,11 +34,13 @@ import argparse
 import math
 import os
 import re
+import shutil
+import subprocess
 import sys
 import tempfile
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -59,15 +61,22 @@ POWER_T, PPOWER_T = "POWER_7x7ds1", "passive_POWER_7x1ds1"
 DYNAMIC = ["cidra_cpg", "cidra_dmux8", "cidra_dmux16", "cidra_sspd_mux8_x1", "cidra_sspd_mux8_x2",
            "cidra_sspd_mux16_x1", "cidra_sspd_mux16_x2"]
 PUSHOUT = 0.10            # constraint failure: CLK->Z delay pushed out by more than 10 %
-TOL = 3e-12               # bisection resolution (s)
+TOL = 4e-12               # bisection resolution (s)
 SLOWDOWN = {"typ": 1.0, "slow": 1.8}   # time margins scale (only margins, never results)
 LO, HI, MID = 0.2, 0.8, 0.5
+TMAX = None
+OPTIONS = ""
+CONS_STEP = 15e-12        # smallest time-step cap of the constraint benches (arcs: 5 ps)
 
 # ------------------------------------------------------------------ bookkeeping
 
 
 class CharError(RuntimeError):
     pass
+
+
+class NotStatic(CharError):
+    """The requested state is dynamic (held by charge only): it has no DC operating point."""
 
 
 class Progress:
@@ -179,10 +188,11 @@ class Wave:
         self.level = level
         return self
 
-    def spice(self) -> str:
-        if len(self.pts) == 1:
-            return f"DC {self.pts[0][1]:.6g}"
-        return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in self.pts) + ")"
+    def pwl_values(self) -> str:
+        return " ".join(f"{t:.6e} {v:.6g}" for t, v in self.pts)
+
+    def pwl(self) -> str:
+        return f"PWL({self.pwl_values()})"
 
 
 DIODE_LIBS = {"typ": "dio_tt", "slow": "dio_ss"}
@@ -200,42 +210,130 @@ def _net(p: str) -> str:
     return {"VDD": "vdd", "VSS": "0"}.get(p, p.lower())
 
 
-def tran(dut: Dut, corner: str, waves: dict, static: dict, loads: dict, stop: float,
-         tstep: float, probes: list, currents: list = ()) -> dict:
-    """One transient.  waves: pin -> Wave; static: pin -> 0/1 (tied to VSS/VDD);
-    loads: pin -> pF.  Returns arrays by lower-case name ('time', pins, 'i(vdd)', ...)."""
-    head, vdd = _head(corner, dut.text())
-    nets = {}
-    for p in dut.port_list():
-        if p in static:
-            nets[p] = "vdd" if static[p] else "0"
+class Session:
+    """A persistent `ngspice -p` process on one deck: each transient after the first
+    only alters the PWL sources and load capacitors and runs again, which saves the
+    start-up (model loading and device set-up, about half of a short run)."""
+
+    END = "@@END@@"
+
+    def __init__(self, deck: str, timeout: float = 600):
+        init = pdk_dir() / "libs.tech/ngspice/.spiceinit"
+        if not init.is_file():
+            raise CharError(f"kit file not found: {init}")
+        self.dir = Path(tempfile.mkdtemp(prefix="charlib_"))
+        shutil.copy(init, self.dir / ".spiceinit")
+        (self.dir / "deck.sp").write_text(deck)
+        env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        self.timeout = timeout
+        self.p = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=self.dir, env=env, text=True,
+                                  stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                  stderr=subprocess.STDOUT, bufsize=1)
+        self.cmd(["set wr_singlescale", "set wr_vecnames"])
+
+    def cmd(self, lines: list) -> str:
+        timer = threading.Timer(self.timeout, self.p.kill)
+        timer.start()
+        try:
+            self.p.stdin.write("\n".join(lines) + f"\necho {self.END}\n")
+            self.p.stdin.flush()
+            out = []
+            while True:
+                line = self.p.stdout.readline()
+                if not line:
+                    raise SpiceError("ngspice session ended:\n" + "".join(out[-40:]))
+                if line.strip() == self.END:
+                    break
+                out.append(line)
+        finally:
+            timer.cancel()
+        text = "".join(out)
+        if re.search(r"^\s*error|timestep too small|simulation interrupted|aborted", text, re.M | re.I):
+            raise SpiceError(f"ngspice error:\n{text[-2000:]}")
+        return text
+
+    def close(self):
+        try:
+            if self.p.poll() is None:
+                self.p.stdin.write("quit\n")
+                self.p.stdin.flush()
+                self.p.wait(timeout=30)
+        except Exception:
+            self.p.kill()
+        shutil.rmtree(self.dir, ignore_errors=True)
+
+
+class Bench:
+    """Transients of one DUT wiring (static ties, driven pins, loaded pins, probes).
+    The first run starts a Session; later runs with the same wiring alter the sources
+    and loads; another wiring restarts it.  Use as a context manager."""
+
+    def __init__(self, dut: Dut, corner: str):
+        self.dut, self.corner = dut, corner
+        self.session = None
+        self.key = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+    def close(self):
+        if self.session:
+            self.session.close()
+        self.session = None
+
+    def _deck(self, waves, static, loads, vdd, head):
+        nets = {p: ("vdd" if static[p] else "0") if p in static else _net(p) for p in self.dut.port_list()}
+        lines = [f"* charlib {self.dut.cell}", head, self.dut.text(), f"VDD vdd 0 DC {vdd}"]
+        for p, w in waves.items():
+            lines.append(f"V{_net(p)} {_net(p)} 0 {w.pwl()}")
+        lines.append(self.dut.line(nets).strip())
+        for p, c in loads.items():
+            lines.append(f"CL{_net(p)} {_net(p)} 0 {max(c, 1e-9):.6g}p")
+        return "\n".join(lines + [OPTIONS, ".end"]) + "\n"
+
+    def run(self, waves: dict, static: dict, loads: dict, stop: float, tstep: float,
+            probes: list, currents: list = ()) -> dict:
+        """waves: pin -> Wave; static: pin -> 0/1 (tied to VSS/VDD); loads: pin -> pF.
+        Returns arrays by lower-case name ('time', pins, 'i(vdd)', 'i(v<pin>)')."""
+        head, vdd = _head(self.corner, self.dut.text())
+        missing = [p for p in self.dut.pins() if p not in waves and p not in static and p not in loads]
+        if missing:
+            raise CharError(f"{self.dut.cell}: pins {missing} neither driven nor loaded")
+        key = (tuple(sorted(static.items())), tuple(sorted(waves)), tuple(sorted(loads)))
+        cmds = []
+        if key != self.key or self.session is None:
+            self.close()
+            self.session = Session(self._deck(waves, static, loads, vdd, head))
+            self.key = key
         else:
-            nets[p] = _net(p)
-    missing = [p for p in dut.pins() if p not in waves and p not in static and p not in loads]
-    if missing:
-        raise CharError(f"{dut.cell}: pins {missing} neither driven nor loaded")
-    lines = [f"* charlib {dut.cell}", head, dut.text(), f"VDD vdd 0 DC {vdd}"]
-    for p, w in waves.items():
-        lines.append(f"V{_net(p)} {_net(p)} 0 {w.spice()}")
-    lines.append(dut.line(nets).strip())
-    for p, c in loads.items():
-        if c > 0:
-            lines.append(f"CL{_net(p)} {_net(p)} 0 {c:.6g}p")
-    vec = " ".join([f"v({_net(p)})" for p in probes] + ["i(VDD)"] + [f"i(V{_net(p)})" for p in currents])
-    lines += [f".tran {tstep:.4e} {stop:.6e} 0 {tstep:.4e}", ".control", "set wr_singlescale",
-              "set wr_vecnames", "run", f"wrdata waves.txt {vec}", ".endc", ".end"]
-    with tempfile.TemporaryDirectory() as tmp:
-        run("\n".join(lines) + "\n", Path(tmp))
+            for p, w in waves.items():
+                cmds.append(f"alter @v{_net(p)}[pwl] = [ {w.pwl_values()} ]")
+            for p, c in loads.items():
+                cmds.append(f"alter cl{_net(p)} = {max(c, 1e-9) * 1e-12:.6e}")
+        vec = " ".join([f"v({_net(p)})" for p in probes] + ["i(VDD)"] + [f"i(V{_net(p)})" for p in currents])
+        f = self.session.dir / "waves.txt"
+        f.unlink(missing_ok=True)
+        cmds += [f"tran {tstep:.4e} {stop:.6e} 0 {tstep:.4e}", f"wrdata waves.txt {vec}", "destroy all"]
+        self.session.cmd(cmds)
         PROGRESS.sim()
-        f = Path(tmp) / "waves.txt"
+        if not f.is_file():
+            raise SpiceError(f"{self.dut.cell}: the transient wrote no data")
         names = f.read_text().split("\n", 1)[0].split()
         raw = np.loadtxt(f, skiprows=1)
-    out = {}
-    for k, n in enumerate(names):
-        n = n.lower()
-        n = re.sub(r"^v\((.*)\)$", r"\1", n)
-        out[n] = raw[:, k]
-    return out
+        out = {}
+        for k, n in enumerate(names):
+            out[re.sub(r"^v\((.*)\)$", r"\1", n.lower())] = raw[:, k]
+        return out
+
+
+def tran(dut: Dut, corner: str, waves: dict, static: dict, loads: dict, stop: float,
+         tstep: float, probes: list, currents: list = ()) -> dict:
+    """One transient in a fresh ngspice."""
+    with Bench(dut, corner) as b:
+        return b.run(waves, static, loads, stop, tstep, probes, currents)
 
 
 def op_power(dut: Dut, corner: str, static: dict, nodeset: dict | None = None) -> float:
@@ -257,7 +355,7 @@ def op_power(dut: Dut, corner: str, static: dict, nodeset: dict | None = None) -
     for k, v in (nodeset or {}).items():
         mv = re.search(rf"^\s*v\({_net(k)}\)\s*=\s*([-+0-9.eE]+)", out, re.M | re.I)
         if not mv or (float(mv.group(1)) > vdd / 2) != bool(v):
-            raise CharError(f"{dut.cell}: operating point did not settle with {k}={v}")
+            raise NotStatic(f"{dut.cell}: no DC state with {k}={v}")
     return -float(m.group(1)) * vdd * 1e12
 
 
@@ -306,31 +404,42 @@ def energy(w: dict, vdd: float, t0: float, t1: float) -> float:
 
 def search(test, s_lo: float, s_hi: float, tol: float = TOL, metric_tol: float = 2e-12, first=None):
     """Smallest s in [s_lo, s_hi] for which test(s) passes (pass is monotone in s).
-    test(s) -> (passed, metric) with metric <= 0 passing and > 0 failing, or None when
-    there is no continuous margin (e.g. a wrong value).  Returns (s, bounded) where
-    bounded means s_lo itself passed."""
+    test(s) -> (passed, metric): metric <= 0 when passing, > 0 when failing, in seconds
+    (a delay margin), or None when there is no continuous margin (a wrong value).
+    Bisection, with Illinois regula-falsi steps when both ends carry a margin; stops
+    when the bracket is below tol or a passing point is within metric_tol of the limit
+    (always returning a passing point).  s_lo is simulated only if no failure was seen.
+    Returns (s, bounded): bounded means that s_lo itself passed."""
     ok, m_hi = first if first is not None else test(s_hi)
     if not ok:
         raise CharError(f"constraint search: the safe end {s_hi:.4e} s fails")
-    ok, m_lo = test(s_lo)
-    if ok:
-        return s_lo, True
-    k = 0
+    m_lo, lo_seen, side, k = None, False, 0, 0
     while s_hi - s_lo > tol:
         if m_hi is not None and -metric_tol <= m_hi <= 0:
             break
         w = s_hi - s_lo
-        if k % 2 == 0 and m_hi is not None and m_lo is not None and m_lo > m_hi:
-            s = s_hi - m_hi * w / (m_hi - m_lo)          # secant through the bracket
-            s = min(max(s, s_lo + 0.05 * w), s_hi - 0.05 * w)
+        if m_hi is not None and m_lo is not None and m_lo > 0 and k % 3 != 2:
+            s = s_hi - m_hi * w / (m_hi - m_lo)
+            s = min(max(s, s_lo + 0.02 * w), s_hi - 0.02 * w)
         else:
             s = 0.5 * (s_lo + s_hi)
         ok, m = test(s)
         if ok:
             s_hi, m_hi = s, m
+            if side == +1 and m_lo is not None:
+                m_lo /= 2                  # Illinois: the fail end was kept twice
+            side = +1
         else:
-            s_lo, m_lo = s, m
+            s_lo, m_lo, lo_seen = s, m, True
+            if side == -1 and m_hi is not None:
+                m_hi_eff = m_hi / 2
+                m_hi = m_hi_eff
+            side = -1
         k += 1
+    if not lo_seen:
+        ok, _ = test(s_lo)
+        if ok:
+            return s_lo, True
     return s_hi, False
 
 # ------------------------------------------------------------------ dynamic muxes
@@ -362,11 +471,11 @@ class Mux:
     def _settle(self, load_pf):
         return (0.6 + 12.0 * load_pf) * 1e-9 * self.f
 
-    def _sim(self, clk, waves, static, load_pf, stop, step_hint):
+    def _sim(self, bench, clk, waves, static, load_pf, stop, step_hint, floor=5e-12):
         allw = {"CLK": clk, **waves}
         st = {**self._statics(skip=set(allw)), **static}
-        tstep = min(max(step_hint / 20, 5e-12), 40e-12)
-        return tran(self.dut, self.corner, allw, st, {"Z": load_pf}, stop, tstep, ["clk", "z"])
+        tstep = TMAX if TMAX else min(max(step_hint / 20, floor), 40e-12)
+        return bench.run(allw, st, {"Z": load_pf}, stop, tstep, ["clk", "z"])
 
     def _wordline(self, rises, falls):
         """Footless select: a clocked word line rising at each CLK rise (50 %) and falling
@@ -377,15 +486,23 @@ class Mux:
         return w
 
     # ---------------- arcs: one transient per (CLK slew, load)
-    def arc(self, slew_ns: float, load_pf: float, tries: int = 3) -> dict:
+    def arc_row(self, slew_ns: float, loads: list) -> list:
+        """The arcs at one CLK slew for every load, in one ngspice session."""
+        with Bench(self.dut, self.corner) as b:
+            return [self.arc(slew_ns, l, bench=b) for l in loads]
+
+    def arc(self, slew_ns: float, load_pf: float, tries: int = 3, bench=None) -> dict:
+        if bench is None:
+            with Bench(self.dut, self.corner) as b:
+                return self.arc(slew_ns, load_pf, tries, b)
         for k in range(tries):
             try:
-                return self._arc(slew_ns, load_pf, 2 ** k)
+                return self._arc(bench, slew_ns, load_pf, 2 ** k)
             except _Unsettled:
                 continue
         raise CharError(f"{self.dut.cell}: Z did not settle at slew {slew_ns} ns, load {load_pf} pF")
 
-    def _arc(self, slew_ns, load_pf, scale):
+    def _arc(self, bench, slew_ns, load_pf, scale):
         vdd, fast = self.vdd, self.fast
         rc = slew_ns * 1e-9 / (HI - LO)
         settle = self._settle(load_pf) * scale
@@ -412,7 +529,7 @@ class Mux:
             waves, static = {"D0": d}, {"S0": 1}
         else:
             waves, static = {"D0": d, "S0": self._wordline(r, f_)}, {}
-        w = self._sim(clk, waves, static, load_pf, stop, min(rc, settle))
+        w = self._sim(bench, clk, waves, static, load_pf, stop, max(rc, out_scale(load_pf)))
         t, z = w["time"], w["z"]
         st = lambda k: r[k] - rc / 2           # CLK rise starts
         sf = lambda k: f_[k] - rc / 2          # CLK fall starts
@@ -461,9 +578,7 @@ class Mux:
         r1, rc = fr["r1"], fr["rc"]
         c = crossings(t, z, MID * vdd, r1 - rc / 2, window_end)
         if expect == 0:
-            seg = z[(t >= r1 - rc / 2) & (t <= window_end)]
-            m = float(seg.max() - MID * vdd) if len(seg) else 0.0
-            return (not c), m, None
+            return (not c), None, None
         if len(c) != 1 or c[0][1] != expect:
             return False, None, None
         delay = c[0][0] - r1
@@ -532,17 +647,24 @@ class Mux:
 
         end = stop if (self.sspd or kind == "hold_falling_rise") else f1 - rc / 2
 
-        def test(s):
-            clk, waves, static = waves_for(build(s))
-            w = self._sim(clk, waves, static, load, stop, min(rc, rd, fr["settle"]))
-            ok, m, delay = self._judge(w, fr, f1, expect, ref.get("d"), end)
-            if "d" not in ref and expect != 0:
-                if not ok:
-                    raise CharError(f"{self.dut.cell} {kind} {pin}: no valid reference run")
-                ref["d"] = delay
-                return True, -PUSHOUT * delay
-            return ok, m
+        def test_of(bench):
+            def test(s):
+                clk, waves, static = waves_for(build(s))
+                w = self._sim(bench, clk, waves, static, load, stop, min(rc, rd, fr["settle"]), CONS_STEP)
+                ok, m, delay = self._judge(w, fr, f1, expect, ref.get("d"), end)
+                if "d" not in ref and expect != 0:
+                    if not ok:
+                        raise CharError(f"{self.dut.cell} {kind} {pin}: no valid reference run")
+                    ref["d"] = delay
+                    return True, -PUSHOUT * delay
+                return ok, m
+            return test
 
+        with Bench(self.dut, self.corner) as bench:
+            return self._constraint_search(test_of(bench), kind, fr, foot_s, ref, fast) * 1e9
+
+    def _constraint_search(self, test, kind, fr, foot_s, ref, fast):
+        rc, rd, H = fr["rc"], fr["rd"], fr["H"]
         settle = fr["settle"]
         if kind in ("setup_rise", "setup_fall"):
             s_hi = 0.0 if foot_s else rd / 2 + rc / 2 + 0.2e-9
@@ -557,9 +679,9 @@ class Mux:
         else:
             s_hi = rc / 2 + rd / 2 + 0.2e-9
             first = None
-            s_lo = -(H / 2)
+            s_lo = -(rc / 2 + rd / 2 + 0.3e-9)
         s, bounded = search(test, s_lo, s_hi, first=first)
-        return s * 1e9
+        return s
 
     # ---------------- minimum pulse width
     def mpw(self, which: str, cslew_ns: float) -> float:
@@ -596,7 +718,7 @@ class Mux:
                     static["S0"] = 1
                 else:
                     waves["S0"] = self._wordline([fr["r0"], r1, r2], [fr["f0"], f1, f2])
-            w = self._sim(clk, waves, static, load, stop, min(rc, fr["settle"]))
+            w = self._sim(bench, clk, waves, static, load, stop, min(rc, fr["settle"]), CONS_STEP)
             t, z = w["time"], w["z"]
             if which.startswith("high"):
                 c = crossings(t, z, MID * vdd, r1 - rc / 2, stop)
@@ -611,7 +733,8 @@ class Mux:
             return zend < LO * vdd, None
 
         s_hi = H if which.startswith("high") else fr["Llow"]
-        s, _ = search(test, rc, s_hi)
+        with Bench(self.dut, self.corner) as bench:
+            s, _ = search(test, rc, s_hi)
         return s * 1e9
 
     # ---------------- pin capacitance and leakage
@@ -630,8 +753,17 @@ class Mux:
             st["CLK"] = c
             if self.sspd or c:
                 st["S0"], st["D0"] = 1, zv
-            out.append((when, op_power(self.dut, self.corner, st, {"Z": zv})))
+            try:
+                out.append((when, op_power(self.dut, self.corner, st, {"Z": zv})))
+            except NotStatic:
+                out.append((when, None))       # held by charge only: no leakage state
         return out
+
+
+def out_scale(load_pf: float) -> float:
+    """A lower bound of an output transition at this load (s), for the time-step cap:
+    the step may grow to 1/20 of the slower of the input ramp and this."""
+    return (0.03 + 3.0 * load_pf) * 1e-9
 
 
 class _Unsettled(Exception):
@@ -711,15 +843,22 @@ class Cpg:
         self.f = SLOWDOWN[corner]
         self.fast = g.slew[0] * 1e-9
 
-    def arc(self, slew_ns: float, load_pf: float, loaded: tuple, tries: int = 3) -> dict:
+    def arc_row(self, slew_ns: float, loads: list, loaded: tuple) -> list:
+        with Bench(self.dut, self.corner) as b:
+            return [self.arc(slew_ns, l, loaded, bench=b) for l in loads]
+
+    def arc(self, slew_ns: float, load_pf: float, loaded: tuple, tries: int = 3, bench=None) -> dict:
+        if bench is None:
+            with Bench(self.dut, self.corner) as b:
+                return self.arc(slew_ns, load_pf, loaded, tries, b)
         for k in range(tries):
             try:
-                return self._arc(slew_ns, load_pf, loaded, 2 ** k)
+                return self._arc(bench, slew_ns, load_pf, loaded, 2 ** k)
             except _Unsettled:
                 continue
         raise CharError(f"cidra_cpg: outputs did not settle at {slew_ns} ns, {load_pf} pF")
 
-    def _arc(self, slew_ns, load_pf, loaded, scale):
+    def _arc(self, bench, slew_ns, load_pf, loaded, scale):
         """DYN1 held low (the case that pulses).  Outputs in `loaded` get load_pf, the
         others the smallest grid load."""
         vdd = self.vdd
@@ -732,8 +871,8 @@ class Cpg:
         clk = Wave(0.0).edge(r1, vdd, s).edge(f1, 0.0, s)
         cmin = self.g.load[0]
         loads = {o: (load_pf if o in loaded else cmin) for o in self.OUTS}
-        w = tran(self.dut, self.corner, {"CLK": clk}, {"DYN1": 0}, loads, stop,
-                 min(max(min(rc, settle) / 20, 5e-12), 40e-12), [o for o in self.OUTS])
+        w = bench.run({"CLK": clk}, {"DYN1": 0}, loads, stop,
+                 min(max(max(rc, out_scale(load_pf)) / 20, 5e-12), 40e-12), [o for o in self.OUTS])
         t = w["time"]
         out = {}
         spec = {"CLKd": (+1, -1), "CLKi": (+1, -1), "PUb": (-1, +1)}
@@ -815,22 +954,20 @@ def plan(name: str, dut: Dut, corner: str, g: Grids) -> list:
     kind = cell_kind(name)
     jobs = []
     if kind == "row":
-        jobs.append(Job((name, "row"), lambda: row_cell(name, dut, corner, g), 1))
+        jobs.append(Job((name, "static"), lambda: row_cell(name, dut, corner, g), 1))
         return jobs
     if kind == "cpg":
         c = Cpg(dut, corner, g)
         for i, s in enumerate(g.slew):
-            for j, l in enumerate(g.load):
-                jobs.append(Job((name, "arcA", i, j), lambda s=s, l=l: c.arc(s, l, ("CLKd", "PUb")), 1))
-                jobs.append(Job((name, "arcB", i, j), lambda s=s, l=l: c.arc(s, l, ("CLKi",)), 1))
+            jobs.append(Job((name, "rowA", i), lambda s=s: c.arc_row(s, g.load, ("CLKd", "PUb")), 7))
+            jobs.append(Job((name, "rowB", i), lambda s=s: c.arc_row(s, g.load, ("CLKi",)), 7))
         jobs.append(Job((name, "caps"), c.caps, 1))
         jobs.append(Job((name, "leak"), c.leakage, 1))
         return jobs
     m = Mux(dut, corner, g)
     big = m.n / 8
     for i, s in enumerate(g.slew):
-        for j, l in enumerate(g.load):
-            jobs.append(Job((name, "arc", i, j), lambda s=s, l=l: m.arc(s, l), 2 * big))
+        jobs.append(Job((name, "row", i), lambda s=s: m.arc_row(s, g.load), 14 * big))
     for pin in ("S0", "D0"):
         kinds = ["setup_rise", "setup_fall", "hold_rising_fall", "hold_falling_rise"]
         if not m.sspd and pin == "S0":
@@ -854,7 +991,7 @@ def execute(jobs: list, workers: int) -> dict:
     res = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futs = {pool.submit(j.fn): j for j in sorted(jobs, key=lambda j: -j.weight)}
-        for fu in list(futs):
+        for fu in as_completed(futs):
             j = futs[fu]
             try:
                 res[j.key] = fu.result()
@@ -863,6 +1000,11 @@ def execute(jobs: list, workers: int) -> dict:
                     other.cancel()
                 raise CharError(f"{j.key}: {e}") from e
             PROGRESS.done += 1
+    for key in list(res):                  # rows of arcs -> one entry per (slew, load)
+        if key[1] in ("row", "rowA", "rowB"):
+            tag = {"row": "arc", "rowA": "arcA", "rowB": "arcB"}[key[1]]
+            for j, v in enumerate(res.pop(key)):
+                res[(key[0], tag, key[2], j)] = v
     return res
 
 # ------------------------------------------------------------------ Liberty assembly
@@ -878,6 +1020,13 @@ def _grid(res, key, g, fn):
     return [[fn(res[key + (i, j)]) for j in range(len(g.load))] for i in range(len(g.slew))]
 
 
+def _leak(cell: lv.Cell, states: list) -> str:
+    cell.leakage = [(w, v) for w, v in states if v is not None]
+    dyn = [w for w, v in states if v is None]
+    return (" States held by charge only (no DC operating point, so no leakage_power group): "
+            + ", ".join(dyn) + ".") if dyn else ""
+
+
 def _cap_attrs(c, g):
     r, f = c
     return {"capacitance": round((r + f) / 2, 9), "rise_capacitance": r, "fall_capacitance": f,
@@ -891,7 +1040,7 @@ def build_cell(name: str, res: dict, g: Grids, dut: Dut, source: str) -> lv.Cell
     lef_class = spec.lef_class if spec else "CORE"
     cell = lv.Cell(name, area(name), name, [])
     if kind == "row":
-        r = res[(name, "row")]
+        r = res[(name, "static")]
         cell.leakage = r["leakage"]
         if "ANTENNACELL" in lef_class:
             cell.flags = {"dont_touch": True, "dont_use": True}
@@ -948,7 +1097,7 @@ def build_cell(name: str, res: dict, g: Grids, dut: Dut, source: str) -> lv.Cell
     m_sspd = "sspd" in name
     n = len([p for p in dut.pins() if re.fullmatch(r"S\d+", p)])
     cell.flags = {"dont_touch": True, "dont_use": True}
-    cell.leakage = res[(name, "leak")]
+    leak_note = _leak(cell, res[(name, "leak")])
     caps = res[(name, "caps")]
     clk = lv.Pin("CLK", "input", {"clock": True, **_cap_attrs(caps["CLK"], g)})
     whiches = ["high_rise", "high_fall", "low"] if m_sspd else ["high_rise", "low"]
@@ -1014,7 +1163,7 @@ def build_cell(name: str, res: dict, g: Grids, dut: Dut, source: str) -> lv.Cell
                     "the cell is transparent while CLK is high, so a rising select or data must wait "
                     "for CLK to fall) measured at a load of "
                     f"{g.load[1]} pF. min_pulse_width: high = Z makes its evaluation, low = the next "
-                    "evaluation after a discharge is correct.")
+                    "evaluation after a discharge is correct." + leak_note)
     return cell
 
 

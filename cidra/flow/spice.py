@@ -35,7 +35,7 @@ def run(deck: str, workdir: Path | None = None) -> str:
         (d / "deck.sp").write_text(deck)
         env = dict(os.environ, PDK="ihp-sg13g2")
         p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env,
-                           capture_output=True, text=True, timeout=300)
+                           capture_output=True, text=True, timeout=1800)
     out = p.stdout + p.stderr
     if p.returncode != 0 or re.search(r"^\s*Error", out, re.M | re.I):
         raise SpiceError(f"ngspice failed (exit {p.returncode}):\n{out[-2000:]}")
