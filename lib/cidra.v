@@ -184,3 +184,262 @@ module cidra_dmux16 (Z, CLK, D0, S0, S1, D1, D2, S2, S3, D3, D4, S4, S5, D5, D6,
     (D15 => Z) = (0, 0);
   endspecify
 endmodule
+
+// cidra_cpg: Conditional pulse generator of the SSPD muxes: PUb pulses only if DYN1 was low
+module cidra_cpg (CLK, DYN1, CLKd, CLKi, PUb);
+  input CLK;
+  input DYN1;
+  output CLKd;
+  output CLKi;
+  output PUb;
+  specify
+  endspecify
+endmodule
+
+// cidra_sspd_mux8_x1: SSPD 8:1 read mux, drive x1; Z held between clock edges
+module cidra_sspd_mux8_x1 (D0, S0, S1, D1, D2, S2, S3, D3, D4, S4, S5, D5, D6, S6, S7, D7, CLK, Z);
+  input D0;
+  input S0;
+  input S1;
+  input D1;
+  input D2;
+  input S2;
+  input S3;
+  input D3;
+  input D4;
+  input S4;
+  input S5;
+  input D5;
+  input D6;
+  input S6;
+  input S7;
+  input D7;
+  input CLK;
+  output Z;
+  wire [7:0] D = {D7, D6, D5, D4, D3, D2, D1, D0};
+  wire [7:0] S = {S7, S6, S5, S4, S3, S2, S1, S0};
+  reg Z_q;
+  always @(posedge CLK) Z_q <= |(S & D);
+  assign Z = Z_q;
+  specify
+    (posedge CLK => (Z +: 1'b0)) = (0, 0);
+    $setuphold(posedge CLK, D0, 0, 0);
+    $setuphold(posedge CLK, S0, 0, 0);
+    $setuphold(posedge CLK, S1, 0, 0);
+    $setuphold(posedge CLK, D1, 0, 0);
+    $setuphold(posedge CLK, D2, 0, 0);
+    $setuphold(posedge CLK, S2, 0, 0);
+    $setuphold(posedge CLK, S3, 0, 0);
+    $setuphold(posedge CLK, D3, 0, 0);
+    $setuphold(posedge CLK, D4, 0, 0);
+    $setuphold(posedge CLK, S4, 0, 0);
+    $setuphold(posedge CLK, S5, 0, 0);
+    $setuphold(posedge CLK, D5, 0, 0);
+    $setuphold(posedge CLK, D6, 0, 0);
+    $setuphold(posedge CLK, S6, 0, 0);
+    $setuphold(posedge CLK, S7, 0, 0);
+    $setuphold(posedge CLK, D7, 0, 0);
+  endspecify
+endmodule
+
+// cidra_sspd_mux8_x2: SSPD 8:1 read mux, drive x2; Z held between clock edges
+module cidra_sspd_mux8_x2 (D0, S0, S1, D1, D2, S2, S3, D3, D4, S4, S5, D5, D6, S6, S7, D7, CLK, Z);
+  input D0;
+  input S0;
+  input S1;
+  input D1;
+  input D2;
+  input S2;
+  input S3;
+  input D3;
+  input D4;
+  input S4;
+  input S5;
+  input D5;
+  input D6;
+  input S6;
+  input S7;
+  input D7;
+  input CLK;
+  output Z;
+  wire [7:0] D = {D7, D6, D5, D4, D3, D2, D1, D0};
+  wire [7:0] S = {S7, S6, S5, S4, S3, S2, S1, S0};
+  reg Z_q;
+  always @(posedge CLK) Z_q <= |(S & D);
+  assign Z = Z_q;
+  specify
+    (posedge CLK => (Z +: 1'b0)) = (0, 0);
+    $setuphold(posedge CLK, D0, 0, 0);
+    $setuphold(posedge CLK, S0, 0, 0);
+    $setuphold(posedge CLK, S1, 0, 0);
+    $setuphold(posedge CLK, D1, 0, 0);
+    $setuphold(posedge CLK, D2, 0, 0);
+    $setuphold(posedge CLK, S2, 0, 0);
+    $setuphold(posedge CLK, S3, 0, 0);
+    $setuphold(posedge CLK, D3, 0, 0);
+    $setuphold(posedge CLK, D4, 0, 0);
+    $setuphold(posedge CLK, S4, 0, 0);
+    $setuphold(posedge CLK, S5, 0, 0);
+    $setuphold(posedge CLK, D5, 0, 0);
+    $setuphold(posedge CLK, D6, 0, 0);
+    $setuphold(posedge CLK, S6, 0, 0);
+    $setuphold(posedge CLK, S7, 0, 0);
+    $setuphold(posedge CLK, D7, 0, 0);
+  endspecify
+endmodule
+
+// cidra_sspd_mux16_x1: SSPD 16:1 read mux, drive x1; Z held between clock edges
+module cidra_sspd_mux16_x1 (D0, S0, S1, D1, D2, S2, S3, D3, D4, S4, S5, D5, D6, S6, S7, D7, D8, S8, S9, D9, D10, S10, S11, D11, D12, S12, S13, D13, D14, S14, S15, D15, CLK, Z);
+  input D0;
+  input S0;
+  input S1;
+  input D1;
+  input D2;
+  input S2;
+  input S3;
+  input D3;
+  input D4;
+  input S4;
+  input S5;
+  input D5;
+  input D6;
+  input S6;
+  input S7;
+  input D7;
+  input D8;
+  input S8;
+  input S9;
+  input D9;
+  input D10;
+  input S10;
+  input S11;
+  input D11;
+  input D12;
+  input S12;
+  input S13;
+  input D13;
+  input D14;
+  input S14;
+  input S15;
+  input D15;
+  input CLK;
+  output Z;
+  wire [15:0] D = {D15, D14, D13, D12, D11, D10, D9, D8, D7, D6, D5, D4, D3, D2, D1, D0};
+  wire [15:0] S = {S15, S14, S13, S12, S11, S10, S9, S8, S7, S6, S5, S4, S3, S2, S1, S0};
+  reg Z_q;
+  always @(posedge CLK) Z_q <= |(S & D);
+  assign Z = Z_q;
+  specify
+    (posedge CLK => (Z +: 1'b0)) = (0, 0);
+    $setuphold(posedge CLK, D0, 0, 0);
+    $setuphold(posedge CLK, S0, 0, 0);
+    $setuphold(posedge CLK, S1, 0, 0);
+    $setuphold(posedge CLK, D1, 0, 0);
+    $setuphold(posedge CLK, D2, 0, 0);
+    $setuphold(posedge CLK, S2, 0, 0);
+    $setuphold(posedge CLK, S3, 0, 0);
+    $setuphold(posedge CLK, D3, 0, 0);
+    $setuphold(posedge CLK, D4, 0, 0);
+    $setuphold(posedge CLK, S4, 0, 0);
+    $setuphold(posedge CLK, S5, 0, 0);
+    $setuphold(posedge CLK, D5, 0, 0);
+    $setuphold(posedge CLK, D6, 0, 0);
+    $setuphold(posedge CLK, S6, 0, 0);
+    $setuphold(posedge CLK, S7, 0, 0);
+    $setuphold(posedge CLK, D7, 0, 0);
+    $setuphold(posedge CLK, D8, 0, 0);
+    $setuphold(posedge CLK, S8, 0, 0);
+    $setuphold(posedge CLK, S9, 0, 0);
+    $setuphold(posedge CLK, D9, 0, 0);
+    $setuphold(posedge CLK, D10, 0, 0);
+    $setuphold(posedge CLK, S10, 0, 0);
+    $setuphold(posedge CLK, S11, 0, 0);
+    $setuphold(posedge CLK, D11, 0, 0);
+    $setuphold(posedge CLK, D12, 0, 0);
+    $setuphold(posedge CLK, S12, 0, 0);
+    $setuphold(posedge CLK, S13, 0, 0);
+    $setuphold(posedge CLK, D13, 0, 0);
+    $setuphold(posedge CLK, D14, 0, 0);
+    $setuphold(posedge CLK, S14, 0, 0);
+    $setuphold(posedge CLK, S15, 0, 0);
+    $setuphold(posedge CLK, D15, 0, 0);
+  endspecify
+endmodule
+
+// cidra_sspd_mux16_x2: SSPD 16:1 read mux, drive x2; Z held between clock edges
+module cidra_sspd_mux16_x2 (D0, S0, S1, D1, D2, S2, S3, D3, D4, S4, S5, D5, D6, S6, S7, D7, D8, S8, S9, D9, D10, S10, S11, D11, D12, S12, S13, D13, D14, S14, S15, D15, CLK, Z);
+  input D0;
+  input S0;
+  input S1;
+  input D1;
+  input D2;
+  input S2;
+  input S3;
+  input D3;
+  input D4;
+  input S4;
+  input S5;
+  input D5;
+  input D6;
+  input S6;
+  input S7;
+  input D7;
+  input D8;
+  input S8;
+  input S9;
+  input D9;
+  input D10;
+  input S10;
+  input S11;
+  input D11;
+  input D12;
+  input S12;
+  input S13;
+  input D13;
+  input D14;
+  input S14;
+  input S15;
+  input D15;
+  input CLK;
+  output Z;
+  wire [15:0] D = {D15, D14, D13, D12, D11, D10, D9, D8, D7, D6, D5, D4, D3, D2, D1, D0};
+  wire [15:0] S = {S15, S14, S13, S12, S11, S10, S9, S8, S7, S6, S5, S4, S3, S2, S1, S0};
+  reg Z_q;
+  always @(posedge CLK) Z_q <= |(S & D);
+  assign Z = Z_q;
+  specify
+    (posedge CLK => (Z +: 1'b0)) = (0, 0);
+    $setuphold(posedge CLK, D0, 0, 0);
+    $setuphold(posedge CLK, S0, 0, 0);
+    $setuphold(posedge CLK, S1, 0, 0);
+    $setuphold(posedge CLK, D1, 0, 0);
+    $setuphold(posedge CLK, D2, 0, 0);
+    $setuphold(posedge CLK, S2, 0, 0);
+    $setuphold(posedge CLK, S3, 0, 0);
+    $setuphold(posedge CLK, D3, 0, 0);
+    $setuphold(posedge CLK, D4, 0, 0);
+    $setuphold(posedge CLK, S4, 0, 0);
+    $setuphold(posedge CLK, S5, 0, 0);
+    $setuphold(posedge CLK, D5, 0, 0);
+    $setuphold(posedge CLK, D6, 0, 0);
+    $setuphold(posedge CLK, S6, 0, 0);
+    $setuphold(posedge CLK, S7, 0, 0);
+    $setuphold(posedge CLK, D7, 0, 0);
+    $setuphold(posedge CLK, D8, 0, 0);
+    $setuphold(posedge CLK, S8, 0, 0);
+    $setuphold(posedge CLK, S9, 0, 0);
+    $setuphold(posedge CLK, D9, 0, 0);
+    $setuphold(posedge CLK, D10, 0, 0);
+    $setuphold(posedge CLK, S10, 0, 0);
+    $setuphold(posedge CLK, S11, 0, 0);
+    $setuphold(posedge CLK, D11, 0, 0);
+    $setuphold(posedge CLK, D12, 0, 0);
+    $setuphold(posedge CLK, S12, 0, 0);
+    $setuphold(posedge CLK, S13, 0, 0);
+    $setuphold(posedge CLK, D13, 0, 0);
+    $setuphold(posedge CLK, D14, 0, 0);
+    $setuphold(posedge CLK, S14, 0, 0);
+    $setuphold(posedge CLK, S15, 0, 0);
+    $setuphold(posedge CLK, D15, 0, 0);
+  endspecify
+endmodule

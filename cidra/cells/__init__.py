@@ -7,7 +7,7 @@ kind:
 from dataclasses import dataclass
 from typing import Callable
 
-from . import antenna, decap, domino, spare, tap, tie
+from . import antenna, cpg, decap, domino, spare, sspd, tap, tie
 
 
 @dataclass(frozen=True)
@@ -42,6 +42,14 @@ def _specs():
         yield CellSpec(f"cidra_dmux{n}", getattr(domino, f"dmux{n}"), "CORE", "logic",
                        {"Z": "CLK & |(S & D)"},
                        f"Footless domino {n}:1 read mux (reference); Z = 0 while CLK is low")
+    yield CellSpec("cidra_cpg", cpg.cpg, "CORE", "logic", {},
+                   "Conditional pulse generator of the SSPD muxes: PUb pulses only if DYN1 was low")
+    for n in (8, 16):
+        for d in (1, 2):
+            yield CellSpec(f"cidra_sspd_mux{n}_x{d}", lambda n=n, d=d: sspd.sspd_mux(n, d),
+                           "CORE", "logic", {"Z": "|(S & D)"},
+                           f"SSPD {n}:1 read mux, drive x{d}; Z held between clock edges",
+                           clock="CLK")
 
 
 CELLS = {s.name: s for s in _specs()}

@@ -3,7 +3,8 @@
 One DRC run checks everything: a flat top cell holding, far apart,
   * one bench per cell (tapless cells between two cidra_tap, tap cells alone), and
   * the abutment array: per cell a row  tap | kit cell | X | X | kit cell | tap,
-    rows stacked N / FS / N ... so that rails, NWell and pSD meet both ways.
+    rows stacked N / FS / N ... so that rails, NWell and pSD meet both ways; a cell
+    wider than half the tap pitch gets taps over and under its X|X seam.
 Markers are attributed to the bench whose box they touch.
 """
 from __future__ import annotations
@@ -75,15 +76,25 @@ def drc_bench(layouts: dict, path: Path, top_name="CIDRA_DRC"):
         regions[name] = (0.0, y - 0.5, x1, y + h + 0.5)
         y += h + BENCH_GAP
     y += BENCH_GAP
-    for k, (name, lay) in enumerate(layouts.items()):
-        members = [(tap.cell, tap.width)]
-        members += [(kit[KIT_NEIGHBOURS[0]], width(kit[KIT_NEIGHBOURS[0]]))]
-        members += [(lay.cell, lay.width)] * 2
-        members += [(kit[KIT_NEIGHBOURS[1]], width(kit[KIT_NEIGHBOURS[1]]))]
-        members += [(tap.cell, tap.width)]
-        x1 = _row(top, members, 0.0, y + k * h, flip=bool(k % 2))
+    k = 0                                   # row index: even rows N, odd rows FS
+    for name, lay in layouts.items():
+        left = [(tap.cell, tap.width), (kit[KIT_NEIGHBOURS[0]], width(kit[KIT_NEIGHBOURS[0]]))]
+        right = [(kit[KIT_NEIGHBOURS[1]], width(kit[KIT_NEIGHBOURS[1]])), (tap.cell, tap.width)]
+        seam = sum(w for _, w in left) + lay.width
+        # A cell wider than half the tap pitch leaves the X|X seam out of latch-up
+        # reach of the row's own ties: as a placer would, put a tap over and under
+        # the seam, in the rows above and below (they share the wells).
+        wide = 2 * lay.width > t.tap_pitch
+        if wide:
+            _row(top, [(tap.cell, tap.width)], seam - t.site * (tap.sites // 2 + 1), y + k * h, flip=bool(k % 2))
+            k += 1
+        x1 = _row(top, left + [(lay.cell, lay.width)] * 2 + right, 0.0, y + k * h, flip=bool(k % 2))
         regions[f"abut:{name}"] = (0.0, y + k * h + 0.3, x1, y + (k + 1) * h - 0.3)
-    regions["abutment"] = (0.0, y - 1, max(r[2] for r in regions.values()), y + len(layouts) * h + 1)
+        k += 1
+        if wide:
+            _row(top, [(tap.cell, tap.width)], seam - t.site * (tap.sites // 2 + 1), y + k * h, flip=bool(k % 2))
+            k += 1
+    regions["abutment"] = (0.0, y - 1, max(r[2] for r in regions.values()), y + k * h + 1)
     top.flatten()
     lib = gdstk.Library("CIDRA_DRC", unit=1e-6, precision=1e-9)
     lib.add(top)
