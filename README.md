@@ -25,11 +25,19 @@ committed views in `lib/`.
 | cidra_decap_4, _8, _16 | 4, 8, 16 | MOS decaps: NMOS gates on VDD, PMOS gates on VSS, long channel; `CORE SPACER` |
 | cidra_tiehilo | 4 | tie-high (HI) and tie-low (LO) in one cell, no gate on a rail |
 | cidra_antenna | 2 | antenna diode on the kit's `dantenna` (N+ to substrate), pin A; `CORE ANTENNACELL` |
-| cidra_spare | – | spare inverter, NAND2 and NOR2 with tied inputs (see `cidra/cells/spare.py`) |
+| cidra_spare | 8 | spare inverter, NAND2 and NOR2; INV and NOR2 inputs tied to VSS, NAND2 inputs to VDD, by Metal1 straps an ECO cuts |
+| cidra_dmux8, cidra_dmux16 | 23, 38 | conventional footless domino read muxes (reference), keeper ratio 7 % |
+| cidra_cpg | 16 | conditional pulse generator (CLK, DYN1 in; CLKd, CLKi, PUb out) |
+| cidra_sspd_mux8_x1/_x2, cidra_sspd_mux16_x1/_x2 | 46-62 | SSPD read muxes: CPG, M1, keeper M2, isolation M4, DYN2 keeper MN2, output inverter (1 or 2 fingers), legs |
 
 Logic cells are tapless: place a `cidra_tap` at least every `tap_pitch` (39.84 um,
 from LU.a/LU.b) along each row. Kit cells are self-tapped and abut CIDRA cells on
 both sides, in N and FS rows.
+
+The dynamic muxes, their transistors' roles and their timing contract are described in
+`schematics/README.md`; device sizes live in `lib/sizing.json` (seed values until the
+sizing loop runs), read by both the schematics and the layout generators.
+`reports/area.md` compares each mux with the kit's mux4/mux2 tree of the same width.
 
 ## The rule table (`cidra/tech.py`)
 
@@ -74,13 +82,18 @@ take X-cards for kit devices (it treats them as calls to missing subcircuits), s
 
 ## Tests and planted faults
 
-`tests/test_tech.py` (table from the kit, a modified JSON in `tests/fixtures`
+`tests/test_dynamic.py` (every mux, every select with data 0 and 1, typ and slow,
+ngspice on the hand schematic against the Verilog model in Icarus; SSPD DYN1 crosses
+VDD/2 exactly as often as Z; the CPG pulses only after DYN1 was low),
+`tests/test_postlayout.py` (the same on Magic-extracted netlists, and the CPG with its
+DYN1 feedback cut must fail), `tests/test_tech.py` (table from the kit, a modified JSON in `tests/fixtures`
 changes it, errors name file and key), `test_signoff.py` (DRC, abutment, LVS, views
 regenerated, LEF vs layout), `test_dc.py` (decap capacitance, tie levels at typ and
 slow), `test_pin_access.py`, and `test_faults.py`: a spacing cut below M1.b (DRC),
 the only contact of a gate node removed (LVS), tie HI/LO swapped (LVS), spare NAND2
 and NOR2 inputs exchanged (LVS), a LEF pin moved off its shape (LEF-vs-layout), a
-renamed copy of a kit cell (XOR).
+renamed copy of a kit cell (XOR), the CPG's DYN1 feedback cut (LVS of the CPG and of
+an SSPD mux, and simulation of the extracted CPG).
 
 ## Reports (written by `make`, committed)
 
