@@ -622,6 +622,8 @@ class Mux:
             expect, init = 1, 0
         elif kind == "hold_falling_rise":
             expect, init = 0, 0
+        elif kind == "hold_falling_fall" and self.sspd:
+            expect, init = 0, 1          # Z = 1 held; the pull-up pulse fights the leg until CLK falls
         else:
             raise ValueError(kind)
         if foot_s and kind in ("setup_fall", "hold_falling_rise"):
@@ -642,10 +644,10 @@ class Mux:
             elif kind == "hold_rising_fall":
                 pw.edge(fr["f0"] + fast + 0.1e-9 + rd / 2, vdd, ds).edge(r1 + s, 0.0, ds)
             else:
-                pw.edge(f1 + s, vdd, ds)
+                pw.edge(f1 + s, (1 - init) * vdd, ds)
             return pw
 
-        end = stop if (self.sspd or kind == "hold_falling_rise") else f1 - rc / 2
+        end = stop if (self.sspd or kind.startswith("hold_falling")) else f1 - rc / 2
 
         def test_of(bench):
             def test(s):
@@ -692,6 +694,7 @@ class Mux:
         fr = self._frame(self.g.cdata[0] * 1e-9, cslew_ns * 1e-9, load)
         rc, r1, H = fr["rc"], fr["r1"], fr["H"]
         cs = cslew_ns * 1e-9
+        ref = {}
 
         def test(wd):
             clk = Wave(0.0).edge(fr["r0"], vdd, fast).edge(fr["f0"], 0.0, fast)
@@ -713,7 +716,8 @@ class Mux:
                 f2 = r2 + H
                 clk.edge(r1, vdd, cs).edge(f1, 0.0, cs).edge(r2, vdd, cs).edge(f2, 0.0, cs)
                 stop = f2 + fr["Lafter"] - rc / 2 if self.sspd else f2 - rc / 2
-                waves["D0"] = Wave(vdd).edge(r1 + H / 2, 0.0, fast)
+                # Z = 1 in c0 and c1; D0 falls at the centre of the low pulse; c2 evaluates 0
+                waves["D0"] = Wave(vdd).edge(f1 + wd / 2, 0.0, fast)
                 if self.sspd:
                     static["S0"] = 1
                 else:
@@ -728,9 +732,16 @@ class Mux:
                 return any(s == 1 for _, s in c), None
             zend = float(np.interp(stop, t, z))
             if self.sspd:
-                c = crossings(t, z, MID * vdd, f1, stop)
-                return (len(c) == 1 and c[0][1] == -1 and zend < LO * vdd), None
-            return zend < LO * vdd, None
+                c = crossings(t, z, MID * vdd, f1 - rc / 2, stop)
+                if not (len(c) == 1 and c[0][1] == -1 and c[0][0] > r2 and zend < LO * vdd):
+                    return False, None
+                d = c[0][0] - r2
+                if "d" not in ref:
+                    ref["d"] = d
+                m = d - (1 + PUSHOUT) * ref["d"]
+                return m <= 0, m
+            c = crossings(t, z, MID * vdd, r2 - rc / 2, stop)
+            return (zend < LO * vdd and not any(s == 1 for _, s in c)), None
 
         s_hi = H if which.startswith("high") else fr["Llow"]
         with Bench(self.dut, self.corner) as bench:
@@ -948,6 +959,7 @@ class Job:
 
     def __init__(self, key, fn, weight=1.0):
         self.key, self.fn, self.weight = key, fn, weight
+        self.tag = None                      # (corner, netlist hash) for the cache
 
 
 def plan(name: str, dut: Dut, corner: str, g: Grids) -> list:
@@ -970,6 +982,8 @@ def plan(name: str, dut: Dut, corner: str, g: Grids) -> list:
         jobs.append(Job((name, "row", i), lambda s=s: m.arc_row(s, g.load), 14 * big))
     for pin in ("S0", "D0"):
         kinds = ["setup_rise", "setup_fall", "hold_rising_fall", "hold_falling_rise"]
+        if m.sspd:
+            kinds.append("hold_falling_fall")
         if not m.sspd and pin == "S0":
             kinds = ["setup_rise", "hold_rising_fall"]
         for k in kinds:
@@ -986,11 +1000,35 @@ def plan(name: str, dut: Dut, corner: str, g: Grids) -> list:
     return jobs
 
 
-def execute(jobs: list, workers: int) -> dict:
+# Development cache (--cache DIR): results keyed by corner, netlist text, job and the
+# version of the bench that made them; bump a version whenever its bench changes.
+KIND_VERSION = {"row": 3, "rowA": 3, "rowB": 3, "cons": 3, "mpw": 3, "caps": 1, "leak": 1, "static": 1}
+
+
+def _cached(job: Job, cache: Path | None):
+    if cache is None or job.tag is None:
+        return job.fn
+    import hashlib
+    import pickle
+    h = hashlib.sha256(repr((job.tag, job.key, KIND_VERSION.get(job.key[1]))).encode()).hexdigest()
+    f = cache / f"{h}.pkl"
+
+    def fn():
+        if f.is_file():
+            return pickle.loads(f.read_bytes())
+        v = job.fn()
+        f.write_bytes(pickle.dumps(v))
+        return v
+    return fn
+
+
+def execute(jobs: list, workers: int, cache: Path | None = None) -> dict:
     PROGRESS.tasks += len(jobs)
     res = {}
+    if cache is not None:
+        cache.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futs = {pool.submit(j.fn): j for j in sorted(jobs, key=lambda j: -j.weight)}
+        futs = {pool.submit(_cached(j, cache)): j for j in sorted(jobs, key=lambda j: -j.weight)}
         for fu in as_completed(futs):
             j = futs[fu]
             try:
@@ -1127,7 +1165,10 @@ def build_cell(name: str, res: dict, g: Grids, dut: Dut, source: str) -> lv.Cell
             ts.append(lv.Timing("CLK", "setup_rising", [ct("rise_constraint", cons(pin, "setup_rise")),
                                                         ct("fall_constraint", cons(pin, "setup_fall"))]))
             ts.append(lv.Timing("CLK", "hold_rising", [ct("fall_constraint", cons(pin, "hold_rising_fall"))]))
-            ts.append(lv.Timing("CLK", "hold_falling", [ct("rise_constraint", cons(pin, "hold_falling_rise"))]))
+            hf = [ct("rise_constraint", cons(pin, "hold_falling_rise"))]
+            if m_sspd:
+                hf.append(ct("fall_constraint", cons(pin, "hold_falling_fall")))
+            ts.append(lv.Timing("CLK", "hold_falling", hf))
         timing[pin[0]] = ts
     for i in range(n):
         for kind_ in ("S", "D"):
@@ -1184,13 +1225,18 @@ def header_comment(corner: str, source: str) -> str:
 
 
 def characterize(corner: str, names: list, duts: dict | None = None, workers: int | None = None,
-                 source: str = "hand schematics") -> lv.Library:
+                 source: str = "hand schematics", cache: Path | None = None) -> lv.Library:
+    import hashlib
     g = grids(corner)
     duts = duts or {}
     jobs = []
     for n in names:
-        jobs += plan(n, duts.get(n) or Dut(n), corner, g)
-    res = execute(jobs, workers or os.cpu_count() or 1)
+        dut = duts.get(n) or Dut(n)
+        tag = (corner, hashlib.sha256(dut.text().encode()).hexdigest(), repr(g.templates))
+        for j in plan(n, dut, corner, g):
+            j.tag = tag
+            jobs.append(j)
+    res = execute(jobs, workers or os.cpu_count() or 1, cache)
     cells = [build_cell(n, res, g, duts.get(n) or Dut(n), source) for n in names]
     lib, vdd, temp = CORNERS[corner]
     return lv.Library(LIB_NAMES[corner], vdd, temp, 1, g.templates, cells,
@@ -1274,6 +1320,7 @@ def main(argv=None):
     ap.add_argument("--extracted", action="store_true", help="characterise Magic-extracted netlists")
     ap.add_argument("--out", default=str(ROOT / "lib"))
     ap.add_argument("--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("--cache", default=None, help="development only: reuse results kept in this folder")
     a = ap.parse_args(argv)
     from ..cells import CELLS
     if a.cells:
@@ -1297,7 +1344,7 @@ def main(argv=None):
         PROGRESS.reset(corner)
         PROGRESS.start()
         t0 = time.time()
-        lib = characterize(corner, names, duts, a.jobs, source)
+        lib = characterize(corner, names, duts, a.jobs, source, Path(a.cache) if a.cache else None)
         PROGRESS.stop()
         dt = time.time() - t0
         path = out / f"{LIB_NAMES[corner]}.lib"

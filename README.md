@@ -2,8 +2,8 @@
 
 A standard-cell library for the IHP SG13G2 open kit, drawn by Python (gdstk) from a
 rule table read from the kit itself, for register-file read ports built from
-static-switching pulse domino (SSPD) multiplexers. This first part holds the
-foundation: the rule table, the row template, the row cells, and strict sign-off.
+static-switching pulse domino (SSPD) multiplexers: the rule table, the row template,
+the row cells, the dynamic read muxes, and strict sign-off.
 
 ## Two commands
 
