@@ -12,7 +12,7 @@ Z is sampled just before CLK falls.  The output drives `fo` kit sg13g2_inv_1 loa
 from __future__ import annotations
 
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -35,7 +35,6 @@ class Bench:
     subckt: str | None = None    # ... its .subckt name and port order (extracted netlists)
     ports: list | None = None
     probes: tuple = ("z", "clk")
-    extra: dict = field(default_factory=dict)
 
     @property
     def sspd(self) -> bool:
