@@ -5,14 +5,38 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all test venv clean
+.PHONY: all test venv clean lib bench size report
 all: $(VENV)/.done
+	$(PY) -m cidra.flow.charlib --from-results
 	$(PY) -m cidra.flow.signoff
+	$(PY) -m cidra.views.datasheet
 	$(PY) -m cidra.checks.pin_access --lef lib/cidra.lef --kit --report reports/pin_access.md | tail -4
 	$(PY) -m cidra.checks.xor | tee reports/xor.md
 
 test: $(VENV)/.done
 	$(PY) -m pytest -q -n $(shell nproc) --dist loadfile tests
+
+# The sizing loop on every mux from lib/sizing_seed.json: rewrites lib/sizing.json and
+# reports/sizing/*.tsv (a few minutes on 8 cores); run `make lib` after it.
+size: $(VENV)/.done
+	$(PY) -m cidra.sizing
+
+# The acceptance study (power against Pout(1), toggle counts): reports/acceptance.md
+# and its plots (a few minutes on 8 cores); needs the equal-UNG sizes of `make size`.
+report: $(VENV)/.done
+	$(PY) -m cidra.study.acceptance
+
+# Characterise every cell from its Magic extraction at both corners (about 40 minutes
+# on 8 cores); rewrites lib/char/*.json, the Liberty, the Verilog and the datasheets.
+lib: $(VENV)/.done
+	$(PY) -m cidra.flow.charlib --report reports/characterization.md
+	$(PY) -m cidra.build >/dev/null
+	$(PY) -m cidra.views.datasheet
+
+# The same characterisation into build/bench (lib/ untouched): wall time, simulations/s.
+bench: $(VENV)/.done
+	$(PY) -m cidra.flow.charlib --out build/bench --report build/bench/characterization.md
+	cat build/bench/characterization.md
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt

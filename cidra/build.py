@@ -9,12 +9,19 @@ from .views.verilog import write_verilog
 ROOT = Path(__file__).resolve().parents[1]
 
 
+def typ_liberty() -> str | None:
+    """The committed typical-corner Liberty (the Verilog's specify delays), if any."""
+    from .flow.charlib import LIB_NAMES
+    p = ROOT / "lib" / f"{LIB_NAMES['typ']}.lib"
+    return p.read_text() if p.is_file() else None
+
+
 def build(build_dir: Path = ROOT / "build", lib_dir: Path = ROOT / "lib") -> dict:
     layouts = build_cells()
     write_library(layouts, build_dir / "gds" / "cidra.gds")
     lib_dir.mkdir(exist_ok=True)
     (lib_dir / "cidra.lef").write_text(write_lef(layouts))
-    (lib_dir / "cidra.v").write_text(write_verilog(layouts))
+    (lib_dir / "cidra.v").write_text(write_verilog(layouts, typ_liberty()))
     if any("mux" in n for n in layouts):
         (ROOT / "reports").mkdir(exist_ok=True)
         (ROOT / "reports" / "area.md").write_text(

@@ -1,4 +1,6 @@
 `timescale 1ns/1ps
+// Specify values: typical-corner Liberty, delays at input slew index 1 and load index 1 of the kit grid,
+// constraints at index (0, 0); use iverilog -gspecify to simulate with them.
 
 // cidra_tap: Well tap: NWell and substrate ties, one per tap pitch of tapless cells
 module cidra_tap ();
@@ -89,23 +91,25 @@ module cidra_dmux8 (Z, CLK, D0, S0, S1, D1, D2, S2, S3, D3, D4, S4, S5, D5, D6, 
   wire [7:0] S = {S7, S6, S5, S4, S3, S2, S1, S0};
   assign Z = CLK & |(S & D);
   specify
-    (CLK => Z) = (0, 0);
-    (D0 => Z) = (0, 0);
-    (S0 => Z) = (0, 0);
-    (S1 => Z) = (0, 0);
-    (D1 => Z) = (0, 0);
-    (D2 => Z) = (0, 0);
-    (S2 => Z) = (0, 0);
-    (S3 => Z) = (0, 0);
-    (D3 => Z) = (0, 0);
-    (D4 => Z) = (0, 0);
-    (S4 => Z) = (0, 0);
-    (S5 => Z) = (0, 0);
-    (D5 => Z) = (0, 0);
-    (D6 => Z) = (0, 0);
-    (S6 => Z) = (0, 0);
-    (S7 => Z) = (0, 0);
-    (D7 => Z) = (0, 0);
+    (CLK => Z) = (0.2002, 0.2441);
+    $width(posedge CLK, 0.1663);
+    $width(negedge CLK, 0.0890);
+    $setuphold(posedge CLK, S0, 0.0000, 0.1219);
+    $setuphold(posedge CLK, D0, 0.0000, 0.1194);
+    $setuphold(posedge CLK, S1, 0.0000, 0.1219);
+    $setuphold(posedge CLK, D1, 0.0000, 0.1194);
+    $setuphold(posedge CLK, S2, 0.0000, 0.1219);
+    $setuphold(posedge CLK, D2, 0.0000, 0.1194);
+    $setuphold(posedge CLK, S3, 0.0000, 0.1219);
+    $setuphold(posedge CLK, D3, 0.0000, 0.1194);
+    $setuphold(posedge CLK, S4, 0.0000, 0.1219);
+    $setuphold(posedge CLK, D4, 0.0000, 0.1194);
+    $setuphold(posedge CLK, S5, 0.0000, 0.1219);
+    $setuphold(posedge CLK, D5, 0.0000, 0.1194);
+    $setuphold(posedge CLK, S6, 0.0000, 0.1219);
+    $setuphold(posedge CLK, D6, 0.0000, 0.1194);
+    $setuphold(posedge CLK, S7, 0.0000, 0.1219);
+    $setuphold(posedge CLK, D7, 0.0000, 0.1194);
   endspecify
 endmodule
 
@@ -149,39 +153,41 @@ module cidra_dmux16 (Z, CLK, D0, S0, S1, D1, D2, S2, S3, D3, D4, S4, S5, D5, D6,
   wire [15:0] S = {S15, S14, S13, S12, S11, S10, S9, S8, S7, S6, S5, S4, S3, S2, S1, S0};
   assign Z = CLK & |(S & D);
   specify
-    (CLK => Z) = (0, 0);
-    (D0 => Z) = (0, 0);
-    (S0 => Z) = (0, 0);
-    (S1 => Z) = (0, 0);
-    (D1 => Z) = (0, 0);
-    (D2 => Z) = (0, 0);
-    (S2 => Z) = (0, 0);
-    (S3 => Z) = (0, 0);
-    (D3 => Z) = (0, 0);
-    (D4 => Z) = (0, 0);
-    (S4 => Z) = (0, 0);
-    (S5 => Z) = (0, 0);
-    (D5 => Z) = (0, 0);
-    (D6 => Z) = (0, 0);
-    (S6 => Z) = (0, 0);
-    (S7 => Z) = (0, 0);
-    (D7 => Z) = (0, 0);
-    (D8 => Z) = (0, 0);
-    (S8 => Z) = (0, 0);
-    (S9 => Z) = (0, 0);
-    (D9 => Z) = (0, 0);
-    (D10 => Z) = (0, 0);
-    (S10 => Z) = (0, 0);
-    (S11 => Z) = (0, 0);
-    (D11 => Z) = (0, 0);
-    (D12 => Z) = (0, 0);
-    (S12 => Z) = (0, 0);
-    (S13 => Z) = (0, 0);
-    (D13 => Z) = (0, 0);
-    (D14 => Z) = (0, 0);
-    (S14 => Z) = (0, 0);
-    (S15 => Z) = (0, 0);
-    (D15 => Z) = (0, 0);
+    (CLK => Z) = (0.2337, 0.2807);
+    $width(posedge CLK, 0.1948);
+    $width(negedge CLK, 0.1158);
+    $setuphold(posedge CLK, S0, 0.0000, 0.1637);
+    $setuphold(posedge CLK, D0, 0.0000, 0.1590);
+    $setuphold(posedge CLK, S1, 0.0000, 0.1637);
+    $setuphold(posedge CLK, D1, 0.0000, 0.1590);
+    $setuphold(posedge CLK, S2, 0.0000, 0.1637);
+    $setuphold(posedge CLK, D2, 0.0000, 0.1590);
+    $setuphold(posedge CLK, S3, 0.0000, 0.1637);
+    $setuphold(posedge CLK, D3, 0.0000, 0.1590);
+    $setuphold(posedge CLK, S4, 0.0000, 0.1637);
+    $setuphold(posedge CLK, D4, 0.0000, 0.1590);
+    $setuphold(posedge CLK, S5, 0.0000, 0.1637);
+    $setuphold(posedge CLK, D5, 0.0000, 0.1590);
+    $setuphold(posedge CLK, S6, 0.0000, 0.1637);
+    $setuphold(posedge CLK, D6, 0.0000, 0.1590);
+    $setuphold(posedge CLK, S7, 0.0000, 0.1637);
+    $setuphold(posedge CLK, D7, 0.0000, 0.1590);
+    $setuphold(posedge CLK, S8, 0.0000, 0.1637);
+    $setuphold(posedge CLK, D8, 0.0000, 0.1590);
+    $setuphold(posedge CLK, S9, 0.0000, 0.1637);
+    $setuphold(posedge CLK, D9, 0.0000, 0.1590);
+    $setuphold(posedge CLK, S10, 0.0000, 0.1637);
+    $setuphold(posedge CLK, D10, 0.0000, 0.1590);
+    $setuphold(posedge CLK, S11, 0.0000, 0.1637);
+    $setuphold(posedge CLK, D11, 0.0000, 0.1590);
+    $setuphold(posedge CLK, S12, 0.0000, 0.1637);
+    $setuphold(posedge CLK, D12, 0.0000, 0.1590);
+    $setuphold(posedge CLK, S13, 0.0000, 0.1637);
+    $setuphold(posedge CLK, D13, 0.0000, 0.1590);
+    $setuphold(posedge CLK, S14, 0.0000, 0.1637);
+    $setuphold(posedge CLK, D14, 0.0000, 0.1590);
+    $setuphold(posedge CLK, S15, 0.0000, 0.1637);
+    $setuphold(posedge CLK, D15, 0.0000, 0.1590);
   endspecify
 endmodule
 
@@ -192,7 +198,15 @@ module cidra_cpg (CLK, DYN1, CLKd, CLKi, PUb);
   output CLKd;
   output CLKi;
   output PUb;
+  reg L;
+  always @(CLK or DYN1) if (!CLK) L = DYN1;
+  assign CLKd = CLK;
+  assign CLKi = CLK & ~L;
+  assign PUb = ~(CLK & ~L);
   specify
+    (CLK => CLKd) = (0.2935, 0.2973);
+    (CLK => CLKi) = (0.4404, 0.2682);
+    (CLK => PUb) = (0.1935, 0.3967);
   endspecify
 endmodule
 
@@ -222,23 +236,25 @@ module cidra_sspd_mux8_x1 (D0, S0, S1, D1, D2, S2, S3, D3, D4, S4, S5, D5, D6, S
   always @(posedge CLK) Z_q <= |(S & D);
   assign Z = Z_q;
   specify
-    (posedge CLK => (Z +: 1'b0)) = (0, 0);
-    $setuphold(posedge CLK, D0, 0, 0);
-    $setuphold(posedge CLK, S0, 0, 0);
-    $setuphold(posedge CLK, S1, 0, 0);
-    $setuphold(posedge CLK, D1, 0, 0);
-    $setuphold(posedge CLK, D2, 0, 0);
-    $setuphold(posedge CLK, S2, 0, 0);
-    $setuphold(posedge CLK, S3, 0, 0);
-    $setuphold(posedge CLK, D3, 0, 0);
-    $setuphold(posedge CLK, D4, 0, 0);
-    $setuphold(posedge CLK, S4, 0, 0);
-    $setuphold(posedge CLK, S5, 0, 0);
-    $setuphold(posedge CLK, D5, 0, 0);
-    $setuphold(posedge CLK, D6, 0, 0);
-    $setuphold(posedge CLK, S6, 0, 0);
-    $setuphold(posedge CLK, S7, 0, 0);
-    $setuphold(posedge CLK, D7, 0, 0);
+    (CLK => Z) = (0.4640, 0.5173);
+    $width(posedge CLK, 0.4513);
+    $width(negedge CLK, 0.0310);
+    $setuphold(posedge CLK, S0, 0.0000, 0.3246);
+    $setuphold(posedge CLK, D0, 0.0000, 0.3201);
+    $setuphold(posedge CLK, S1, 0.0000, 0.3246);
+    $setuphold(posedge CLK, D1, 0.0000, 0.3201);
+    $setuphold(posedge CLK, S2, 0.0000, 0.3246);
+    $setuphold(posedge CLK, D2, 0.0000, 0.3201);
+    $setuphold(posedge CLK, S3, 0.0000, 0.3246);
+    $setuphold(posedge CLK, D3, 0.0000, 0.3201);
+    $setuphold(posedge CLK, S4, 0.0000, 0.3246);
+    $setuphold(posedge CLK, D4, 0.0000, 0.3201);
+    $setuphold(posedge CLK, S5, 0.0000, 0.3246);
+    $setuphold(posedge CLK, D5, 0.0000, 0.3201);
+    $setuphold(posedge CLK, S6, 0.0000, 0.3246);
+    $setuphold(posedge CLK, D6, 0.0000, 0.3201);
+    $setuphold(posedge CLK, S7, 0.0000, 0.3246);
+    $setuphold(posedge CLK, D7, 0.0000, 0.3201);
   endspecify
 endmodule
 
@@ -268,23 +284,25 @@ module cidra_sspd_mux8_x2 (D0, S0, S1, D1, D2, S2, S3, D3, D4, S4, S5, D5, D6, S
   always @(posedge CLK) Z_q <= |(S & D);
   assign Z = Z_q;
   specify
-    (posedge CLK => (Z +: 1'b0)) = (0, 0);
-    $setuphold(posedge CLK, D0, 0, 0);
-    $setuphold(posedge CLK, S0, 0, 0);
-    $setuphold(posedge CLK, S1, 0, 0);
-    $setuphold(posedge CLK, D1, 0, 0);
-    $setuphold(posedge CLK, D2, 0, 0);
-    $setuphold(posedge CLK, S2, 0, 0);
-    $setuphold(posedge CLK, S3, 0, 0);
-    $setuphold(posedge CLK, D3, 0, 0);
-    $setuphold(posedge CLK, D4, 0, 0);
-    $setuphold(posedge CLK, S4, 0, 0);
-    $setuphold(posedge CLK, S5, 0, 0);
-    $setuphold(posedge CLK, D5, 0, 0);
-    $setuphold(posedge CLK, D6, 0, 0);
-    $setuphold(posedge CLK, S6, 0, 0);
-    $setuphold(posedge CLK, S7, 0, 0);
-    $setuphold(posedge CLK, D7, 0, 0);
+    (CLK => Z) = (0.4534, 0.5091);
+    $width(posedge CLK, 0.4584);
+    $width(negedge CLK, 0.0310);
+    $setuphold(posedge CLK, S0, 0.0000, 0.3380);
+    $setuphold(posedge CLK, D0, 0.0000, 0.3306);
+    $setuphold(posedge CLK, S1, 0.0000, 0.3380);
+    $setuphold(posedge CLK, D1, 0.0000, 0.3306);
+    $setuphold(posedge CLK, S2, 0.0000, 0.3380);
+    $setuphold(posedge CLK, D2, 0.0000, 0.3306);
+    $setuphold(posedge CLK, S3, 0.0000, 0.3380);
+    $setuphold(posedge CLK, D3, 0.0000, 0.3306);
+    $setuphold(posedge CLK, S4, 0.0000, 0.3380);
+    $setuphold(posedge CLK, D4, 0.0000, 0.3306);
+    $setuphold(posedge CLK, S5, 0.0000, 0.3380);
+    $setuphold(posedge CLK, D5, 0.0000, 0.3306);
+    $setuphold(posedge CLK, S6, 0.0000, 0.3380);
+    $setuphold(posedge CLK, D6, 0.0000, 0.3306);
+    $setuphold(posedge CLK, S7, 0.0000, 0.3380);
+    $setuphold(posedge CLK, D7, 0.0000, 0.3306);
   endspecify
 endmodule
 
@@ -330,39 +348,41 @@ module cidra_sspd_mux16_x1 (D0, S0, S1, D1, D2, S2, S3, D3, D4, S4, S5, D5, D6, 
   always @(posedge CLK) Z_q <= |(S & D);
   assign Z = Z_q;
   specify
-    (posedge CLK => (Z +: 1'b0)) = (0, 0);
-    $setuphold(posedge CLK, D0, 0, 0);
-    $setuphold(posedge CLK, S0, 0, 0);
-    $setuphold(posedge CLK, S1, 0, 0);
-    $setuphold(posedge CLK, D1, 0, 0);
-    $setuphold(posedge CLK, D2, 0, 0);
-    $setuphold(posedge CLK, S2, 0, 0);
-    $setuphold(posedge CLK, S3, 0, 0);
-    $setuphold(posedge CLK, D3, 0, 0);
-    $setuphold(posedge CLK, D4, 0, 0);
-    $setuphold(posedge CLK, S4, 0, 0);
-    $setuphold(posedge CLK, S5, 0, 0);
-    $setuphold(posedge CLK, D5, 0, 0);
-    $setuphold(posedge CLK, D6, 0, 0);
-    $setuphold(posedge CLK, S6, 0, 0);
-    $setuphold(posedge CLK, S7, 0, 0);
-    $setuphold(posedge CLK, D7, 0, 0);
-    $setuphold(posedge CLK, D8, 0, 0);
-    $setuphold(posedge CLK, S8, 0, 0);
-    $setuphold(posedge CLK, S9, 0, 0);
-    $setuphold(posedge CLK, D9, 0, 0);
-    $setuphold(posedge CLK, D10, 0, 0);
-    $setuphold(posedge CLK, S10, 0, 0);
-    $setuphold(posedge CLK, S11, 0, 0);
-    $setuphold(posedge CLK, D11, 0, 0);
-    $setuphold(posedge CLK, D12, 0, 0);
-    $setuphold(posedge CLK, S12, 0, 0);
-    $setuphold(posedge CLK, S13, 0, 0);
-    $setuphold(posedge CLK, D13, 0, 0);
-    $setuphold(posedge CLK, D14, 0, 0);
-    $setuphold(posedge CLK, S14, 0, 0);
-    $setuphold(posedge CLK, S15, 0, 0);
-    $setuphold(posedge CLK, D15, 0, 0);
+    (CLK => Z) = (0.4649, 0.5553);
+    $width(posedge CLK, 0.5011);
+    $width(negedge CLK, 0.0310);
+    $setuphold(posedge CLK, S0, 0.0000, 0.3174);
+    $setuphold(posedge CLK, D0, 0.0000, 0.3105);
+    $setuphold(posedge CLK, S1, 0.0000, 0.3174);
+    $setuphold(posedge CLK, D1, 0.0000, 0.3105);
+    $setuphold(posedge CLK, S2, 0.0000, 0.3174);
+    $setuphold(posedge CLK, D2, 0.0000, 0.3105);
+    $setuphold(posedge CLK, S3, 0.0000, 0.3174);
+    $setuphold(posedge CLK, D3, 0.0000, 0.3105);
+    $setuphold(posedge CLK, S4, 0.0000, 0.3174);
+    $setuphold(posedge CLK, D4, 0.0000, 0.3105);
+    $setuphold(posedge CLK, S5, 0.0000, 0.3174);
+    $setuphold(posedge CLK, D5, 0.0000, 0.3105);
+    $setuphold(posedge CLK, S6, 0.0000, 0.3174);
+    $setuphold(posedge CLK, D6, 0.0000, 0.3105);
+    $setuphold(posedge CLK, S7, 0.0000, 0.3174);
+    $setuphold(posedge CLK, D7, 0.0000, 0.3105);
+    $setuphold(posedge CLK, S8, 0.0000, 0.3174);
+    $setuphold(posedge CLK, D8, 0.0000, 0.3105);
+    $setuphold(posedge CLK, S9, 0.0000, 0.3174);
+    $setuphold(posedge CLK, D9, 0.0000, 0.3105);
+    $setuphold(posedge CLK, S10, 0.0000, 0.3174);
+    $setuphold(posedge CLK, D10, 0.0000, 0.3105);
+    $setuphold(posedge CLK, S11, 0.0000, 0.3174);
+    $setuphold(posedge CLK, D11, 0.0000, 0.3105);
+    $setuphold(posedge CLK, S12, 0.0000, 0.3174);
+    $setuphold(posedge CLK, D12, 0.0000, 0.3105);
+    $setuphold(posedge CLK, S13, 0.0000, 0.3174);
+    $setuphold(posedge CLK, D13, 0.0000, 0.3105);
+    $setuphold(posedge CLK, S14, 0.0000, 0.3174);
+    $setuphold(posedge CLK, D14, 0.0000, 0.3105);
+    $setuphold(posedge CLK, S15, 0.0000, 0.3174);
+    $setuphold(posedge CLK, D15, 0.0000, 0.3105);
   endspecify
 endmodule
 
@@ -408,38 +428,40 @@ module cidra_sspd_mux16_x2 (D0, S0, S1, D1, D2, S2, S3, D3, D4, S4, S5, D5, D6, 
   always @(posedge CLK) Z_q <= |(S & D);
   assign Z = Z_q;
   specify
-    (posedge CLK => (Z +: 1'b0)) = (0, 0);
-    $setuphold(posedge CLK, D0, 0, 0);
-    $setuphold(posedge CLK, S0, 0, 0);
-    $setuphold(posedge CLK, S1, 0, 0);
-    $setuphold(posedge CLK, D1, 0, 0);
-    $setuphold(posedge CLK, D2, 0, 0);
-    $setuphold(posedge CLK, S2, 0, 0);
-    $setuphold(posedge CLK, S3, 0, 0);
-    $setuphold(posedge CLK, D3, 0, 0);
-    $setuphold(posedge CLK, D4, 0, 0);
-    $setuphold(posedge CLK, S4, 0, 0);
-    $setuphold(posedge CLK, S5, 0, 0);
-    $setuphold(posedge CLK, D5, 0, 0);
-    $setuphold(posedge CLK, D6, 0, 0);
-    $setuphold(posedge CLK, S6, 0, 0);
-    $setuphold(posedge CLK, S7, 0, 0);
-    $setuphold(posedge CLK, D7, 0, 0);
-    $setuphold(posedge CLK, D8, 0, 0);
-    $setuphold(posedge CLK, S8, 0, 0);
-    $setuphold(posedge CLK, S9, 0, 0);
-    $setuphold(posedge CLK, D9, 0, 0);
-    $setuphold(posedge CLK, D10, 0, 0);
-    $setuphold(posedge CLK, S10, 0, 0);
-    $setuphold(posedge CLK, S11, 0, 0);
-    $setuphold(posedge CLK, D11, 0, 0);
-    $setuphold(posedge CLK, D12, 0, 0);
-    $setuphold(posedge CLK, S12, 0, 0);
-    $setuphold(posedge CLK, S13, 0, 0);
-    $setuphold(posedge CLK, D13, 0, 0);
-    $setuphold(posedge CLK, D14, 0, 0);
-    $setuphold(posedge CLK, S14, 0, 0);
-    $setuphold(posedge CLK, S15, 0, 0);
-    $setuphold(posedge CLK, D15, 0, 0);
+    (CLK => Z) = (0.4522, 0.5402);
+    $width(posedge CLK, 0.4976);
+    $width(negedge CLK, 0.0310);
+    $setuphold(posedge CLK, S0, 0.0000, 0.3239);
+    $setuphold(posedge CLK, D0, 0.0000, 0.3178);
+    $setuphold(posedge CLK, S1, 0.0000, 0.3239);
+    $setuphold(posedge CLK, D1, 0.0000, 0.3178);
+    $setuphold(posedge CLK, S2, 0.0000, 0.3239);
+    $setuphold(posedge CLK, D2, 0.0000, 0.3178);
+    $setuphold(posedge CLK, S3, 0.0000, 0.3239);
+    $setuphold(posedge CLK, D3, 0.0000, 0.3178);
+    $setuphold(posedge CLK, S4, 0.0000, 0.3239);
+    $setuphold(posedge CLK, D4, 0.0000, 0.3178);
+    $setuphold(posedge CLK, S5, 0.0000, 0.3239);
+    $setuphold(posedge CLK, D5, 0.0000, 0.3178);
+    $setuphold(posedge CLK, S6, 0.0000, 0.3239);
+    $setuphold(posedge CLK, D6, 0.0000, 0.3178);
+    $setuphold(posedge CLK, S7, 0.0000, 0.3239);
+    $setuphold(posedge CLK, D7, 0.0000, 0.3178);
+    $setuphold(posedge CLK, S8, 0.0000, 0.3239);
+    $setuphold(posedge CLK, D8, 0.0000, 0.3178);
+    $setuphold(posedge CLK, S9, 0.0000, 0.3239);
+    $setuphold(posedge CLK, D9, 0.0000, 0.3178);
+    $setuphold(posedge CLK, S10, 0.0000, 0.3239);
+    $setuphold(posedge CLK, D10, 0.0000, 0.3178);
+    $setuphold(posedge CLK, S11, 0.0000, 0.3239);
+    $setuphold(posedge CLK, D11, 0.0000, 0.3178);
+    $setuphold(posedge CLK, S12, 0.0000, 0.3239);
+    $setuphold(posedge CLK, D12, 0.0000, 0.3178);
+    $setuphold(posedge CLK, S13, 0.0000, 0.3239);
+    $setuphold(posedge CLK, D13, 0.0000, 0.3178);
+    $setuphold(posedge CLK, S14, 0.0000, 0.3239);
+    $setuphold(posedge CLK, D14, 0.0000, 0.3178);
+    $setuphold(posedge CLK, S15, 0.0000, 0.3239);
+    $setuphold(posedge CLK, D15, 0.0000, 0.3178);
   endspecify
 endmodule

@@ -1,57 +1,58 @@
-"""The dynamic cells after Magic extraction (C), in their tap row, at typ and slow:
-the same cycle benches as before layout, compared with the Verilog model in Icarus,
-and the CPG's conditional pulse."""
-from concurrent.futures import ThreadPoolExecutor
+"""The dynamic cells after Magic extraction (C), in their tap row, at typ and slow,
+against their Verilog models in Icarus: the muxes on the cycle benches (every select
+with data 0 and 1), the CPG on a DYN1 sequence sampled at the end of every CLK phase.
+Planted faults caught by the same comparison: an inner node cut (legs 0 and 1 off the
+dynamic node) and the CPG's DYN1 feedback cut."""
+import tempfile
+from pathlib import Path
 
 import pytest
 
 from cidra.cells import CELLS
-from cidra.flow.dynsim import Bench, exhaustive_cycles, simulate, z_at_end_of_evaluate
-from cidra.flow.vsim import verilog_samples
+from cidra.checks.faults import leg_cut
+from cidra.flow.dynsim import Bench, cpg_samples, exhaustive_cycles, simulate, z_at_end_of_evaluate
 from cidra.flow.extract import extract_cell
+from cidra.flow.vsim import cpg_verilog_samples, verilog_samples
 
 MUXES = [n for n in CELLS if "mux" in n]
+DYN1_SEQUENCE = [0, 1, 1, 0, 0, 1, 0, 1]     # every transition, and each level held
 
 
-@pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
-    work = tmp_path_factory.mktemp("pex")
-    layouts = {n: CELLS[n].build() for n in [*MUXES, "cidra_tap", "cidra_decap_4"]}
-    with ThreadPoolExecutor() as pool:
-        jobs = {n: pool.submit(extract_cell, layouts[n], layouts, work / n) for n in MUXES}
-        return {n: j.result() for n, j in jobs.items()}
+def _inputs(name):
+    return int(name.split("mux")[1].split("_")[0])
+
+
+def _mux_matches(name, corner, ext, cycles=None):
+    text, top, ports = ext
+    n = _inputs(name)
+    b = Bench(name, n, cycles or exhaustive_cycles(n), corner=corner, netlist=text, subckt=top, ports=ports)
+    return z_at_end_of_evaluate(simulate(b)) == verilog_samples(name, n, b.cycles)
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 @pytest.mark.parametrize("name", MUXES)
-def test_extracted_function(extracted, name, corner):
-    text, top, ports = extracted[name]
-    n = int(name.split("mux")[1].split("_")[0])
-    b = Bench(name, n, exhaustive_cycles(n), corner=corner, netlist=text, subckt=top, ports=ports)
-    assert z_at_end_of_evaluate(simulate(b)) == verilog_samples(name, n, b.cycles)
+def test_extracted_mux_matches_verilog(extracted, name, corner):
+    assert _mux_matches(name, corner, extracted(name))
 
 
-def _cpg_extracted(tmp_path, cut_feedback=False):
-    from cidra.cells.cpg import cpg
-    layouts = {n: CELLS[n].build() for n in ("cidra_tap", "cidra_decap_4")}
-    return extract_cell(cpg(cut_feedback=cut_feedback), layouts, tmp_path)
-
-
-@pytest.mark.skipif("cidra_cpg" not in CELLS, reason="cidra_cpg not registered")
 @pytest.mark.parametrize("corner", ["typ", "slow"])
-def test_extracted_cpg(tmp_path, corner):
-    from cidra.flow.dynsim import cpg_pulses
-    text, top, ports = _cpg_extracted(tmp_path)
-    assert cpg_pulses(False, corner, netlist=text, subckt=top, ports=ports) == 4
-    assert cpg_pulses(True, corner, netlist=text, subckt=top, ports=ports) == 0
+def test_extracted_cpg_matches_verilog(extracted, corner):
+    assert cpg_samples(DYN1_SEQUENCE, corner, *extracted("cidra_cpg")) == cpg_verilog_samples(DYN1_SEQUENCE)
 
 
-@pytest.mark.skipif("cidra_cpg" not in CELLS, reason="cidra_cpg not registered")
-def test_cut_feedback_caught_by_simulation(tmp_path):
-    """Planted fault: the DYN1 feedback into the CPG cut; the extracted cell no longer
-    pulses exactly when DYN1 was low."""
-    from cidra.flow.dynsim import cpg_pulses
-    text, top, ports = _cpg_extracted(tmp_path, cut_feedback=True)
-    got = (cpg_pulses(False, netlist=text, subckt=top, ports=ports),
-           cpg_pulses(True, netlist=text, subckt=top, ports=ports))
-    assert got != (4, 0)
+def _helpers():
+    return {n: CELLS[n].build() for n in ("cidra_tap", "cidra_decap_4")}
+
+
+@pytest.mark.parametrize("name", ["cidra_dmux8", "cidra_sspd_mux8_x1"])
+def test_planted_leg_cut_caught(name):
+    """Inner node cut: the extracted mux with legs 0 and 1 off its dynamic node."""
+    ext = extract_cell(leg_cut(name), _helpers(), Path(tempfile.mkdtemp(prefix="leg_cut_")))
+    assert not _mux_matches(name, "typ", ext, exhaustive_cycles(_inputs(name))[:8])
+
+
+def test_planted_cpg_feedback_cut_caught():
+    """The DYN1 feedback into the CPG cut: the extracted cell no longer follows its model."""
+    from cidra.cells.cpg import cpg
+    ext = extract_cell(cpg(cut_feedback=True), _helpers(), Path(tempfile.mkdtemp(prefix="cpg_cut_")))
+    assert cpg_samples(DYN1_SEQUENCE, "typ", *ext) != cpg_verilog_samples(DYN1_SEQUENCE)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from cidra.build import build
+from cidra.build import build, typ_liberty
 from cidra.cells import CELLS
 from cidra.flow.signoff import signoff
 from cidra.views.lef import lef_vs_layout, write_lef
@@ -41,7 +41,7 @@ def test_lvs_match(built, name):
 def test_committed_views_are_regenerated(built):
     layouts, _, tmp = built
     assert (LIB / "cidra.lef").read_text() == write_lef(layouts), "lib/cidra.lef is stale: run make"
-    assert (LIB / "cidra.v").read_text() == write_verilog(layouts), "lib/cidra.v is stale: run make"
+    assert (LIB / "cidra.v").read_text() == write_verilog(layouts, typ_liberty()), "lib/cidra.v is stale: run make"
 
 
 def test_lef_matches_layout(built):

@@ -20,6 +20,7 @@ class CellSpec:
                              # S and D name the buses {S<n-1>..S0}, {D<n-1>..D0}
     description: str
     clock: str = ""          # outputs are stored on this clock's rising edge (SSPD)
+    behaviour: str = ""      # Verilog body used instead of `function` (state beyond a flop)
 
 
 def _specs():
@@ -42,8 +43,12 @@ def _specs():
         yield CellSpec(f"cidra_dmux{n}", getattr(domino, f"dmux{n}"), "CORE", "logic",
                        {"Z": "CLK & |(S & D)"},
                        f"Footless domino {n}:1 read mux (reference); Z = 0 while CLK is low")
-    yield CellSpec("cidra_cpg", cpg.cpg, "CORE", "logic", {},
-                   "Conditional pulse generator of the SSPD muxes: PUb pulses only if DYN1 was low")
+    yield CellSpec("cidra_cpg", cpg.cpg, "CORE", "logic",
+                   {"CLKd": "CLK", "CLKi": "CLK & ~L", "PUb": "~(CLK & ~L)"},
+                   "Conditional pulse generator of the SSPD muxes: PUb pulses only if DYN1 was low",
+                   # L: the transmission-gate latch, transparent while CLK is low
+                   behaviour="  reg L;\n  always @(CLK or DYN1) if (!CLK) L = DYN1;\n"
+                             "  assign CLKd = CLK;\n  assign CLKi = CLK & ~L;\n  assign PUb = ~(CLK & ~L);")
     for n in (8, 16):
         for d in (1, 2):
             yield CellSpec(f"cidra_sspd_mux{n}_x{d}", lambda n=n, d=d: sspd.sspd_mux(n, d),

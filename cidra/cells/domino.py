@@ -105,9 +105,10 @@ def _head(c: CellLayout, sz: dict, x_left: float, draw=True, seam=None) -> float
     return seam
 
 
-def dmux(n: int):
+def dmux(n: int, sz: dict | None = None):
+    """Footless n:1 mux; device sizes from the sizing table unless `sz` is given."""
     name = f"cidra_dmux{n}"
-    sz = sizes(name)
+    sz = sz or sizes(name)
     probe = CellLayout(name, 1)
     t = probe.t
     hw = head_width(probe, sz)
@@ -119,6 +120,8 @@ def dmux(n: int):
     _head(c, sz, 0.0, seam=seam)
     legs = draw_legs(c, seam, n, sz["wleg"], "DYN")
     assert seam + legs["width"] <= c.width + 1e-6
+    # net name (no pin) so that an extraction can be probed at the dynamic node
+    c.label("Metal1_text", "DYN", round(seam + legs["width"] / 2, 4), round(sum(legs["strip"]) / 2, 4))
     c.devices = dict(sz, seam=seam, legs=legs)
     return c
 

@@ -6,6 +6,9 @@ check must fail.  The tests run every fault and expect it caught.
   tie_swap         tie cell with its HI and LO labels exchanged (LVS)
   spare_swap       spare cell with the NAND2 and NOR2 input straps exchanged (LVS)
   lef_pin_moved    a LEF pin RECT shifted off its Metal1 (LEF-vs-layout)
+  leg_cut          the Metal1 riser from the first legs' shared drain column to the
+                   dynamic-node strip removed: legs 0 and 1 float (extracted simulation
+                   against the Verilog model, tests/test_postlayout.py)
   cpg_feedback_cut / sspd_feedback_cut
                    the DYN1 feedback into the pulse generator cut (LVS; the extracted
                    CPG is also simulated, tests/test_postlayout.py)
@@ -84,3 +87,18 @@ def lef_pin_moved(lef: str, macro: str, pin: str, dx: float = 0.0, dy: float = -
     x0, y0, x1, y1 = (float(v) for v in m.group(2).split())
     moved = f"{x0 + dx:g} {y0 + dy:g} {x1 + dx:g} {y1 + dy:g}"
     return lef[:m.start(2)] + moved + lef[m.end(2):]
+
+
+def leg_cut(name="cidra_dmux8"):
+    """Cut an inner node: remove the riser that joins legs 0 and 1 to the dynamic node."""
+    from ..cells.legs import dyn_strip_y
+    lay = CELLS[name].build()
+    y0, _ = dyn_strip_y(lay)
+    a = lay.t.rules["Cnt_a"]
+    risers = [p for p in _layer_polys(lay, "Metal1")
+              if abs(p.bounding_box()[1][1] - y0) < 1e-6
+              and abs(p.bounding_box()[1][0] - p.bounding_box()[0][0] - a) < 1e-6]
+    if not risers:
+        raise ValueError(f"{name}: no riser to the dynamic-node strip found")
+    lay.cell.remove(min(risers, key=lambda p: p.bounding_box()[0][0]))
+    return lay

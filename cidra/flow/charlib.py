@@ -51,7 +51,7 @@ _trapz = getattr(np, "trapezoid", None) or np.trapz
 from .. import schematic
 from ..tech import pdk_dir
 from ..views import liberty as lv
-from .spice import CORNERS, SpiceError, header, instance, run
+from .spice import CORNERS, OMP_ENV, SpiceError, header, instance, run
 
 ROOT = Path(__file__).resolve().parents[2]
 LIB_NAMES = {"typ": "cidra_typ_1p20V_25C", "slow": "cidra_slow_1p08V_125C"}
@@ -224,7 +224,7 @@ class Session:
         self.dir = Path(tempfile.mkdtemp(prefix="charlib_"))
         shutil.copy(init, self.dir / ".spiceinit")
         (self.dir / "deck.sp").write_text(deck)
-        env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        env = dict(os.environ, PDK="ihp-sg13g2", **OMP_ENV)
         self.timeout = timeout
         self.p = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=self.dir, env=env, text=True,
                                   stdin=subprocess.PIPE, stdout=subprocess.PIPE,
@@ -314,10 +314,22 @@ class Bench:
             for p, c in loads.items():
                 cmds.append(f"alter cl{_net(p)} = {max(c, 1e-9) * 1e-12:.6e}")
         vec = " ".join([f"v({_net(p)})" for p in probes] + ["i(VDD)"] + [f"i(V{_net(p)})" for p in currents])
-        f = self.session.dir / "waves.txt"
-        f.unlink(missing_ok=True)
-        cmds += [f"tran {tstep:.4e} {stop:.6e} 0 {tstep:.4e}", f"wrdata waves.txt {vec}", "destroy all"]
-        self.session.cmd(cmds)
+        for attempt in range(3):
+            f = self.session.dir / "waves.txt"
+            f.unlink(missing_ok=True)
+            try:
+                self.session.cmd(cmds + [f"tran {tstep:.4e} {stop:.6e} 0 {tstep:.4e}",
+                                         f"wrdata waves.txt {vec}", "destroy all"])
+                break
+            except SpiceError as e:
+                # ngspice sometimes stops with "timestep too small" on its last step; a
+                # fresh process with a smaller step cap (and a stop 1 ps later) runs through
+                if "timestep too small" not in str(e).lower() or attempt == 2:
+                    raise
+                self.close()
+                self.session = Session(self._deck(waves, static, loads, vdd, head))
+                self.key, cmds = key, []
+                tstep, stop = tstep * 0.5, stop + 1e-12
         PROGRESS.sim()
         if not f.is_file():
             raise SpiceError(f"{self.dut.cell}: the transient wrote no data")
@@ -510,6 +522,8 @@ class Mux:
         h0 = self._settle(load_pf) * scale + fast
         r, f_ = [h0], [2 * h0]
         clk = Wave(0.0).edge(r[0], vdd, fast).edge(f_[0], 0.0, fast)
+        # SSPD: c1 Z rises, c2 Z falls (right after the rise: the slower history), c3 Z
+        # stays 0; footless: c1 Z rises (and falls in precharge), c2 Z stays 0
         ncyc = 3 if self.sspd else 2
         data = [0, 1, 0, 0] if self.sspd else [0, 1, 0]
         t = f_[0]
@@ -539,9 +553,10 @@ class Mux:
         if self.sspd:
             er = edge_after(t, z, vdd, st(1), sf(1), +1)
             ef = edge_after(t, z, vdd, st(2), sf(2), -1)
-            if er is None or ef is None or abs(z[-1]) > 0.1 * vdd:
+            held = crossings(t, z, MID * vdd, sf(1), st(2))
+            if er is None or ef is None or held or abs(z[-1]) > 0.1 * vdd:
                 raise _Unsettled()
-            clk_r, clk_f = e(st(3), sf(3)), e(sf(3), stop)
+            clk_r, clk_f = e(st(3), sf(3)), e(sf(3), stop)           # Z stays 0
             out["rise"] = ((er[0] - r[1]) * 1e9, er[1] * 1e9)
             out["fall"] = ((ef[0] - r[2]) * 1e9, ef[1] * 1e9)
             out["rise_power"] = e(st(1), sf(1)) - clk_r - cv2
@@ -971,15 +986,18 @@ def plan(name: str, dut: Dut, corner: str, g: Grids) -> list:
     if kind == "cpg":
         c = Cpg(dut, corner, g)
         for i, s in enumerate(g.slew):
-            jobs.append(Job((name, "rowA", i), lambda s=s: c.arc_row(s, g.load, ("CLKd", "PUb")), 7))
-            jobs.append(Job((name, "rowB", i), lambda s=s: c.arc_row(s, g.load, ("CLKi",)), 7))
+            w = 7 * (1 + s / 0.6)
+            jobs.append(Job((name, "rowA", i), lambda s=s: c.arc_row(s, g.load, ("CLKd", "PUb")), w))
+            jobs.append(Job((name, "rowB", i), lambda s=s: c.arc_row(s, g.load, ("CLKi",)), w))
         jobs.append(Job((name, "caps"), c.caps, 1))
         jobs.append(Job((name, "leak"), c.leakage, 1))
         return jobs
     m = Mux(dut, corner, g)
-    big = m.n / 8
+    # weights: rough simulated time (ns) x runs x circuit size, to start the long jobs first
+    big = (1 + m.n / 8) / 2
     for i, s in enumerate(g.slew):
-        jobs.append(Job((name, "row", i), lambda s=s: m.arc_row(s, g.load), 14 * big))
+        w = big * sum(3 * (2 + s / 0.6 + 12 * l) for l in g.load)
+        jobs.append(Job((name, "row", i), lambda s=s: m.arc_row(s, g.load), w))
     for pin in ("S0", "D0"):
         kinds = ["setup_rise", "setup_fall", "hold_rising_fall", "hold_falling_rise"]
         if m.sspd:
@@ -990,11 +1008,13 @@ def plan(name: str, dut: Dut, corner: str, g: Grids) -> list:
             for i, ds in enumerate(g.cdata):
                 for j, cs in enumerate(g.cclk):
                     jobs.append(Job((name, "cons", pin, k, i, j),
-                                    lambda k=k, pin=pin, ds=ds, cs=cs: m.constraint(k, pin, ds, cs), 8 * big))
+                                    lambda k=k, pin=pin, ds=ds, cs=cs: m.constraint(k, pin, ds, cs),
+                                    big * 8 * (4 + 2.5 * (ds + cs) / 0.6)))
     whiches = ["high_rise", "high_fall", "low"] if m.sspd else ["high_rise", "low"]
     for wch in whiches:
         for i, cs in enumerate(g.mpw):
-            jobs.append(Job((name, "mpw", wch, i), lambda wch=wch, cs=cs: m.mpw(wch, cs), 8 * big))
+            jobs.append(Job((name, "mpw", wch, i), lambda wch=wch, cs=cs: m.mpw(wch, cs),
+                            big * 6 * (4 + 2.5 * cs / 0.6)))
     jobs.append(Job((name, "caps"), m.caps, 1))
     jobs.append(Job((name, "leak"), m.leakage, 1))
     return jobs
@@ -1002,7 +1022,7 @@ def plan(name: str, dut: Dut, corner: str, g: Grids) -> list:
 
 # Development cache (--cache DIR): results keyed by corner, netlist text, job and the
 # version of the bench that made them; bump a version whenever its bench changes.
-KIND_VERSION = {"row": 3, "rowA": 3, "rowB": 3, "cons": 3, "mpw": 3, "caps": 1, "leak": 1, "static": 1}
+KIND_VERSION = {"row": 5, "rowA": 3, "rowB": 3, "cons": 3, "mpw": 3, "caps": 1, "leak": 1, "static": 1}
 
 
 def _cached(job: Job, cache: Path | None):
@@ -1094,8 +1114,11 @@ def build_cell(name: str, res: dict, g: Grids, dut: Dut, source: str) -> lv.Cell
                 cell.pins.append(lv.Pin(p, "output", {"function": fn}))
             else:
                 cell.pins.append(lv.Pin(p, "input", _cap_attrs(r["caps"][p], g)))
-        cell.comment = f"{name}: no timing arcs ({'constant outputs' if cell.pins else 'no signal pins'}); " \
-                       f"leakage and pin capacitance from ngspice ({source})"
+        what = ("constant outputs" if any(p.direction == "output" for p in cell.pins)
+                else "input only" if cell.pins else "no signal pins")
+        cell.comment = f"{name}: no timing arcs ({what}); leakage" + \
+            (" and pin capacitance" if any(p.direction == "input" for p in cell.pins) else "") + \
+            f" from ngspice ({source})"
         return cell
     if kind == "cpg":
         cell.flags = {"dont_touch": True, "dont_use": True}
@@ -1193,18 +1216,24 @@ def build_cell(name: str, res: dict, g: Grids, dut: Dut, source: str) -> lv.Cell
     cell.pins.append(z)
     if m_sspd:
         desc = ("SSPD: Z = OR(Si & Di) evaluated at CLK rising and held (static-like); CLK->Z "
-                "rising_edge arc for Z rise and fall")
+                "rising_edge arc for Z rise and fall. The cell is transparent while CLK is high in "
+                "both directions (a late rising S/D discharges DYN1; with Z = 1 the pull-up pulse "
+                "lasts until CLK falls, so a late falling S/D lets DYN1 rise): hold_falling rise and "
+                "fall constraints. While CLK is high and Z = 1 is held, the pulse PUb fights the "
+                "selected leg for the whole high phase: that static current is in leakage_power "
+                "when CLK&Z (DC operating point), not in the CLK pin's energy (measured with Z = 0)")
     else:
         desc = ("footless domino: Z = OR(Si & Di) during CLK high, 0 in precharge; CLK->Z rising_edge "
                 "(Z rise) and falling_edge (precharge, Z fall); S is a clocked word line: the "
                 "characterisation drives it rising with CLK (50 % to 50 %, zero skew) and the timing "
                 "contract (S low whenever CLK is low) is not a Liberty check")
     cell.comment = (f"{name} ({source}): {desc}. Constraints measured on leg 0 (S0, D0) and given to "
-                    "every leg. setup_rising / hold_rising (data falling) / hold_falling (data rising: "
-                    "the cell is transparent while CLK is high, so a rising select or data must wait "
-                    "for CLK to fall) measured at a load of "
-                    f"{g.load[1]} pF. min_pulse_width: high = Z makes its evaluation, low = the next "
-                    "evaluation after a discharge is correct." + leak_note)
+                    "every leg, measured at a load of "
+                    f"{g.load[1]} pF: setup_rising (rise/fall), hold_rising (data falling after the "
+                    "evaluation), hold_falling (data changing after CLK falls). min_pulse_width: high "
+                    "= Z makes its evaluation; low = a data change at the centre of the low pulse is "
+                    "evaluated correctly at the next rise (SSPD: within 1.10 x the delay); where even "
+                    "a triangular full-swing pulse passes, the value is the ramp time slew/0.6." + leak_note)
     return cell
 
 
@@ -1224,8 +1253,9 @@ def header_comment(corner: str, source: str) -> str:
     ])
 
 
-def characterize(corner: str, names: list, duts: dict | None = None, workers: int | None = None,
-                 source: str = "hand schematics", cache: Path | None = None) -> lv.Library:
+def measure(corner: str, names: list, duts: dict | None = None, workers: int | None = None,
+            cache: Path | None = None) -> dict:
+    """Run every simulation of `names` at `corner`: {result key: value}."""
     import hashlib
     g = grids(corner)
     duts = duts or {}
@@ -1236,12 +1266,65 @@ def characterize(corner: str, names: list, duts: dict | None = None, workers: in
         for j in plan(n, dut, corner, g):
             j.tag = tag
             jobs.append(j)
-    res = execute(jobs, workers or os.cpu_count() or 1, cache)
-    cells = [build_cell(n, res, g, duts.get(n) or Dut(n), source) for n in names]
+    return execute(jobs, workers or os.cpu_count() or 1, cache)
+
+
+def assemble(corner: str, names: list, res: dict, pins: dict, source: str) -> lv.Library:
+    """The Liberty of `names` from measured results (pins: cell -> signal pin list)."""
+    g = grids(corner)
+    cells = [build_cell(n, res, g, Dut(n, ports=pins[n] + ["VDD", "VSS"]), source) for n in names]
     lib, vdd, temp = CORNERS[corner]
     return lv.Library(LIB_NAMES[corner], vdd, temp, 1, g.templates, cells,
                       comment=header_comment(corner, source),
                       slew_lower=LO * 100, slew_upper=HI * 100, delay_threshold=MID * 100)
+
+
+def characterize(corner: str, names: list, duts: dict | None = None, workers: int | None = None,
+                 source: str = "hand schematics", cache: Path | None = None) -> lv.Library:
+    duts = duts or {}
+    res = measure(corner, names, duts, workers, cache)
+    return assemble(corner, names, res, {n: (duts.get(n) or Dut(n)).pins() for n in names}, source)
+
+# ------------------------------------------------------------------ measured results on disk
+# lib/char/<library>.json keeps every number the Liberty is made of, so that the
+# Liberty (and datasheets) can be rebuilt and compared without re-running ngspice.
+
+
+def save_results(path: Path, names: list, res: dict, pins: dict, source: str):
+    """Write (or merge into) a results file: cells in `names` replace their old entries."""
+    old = load_results(path) if path.is_file() else {"source": source, "cells": {}, "pins": {}, "res": {}}
+    if old["source"] != source:
+        old = {"source": source, "cells": {}, "pins": {}, "res": {}}
+    keep = {k: v for k, v in old["res"].items() if k[0] not in names}
+    keep.update(res)
+    cells = [n for n in old["cells"] if n not in names] + list(names)
+    data = {"source": source, "cells": cells, "pins": {**old["pins"], **pins},
+            "res": [[list(k), v] for k, v in sorted(keep.items(), key=lambda kv: repr(kv[0]))]}
+    import json
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=0, sort_keys=True) + "\n")
+
+
+def load_results(path: Path) -> dict:
+    import json
+    if not path.is_file():
+        raise CharError(f"results file not found: {path} (run python -m cidra.flow.charlib)")
+    data = json.loads(path.read_text())
+    data["res"] = {tuple(k): v for k, v in data["res"]}
+    return data
+
+
+def results_path(lib_dir: Path, corner: str) -> Path:
+    return Path(lib_dir) / "char" / f"{LIB_NAMES[corner]}.json"
+
+
+def liberty_from_results(lib_dir: Path, corner: str, order: list | None = None) -> str:
+    """The Liberty text rebuilt from lib/char/<library>.json (cells in `order`, default
+    the registered cells that have results)."""
+    from ..cells import CELLS
+    d = load_results(results_path(lib_dir, corner))
+    names = [n for n in (order or list(CELLS)) if n in d["cells"]]
+    return lv.write_liberty(assemble(corner, names, d["res"], d["pins"], d["source"]))
 
 
 def candidates() -> list:
@@ -1254,7 +1337,7 @@ def candidates() -> list:
 def extracted_duts(names: list, work: Path) -> dict:
     from ..cells import CELLS
     from .extract import extract_cell
-    need = [n for n in names if n in CELLS and schematic.ports(n) != ["VDD", "VSS"]]
+    need = [n for n in names if n in CELLS and CELLS[n].kind == "logic"]    # cells with devices
     layouts = {n: CELLS[n].build() for n in set(need) | {"cidra_tap", "cidra_decap_4"} if n in CELLS}
     out = {}
     with ThreadPoolExecutor(max_workers=os.cpu_count()) as pool:
@@ -1317,40 +1400,58 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default="all", choices=["typ", "slow", "all"])
     ap.add_argument("--cells", default=None, help="regex on cell names (default: every registered cell)")
-    ap.add_argument("--extracted", action="store_true", help="characterise Magic-extracted netlists")
+    ap.add_argument("--schematic", action="store_true",
+                    help="characterise the hand schematics instead of the Magic-extracted layouts")
+    ap.add_argument("--from-results", action="store_true",
+                    help="no simulation: rebuild the Liberty from <out>/char/*.json")
     ap.add_argument("--out", default=str(ROOT / "lib"))
     ap.add_argument("--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("--report", default=None, help="write the wall times and simulation rates here")
     ap.add_argument("--cache", default=None, help="development only: reuse results kept in this folder")
     a = ap.parse_args(argv)
     from ..cells import CELLS
-    if a.cells:
-        names = [n for n in candidates() if re.search(a.cells, n)]
-    else:
-        names = list(CELLS)
-    if not names:
-        raise SystemExit("no cells selected")
-    unreg = [n for n in names if n not in CELLS]
-    if unreg:
-        print(f"[charlib] not registered in CELLS (no layout, no area): {unreg}", file=sys.stderr)
     corners = ["typ", "slow"] if a.corner == "all" else [a.corner]
     out = Path(a.out)
     out.mkdir(parents=True, exist_ok=True)
+    if a.from_results:
+        for corner in corners:
+            path = out / f"{LIB_NAMES[corner]}.lib"
+            path.write_text(liberty_from_results(out, corner))
+            print(f"[charlib] rebuilt {path} from {results_path(out, corner)}", file=sys.stderr)
+        return
+    names = [n for n in candidates() if re.search(a.cells, n)] if a.cells else list(CELLS)
+    if not names:
+        raise SystemExit(f"no cells match {a.cells!r}; cells: {', '.join(candidates())}")
+    unreg = [n for n in names if n not in CELLS]
+    if unreg:
+        print(f"[charlib] not registered in CELLS (no layout, no area): {unreg}", file=sys.stderr)
     duts, source = {}, "hand schematics (pre-layout)"
-    if a.extracted:
-        work = Path(tempfile.mkdtemp(prefix="charlib_pex_"))
-        duts = extracted_duts(names, work)
+    t0 = time.time()
+    if not a.schematic:
+        duts = extracted_duts(names, Path(tempfile.mkdtemp(prefix="charlib_pex_")))
         source = "Magic-extracted netlists (C parasitics, cell in its tap row)"
+    rows = [f"extraction of {len(duts)} cells: {time.time() - t0:.1f} s"] if duts else []
     for corner in corners:
         PROGRESS.reset(corner)
         PROGRESS.start()
         t0 = time.time()
-        lib = characterize(corner, names, duts, a.jobs, source, Path(a.cache) if a.cache else None)
+        res = measure(corner, names, duts, a.jobs, Path(a.cache) if a.cache else None)
         PROGRESS.stop()
         dt = time.time() - t0
+        pins = {n: (duts.get(n) or Dut(n)).pins() for n in names}
+        save_results(results_path(out, corner), names, res, pins, source)
         path = out / f"{LIB_NAMES[corner]}.lib"
-        path.write_text(lv.write_liberty(lib))
-        print(f"[charlib] wrote {path}: {len(names)} cells, {PROGRESS.sims} simulations in {dt:.1f} s "
-              f"wall ({PROGRESS.sims / dt:.1f} sims/s, {a.jobs} workers)", file=sys.stderr)
+        path.write_text(liberty_from_results(out, corner))
+        line = (f"{corner}: {len(names)} cells, {PROGRESS.sims} simulations in {dt:.1f} s wall "
+                f"({PROGRESS.sims / dt:.1f} sims/s, {a.jobs} workers)")
+        rows.append(line)
+        print(f"[charlib] wrote {path}: {line}", file=sys.stderr)
+    if a.report:
+        Path(a.report).write_text(
+            "# Characterisation benchmark\n\n"
+            f"`python -m cidra.flow.charlib` on {os.cpu_count()} cores ({a.jobs} ngspice workers), "
+            f"{source}{'' if not a.cache else ', with a results cache (not a clean run)'}:\n\n"
+            + "".join(f"- {r}\n" for r in rows))
 
 
 if __name__ == "__main__":

@@ -62,9 +62,7 @@ def deck(b: Bench, out: str) -> tuple[str, float]:
     stop = (nc + 0.5) * T
     # CLK: low for the first half period (set-up, precharge), then rises at T/2 + kT
     rises = [T / 2 + k * T for k in range(nc)]
-    clk = [(0.0, 0.0)]
-    for r in rises:
-        clk += [(r, 0.0), (r + EDGE, vdd), (r + T / 2, vdd), (r + T / 2 + EDGE, 0.0)]
+    clk = clock(rises, T, vdd)
     lines = [f"* {b.cell} cycle bench", head,
              b.netlist or schematic.netlist(b.cell),
              f".include sg13g2_stdcell.spice",
@@ -172,25 +170,43 @@ def clk_to_z(w: Waves) -> dict:
 
 def cpg_pulses(dyn1_high: bool, corner: str = "typ", cycles: int = 4, netlist=None,
                subckt=None, ports=None, period: float = 2e-9) -> int:
-    """Pull-up pulses (PUb falling below VDD/2) of cidra_cpg over `cycles` clock
+    """Pull-up pulses of cidra_cpg (PUb low at the end of CLK high) over `cycles` clock
     cycles with DYN1 held low or high.  Expected: one per cycle, or none."""
+    s = cpg_samples([int(dyn1_high)] * cycles, corner, netlist, subckt, ports, period)
+    return sum(1 for _, _, pub in s[0::2] if pub == 0)
+
+
+def clock(rises: list, period: float, vdd: float) -> list:
+    """PWL points of a clock that rises at each of `rises` and falls half a period later."""
+    pts = [(0.0, 0.0)]
+    for r in rises:
+        pts += [(r, 0.0), (r + EDGE, vdd), (r + period / 2, vdd), (r + period / 2 + EDGE, 0.0)]
+    return pts
+
+
+def cpg_samples(dyn1: list, corner: str = "typ", netlist=None, subckt=None, ports=None,
+                period: float = 2e-9) -> list:
+    """cidra_cpg driven by a DYN1 level per cycle (changing while CLK is low, T/8 after
+    the fall): (CLKd, CLKi, PUb) sampled at the end of each CLK high and CLK low phase,
+    as 0/1 -- two samples per cycle, the rows cidra.flow.vsim.cpg_verilog_samples gives."""
     import tempfile
     head, vdd = header(corner)
-    rises = [period / 2 + k * period for k in range(cycles)]
-    clk = [(0.0, 0.0)]
-    for r in rises:
-        clk += [(r, 0.0), (r + EDGE, vdd), (r + period / 2, vdd), (r + period / 2 + EDGE, 0.0)]
+    rises = [period / 2 + k * period for k in range(len(dyn1))]
+    clk = clock(rises, period, vdd)
+    change = [r - period / 2 + period / 8 for r in rises]
     nets = {"CLK": "clk", "DYN1": "dyn1", "CLKd": "clkd", "CLKi": "clki", "PUb": "pub",
             "VDD": "vdd", "VSS": "0"}
     text = "\n".join([
-        "* cidra_cpg pulse bench", head, netlist or schematic.netlist("cidra_cpg"),
+        "* cidra_cpg vector bench", head, netlist or schematic.netlist("cidra_cpg"),
         f"VDD vdd 0 DC {vdd}", f"VCLK clk 0 {_pwl(clk)}",
-        f"VDYN1 dyn1 0 DC {vdd if dyn1_high else 0}",
+        f"VDYN1 dyn1 0 {_wave([dyn1[0]] + list(dyn1), [0.0] + change, vdd)}",
         instance(subckt or "cidra_cpg", nets, "XDUT", ports=ports).strip(),
-        "CPUB pub 0 2f", f".tran 5p {(cycles + 0.5) * period:.4e}", ".control", "set wr_singlescale",
-        "set wr_vecnames", "run", "wrdata waves.txt v(pub)", ".endc", ".end"]) + "\n"
+        *[f"C{n} {n} 0 2f" for n in ("clkd", "clki", "pub")],
+        f".tran 5p {(len(dyn1) + 0.5) * period:.4e}", ".control", "set wr_singlescale",
+        "set wr_vecnames", "run", "wrdata waves.txt v(clkd) v(clki) v(pub)", ".endc", ".end"]) + "\n"
     with tempfile.TemporaryDirectory() as tmp:
         run(text, Path(tmp))
         data = np.loadtxt(Path(tmp) / "waves.txt", skiprows=1)
-    low = data[:, 1] < vdd / 2
-    return int(np.count_nonzero(low[1:] & ~low[:-1]))
+    times = [t for r in rises for t in (r + period / 2 - 40e-12, r + period - 40e-12)]
+    cols = [np.interp(times, data[:, 0], data[:, k]) for k in (1, 2, 3)]
+    return [tuple(int(c[i] > vdd / 2) for c in cols) for i in range(len(times))]

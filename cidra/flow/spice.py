@@ -17,6 +17,11 @@ from pathlib import Path
 from ..tech import TechError, pdk_dir
 from .. import schematic
 
+# ngspice links libgomp; its idle OpenMP thread spins, and with several ngspice processes
+# on the cores each run became up to 20x slower (8 parallel runs of one deck: 18-22 s
+# against 0.96 s with a passive wait policy).
+OMP_ENV = {"OMP_WAIT_POLICY": "PASSIVE", "OMP_NUM_THREADS": "1"}
+
 CORNERS = {"typ": ("mos_tt", 1.20, 25), "slow": ("mos_ss", 1.08, 125)}
 
 
@@ -33,7 +38,7 @@ def run(deck: str, workdir: Path | None = None) -> str:
         d.mkdir(parents=True, exist_ok=True)
         shutil.copy(init, d / ".spiceinit")
         (d / "deck.sp").write_text(deck)
-        env = dict(os.environ, PDK="ihp-sg13g2")
+        env = dict(os.environ, PDK="ihp-sg13g2", **OMP_ENV)
         p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env,
                            capture_output=True, text=True, timeout=1800)
     out = p.stdout + p.stderr
@@ -64,21 +69,31 @@ def header(corner: str) -> tuple[str, float]:
     return f".lib cornerMOSlv.lib {lib}\n.temp {temp}\n", vdd
 
 
-def decap_capacitance(name: str, corner: str = "typ", freq: float = 1e6) -> float:
-    """Small-signal VDD-to-VSS capacitance (F) of a decap's hand schematic."""
+def _cell_text(name: str, extracted: tuple | None):
+    """(netlist text, subckt, ports): the hand schematic, or an extraction's
+    (text, subckt, ports) as cidra.flow.extract.extract_cell returns it."""
+    return extracted or (schematic.netlist(name), name, None)
+
+
+def decap_capacitance(name: str, corner: str = "typ", freq: float = 1e6,
+                      extracted: tuple | None = None) -> tuple[float, float]:
+    """(small-signal VDD-to-VSS capacitance in F, leakage current in A) of a decap."""
     head, vdd = header(corner)
-    deck = (f"* {name} capacitance\n{head}{schematic.netlist(name)}"
-            f"{instance(name, {'VDD': 'vdd', 'VSS': '0'})}V1 vdd 0 DC {vdd} AC 1\n"
-            f".ac lin 1 {freq} {freq}\n.control\nrun\n"
+    text, sub, ports = _cell_text(name, extracted)
+    deck = (f"* {name} capacitance\n{head}{text}\n"
+            f"{instance(sub, {'VDD': 'vdd', 'VSS': '0'}, ports=ports)}V1 vdd 0 DC {vdd} AC 1\n"
+            f".control\nop\nlet leak = -i(V1)\nprint leak\nac lin 1 {freq} {freq}\n"
             f"let c = -imag(i(V1)) / (2*{math.pi}*{freq})\nprint c\n.endc\n.end\n")
-    return measured(run(deck), "c")
-
-
-def tie_levels(name: str = "cidra_tiehilo", corner: str = "typ") -> dict:
-    """DC operating point of HI and LO at a corner (V), outputs unloaded."""
-    head, vdd = header(corner)
-    deck = (f"* {name} levels\n{head}{schematic.netlist(name)}"
-            f"{instance(name, {'HI': 'hi', 'LO': 'lo', 'VDD': 'vdd', 'VSS': '0'})}V1 vdd 0 DC {vdd}\n"
-            f".op\n.control\nrun\nprint v(hi) v(lo)\n.endc\n.end\n")
     out = run(deck)
-    return {"vdd": vdd, "HI": measured(out, r"v\(hi\)"), "LO": measured(out, r"v\(lo\)")}
+    return measured(out, "c"), measured(out, "leak")
+
+
+def dc_levels(name: str, outputs: list, corner: str = "typ", extracted: tuple | None = None) -> dict:
+    """DC operating point of a cell's outputs (V), unloaded, with no inputs (tie, spare)."""
+    head, vdd = header(corner)
+    text, sub, ports = _cell_text(name, extracted)
+    nets = {"VDD": "vdd", "VSS": "0", **{o: o.lower() for o in outputs}}
+    deck = (f"* {name} levels\n{head}{text}\n{instance(sub, nets, ports=ports)}V1 vdd 0 DC {vdd}\n"
+            f".op\n.control\nrun\nprint {' '.join(f'v({o.lower()})' for o in outputs)}\n.endc\n.end\n")
+    out = run(deck)
+    return {"vdd": vdd, **{o: measured(out, rf"v\({o.lower()}\)") for o in outputs}}

@@ -5,6 +5,7 @@ while CLK is low, Z sampled just before CLK falls) and prints Z once per cycle.
 """
 from __future__ import annotations
 
+import re
 import subprocess
 import tempfile
 from pathlib import Path
@@ -14,6 +15,18 @@ ROOT = Path(__file__).resolve().parents[2]
 
 class VerilogError(RuntimeError):
     pass
+
+
+def _icarus(tb: str, model: Path) -> list:
+    """Compile a testbench with the models and run it: its output lines, stripped."""
+    with tempfile.TemporaryDirectory() as tmp:
+        (Path(tmp) / "tb.v").write_text(tb)
+        c = subprocess.run(["iverilog", "-o", "sim", str(model), "tb.v"], cwd=tmp,
+                           capture_output=True, text=True)
+        if c.returncode:
+            raise VerilogError(f"iverilog failed:\n{c.stderr}")
+        r = subprocess.run(["vvp", "-n", "sim"], cwd=tmp, capture_output=True, text=True)
+    return [ln.strip() for ln in r.stdout.splitlines()]
 
 
 def verilog_samples(cell: str, n: int, cycles: list, model: Path = ROOT / "lib" / "cidra.v") -> list:
@@ -27,14 +40,32 @@ def verilog_samples(cell: str, n: int, cycles: list, model: Path = ROOT / "lib" 
     tb = (f"`timescale 1ns/1ps\nmodule tb;\n  reg clk = 0; reg [{n - 1}:0] s = 0, d = 0; wire z;\n"
           f"  {cell} dut ({conns});\n  initial begin\n" + "\n".join(steps) +
           "\n    $finish;\n  end\nendmodule\n")
-    with tempfile.TemporaryDirectory() as tmp:
-        (Path(tmp) / "tb.v").write_text(tb)
-        c = subprocess.run(["iverilog", "-o", "sim", str(model), "tb.v"], cwd=tmp,
-                           capture_output=True, text=True)
-        if c.returncode:
-            raise VerilogError(f"iverilog failed:\n{c.stderr}")
-        r = subprocess.run(["vvp", "-n", "sim"], cwd=tmp, capture_output=True, text=True)
-    values = [ln.strip() for ln in r.stdout.splitlines() if ln.strip() in ("0", "1", "x", "z")]
+    lines = _icarus(tb, model)
+    values = [ln for ln in lines if ln in ("0", "1", "x", "z")]
     if len(values) != len(cycles):
-        raise VerilogError(f"{cell}: {len(values)} samples for {len(cycles)} cycles:\n{r.stdout[-500:]}")
+        raise VerilogError(f"{cell}: {len(values)} samples for {len(cycles)} cycles:\n{lines[-20:]}")
     return [int(v) if v in "01" else v for v in values]
+
+
+def cpg_verilog_samples(dyn1: list, model: Path = ROOT / "lib" / "cidra.v") -> list:
+    """The Verilog model of cidra_cpg on the cycles of cidra.flow.dynsim.cpg_samples:
+    (CLKd, CLKi, PUb) at the end of each CLK high and low phase."""
+    steps = [f"    #1 dyn1 = {v}; #3 clk = 1; #4 $display(\"%b%b%b\", clkd, clki, pub); "
+             f"#4 clk = 0; #4 $display(\"%b%b%b\", clkd, clki, pub);" for v in dyn1]
+    tb = ("`timescale 1ns/1ps\nmodule tb;\n  reg clk = 0, dyn1 = 0; wire clkd, clki, pub;\n"
+          "  cidra_cpg dut (.CLK(clk), .DYN1(dyn1), .CLKd(clkd), .CLKi(clki), .PUb(pub));\n"
+          "  initial begin\n" + "\n".join(steps) + "\n    $finish;\n  end\nendmodule\n")
+    rows = [r for r in _icarus(tb, model) if re.fullmatch(r"[01xz]{3}", r)]
+    if len(rows) != 2 * len(dyn1) or any(set(r) - set("01") for r in rows):
+        raise VerilogError(f"cidra_cpg: unexpected model output {rows}")
+    return [tuple(int(c) for c in r) for r in rows]
+
+
+def verilog_constants(cell: str, outputs: list, model: Path = ROOT / "lib" / "cidra.v") -> dict:
+    """Output values of a cell with no inputs (tie, spare) in its Verilog model."""
+    conns = ", ".join(f".{o}(o{k})" for k, o in enumerate(outputs))
+    shows = " ".join(f'$display("{o}=%b", o{k});' for k, o in enumerate(outputs))
+    tb = (f"`timescale 1ns/1ps\nmodule tb;\n  wire {', '.join(f'o{k}' for k in range(len(outputs)))};\n"
+          f"  {cell} dut ({conns});\n  initial begin #1 {shows} $finish; end\nendmodule\n")
+    got = dict(r.split("=") for r in _icarus(tb, model) if "=" in r)
+    return {o: int(v) if v in "01" else v for o, v in got.items()}

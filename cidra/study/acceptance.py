@@ -1,0 +1,322 @@
+"""The acceptance study (../shared/MISSION.md, Acceptance): power against Pout(1) at
+2 and 3 FO4, SSPD against footless at equal UNG and against the kit's mux tree, and
+the dynamic nodes' toggle counts.  Every number comes from ngspice on a Magic
+extraction (CIDRA) or on the kit's own SPICE netlist (the tree).
+
+    python -m cidra.study.acceptance [--corner typ,slow] [--out reports/acceptance]
+
+Definitions (repeated in the report):
+  * a run is N_CYCLES clock cycles at PERIOD after one warm-up cycle; the read selects
+    row 0 throughout (SSPD: S0 static high; footless: S0 a clocked word line, high
+    during every evaluate; tree: the selects static), other rows' S and D at 0, and
+    D0 carries the output sequence, changing while CLK is low;
+  * the output sequence has exactly N_CYCLES * Pout(1) ones and N_CYCLES * alpha
+    output changes counted cyclically, alpha = 2 min(Pout(1), 1 - Pout(1)): for
+    Pout(1) <= 0.5 the ones are isolated (each 1 between two 0s), above 0.5 the zeros
+    are; the warm-up cycle repeats the last value, so the measured run has the cyclic
+    count of changes;
+  * 1 FO4 = four sg13g2_inv_1 inputs (the kit's SPICE subcircuit); 2 FO4 and 3 FO4 are
+    8 and 12 real inverter instances on Z, powered from their own supply;
+  * energy per cycle = (energy from the cell's VDD + energy delivered by the CLK
+    source into the CLK pin) / N_CYCLES: the pulse generator is inside the SSPD cell
+    and counted; the load inverters' own supply, the D/S sources (input drivers, for
+    the footless word line too) and the load's charging through the cell from VDD
+    (counted: it flows from the cell's VDD) are as stated; average power = energy per
+    cycle / PERIOD.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import sys
+import tempfile
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from ..flow.charlib import CORNERS, Dut, _trapz
+from ..flow.dynsim import EDGE, Bench, _pwl, clock, simulate
+from ..flow.spice import header, instance, run
+from ..schematic import SIZING
+
+ROOT = Path(__file__).resolve().parents[2]
+PERIOD = 2e-9                         # 500 MHz
+N_CYCLES = 20
+POUT = [round(0.1 * k, 1) for k in range(1, 10)]
+FO4 = {"2FO4": 8, "3FO4": 12}
+WIDTHS = (8, 16)
+TOGGLE_DATA = 0b1011001110001101      # the data word of the 16-vector toggle test
+
+
+# ------------------------------------------------------------------ sequences
+
+
+def alpha(p: float) -> float:
+    return round(2 * min(p, 1 - p), 6)
+
+
+def sequence(p: float, n: int = N_CYCLES) -> list:
+    """Output bits with exactly n*p ones and n*alpha(p) cyclic changes."""
+    k = round(n * min(p, 1 - p))
+    minority = {int(i * n / k) for i in range(k)} if k else set()   # spaced >= 2 apart
+    bits = [1 if i in minority else 0 for i in range(n)]
+    if p > 0.5:
+        bits = [1 - b for b in bits]
+    ones = sum(bits)
+    changes = sum(bits[i] != bits[i - 1] for i in range(n))
+    assert ones == round(n * p) and changes == round(n * alpha(p)), (p, bits)
+    return bits
+
+
+# ------------------------------------------------------------------ devices
+
+
+def tree_netlist(n: int) -> tuple:
+    """(subckt text, name, ports) of the kit's n:1 tree: mux4_1 first level, mux4_1
+    (16:1) or mux2_1 (8:1) second level, binary selects A0..A3."""
+    name = f"kit_tree{n}"
+    lines = [f".subckt {name} " + " ".join(f"D{i}" for i in range(n)) + " A0 A1 A2 Z VDD VSS"
+             + (" A3" if n == 16 else "")]
+    firsts = n // 4
+    for j in range(firsts):
+        d = " ".join(f"D{4 * j + i}" for i in range(4))
+        lines.append(f"XF{j} Y{j} {d} A0 A1 VDD VSS sg13g2_mux4_1")
+    if n == 16:
+        lines.append("XS Z Y0 Y1 Y2 Y3 A2 A3 VDD VSS sg13g2_mux4_1")
+    else:
+        lines.append("XS Z Y0 Y1 A2 VDD VSS sg13g2_mux2_1")
+    lines.append(f".ends {name}")
+    ports = lines[0].split()[2:]
+    return "\n".join(lines) + "\n", name, ports
+
+
+def devices(n: int, table: dict, work: Path) -> dict:
+    """label -> Dut (or tree tuple) of the devices compared at width n."""
+    from ..sizing.loop import extracted
+    sspd, foot = f"cidra_sspd_mux{n}_x1", f"cidra_dmux{n}"
+    out = {"SSPD": extracted(sspd, table["cells"][sspd], work / sspd)[0]}
+    eq = table.get("equal_ung", {}).get(foot)
+    if eq is None:
+        raise RuntimeError(f"{foot} has no equal-UNG sizing in {SIZING}: run make size")
+    out["footless (equal UNG)"] = extracted(foot, eq["sizes"], work / f"{foot}_eq")[0]
+    out["kit tree"] = tree_netlist(n)
+    return out
+
+
+# ------------------------------------------------------------------ energy bench
+
+
+def energy_run(dev, n: int, bits: list, loads: int, corner: str) -> float:
+    """Energy per cycle (J) of one device on one output sequence (see the module doc)."""
+    head, vdd = header(corner)
+    T, nc = PERIOD, len(bits) + 1
+    seq = [bits[-1]] + list(bits)                       # warm-up cycle first
+    rises = [T / 2 + k * T for k in range(nc)]
+    change = [r - T / 2 + T / 8 for r in rises]
+    pts, prev = [(0.0, seq[0] * vdd)], seq[0]
+    for b, t in zip(seq[1:], change[1:]):
+        if b != prev:
+            pts += [(t, prev * vdd), (t + EDGE, b * vdd)]
+            prev = b
+    lines = [f"* energy {n}", head, f"VDD vdd 0 DC {vdd}", f"VDDL vddl 0 DC {vdd}", f"VD0 d0 0 {_pwl(pts)}"]
+    if isinstance(dev, tuple):                           # the kit tree: static selects
+        text, name, ports = dev
+        nets = {f"D{i}": ("d0" if i == 0 else "0") for i in range(n)}
+        nets.update({p: "0" for p in ports if re.fullmatch(r"A\d", p)})
+        nets.update({"Z": "z", "VDD": "vdd", "VSS": "0"})
+        lines += [text, instance(name, nets, "XDUT", ports=ports).strip()]
+        clk_probe = []
+    else:
+        clk = clock(rises, T, vdd)
+        nets = {p: "0" for p in dev.pins()}
+        nets.update({"CLK": "clk", "D0": "d0", "Z": "z", "VDD": "vdd", "VSS": "0"})
+        if "sspd" in dev.cell:
+            nets["S0"] = "vdd"
+        else:
+            wl = [(0.0, 0.0)]
+            for r in rises:
+                wl += [(r + EDGE, 0.0), (r + 2 * EDGE, vdd), (r + T / 2 - EDGE, vdd), (r + T / 2, 0.0)]
+            lines.append(f"VS0 s0 0 {_pwl(wl)}")
+            nets["S0"] = "s0"
+        lines += [dev.text(), f"VCLK clk 0 {_pwl(clk)}",
+                  instance(dev.subckt or dev.cell, nets, "XDUT", ports=dev.port_list()).strip()]
+        clk_probe = ["v(clk)", "i(VCLK)"]
+    lines += [".include sg13g2_stdcell.spice"]
+    lines += [f"XLOAD{k} zl{k} z vddl 0 sg13g2_inv_1" for k in range(loads)]
+    lines += [f".tran 5p {nc * T + T / 2:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata waves.txt i(VDD) {' '.join(clk_probe)}", ".endc", ".end"]
+    with tempfile.TemporaryDirectory() as tmp:
+        run("\n".join(lines) + "\n", Path(tmp))
+        names = (Path(tmp) / "waves.txt").read_text().split("\n", 1)[0].split()
+        data = np.loadtxt(Path(tmp) / "waves.txt", skiprows=1)
+    col = {nm.lower(): data[:, k] for k, nm in enumerate(names)}
+    t = col["time"]
+    sel = (t >= change[1] - T / 8) & (t <= change[1] - T / 8 + len(bits) * T)   # the N measured cycles
+    tt = t[sel]
+    e = -_trapz(col["i(vdd)"][sel], tt) * vdd
+    if clk_probe:
+        e += -_trapz(col["v(clk)"][sel] * col["i(vclk)"][sel], tt)
+    return float(e / len(bits))
+
+
+# ------------------------------------------------------------------ toggle counts
+
+
+def toggle_counts(dut: Dut, corner: str = "typ", data: int = TOGGLE_DATA) -> dict:
+    """Every one-hot select once (row k in cycle k) with a fixed data word, after one
+    warm-up cycle reading a 0: {'z_changes', 'z_crossings', 'node_crossings', 'ones',
+    'node'}, counted from the first vector on (the node is DYN1 of an SSPD mux, DYN of
+    a footless one)."""
+    n = len([p for p in dut.pins() if re.fullmatch(r"S\d+", p)])
+    data &= (1 << n) - 1
+    node = "xdut.dyn1" if "sspd" in dut.cell else "xdut.dyn"
+    cycles = [(0, 0)] + [(k, data) for k in range(n)]
+    b = Bench(dut.cell, n, cycles, corner=corner, netlist=dut.text(), subckt=dut.subckt,
+              ports=dut.port_list(), probes=("z", "clk", node))
+    w = simulate(b)
+    start = w.rises[1] - w.period / 2                  # the low phase before the first vector
+    zs = [0] + [(data >> k) & 1 for k in range(n)]
+
+    def crossings(v):
+        hi = v[w.t >= start] > w.vdd / 2
+        return int(np.count_nonzero(hi[1:] != hi[:-1]))
+    return {"z_changes": sum(a != b for a, b in zip(zs, zs[1:])), "z_crossings": crossings(w.v["z"]),
+            "node_crossings": crossings(w.v[node]), "ones": bin(data).count("1"), "node": node[5:].upper()}
+
+
+# ------------------------------------------------------------------ report
+
+
+def study(corners: list, jobs: int) -> dict:
+    table = json.loads(SIZING.read_text())
+    work = Path(tempfile.mkdtemp(prefix="acceptance_"))
+    devs = {n: devices(n, table, work) for n in WIDTHS}
+    tasks = [(c, n, label, load, p) for c in corners for n in WIDTHS for label in devs[n]
+             for load in FO4 for p in POUT]
+    out, t0 = {}, time.time()
+
+    def one(task):
+        c, n, label, load, p = task
+        return task, energy_run(devs[n][label], n, sequence(p), FO4[load], c)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for k, (task, e) in enumerate(pool.map(one, tasks), 1):
+            out[task] = e
+            if k % 20 == 0 or k == len(tasks):
+                print(f"[acceptance] {k}/{len(tasks)} runs, {time.time() - t0:.0f} s", file=sys.stderr, flush=True)
+    toggles = {}
+    for n in WIDTHS:
+        for label in ("SSPD", "footless (equal UNG)"):
+            toggles[(n, label)] = toggle_counts(devs[n][label])
+    return {"energy": out, "toggles": toggles, "table": table, "seconds": time.time() - t0}
+
+
+def plot(res: dict, corner: str, path: Path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, axs = plt.subplots(1, 2, figsize=(9, 3.6), sharey=True)
+    styles = {"SSPD": "-o", "footless (equal UNG)": "--s", "kit tree": ":^"}
+    colors = {8: "tab:blue", 16: "tab:red"}
+    for ax, load in zip(axs, FO4):
+        for n in WIDTHS:
+            for label, st in styles.items():
+                ys = [res["energy"][(corner, n, label, load, p)] / PERIOD * 1e6 for p in POUT]
+                ax.plot(POUT, ys, st, color=colors[n], ms=3, lw=1, label=f"{n}:1 {label}")
+        ax.set_title(f"{load} load ({FO4[load]} x sg13g2_inv_1), {corner}", fontsize=9)
+        ax.set_xlabel("Pout(1)  (alpha = 2 min(Pout, 1 - Pout))")
+        ax.grid(alpha=0.3)
+    axs[0].set_ylabel(f"average power (uW) at {1e-6 / PERIOD:.0f} MHz")
+    axs[1].legend(fontsize=7)
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=100, metadata={"Software": None})
+    plt.close(fig)
+
+
+def write_report(res: dict, corners: list, out: Path) -> Path:
+    e = res["energy"]
+    L = ["# Acceptance study: power against Pout(1), and dynamic-node toggles", "",
+         "Made by `make report` (`python -m cidra.study.acceptance`); every number from ngspice on "
+         "a Magic extraction (CIDRA) or the kit's SPICE netlist (tree). Definitions: "
+         "`cidra/study/acceptance.py`.", "",
+         f"* clock {1e-6 / PERIOD:.0f} MHz, {N_CYCLES} measured cycles after a warm-up, row 0 read "
+         "throughout, D0 carrying the output sequence (changing while CLK is low), other rows 0;",
+         "* sequences: exactly 20 Pout(1) ones and 20 alpha cyclic output changes, alpha = 2 min(Pout(1), "
+         "1 - Pout(1)) (isolated ones below 0.5, isolated zeros above);",
+         "* 1 FO4 = 4 sg13g2_inv_1 inputs: 2 FO4 = 8 and 3 FO4 = 12 kit inverter instances on Z, on their "
+         "own supply (their energy is excluded);",
+         "* counted: the cell's VDD (pulse generator inside the SSPD cell, the load's charge) and the "
+         "energy the CLK source delivers into the CLK pin; excluded: the D/S input drivers (also the "
+         "footless word line's driver) and the loads' own supply;",
+         "* devices: the x1 SSPD muxes as committed; the footless muxes re-sized by the sizing loop to "
+         "the UNG their SSPD counterpart reached (`lib/sizing.json`, `equal_ung`); the kit tree "
+         "(16:1 = 5 x sg13g2_mux4_1, 8:1 = 2 x sg13g2_mux4_1 + sg13g2_mux2_1), selects static.", ""]
+    eq = res["table"].get("equal_ung", {})
+    meas = res["table"]["measured"]
+    L += ["| width | SSPD keeper ratio / UNG | footless (equal UNG) keeper ratio / UNG |", "|---|---|---|"]
+    for n in WIDTHS:
+        s, f = meas[f"cidra_sspd_mux{n}_x1"], eq[f"cidra_dmux{n}"]["measured"]
+        L.append(f"| {n} | {100 * s['keeper_ratio']:.1f} % / {s['ung_V']:.3f} V | "
+                 f"{100 * f['keeper_ratio']:.1f} % / {f['ung_V']:.3f} V |")
+    for c in corners:
+        L += ["", f"## Energy per cycle (fJ) and average power (uW), {c} ({CORNERS[c][1]} V, {CORNERS[c][2]} C)", ""]
+        hdr = "| width | load | device | " + " | ".join(f"{p}" for p in POUT) + " |"
+        L += [hdr, "|" + "---|" * (3 + len(POUT))]
+        for n in WIDTHS:
+            for load in FO4:
+                for label in ("SSPD", "footless (equal UNG)", "kit tree"):
+                    vals = [e[(c, n, label, load, p)] for p in POUT]
+                    L.append(f"| {n} | {load} | {label} | " + " | ".join(
+                        f"{1e15 * v:.1f} / {1e6 * v / PERIOD:.1f}" for v in vals) + " |")
+        png = out.parent / f"{out.stem}_{c}.png"
+        plot(res, c, png)
+        L += ["", f"![power against Pout(1), {c}]({png.name})", ""]
+        L += [f"Saving of SSPD ({c}): 1 - P(SSPD) / P(other), at Pout(1) = 0.1 / 0.5 / 0.9:", "",
+              "| width | load | against footless (equal UNG) | against the kit tree |", "|---|---|---|---|"]
+        for n in WIDTHS:
+            for load in FO4:
+                cells = []
+                for other in ("footless (equal UNG)", "kit tree"):
+                    cells.append(" / ".join(
+                        f"{100 * (1 - e[(c, n, 'SSPD', load, p)] / e[(c, n, other, load, p)]):+.0f} %"
+                        for p in (0.1, 0.5, 0.9)))
+                L.append(f"| {n} | {load} | {cells[0]} | {cells[1]} |")
+    L += ["", "## Dynamic-node toggles (typ, 2 sg13g2_inv_1 on Z)", "",
+          f"Every one-hot select once (row k in cycle k) with data word 0b{TOGGLE_DATA:016b} (bit k read "
+          "in cycle k; the 8-input muxes read its low 8 bits), after a warm-up cycle reading a 0. "
+          "By hand, as the lecture's NOR4 example: the footless dynamic node discharges in every "
+          "evaluate whose output is 1 and is precharged after it, so it crosses VDD/2 twice per 1 read "
+          "(activity = P(out = 1)); the SSPD's DYN1 moves only when the output changes (activity = "
+          "P(change)).", "",
+          "| width | device | node | vectors with Z = 1 | Z changes | expected node crossings | "
+          "simulated node crossings |", "|---|---|---|---|---|---|---|"]
+    for (n, label), t in res["toggles"].items():
+        want = t["z_changes"] if label == "SSPD" else 2 * t["ones"]
+        L.append(f"| {n} | {label} | {t['node']} | {t['ones']} | {t['z_changes']} | {want} | "
+                 f"{t['node_crossings']} |")
+    L += ["", f"Wall time: {res['seconds']:.0f} s on {os.cpu_count()} cores."]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(L) + "\n")
+    return out
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="CIDRA acceptance study: power against Pout(1), toggles")
+    ap.add_argument("--corner", default="typ,slow")
+    ap.add_argument("--out", default=str(ROOT / "reports" / "acceptance.md"))
+    ap.add_argument("--jobs", type=int, default=os.cpu_count())
+    a = ap.parse_args(argv)
+    corners = a.corner.split(",")
+    bad = [c for c in corners if c not in CORNERS]
+    if bad:
+        raise SystemExit(f"unknown corner(s) {bad}; corners: {', '.join(CORNERS)}")
+    res = study(corners, a.jobs)
+    print(f"[acceptance] wrote {write_report(res, corners, Path(a.out))}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()

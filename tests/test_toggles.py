@@ -1,0 +1,37 @@
+"""Dynamic-node toggle counts (../shared/MISSION.md, Acceptance) on the extracted
+16-input muxes at typ: every one-hot select once with a fixed data word.
+
+* SSPD: DYN1 crosses VDD/2 exactly as often as Z changes;
+* footless: DYN crosses twice per vector that reads a 1 (discharge, then precharge),
+  the count worked out by hand from the data word;
+* planted fault: the SSPD with its CPG feedback from DYN1 cut breaks the SSPD count.
+"""
+import tempfile
+from pathlib import Path
+
+from cidra.cells import CELLS
+from cidra.checks.faults import sspd_feedback_cut
+from cidra.flow.charlib import Dut
+from cidra.flow.extract import extract_cell
+from cidra.study.acceptance import TOGGLE_DATA, toggle_counts
+
+
+def test_sspd_dyn1_toggles_only_when_the_output_changes(extracted):
+    t = toggle_counts(Dut("cidra_sspd_mux16_x1", *extracted("cidra_sspd_mux16_x1")))
+    assert t["z_crossings"] == t["z_changes"]
+    assert t["node_crossings"] == t["z_changes"], t
+
+
+def test_footless_dyn_toggles_as_counted_by_hand(extracted):
+    t = toggle_counts(Dut("cidra_dmux16", *extracted("cidra_dmux16")))
+    ones = bin(TOGGLE_DATA).count("1")
+    assert t["ones"] == ones
+    assert t["node_crossings"] == 2 * ones, t
+
+
+def test_planted_cpg_feedback_cut_breaks_the_toggle_count():
+    helpers = {n: CELLS[n].build() for n in ("cidra_tap", "cidra_decap_4")}
+    lay = sspd_feedback_cut()
+    text, top, ports = extract_cell(lay, helpers, Path(tempfile.mkdtemp(prefix="cut_")))
+    t = toggle_counts(Dut(lay.name, text, top, ports))
+    assert t["node_crossings"] != t["z_changes"] or t["z_crossings"] != t["z_changes"], t

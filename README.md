@@ -8,13 +8,22 @@ the row cells, the dynamic read muxes, and strict sign-off.
 ## Two commands
 
 On a chip machine (kit in `$PDK_ROOT/ihp-sg13g2`, `$PYTHON_EXE` = the kit tools'
-Python, KLayout, ngspice):
+Python, KLayout, Magic, ngspice, Icarus, OpenSTA, Yosys):
 
-    make         # venv from PyPI, build every cell and view, DRC + LVS, print the table
+    make         # venv from PyPI; every cell, view and datasheet; DRC + LVS; pin access, XOR
     make test    # the tests (pytest, on all cores), planted faults included
 
 `.ci/run` runs `make test`. Everything is written to `build/` (git-ignored) except the
-committed views in `lib/`.
+committed views in `lib/` and the short reports in `reports/`.
+
+Longer jobs, each on every core:
+
+    make size    # the sizing loop on every mux (about 2 minutes on 8 cores): lib/sizing.json
+    make lib     # characterise every cell at both corners (about 30 minutes on 8 cores)
+    make bench   # the same characterisation into build/bench: wall time, simulations/s
+
+`make` does not re-simulate the Liberty: it rebuilds it from the committed measurements
+(`lib/char/*.json`), which `make lib` writes. After `make size`, run `make lib`.
 
 ## Cells
 
@@ -26,18 +35,19 @@ committed views in `lib/`.
 | cidra_tiehilo | 4 | tie-high (HI) and tie-low (LO) in one cell, no gate on a rail |
 | cidra_antenna | 2 | antenna diode on the kit's `dantenna` (N+ to substrate), pin A; `CORE ANTENNACELL` |
 | cidra_spare | 8 | spare inverter, NAND2 and NOR2; INV and NOR2 inputs tied to VSS, NAND2 inputs to VDD, by Metal1 straps an ECO cuts |
-| cidra_dmux8, cidra_dmux16 | 23, 38 | conventional footless domino read muxes (reference), keeper ratio 7 % |
+| cidra_dmux8, cidra_dmux16 | 28, 38 | conventional footless domino read muxes (reference), keepers sized by the loop |
 | cidra_cpg | 16 | conditional pulse generator (CLK, DYN1 in; CLKd, CLKi, PUb out) |
-| cidra_sspd_mux8_x1/_x2, cidra_sspd_mux16_x1/_x2 | 46-62 | SSPD read muxes: CPG, M1, keeper M2, isolation M4, DYN2 keeper MN2, output inverter (1 or 2 fingers), legs |
+| cidra_sspd_mux8_x1/_x2, cidra_sspd_mux16_x1/_x2 | 50-66 | SSPD read muxes: CPG, M1 (one or two fingers), keeper M2, isolation M4, DYN2 keeper MN2, output inverter (1 or 2 fingers), legs |
 
 Logic cells are tapless: place a `cidra_tap` at least every `tap_pitch` (39.84 um,
 from LU.a/LU.b) along each row. Kit cells are self-tapped and abut CIDRA cells on
 both sides, in N and FS rows.
 
 The dynamic muxes, their transistors' roles and their timing contract are described in
-`schematics/README.md`; device sizes live in `lib/sizing.json` (seed values until the
-sizing loop runs), read by both the schematics and the layout generators.
-`reports/area.md` compares each mux with the kit's mux4/mux2 tree of the same width.
+`schematics/README.md`; device sizes live in `lib/sizing.json`, written by the sizing
+loop from `lib/sizing_seed.json` and read by both the schematics and the layout
+generators. `reports/area.md` compares each mux with the kit's mux4/mux2 tree of the
+same width; each cell's datasheet is `lib/datasheets/<cell>.md`.
 
 ## The rule table (`cidra/tech.py`)
 
@@ -80,20 +90,142 @@ w= l=`, `XD0 a c dantenna w= l=`) so ngspice runs them. KLayout's LVS reader doe
 take X-cards for kit devices (it treats them as calls to missing subcircuits), so
 `signoff.for_klayout` rewrites those cards as M/D cards; nothing else changes.
 
+## Extraction (`cidra/flow/extract.py`)
+
+Magic (`extract all`, `ext2spice lvs`, C to substrate and coupling) on the cell in its
+sign-off row (`tap | cell | tap`), so its bulks are tied as in a real row. The netlist
+keeps every schematic port; its capacitors are sorted (Magic writes them in a
+different order each run), so one layout gives one netlist text and ngspice the same
+numbers; a zero-length device (poly touching Activ where no device was drawn) stops
+it. C only is the default: R+C (`extresist`) moved the widest cell's CLK->Z delay by
+about 1 % (`reports/extraction.md`, `python -m cidra.flow.extract --compare-rc CELL`).
+
+## Characterisation and Liberty (`cidra/flow/charlib.py`, `cidra/views/liberty.py`)
+
+`python -m cidra.flow.charlib [--corner typ|slow|all] [--cells REGEX] [--schematic]`
+simulates every cell's Magic extraction with ngspice (one persistent ngspice session
+per bench, a thread pool over all cores, progress every 5 s) and writes
+`lib/char/<library>.json` (every measured number) and from it
+`lib/cidra_typ_1p20V_25C.lib` and `lib/cidra_slow_1p08V_125C.lib` (mos_tt 1.20 V 25 C,
+mos_ss 1.08 V 125 C, named like the kit's). `--from-results` rebuilds the Liberty from
+the JSON without simulating. Conventions (repeated in each file's header):
+
+* table grids read from the kit's own Liberty of the same corner: 7x7 input slew x
+  load for delay, transition and internal power, 4x4 for constraints, 4 for
+  min_pulse_width; linear input ramps, slew 20-80 %, delay 50-50 %;
+* dynamic muxes are clocked cells: CLK is a `clock` pin with `min_pulse_width`; SSPD:
+  a CLK->Z `rising_edge` arc with rise and fall tables (Z moves only after CLK rises);
+  footless: `rising_edge` (evaluate, Z rises) and `falling_edge` (precharge, Z falls);
+  S and D carry `setup_rising`, `hold_rising` and `hold_falling` against CLK, found by
+  bisection to 4 ps with the failure criterion "Z makes exactly the expected 50 %
+  crossing, ends on the right value, and crosses no later than 1.10 x the CLK->Z delay
+  with the data long settled"; a unique `cell_footprint` per cell; `dont_use` (hand
+  instantiation only, as the kit does for cells a synthesiser must not pick);
+* pin capacitance from the charge of an input ramp; leakage from DC operating points
+  with `when` states (states held only by charge have none, and the file says so);
+  internal power per arc, minus the load's C V^2;
+* row cells flagged as the kit flags its own: decaps `is_decap_cell`, tap and
+  tap-fillers `is_filler_cell`, all of them and the antenna `dont_touch`/`dont_use`;
+  the CPG is a clocked cell (CLKd combinational, CLKi/PUb `rising_edge` and
+  `falling_edge` arcs measured with DYN1 low).
+
+Wall time and simulation rate: `reports/characterization.md` (written by `make lib`).
+
+## Verilog (`lib/cidra.v`)
+
+One module per cell (functions from `cidra/cells/__init__.py`; the SSPD muxes store
+Z on CLK rising; the CPG models its DYN1 latch). Specify blocks carry the typical
+Liberty's numbers: path delays at input slew 0.0966 ns and load 0.0234 pF (kit grid
+index 1, about 8 sg13g2_inv_1 inputs), `$setuphold` and `$width` at the fastest edges.
+`iverilog -gspecify` simulates with them (a test checks that Z rises the Liberty's
+delay after CLK).
+
+## Datasheets (`lib/datasheets/`, `cidra/views/datasheet.py`)
+
+One Markdown page per cell: function, pins with their capacitance, size, a layout
+picture, key delays, constraints, energies and leakage at both corners side by side,
+and the kit cell or mux4/mux2 tree it replaces with its area and (for the muxes) its
+delay; a CLK->Z delay-versus-load plot for each mux. `lib/datasheets/README.md` is the
+index a designer picks a cell from.
+
+## The sizing loop (`cidra/sizing/`)
+
+`make size`, or `python -m cidra.sizing [--cell REGEX] [--target-ung V] [--corner typ]
+[--seed lib/sizing_seed.json] [--tol-ung 0.005] [--tol-delay 0.02] [--max-iter 12]`.
+Every iteration redraws the mux from the candidate sizes, extracts it with Magic, runs
+ngspice and appends a line to `reports/sizing/<cell>.tsv` (iteration, step, keeper
+ratio and size, M1 width, rise and fall delay, energy per cycle, area, UNG), also
+printed as it goes. The result, `lib/sizing.json`, holds the sizes the generators
+read and what was measured.
+
+* **UNG** (defined in `cidra/sizing/measure.py`): every D at 1, the previous cycle
+  evaluated with every S at 0 so the gate holds Z = 0; the same trapezoid of height Vn
+  (50 ps edges, 700 ps top, from 150 ps after CLK rises) on every S at once; Z
+  observed at the typical corner with 0.0234 pF on it; UNG = the Vn at which the peak
+  of Z equals Vn, by bisection to 2 mV.
+* **Step one**: the keeper ratio K = (W/L)keeper / (W/L)leg (minimum length and a
+  wider W, or minimum W and a longer L) is set to the smallest keeper whose UNG reaches
+  the target. The default target is the UNG of cidra_dmux16 at the paper's 7 %
+  (`--target-ung` sets another). The target is a noise spec: where even the smallest
+  keeper the head draws beats it, that keeper is taken and the log says so; a target
+  that the largest keeper cannot reach stops with an error.
+* **Step two** (SSPD): M1's width is set by regula falsi until the extracted fall delay
+  equals the rise delay within 2 % (CLK slew 0.0966 ns, load 0.0234 pF), but never so
+  wide that, with a selected 1 held for another cycle, the pull-up pulse (which then
+  fights the leg stack for the whole high phase) lifts DYN1 above 0.4 VDD at the
+  typical or the slow corner; there the step stops "contention-limited" at the widest
+  M1 that holds. M1 is drawn as two fingers above 0.70 um.
+* Each step stops on convergence, on the layout grid, at a range end, at the contention
+  limit or at the iteration cap, and says which. A zero tolerance, a target outside
+  (0, VDD), a target no keeper reaches or a cell that is not a mux stop with a message
+  and leave `lib/sizing.json` untouched.
+* **Decap**: the smallest set (none, or one or two of one decap cell) that keeps the
+  rail droop under 5 % of VDD while every leg discharges at once and the next cycle
+  restores. Supply model: the word's 8 muxes evaluate together through one Metal1
+  follow-pin rail segment of 10 ohm in VDD and in VSS (the platform PDN's 0.44 um rail
+  with TopMetal1 straps every 75.6 um), so one mux is simulated behind 80 ohm.
+
+What the loop found (`lib/sizing.json`, `reports/sizing/*.tsv`): the SSPD muxes' UNG
+is set by the isolation transistor and the DYN2 keeper MN2 rather than by M2 (0.47-0.49
+V for the 16-input mux over K = 1-10 %) and beats the footless reference's 0.456 V
+with the smallest keeper, so step one takes the smallest M2 (K = 1 %). Step two is
+contention-limited: M1 wide enough for equal delays (0.7-0.9 um) lets the pull-up beat
+a held 1, so M1 stays at 0.45-0.48 um and the fall is 11-19 % slower than the rise.
+
 ## Tests and planted faults
 
-`tests/test_dynamic.py` (every mux, every select with data 0 and 1, typ and slow,
-ngspice on the hand schematic against the Verilog model in Icarus; SSPD DYN1 crosses
-VDD/2 exactly as often as Z; the CPG pulses only after DYN1 was low),
-`tests/test_postlayout.py` (the same on Magic-extracted netlists, and the CPG with its
-DYN1 feedback cut must fail), `tests/test_tech.py` (table from the kit, a modified JSON in `tests/fixtures`
-changes it, errors name file and key), `test_signoff.py` (DRC, abutment, LVS, views
-regenerated, LEF vs layout), `test_dc.py` (decap capacitance, tie levels at typ and
-slow), `test_pin_access.py`, and `test_faults.py`: a spacing cut below M1.b (DRC),
-the only contact of a gate node removed (LVS), tie HI/LO swapped (LVS), spare NAND2
-and NOR2 inputs exchanged (LVS), a LEF pin moved off its shape (LEF-vs-layout), a
-renamed copy of a kit cell (XOR), the CPG's DYN1 feedback cut (LVS of the CPG and of
-an SSPD mux, and simulation of the extracted CPG).
+* `test_dynamic.py`: every mux, every select with data 0 and 1 (and a repeated 1), typ
+  and slow, ngspice on the hand schematic against the Verilog model in Icarus; SSPD
+  DYN1 crosses VDD/2 exactly as often as Z; the CPG pulses only after DYN1 was low.
+* `test_postlayout.py`: the same cycle benches on the Magic extractions at typ and
+  slow against the Verilog models, and the CPG on a DYN1 sequence (every CLK phase
+  sampled) against its model. Planted faults caught here: an inner node cut (the
+  riser joining legs 0 and 1 to the dynamic node removed, in a footless and an SSPD
+  mux) and the CPG's DYN1 feedback cut.
+* `test_dc.py` (cells without logic, extracted, typ and slow): decap capacitance and
+  leakage per area; every tie and spare output at the level its Verilog model gives.
+* `test_liberty.py`: OpenSTA and Yosys read both Liberty files without a warning; the
+  grids are the kit's and every cell is there with a unique footprint; each Liberty
+  equals the one rebuilt from `lib/char/*.json`; the row cells and the CPG,
+  characterised again from their extractions, give the committed text; one entry per
+  cell and corner re-simulated on its extraction lands within 10 %; a copy with an
+  SSPD CLK->Z delay halved is caught by that re-simulation; OpenSTA times a
+  flip-flop -> mux -> flip-flop path with the mux's setup and hold; `iverilog
+  -gspecify` sees the Liberty delay.
+* `test_sizing.py`: re-running the loop on cidra_sspd_mux8_x1 from the seed gives the
+  committed sizes (and delays, UNG within the loop's tolerances); the default target
+  is the footless reference's UNG; bad input (zero tolerance, a target outside
+  (0, VDD), an unreachable target, a non-mux) stops with a message and leaves the
+  table as it was.
+* `test_tech.py`, `test_signoff.py` (DRC, abutment, LVS, LEF/Verilog regenerated, LEF
+  vs layout), `test_pin_access.py`, `test_router_access.py`, and `test_faults.py`: a
+  spacing cut below M1.b (DRC), the only contact of a gate node removed (LVS), tie
+  HI/LO swapped (LVS), spare NAND2 and NOR2 inputs exchanged (LVS), a LEF pin moved
+  off its shape (LEF-vs-layout), a renamed copy of a kit cell (XOR), the CPG's DYN1
+  feedback cut (LVS of the CPG and of an SSPD mux).
+
+The committed muxes are not re-characterised in CI (about 30 CPU-minutes per corner
+per mux family); `make lib` does it, and CI spot-checks one entry per cell.
 
 ## Reports (written by `make`, committed)
 
@@ -104,10 +236,15 @@ an SSPD mux, and simulation of the extracted CPG).
   grid (0.48). Every CIDRA input must reach two tracks at every placement.
 * `reports/xor.md`: XOR of Activ, GatPoly and Metal1 against every kit cell (origin
   aligned, also mirrored): the closest kit cell per CIDRA cell; none may be equal.
+* `reports/area.md` (muxes against the kit tree); written by the other targets:
+  `reports/characterization.md` (`make lib`), `reports/sizing/*.tsv` (`make size`),
+  `reports/extraction.md` (C against R+C).
 
 Run one stage alone: `PYTHONPATH=. .venv/bin/python -m cidra.flow.signoff`,
-`... -m cidra.build`, `... -m cidra.checks.pin_access --lef lib/cidra.lef --kit`, or
-`.venv/bin/python -m pytest tests/test_faults.py`.
+`... -m cidra.build`, `... -m cidra.checks.pin_access --lef lib/cidra.lef --kit`,
+`... -m cidra.flow.charlib --cells 'cidra_cpg$' --corner typ --out build/char`,
+`... -m cidra.views.datasheet`, `... -m cidra.sizing --cell sspd_mux8_x1 --out
+build/sizing.json`, or `.venv/bin/python -m pytest tests/test_faults.py`.
 
 ## Notes on the toolchain
 

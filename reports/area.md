@@ -2,9 +2,9 @@
 
 | cell | inputs | width um | area um2 | kit tree | tree area um2 | CIDRA / tree |
 |---|---|---|---|---|---|---|
-| cidra_dmux8 | 8 | 11.04 | 41.73 | 2 x sg13g2_mux4_1 + 1 x sg13g2_mux2_1 | 94.35 | 0.44 |
+| cidra_dmux8 | 8 | 13.44 | 50.80 | 2 x sg13g2_mux4_1 + 1 x sg13g2_mux2_1 | 94.35 | 0.54 |
 | cidra_dmux16 | 16 | 18.24 | 68.95 | 5 x sg13g2_mux4_1 | 190.51 | 0.36 |
-| cidra_sspd_mux8_x1 | 8 | 22.08 | 83.46 | 2 x sg13g2_mux4_1 + 1 x sg13g2_mux2_1 | 94.35 | 0.88 |
-| cidra_sspd_mux8_x2 | 8 | 22.56 | 85.28 | 2 x sg13g2_mux4_1 + 1 x sg13g2_mux2_1 | 94.35 | 0.90 |
-| cidra_sspd_mux16_x1 | 16 | 29.28 | 110.68 | 5 x sg13g2_mux4_1 | 190.51 | 0.58 |
-| cidra_sspd_mux16_x2 | 16 | 29.76 | 112.49 | 5 x sg13g2_mux4_1 | 190.51 | 0.59 |
+| cidra_sspd_mux8_x1 | 8 | 23.52 | 88.91 | 2 x sg13g2_mux4_1 + 1 x sg13g2_mux2_1 | 94.35 | 0.94 |
+| cidra_sspd_mux8_x2 | 8 | 24.00 | 90.72 | 2 x sg13g2_mux4_1 + 1 x sg13g2_mux2_1 | 94.35 | 0.96 |
+| cidra_sspd_mux16_x1 | 16 | 30.72 | 116.12 | 5 x sg13g2_mux4_1 | 190.51 | 0.61 |
+| cidra_sspd_mux16_x2 | 16 | 31.20 | 117.94 | 5 x sg13g2_mux4_1 | 190.51 | 0.62 |

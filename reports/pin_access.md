@@ -64,7 +64,7 @@
 | cidra.lef | cidra_sspd_mux8_x1 | D4 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux8_x1 | S4 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux8_x1 | S5 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
-| cidra.lef | cidra_sspd_mux8_x1 | D5 | INPUT | 2 | 2.43 | 2 | 2.00 | ok |
+| cidra.lef | cidra_sspd_mux8_x1 | D5 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux8_x1 | D6 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux8_x1 | S6 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux8_x1 | S7 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
@@ -84,7 +84,7 @@
 | cidra.lef | cidra_sspd_mux8_x2 | D5 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux8_x2 | D6 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux8_x2 | S6 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
-| cidra.lef | cidra_sspd_mux8_x2 | S7 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_sspd_mux8_x2 | S7 | INPUT | 2 | 2.43 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux8_x2 | D7 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux8_x2 | CLK | INPUT | 2 | 2.57 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux16_x1 | D0 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
@@ -98,7 +98,7 @@
 | cidra.lef | cidra_sspd_mux16_x1 | D4 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux16_x1 | S4 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux16_x1 | S5 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
-| cidra.lef | cidra_sspd_mux16_x1 | D5 | INPUT | 2 | 2.43 | 2 | 2.00 | ok |
+| cidra.lef | cidra_sspd_mux16_x1 | D5 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux16_x1 | D6 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux16_x1 | S6 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux16_x1 | S7 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
@@ -113,7 +113,7 @@
 | cidra.lef | cidra_sspd_mux16_x1 | D11 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux16_x1 | D12 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux16_x1 | S12 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
-| cidra.lef | cidra_sspd_mux16_x1 | S13 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_sspd_mux16_x1 | S13 | INPUT | 2 | 2.43 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux16_x1 | D13 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux16_x1 | D14 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux16_x1 | S14 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
@@ -134,7 +134,7 @@
 | cidra.lef | cidra_sspd_mux16_x2 | D5 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux16_x2 | D6 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux16_x2 | S6 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
-| cidra.lef | cidra_sspd_mux16_x2 | S7 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_sspd_mux16_x2 | S7 | INPUT | 2 | 2.43 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux16_x2 | D7 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux16_x2 | D8 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux16_x2 | S8 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
@@ -143,7 +143,7 @@
 | cidra.lef | cidra_sspd_mux16_x2 | D10 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux16_x2 | S10 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux16_x2 | S11 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
-| cidra.lef | cidra_sspd_mux16_x2 | D11 | INPUT | 2 | 2.43 | 2 | 2.00 | ok |
+| cidra.lef | cidra_sspd_mux16_x2 | D11 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux16_x2 | D12 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux16_x2 | S12 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux16_x2 | S13 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |

@@ -9,12 +9,12 @@
 | cidra_tiehilo | sg13g2_antennanp | FN | 6.670 |
 | cidra_antenna | sg13g2_inv_1 | N | 5.487 |
 | cidra_spare | sg13g2_xor2_1 | N | 12.155 |
-| cidra_dmux8 | sg13g2_antennanp | FN | 34.390 |
+| cidra_dmux8 | sg13g2_antennanp | FN | 41.014 |
 | cidra_dmux16 | sg13g2_antennanp | FN | 59.683 |
 | cidra_cpg | sg13g2_o21ai_1 | N | 22.614 |
-| cidra_sspd_mux8_x1 | sg13g2_o21ai_1 | N | 65.023 |
-| cidra_sspd_mux8_x2 | sg13g2_o21ai_1 | N | 67.276 |
-| cidra_sspd_mux16_x1 | sg13g2_o21ai_1 | N | 90.321 |
-| cidra_sspd_mux16_x2 | sg13g2_o21ai_1 | N | 92.574 |
+| cidra_sspd_mux8_x1 | sg13g2_o21ai_1 | N | 67.804 |
+| cidra_sspd_mux8_x2 | sg13g2_o21ai_1 | N | 70.064 |
+| cidra_sspd_mux16_x1 | sg13g2_o21ai_1 | N | 93.109 |
+| cidra_sspd_mux16_x2 | sg13g2_o21ai_1 | N | 95.374 |
 
 0 cell(s) equal to a kit cell

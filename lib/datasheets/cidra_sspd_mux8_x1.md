@@ -1,0 +1,90 @@
+# cidra_sspd_mux8_x1
+
+SSPD 8:1 read mux, drive x1; Z held between clock edges.
+
+## Function
+
+    Z = |(S & D)
+
+Outputs evaluated on the rising edge of CLK and held until the next.
+
+## Pins
+
+| pin | direction | capacitance (typ) fF |
+|---|---|---|
+| VSS | inout | - |
+| VDD | inout | - |
+| D0 | input | 1.949 |
+| S0 | input | 1.347 |
+| S1 | input | 1.397 |
+| D1 | input | 2.034 |
+| D2 | input | 1.936 |
+| S2 | input | 1.385 |
+| S3 | input | 1.465 |
+| D3 | input | 1.963 |
+| D4 | input | 1.924 |
+| S4 | input | 1.434 |
+| S5 | input | 1.445 |
+| D5 | input | 1.979 |
+| D6 | input | 1.993 |
+| S6 | input | 1.359 |
+| S7 | input | 1.392 |
+| D7 | input | 1.862 |
+| CLK | input | 4.424 |
+| Z | output | - |
+
+## Size
+
+49 sites, 23.52 x 3.78 um, area 88.91 um2 (Liberty)
+
+![layout of cidra_sspd_mux8_x1](img/cidra_sspd_mux8_x1.png)
+
+Drawn: NWell, pSD, Activ, GatPoly, Metal1, Cont; pin names on their Metal1 shapes.
+
+## Key numbers
+
+| quantity | condition | typ 1.20 V 25 C | slow 1.08 V 125 C |
+|---|---|---|---|
+| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0648 pF | 680.3 ps | 1020 ps |
+| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 558.4 ps | 829.1 ps |
+| CLK->Z fall (rising_edge) | slew 0.3294 ns, load 0.0648 pF | 712.7 ps | 1090 ps |
+| CLK->Z fall (rising_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 608.9 ps | 918.6 ps |
+| kit tree S->X rise (reference) | slew 0.3294 ns, load 0.0648 pF | 666 ps | 1004 ps |
+| kit tree S->X rise (reference) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 549.1 ps | 821.6 ps |
+| kit tree S->X fall (reference) | slew 0.3294 ns, load 0.0648 pF | 687.6 ps | 1044 ps |
+| kit tree S->X fall (reference) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 591.7 ps | 884.8 ps |
+| D0 setup_rising rise | D0 slew 0.51636 ns, CLK slew 0.51636 ns | -160.1 ps | -267.7 ps |
+| D0 setup_rising fall | D0 slew 0.51636 ns, CLK slew 0.51636 ns | -583.4 ps | -827.2 ps |
+| D0 hold_rising fall | D0 slew 0.51636 ns, CLK slew 0.51636 ns | 683.8 ps | 923.9 ps |
+| D0 hold_falling rise | D0 slew 0.51636 ns, CLK slew 0.51636 ns | -84.71 ps | -130.3 ps |
+| D0 hold_falling fall | D0 slew 0.51636 ns, CLK slew 0.51636 ns | 97.5 ps | 88.83 ps |
+| S0 setup_rising rise | S0 slew 0.51636 ns, CLK slew 0.51636 ns | -135.1 ps | -258.1 ps |
+| S0 setup_rising fall | S0 slew 0.51636 ns, CLK slew 0.51636 ns | -585.2 ps | -825.2 ps |
+| S0 hold_rising fall | S0 slew 0.51636 ns, CLK slew 0.51636 ns | 715.6 ps | 948.2 ps |
+| S0 hold_falling rise | S0 slew 0.51636 ns, CLK slew 0.51636 ns | -91.21 ps | -132.4 ps |
+| S0 hold_falling fall | S0 slew 0.51636 ns, CLK slew 0.51636 ns | 130 ps | 121.4 ps |
+| CLK min_pulse_width high | CLK slew 0.51636 ns | 860.6 ps | 860.6 ps |
+| CLK min_pulse_width low | CLK slew 0.51636 ns | 860.6 ps | 860.6 ps |
+| CLK pin energy (rise) | CLK slew 0.3294 ns | 8.544 fJ | 6.779 fJ |
+| CLK pin energy (fall) | CLK slew 0.3294 ns | 14.21 fJ | 11.48 fJ |
+| leakage | mean of the leakage states | 13223 nW | 1308 nW |
+
+Slews and loads are grid points of the Liberty tables (delay: middle point, index 3 of 0..6; constraints: index 1 of 0..3, the point nearest the delay slew, as the higher ones are dominated by the slow ramp itself); 2 x FO4 = 8 x the A capacitance of sg13g2_inv_1 (typ), interpolated.
+
+![CLK->Z delay of cidra_sspd_mux8_x1](img/cidra_sspd_mux8_x1_delay.png)
+
+Kit reference: the tree 2 x sg13g2_mux4_1 + 1 x sg13g2_mux2_1 (two levels), delay = worst S->X arc of the first level, loaded by the second level's A0 capacitance, plus the worst S->X arc of the second level at the plotted load, both at input slew 0.3294 ns, from the kit's Liberty of the same corner. It assumes the selects arrive together and ignores the first level's output slew.
+
+## Sizing (typ, extracted; `lib/sizing.json`)
+
+Keeper ratio 1.01 %, unity noise gain 0.516 V, CLK->Z rise 464 ps / fall 517 ps at 0.0966 ns, 0.0234 pF; energy 55.7 fJ per cycle (alternating data); DYN1 with a held 1: 0.37 VDD.
+Place none beside each instance (rail droop 59.5 mV of the 60 mV allowed in a word of 8 muxes evaluating together). Step one: met at the range end (the smallest size already beats the target); step two: contention-limited: a wider M1 lifts DYN1 above 0.4 VDD against a held 1; fall - rise = +11.5 %.
+
+## Replaces
+
+| | cells | area um2 |
+|---|---|---|
+| kit | 2 x sg13g2_mux4_1 + 1 x sg13g2_mux2_1 | 94.35 |
+| CIDRA | cidra_sspd_mux8_x1 | 88.91 |
+
+CIDRA / kit = 0.94 (kit areas from its typ Liberty).

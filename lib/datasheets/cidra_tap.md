@@ -1,0 +1,32 @@
+# cidra_tap
+
+Well tap: NWell and substrate ties, one per tap pitch of tapless cells.
+
+## Function
+
+no logic
+
+## Pins
+
+| pin | direction | capacitance (typ) fF |
+|---|---|---|
+| VSS | inout | - |
+| VDD | inout | - |
+
+## Size
+
+3 sites, 1.44 x 3.78 um, area 5.44 um2 (Liberty)
+
+![layout of cidra_tap](img/cidra_tap.png)
+
+Drawn: NWell, pSD, Activ, Metal1, Cont; pin names on their Metal1 shapes.
+
+## Key numbers
+
+| quantity | condition | typ 1.20 V 25 C | slow 1.08 V 125 C |
+|---|---|---|---|
+| leakage | mean of the leakage states | 0 nW | 0 nW |
+
+## Replaces
+
+none: the kit's cells are self-tapped, so there is no kit tap cell to replace
