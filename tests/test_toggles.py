@@ -1,10 +1,11 @@
 """Dynamic-node toggle counts (../shared/MISSION.md, Acceptance) on the extracted
 16-input muxes at typ: every one-hot select once with a fixed data word.
 
-* SSPD: DYN1 crosses VDD/2 exactly as often as Z changes;
+* SSPD: DYN1 crosses VDD/2 exactly as often as Z changes, and the pull-up pulse fires
+  only in the cycles that follow a 1;
 * footless: DYN crosses twice per vector that reads a 1 (discharge, then precharge),
   the count worked out by hand from the data word;
-* planted fault: the SSPD with its CPG feedback from DYN1 cut breaks the SSPD count.
+* planted fault: the SSPD with its CPG feedback from DYN1 cut breaks the SSPD counts.
 """
 import tempfile
 from pathlib import Path
@@ -20,6 +21,7 @@ def test_sspd_dyn1_toggles_only_when_the_output_changes(extracted):
     t = toggle_counts(Dut("cidra_sspd_mux16_x1", *extracted("cidra_sspd_mux16_x1")))
     assert t["z_crossings"] == t["z_changes"]
     assert t["node_crossings"] == t["z_changes"], t
+    assert t["pulses"] == t["after_a_one"], t
 
 
 def test_footless_dyn_toggles_as_counted_by_hand(extracted):
@@ -34,4 +36,5 @@ def test_planted_cpg_feedback_cut_breaks_the_toggle_count():
     lay = sspd_feedback_cut()
     text, top, ports = extract_cell(lay, helpers, Path(tempfile.mkdtemp(prefix="cut_")))
     t = toggle_counts(Dut(lay.name, text, top, ports))
-    assert t["node_crossings"] != t["z_changes"] or t["z_crossings"] != t["z_changes"], t
+    assert (t["node_crossings"], t["z_crossings"], t["pulses"]) != \
+        (t["z_changes"], t["z_changes"], t["after_a_one"]), t

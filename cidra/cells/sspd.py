@@ -89,7 +89,7 @@ def sspd_mux(n: int, drive: int, cut_feedback: bool = False, sizes: dict | None 
     assert dyn2[2] == x_end and y0 <= dyn2[1] and dyn2[3] <= y1, "DYN2 misses the legs' strip"
     draw_legs(c, x_end, n, s["wleg"], "DYN2")
     # net names (no pins) so that an extraction can be probed at the dynamic nodes
-    for net in ("DYN1", "DYN2"):
+    for net in ("DYN1", "DYN2", "PUb"):
         x0r, y0r, x1r, y1r = rects[net][0]
         c.label("Metal1_text", net, round((x0r + x1r) / 2, 4), round((y0r + y1r) / 2, 4))
     c.pin("CLK", *cpg_io["CLK"], direction="INPUT")

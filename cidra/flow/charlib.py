@@ -523,9 +523,11 @@ class Mux:
         r, f_ = [h0], [2 * h0]
         clk = Wave(0.0).edge(r[0], vdd, fast).edge(f_[0], 0.0, fast)
         # SSPD: c1 Z rises, c2 Z falls (right after the rise: the slower history), c3 Z
-        # stays 0; footless: c1 Z rises (and falls in precharge), c2 Z stays 0
-        ncyc = 3 if self.sspd else 2
-        data = [0, 1, 0, 0] if self.sspd else [0, 1, 0]
+        # stays 0 (the CLK pin's energy: no data edge in that cycle), c4 Z stays 0 (D
+        # rises in its low phase), c5 Z rises, c6 Z stays 1 (the pull-up pulse fights
+        # the leg); footless: c1 Z rises (and falls in precharge), c2 Z stays 0
+        ncyc = 6 if self.sspd else 2
+        data = [0, 1, 0, 0, 0, 1, 1] if self.sspd else [0, 1, 0]
         t = f_[0]
         for _ in range(ncyc):
             t += L
@@ -554,9 +556,14 @@ class Mux:
             er = edge_after(t, z, vdd, st(1), sf(1), +1)
             ef = edge_after(t, z, vdd, st(2), sf(2), -1)
             held = crossings(t, z, MID * vdd, sf(1), st(2))
-            if er is None or ef is None or held or abs(z[-1]) > 0.1 * vdd:
+            z3 = z[(t > sf(3)) & (t < st(4))]
+            if er is None or ef is None or held or abs(z3).max() > 0.1 * vdd:
                 raise _Unsettled()
-            clk_r, clk_f = e(st(3), sf(3)), e(sf(3), stop)           # Z stays 0
+            clk_r, clk_f = e(st(3), sf(3)), e(sf(3), st(4))          # Z stays 0
+            # c6 holds a 1 (NaN if the cell fails to: a Liberty then refuses to be written)
+            ok = z[t > st(6)].min() > 0.5 * vdd
+            out["held_rise_power"] = e(st(6), sf(6)) if ok else float("nan")
+            out["held_fall_power"] = e(sf(6), stop) if ok else float("nan")
             out["rise"] = ((er[0] - r[1]) * 1e9, er[1] * 1e9)
             out["fall"] = ((ef[0] - r[2]) * 1e9, ef[1] * 1e9)
             out["rise_power"] = e(st(1), sf(1)) - clk_r - cv2
@@ -779,6 +786,9 @@ class Mux:
             st["CLK"] = c
             if self.sspd or c:
                 st["S0"], st["D0"] = 1, zv
+            if self.sspd and c:                # the CPG's latch node floats while CLK is high
+                out.append((when, None))
+                continue
             try:
                 out.append((when, op_power(self.dut, self.corner, st, {"Z": zv})))
             except NotStatic:
@@ -921,12 +931,11 @@ class Cpg:
         return pin_caps(self.dut, self.corner, self.g, order=["DYN1", "CLK"])
 
     def leakage(self) -> list:
-        out = []
-        for c in (0, 1):
-            for d in (0, 1):
-                when = f"{'' if c else '!'}CLK&{'' if d else '!'}DYN1"
-                out.append((when, op_power(self.dut, self.corner, {"CLK": c, "DYN1": d})))
-        return out
+        """CLK low only: with CLK high the latch node holds DYN1's old value by charge
+        (its transmission gate is off), a state with no DC operating point (the solver
+        left it mid-rail, and the NOR gate drew a crowbar current)."""
+        return [(f"!CLK&{'' if d else '!'}DYN1", op_power(self.dut, self.corner, {"CLK": 0, "DYN1": d}))
+                for d in (0, 1)] + [(f"CLK&{'' if d else '!'}DYN1", None) for d in (0, 1)]
 
 # ------------------------------------------------------------------ cells without arcs
 
@@ -1122,7 +1131,7 @@ def build_cell(name: str, res: dict, g: Grids, dut: Dut, source: str) -> lv.Cell
         return cell
     if kind == "cpg":
         cell.flags = {"dont_touch": True, "dont_use": True}
-        cell.leakage = res[(name, "leak")]
+        leak_note = _leak(cell, res[(name, "leak")])
         caps = res[(name, "caps")]
         clk = lv.Pin("CLK", "input", {"clock": True, **_cap_attrs(caps["CLK"], g)})
         clk.powers.append(lv.Power([
@@ -1152,7 +1161,7 @@ def build_cell(name: str, res: dict, g: Grids, dut: Dut, source: str) -> lv.Cell
                         "falls on CLK rising only if DYN1 was low at the edge (rising_edge arcs, "
                         "measured with DYN1 low), both return on CLK falling (falling_edge arcs). "
                         "Each output's table is measured with that output loaded, the others at "
-                        "the smallest grid load.")
+                        "the smallest grid load." + leak_note)
         return cell
     # mux
     m_sspd = "sspd" in name
@@ -1167,9 +1176,15 @@ def build_cell(name: str, res: dict, g: Grids, dut: Dut, source: str) -> lv.Cell
     clk.timings.append(lv.Timing("CLK", "min_pulse_width", [
         lv.Table("rise_constraint", MPW_T, g.mpw, hi), lv.Table("fall_constraint", MPW_T, g.mpw, lo)]))
     arc0 = lambda i: res[(name, "arc", i, 0)]
-    clk.powers.append(lv.Power([
-        lv.Table("rise_power", PPOWER_T, g.pslew, [arc0(i)["clk_rise_power"] for i in range(len(g.slew))]),
-        lv.Table("fall_power", PPOWER_T, g.pslew, [arc0(i)["clk_fall_power"] for i in range(len(g.slew))])]))
+
+    def clk_power(prefix, when=None):
+        return lv.Power([lv.Table(f"{k}_power", PPOWER_T, g.pslew,
+                                  [arc0(i)[f"{prefix}{k}_power"] for i in range(len(g.slew))])
+                         for k in ("rise", "fall")], when=when)
+    if m_sspd:      # a held 1 costs the pull-up's fight with the leg: its own CLK energy
+        clk.powers += [clk_power("clk_", "!Z"), clk_power("held_", "Z")]
+    else:
+        clk.powers.append(clk_power("clk_"))
     cell.pins.append(clk)
 
     def cons(pin, k):
@@ -1220,8 +1235,9 @@ def build_cell(name: str, res: dict, g: Grids, dut: Dut, source: str) -> lv.Cell
                 "both directions (a late rising S/D discharges DYN1; with Z = 1 the pull-up pulse "
                 "lasts until CLK falls, so a late falling S/D lets DYN1 rise): hold_falling rise and "
                 "fall constraints. While CLK is high and Z = 1 is held, the pulse PUb fights the "
-                "selected leg for the whole high phase: that static current is in leakage_power "
-                "when CLK&Z (DC operating point), not in the CLK pin's energy (measured with Z = 0)")
+                "selected leg for the whole high phase: that energy is the CLK pin's internal "
+                "power when Z (a cycle that holds a 1); when !Z it is a cycle that holds a 0. With "
+                "CLK high the CPG's latch node floats: no leakage state then")
     else:
         desc = ("footless domino: Z = OR(Si & Di) during CLK high, 0 in precharge; CLK->Z rising_edge "
                 "(Z rise) and falling_edge (precharge, Z fall); S is a clocked word line: the "
@@ -1451,7 +1467,40 @@ def main(argv=None):
             "# Characterisation benchmark\n\n"
             f"`python -m cidra.flow.charlib` on {os.cpu_count()} cores ({a.jobs} ngspice workers), "
             f"{source}{'' if not a.cache else ', with a results cache (not a clean run)'}:\n\n"
-            + "".join(f"- {r}\n" for r in rows))
+            + "".join(f"- {r}\n" for r in rows) + "\n" + mux_summary(out, corners))
+
+
+def mux_summary(lib_dir: Path, corners: list) -> str:
+    """Key numbers of each mux from the written Liberty files (Markdown)."""
+    libs = {c: lv.parse((Path(lib_dir) / f"{LIB_NAMES[c]}.lib").read_text()) for c in corners}
+    i, j = 1, 1                     # CLK slew 0.0966 ns, load 0.0234 pF
+    out = ["## The muxes", "",
+           "CLK->Z at CLK slew index 1 (0.0966 ns) and load index 1 (0.0234 pF); setup of D0 and "
+           "S0 (worst of rise and fall) at the fastest edges; energy per cycle = mean of the "
+           "rise and fall internal energy at that point + the CLK pin's energy of a cycle "
+           "(held-0 cycle for the SSPD), load charge excluded. A footless mux's fall is its "
+           "precharge (from CLK falling).", "",
+           "| cell | corner | CLK->Z rise ps | CLK->Z fall ps | setup D0 / S0 ps | energy fJ/cycle |",
+           "|---|---|---|---|---|---|"]
+    for c, lib in libs.items():
+        for cell in lib.find("cell"):
+            if "mux" not in cell.args[0]:
+                continue
+            z, clk = cell.one("pin", "Z"), cell.one("pin", "CLK")
+            val = lambda g: lv.table_values(g)[i][j]
+            rise = [val(t.find("cell_rise")[0]) for t in z.find("timing") if t.find("cell_rise")][0]
+            fall = [val(t.find("cell_fall")[0]) for t in z.find("timing") if t.find("cell_fall")][0]
+            pw = z.one("internal_power")
+            e = (val(pw.find("rise_power")[0]) + val(pw.find("fall_power")[0])) / 2
+            cp = [p for p in clk.find("internal_power") if p.attrs.get("when", "!Z") == "!Z"][0]
+            e += sum(lv.table_values(cp.find(k)[0])[0][i] for k in ("rise_power", "fall_power"))
+            setup = []
+            for pin in ("D0", "S0"):
+                t = [t for t in cell.one("pin", pin).find("timing") if t.attrs["timing_type"] == "setup_rising"][0]
+                setup.append(max(lv.table_values(g)[0][0] for g in t.groups))
+            out.append(f"| {cell.args[0]} | {c} | {1e3 * rise:.0f} | {1e3 * fall:.0f} | "
+                       f"{1e3 * setup[0]:.0f} / {1e3 * setup[1]:.0f} | {1e3 * e:.1f} |")
+    return "\n".join(out) + "\n"
 
 
 if __name__ == "__main__":

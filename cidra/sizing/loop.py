@@ -1,7 +1,7 @@
 """The sizing loop: the paper's two steps on post-layout netlists, and the decap choice.
 
     python -m cidra.sizing [--cell REGEX] [--target-ung V] [--corner typ] [--seed FILE]
-                           [--tol-delay 0.02] [--tol-ung 0.005] [--max-iter 12] [--out FILE]
+                           [--tol-ung 0.005] [--tol-delay 0.02] [--max-iter 16] [--out FILE]
 
 Step one sizes the keeper (M2 of an SSPD mux, XKEEP of a footless one) to a unity-noise-
 gain target: by default the UNG that cidra_dmux16 reaches with the paper's 7 % keeper
@@ -11,17 +11,18 @@ keeper the head draws if that already beats the target; an error if the largest
 does not reach it).  Step two (SSPD only) sizes the pull-up M1 until the extracted
 fall delay equals the rise delay, but never so wide that M1 beats the leg stack when
 a selected 1 is held for another cycle (measure.held_dyn1 at typ and slow): there
-the step stops "contention-limited" at the widest M1 that holds.  Then the decap beside each mux is chosen against
-rail droop (cidra.sizing.measure).
+the step stops "contention-limited" at the widest M1 that holds.  Then the decap
+beside each mux is chosen against rail droop (measure.droop), and the footless muxes
+are sized once more to the UNG of their SSPD counterpart (the equal-UNG designs of
+the power study).
 
 Every iteration regenerates the layout from the candidate sizes, extracts it with
-Magic, runs ngspice (UNG, CLK->Z arc, energy) and appends a line to the cell's log
-(reports/sizing/<cell>.tsv): iteration, step, sizes, rise, fall, energy, area, UNG,
-highest DYN1 with a 1 held.
-A step stops when it meets its tolerance ("converged"), when the size can no longer
-move on the layout grid ("grid-limited"), or at --max-iter ("iteration cap");
-the log says which.  A target that no size within the layout's range reaches, or a
-tolerance of zero, stops with a SizingError and leaves the sizing table untouched.
+Magic, runs ngspice (UNG, CLK->Z arc and energy, held-one DYN1) and appends a line to
+the cell's log, reports/sizing/<cell>.tsv, also printed as it goes.  A step stops on
+its tolerance ("converged"), on the layout grid ("grid-limited"), at a range end, at
+the contention limit, or at --max-iter ("iteration cap"); the log says which.  A zero
+tolerance, a target outside (0, VDD), a target no keeper reaches or a cell that is
+not a mux stops with a SizingError and leaves the sizing table untouched.
 
 Keeper ratio K = (W/L)keeper / (W/L)leg transistor; a K is drawn at minimum length
 with W = K * Wleg while W >= the minimum width, else at minimum width with a longer L.
@@ -31,17 +32,18 @@ from __future__ import annotations
 import argparse
 import json
 import math
+import os
 import re
 import sys
 import tempfile
 import time
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from ..cells import CELLS
-from ..flow.charlib import CORNERS, Dut
 from ..cells.sspd import WM1_FINGER
+from ..flow.charlib import CORNERS, Dut
 from ..flow.extract import extract_cell
 from . import measure
 from .measure import SizingError
@@ -118,9 +120,8 @@ def layout(cell: str, sizes: dict):
                                                                       sizes=sizes)
 
 
-def extracted(cell: str, sizes: dict, work: Path) -> Dut:
-    """Draw the cell with `sizes`, extract it in its tap row: a Dut whose schematic
-    text (for the port order) also uses `sizes`."""
+def extracted(cell: str, sizes: dict, work: Path) -> tuple:
+    """(Dut, area um2) of the cell drawn with `sizes` and extracted in its tap row."""
     lay = layout(cell, sizes)
     helpers = {n: CELLS[n].build() for n in ("cidra_tap", "cidra_decap_4")}
     text, top, ports = extract_cell(lay, helpers, work)
@@ -242,8 +243,8 @@ def size_cell(cell: str, seed: dict, target_ung: float, corner: str, tol_ung: fl
         return keeper_ratio({**s, wkey: w, lkey: l}, cell)
 
     t0 = time.time()
-    k, p, why = solve(ung_error, keeper_ratio(s, cell), *k_range(cell, s["wleg"]), tol_ung, max_iter, k_snap,
-                      log_x=True, floor_ok=True)
+    _, p, why = solve(ung_error, keeper_ratio(s, cell), *k_range(cell, s["wleg"]), tol_ung, max_iter,
+                      k_snap, log_x=True, floor_ok=True)
     log.note(f"step 1 (keeper to UNG {target_ung:.4f} V +- {tol_ung} V): {why}")
     s = dict(p.sizes)
     why2 = "n/a (footless: no M1)"
@@ -363,6 +364,26 @@ def write_table(result: dict, seed_path: Path, out: Path):
     out.write_text(json.dumps(table, indent=1, sort_keys=True) + "\n")
 
 
+def summary(table: dict, seconds: float) -> str:
+    """reports/sizing/summary.md: the loop's result and speed, one line per mux."""
+    L = ["# Sizing loop result (`make size`)", "",
+         f"Target UNG {table['loop']['target_ung_V']:.4f} V ({table['loop']['corner']}), tolerances "
+         f"{table['loop']['tol_ung_V']} V and {100 * table['loop']['tol_delay']:g} %; wall time "
+         f"{seconds:.0f} s on {os.cpu_count()} cores (the muxes in parallel). Logs: `<cell>.tsv`.", "",
+         "| cell | keeper ratio | M1 um | rise ps | fall ps | UNG V | energy fJ/cycle | decap (droop mV) "
+         "| step 1 | step 2 | iterations | s/iteration |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    rows = [(c, table["cells"][c], m) for c, m in table["measured"].items()]
+    rows += [(f"{c} (equal UNG to {e['measured']['ung_of']})", e["sizes"], e["measured"])
+             for c, e in table.get("equal_ung", {}).items()]
+    for c, sz, m in rows:
+        decap = f"{m['count']} x {m['decap']} ({m['droop_mV']:.1f})" if "decap" in m and m["decap"] else \
+            (f"none ({m['droop_mV']:.1f})" if "decap" in m else "-")
+        L.append(f"| {c} | {100 * m['keeper_ratio']:.2f} % | {sz.get('wm1', '-')} | {1e3 * m['rise_ns']:.0f} | "
+                 f"{1e3 * m['fall_ns']:.0f} | {m['ung_V']:.4f} | {1e3 * m['energy_pJ']:.1f} | {decap} | "
+                 f"{m['step1']} | {m['step2']} | {m['iterations']} | {m['seconds'] / m['iterations']:.1f} |")
+    return "\n".join(L) + "\n"
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="CIDRA sizing loop: keeper to a UNG target, then M1 "
                                              "for equal rise and fall delays; decap against droop")
@@ -378,7 +399,6 @@ def main(argv=None):
     ap.add_argument("--logs", default=str(LOGS))
     ap.add_argument("--jobs", type=int, default=None)
     a = ap.parse_args(argv)
-    import os
     cells = [c for c in MUXES if re.search(a.cell, c)] or [a.cell]
     t0 = time.time()
     try:
@@ -388,6 +408,9 @@ def main(argv=None):
         print(f"[size] stopped: {e}\n[size] the sizing table {a.out} is unchanged", file=sys.stderr)
         return 2
     write_table(result, Path(a.seed), Path(a.out))
+    if a.logs:
+        (Path(a.logs) / "summary.md").write_text(summary(json.loads(Path(a.out).read_text()),
+                                                        time.time() - t0))
     for c, e in result["cells"].items():
         m = e["measured"]
         print(f"[size] {c}: K {100 * m['keeper_ratio']:.2f} %, wm1 {e['sizes'].get('wm1', '-')}, "

@@ -168,24 +168,33 @@ def energy_run(dev, n: int, bits: list, loads: int, corner: str) -> float:
 
 def toggle_counts(dut: Dut, corner: str = "typ", data: int = TOGGLE_DATA) -> dict:
     """Every one-hot select once (row k in cycle k) with a fixed data word, after one
-    warm-up cycle reading a 0: {'z_changes', 'z_crossings', 'node_crossings', 'ones',
-    'node'}, counted from the first vector on (the node is DYN1 of an SSPD mux, DYN of
-    a footless one)."""
+    warm-up cycle reading a 0, counted from the first vector on: Z changes (from the
+    data word) and Z's crossings of VDD/2; the dynamic node's crossings (DYN1 of an
+    SSPD mux, DYN of a footless one); for an SSPD mux also its pull-up pulses (PUb
+    falling below VDD/2) against the cycles that follow a 1 (the CPG fires only when
+    DYN1 was low at the edge)."""
     n = len([p for p in dut.pins() if re.fullmatch(r"S\d+", p)])
     data &= (1 << n) - 1
-    node = "xdut.dyn1" if "sspd" in dut.cell else "xdut.dyn"
+    sspd = "sspd" in dut.cell
+    probes = ("z", "clk", "xdut.dyn1", "xdut.pub") if sspd else ("z", "clk", "xdut.dyn")
     cycles = [(0, 0)] + [(k, data) for k in range(n)]
     b = Bench(dut.cell, n, cycles, corner=corner, netlist=dut.text(), subckt=dut.subckt,
-              ports=dut.port_list(), probes=("z", "clk", node))
+              ports=dut.port_list(), probes=probes)
     w = simulate(b)
     start = w.rises[1] - w.period / 2                  # the low phase before the first vector
     zs = [0] + [(data >> k) & 1 for k in range(n)]
 
-    def crossings(v):
+    def crossings(v, falling_only=False):
         hi = v[w.t >= start] > w.vdd / 2
-        return int(np.count_nonzero(hi[1:] != hi[:-1]))
-    return {"z_changes": sum(a != b for a, b in zip(zs, zs[1:])), "z_crossings": crossings(w.v["z"]),
-            "node_crossings": crossings(w.v[node]), "ones": bin(data).count("1"), "node": node[5:].upper()}
+        edges = hi[1:] != hi[:-1]
+        return int(np.count_nonzero(edges & hi[:-1] if falling_only else edges))
+    out = {"z_changes": sum(a != b for a, b in zip(zs, zs[1:])), "z_crossings": crossings(w.v["z"]),
+           "node_crossings": crossings(w.v[probes[2]]), "ones": bin(data).count("1"),
+           "node": probes[2][5:].upper()}
+    if sspd:
+        out["pulses"] = crossings(w.v["xdut.pub"], falling_only=True)
+        out["after_a_one"] = sum(zs[:-1])              # vectors whose previous read was a 1
+    return out
 
 
 # ------------------------------------------------------------------ report
@@ -291,13 +300,15 @@ def write_report(res: dict, corners: list, out: Path) -> Path:
           "By hand, as the lecture's NOR4 example: the footless dynamic node discharges in every "
           "evaluate whose output is 1 and is precharged after it, so it crosses VDD/2 twice per 1 read "
           "(activity = P(out = 1)); the SSPD's DYN1 moves only when the output changes (activity = "
-          "P(change)).", "",
+          "P(change)). Its pulse generator fires only in a cycle that follows a 1 (DYN1 low at the "
+          "edge).", "",
           "| width | device | node | vectors with Z = 1 | Z changes | expected node crossings | "
-          "simulated node crossings |", "|---|---|---|---|---|---|---|"]
+          "simulated node crossings | pull-up pulses expected / simulated |", "|---|---|---|---|---|---|---|---|"]
     for (n, label), t in res["toggles"].items():
         want = t["z_changes"] if label == "SSPD" else 2 * t["ones"]
+        pulses = f"{t['after_a_one']} / {t['pulses']}" if "pulses" in t else "-"
         L.append(f"| {n} | {label} | {t['node']} | {t['ones']} | {t['z_changes']} | {want} | "
-                 f"{t['node_crossings']} |")
+                 f"{t['node_crossings']} | {pulses} |")
     L += ["", f"Wall time: {res['seconds']:.0f} s on {os.cpu_count()} cores."]
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(L) + "\n")

@@ -176,9 +176,13 @@ def fmt(v, unit="", scale=1.0) -> str:
     return "-" if x is None else f"{x:.4g}{unit}" if abs(x) < 1e4 else f"{x:.0f}{unit}"
 
 
-def table(cell, p: str, ttype: str | None, kind: str) -> lv.Group:
-    """The `kind` table of pin p's first timing arc of type ttype (power: ttype None)."""
-    g = pin(cell, p).one("internal_power") if ttype is None else timings(pin(cell, p), ttype)[0]
+def table(cell, p: str, ttype: str | None, kind: str, when: str | None = None) -> lv.Group:
+    """The `kind` table of pin p's first timing arc of type ttype, or (ttype None) of its
+    internal_power group with that `when`."""
+    if ttype is None:
+        g = [w for w in pin(cell, p).find("internal_power") if w.attrs.get("when") == when][0]
+    else:
+        g = timings(pin(cell, p), ttype)[0]
     return g.find(kind)[0]
 
 
@@ -227,11 +231,13 @@ def key_rows(name: str, libs: dict) -> list:
         for k, what in (("rise_constraint", "high"), ("fall_constraint", "low")) if mpw else ():
             add(f"CLK min_pulse_width {what}", f"CLK slew {axes(mpw[0].groups[0])[0][CONS_I]} ns",
                 lambda cell, k=k: lv.table_values(table(cell, "CLK", "min_pulse_width", k))[0][CONS_I])
-    if pin(ref, "CLK") is not None and pin(ref, "CLK").find("internal_power"):
-        ps = axes(table(ref, "CLK", None, "rise_power"))[0][DELAY_I]
+    for pw in pin(ref, "CLK").find("internal_power") if pin(ref, "CLK") is not None else []:
+        when = pw.attrs.get("when")
+        ps = axes(pw.find("rise_power")[0])[0][DELAY_I]
+        state = {"Z": ", a cycle holding Z = 1", "!Z": ", a cycle holding Z = 0"}.get(when, "")
         for k in ("rise_power", "fall_power"):
-            add(f"CLK pin energy ({k[:4]})", f"CLK slew {ps} ns",
-                lambda cell, k=k: lv.table_values(table(cell, "CLK", None, k))[0][DELAY_I], " fJ")
+            add(f"CLK pin energy ({k[:4]}{state})", f"CLK slew {ps} ns",
+                lambda cell, k=k, w=when: lv.table_values(table(cell, "CLK", None, k, w))[0][DELAY_I], " fJ")
     add("leakage", "mean of the leakage states", lambda cell: float(cell.attrs["cell_leakage_power"]), " nW", 1e-3)
     return rows
 

@@ -18,7 +18,8 @@ committed views in `lib/` and the short reports in `reports/`.
 
 Longer jobs, each on every core:
 
-    make size    # the sizing loop on every mux (about 2 minutes on 8 cores): lib/sizing.json
+    make size    # the sizing loop on every mux (about 2.5 minutes on 8 cores): lib/sizing.json
+    make report  # the acceptance study: power against Pout(1), toggle counts
     make lib     # characterise every cell at both corners (about 30 minutes on 8 cores)
     make bench   # the same characterisation into build/bench: wall time, simulations/s
 
@@ -192,6 +193,21 @@ with the smallest keeper, so step one takes the smallest M2 (K = 1 %). Step two 
 contention-limited: M1 wide enough for equal delays (0.7-0.9 um) lets the pull-up beat
 a held 1, so M1 stays at 0.45-0.48 um and the fall is 11-19 % slower than the rise.
 
+## The acceptance study (`make report`, `cidra/study/acceptance.py`)
+
+`reports/acceptance.md` and its plots (`reports/acceptance_typ.png`, `_slow.png`):
+energy per cycle and average power at 500 MHz against Pout(1) = 0.1 ... 0.9 for the
+x1 SSPD muxes, the footless muxes re-sized by the loop to the SSPD's UNG
+(`equal_ung` in `lib/sizing.json`) and the kit's mux4/mux2 tree, at 2 FO4 and 3 FO4
+(8 and 12 real sg13g2_inv_1 on Z), typ and slow, all from extractions (the tree from
+the kit's SPICE). Each 20-cycle sequence has exactly 20 Pout(1) ones and
+20 x 2 min(Pout(1), 1 - Pout(1)) output changes (isolated ones below 0.5, isolated
+zeros above). Counted: the cell's supply (the SSPD's pulse generator is inside it)
+and the energy the clock source puts into CLK; excluded: the input drivers (the
+footless word line's too) and the load inverters' own supply. The report also gives
+the dynamic-node toggle counts over a 16-vector one-hot sequence against the counts
+worked out by hand.
+
 ## Tests and planted faults
 
 * `test_dynamic.py`: every mux, every select with data 0 and 1 (and a repeated 1), typ
@@ -212,6 +228,9 @@ a held 1, so M1 stays at 0.45-0.48 um and the fall is 11-19 % slower than the ri
   SSPD CLK->Z delay halved is caught by that re-simulation; OpenSTA times a
   flip-flop -> mux -> flip-flop path with the mux's setup and hold; `iverilog
   -gspecify` sees the Liberty delay.
+* `test_toggles.py` (extracted 16-input muxes): SSPD DYN1 crosses VDD/2 exactly as often
+  as Z changes and its pull-up pulse fires only after a 1; the footless DYN crosses
+  twice per 1 read, as counted by hand; the SSPD with its CPG feedback cut fails.
 * `test_sizing.py`: re-running the loop on cidra_sspd_mux8_x1 from the seed gives the
   committed sizes (and delays, UNG within the loop's tolerances); the default target
   is the footless reference's UNG; bad input (zero tolerance, a target outside

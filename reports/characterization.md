@@ -3,5 +3,24 @@
 `python -m cidra.flow.charlib` on 8 cores (8 ngspice workers), Magic-extracted netlists (C parasitics, cell in its tap row):
 
 - extraction of 13 cells: 1.5 s
-- typ: 16 cells, 8856 simulations in 800.2 s wall (11.1 sims/s, 8 workers)
-- slow: 16 cells, 8926 simulations in 906.6 s wall (9.8 sims/s, 8 workers)
+- typ: 16 cells, 8846 simulations in 741.5 s wall (11.9 sims/s, 8 workers)
+- slow: 16 cells, 8916 simulations in 722.5 s wall (12.3 sims/s, 8 workers)
+
+## The muxes
+
+CLK->Z at CLK slew index 1 (0.0966 ns) and load index 1 (0.0234 pF); setup of D0 and S0 (worst of rise and fall) at the fastest edges; energy per cycle = mean of the rise and fall internal energy at that point + the CLK pin's energy of a cycle (held-0 cycle for the SSPD), load charge excluded. A footless mux's fall is its precharge (from CLK falling).
+
+| cell | corner | CLK->Z rise ps | CLK->Z fall ps | setup D0 / S0 ps | energy fJ/cycle |
+|---|---|---|---|---|---|
+| cidra_dmux8 | typ | 200 | 244 | -10 / -19 | 17.0 |
+| cidra_dmux16 | typ | 234 | 281 | -13 / -23 | 19.3 |
+| cidra_sspd_mux8_x1 | typ | 464 | 517 | -127 / -132 | 56.2 |
+| cidra_sspd_mux8_x2 | typ | 453 | 509 | -126 / -134 | 60.4 |
+| cidra_sspd_mux16_x1 | typ | 465 | 555 | -83 / -89 | 59.5 |
+| cidra_sspd_mux16_x2 | typ | 452 | 540 | -85 / -91 | 63.6 |
+| cidra_dmux8 | slow | 318 | 371 | -15 / -31 | 13.6 |
+| cidra_dmux16 | slow | 379 | 431 | -24 / -38 | 15.6 |
+| cidra_sspd_mux8_x1 | slow | 721 | 812 | -207 / -215 | 43.5 |
+| cidra_sspd_mux8_x2 | slow | 706 | 795 | -210 / -219 | 46.7 |
+| cidra_sspd_mux16_x1 | slow | 723 | 870 | -142 / -150 | 46.2 |
+| cidra_sspd_mux16_x2 | slow | 704 | 842 | -144 / -152 | 49.4 |

@@ -40,7 +40,7 @@ Drawn: NWell, pSD, Activ, GatPoly, Metal1, Cont; pin names on their Metal1 shape
 | CLK->PUb rise (falling_edge) | slew 0.3294 ns, load 0.0648 pF | 399.3 ps | 562.1 ps |
 | CLK pin energy (rise) | CLK slew 0.3294 ns | 13.93 fJ | 11.2 fJ |
 | CLK pin energy (fall) | CLK slew 0.3294 ns | 21.43 fJ | 17.03 fJ |
-| leakage | mean of the leakage states | 324.3 nW | 981 nW |
+| leakage | mean of the leakage states | 0.1222 nW | 0.6563 nW |
 
 ## Replaces
 

@@ -65,9 +65,11 @@ Drawn: NWell, pSD, Activ, GatPoly, Metal1, Cont; pin names on their Metal1 shape
 | S0 hold_falling fall | S0 slew 0.51636 ns, CLK slew 0.51636 ns | 130 ps | 121.4 ps |
 | CLK min_pulse_width high | CLK slew 0.51636 ns | 860.6 ps | 860.6 ps |
 | CLK min_pulse_width low | CLK slew 0.51636 ns | 860.6 ps | 860.6 ps |
-| CLK pin energy (rise) | CLK slew 0.3294 ns | 8.544 fJ | 6.779 fJ |
-| CLK pin energy (fall) | CLK slew 0.3294 ns | 14.21 fJ | 11.48 fJ |
-| leakage | mean of the leakage states | 13223 nW | 1308 nW |
+| CLK pin energy (rise, a cycle holding Z = 0) | CLK slew 0.3294 ns | 8.544 fJ | 6.779 fJ |
+| CLK pin energy (fall, a cycle holding Z = 0) | CLK slew 0.3294 ns | 14.21 fJ | 11.48 fJ |
+| CLK pin energy (rise, a cycle holding Z = 1) | CLK slew 0.3294 ns | 73.61 fJ | 59.73 fJ |
+| CLK pin energy (fall, a cycle holding Z = 1) | CLK slew 0.3294 ns | 64.78 fJ | 42.73 fJ |
+| leakage | mean of the leakage states | 0.2725 nW | 1.262 nW |
 
 Slews and loads are grid points of the Liberty tables (delay: middle point, index 3 of 0..6; constraints: index 1 of 0..3, the point nearest the delay slew, as the higher ones are dominated by the slow ramp itself); 2 x FO4 = 8 x the A capacitance of sg13g2_inv_1 (typ), interpolated.
 

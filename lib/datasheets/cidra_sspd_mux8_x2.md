@@ -65,9 +65,11 @@ Drawn: NWell, pSD, Activ, GatPoly, Metal1, Cont; pin names on their Metal1 shape
 | S0 hold_falling fall | S0 slew 0.51636 ns, CLK slew 0.51636 ns | 140.9 ps | 143.1 ps |
 | CLK min_pulse_width high | CLK slew 0.51636 ns | 860.6 ps | 876.4 ps |
 | CLK min_pulse_width low | CLK slew 0.51636 ns | 860.6 ps | 860.6 ps |
-| CLK pin energy (rise) | CLK slew 0.3294 ns | 8.508 fJ | 6.748 fJ |
-| CLK pin energy (fall) | CLK slew 0.3294 ns | 14.21 fJ | 11.46 fJ |
-| leakage | mean of the leakage states | 13225 nW | 1308 nW |
+| CLK pin energy (rise, a cycle holding Z = 0) | CLK slew 0.3294 ns | 8.508 fJ | 6.748 fJ |
+| CLK pin energy (fall, a cycle holding Z = 0) | CLK slew 0.3294 ns | 14.21 fJ | 11.46 fJ |
+| CLK pin energy (rise, a cycle holding Z = 1) | CLK slew 0.3294 ns | 73.87 fJ | 60.06 fJ |
+| CLK pin energy (fall, a cycle holding Z = 1) | CLK slew 0.3294 ns | 67.39 fJ | 44.65 fJ |
+| leakage | mean of the leakage states | 0.352 nW | 1.737 nW |
 
 Slews and loads are grid points of the Liberty tables (delay: middle point, index 3 of 0..6; constraints: index 1 of 0..3, the point nearest the delay slew, as the higher ones are dominated by the slow ramp itself); 2 x FO4 = 8 x the A capacitance of sg13g2_inv_1 (typ), interpolated.
 
