@@ -3,7 +3,9 @@
 A standard-cell library for the IHP SG13G2 open kit, drawn by Python (gdstk) from a
 rule table read from the kit itself, for register-file read ports built from
 static-switching pulse domino (SSPD) multiplexers: the rule table, the row template,
-the row cells, the dynamic read muxes, and strict sign-off.
+the row cells, the dynamic read muxes, their characterised views (Liberty at two
+corners, Verilog, LEF, datasheets), the sizing loop, the acceptance study, and strict
+sign-off.
 
 ## Two commands
 
@@ -13,14 +15,14 @@ Python, KLayout, Magic, ngspice, Icarus, OpenSTA, Yosys):
     make         # venv from PyPI; every cell, view and datasheet; DRC + LVS; pin access, XOR
     make test    # the tests (pytest, on all cores), planted faults included
 
-`.ci/run` runs `make test`. Everything is written to `build/` (git-ignored) except the
+`.ci/run` runs `make test` (about 17 minutes on 2 cores, 4 on 8). Everything is written to `build/` (git-ignored) except the
 committed views in `lib/` and the short reports in `reports/`.
 
 Longer jobs, each on every core:
 
-    make size    # the sizing loop on every mux (about 2.5 minutes on 8 cores): lib/sizing.json
-    make report  # the acceptance study: power against Pout(1), toggle counts
-    make lib     # characterise every cell at both corners (about 30 minutes on 8 cores)
+    make size    # the sizing loop on every mux (about 4.5 minutes on 8 cores): lib/sizing.json
+    make report  # the acceptance study: power against Pout(1), toggle counts (7 minutes)
+    make lib     # characterise every cell at both corners (about 25 minutes on 8 cores)
     make bench   # the same characterisation into build/bench: wall time, simulations/s
 
 `make` does not re-simulate the Liberty: it rebuilds it from the committed measurements
@@ -207,6 +209,13 @@ and the energy the clock source puts into CLK; excluded: the input drivers (the
 footless word line's too) and the load inverters' own supply. The report also gives
 the dynamic-node toggle counts over a 16-vector one-hot sequence against the counts
 worked out by hand.
+
+What it found: DYN1 toggles only with the output, as intended, but the SSPD muxes as
+built use more energy than the equal-UNG footless references at every Pout(1) (at
+typ), for two measured reasons: the CPG's clocked stages cost about 20 fJ a cycle
+even when nothing changes, and the pull-up pulse lasts the whole high phase, so a
+held 1 costs about 115 fJ of contention with the leg (the CLK pin's `when Z` energy in
+the Liberty). A pulse that ends by itself is the circuit change this points to.
 
 ## Tests and planted faults
 
