@@ -23,3 +23,47 @@ def extracted():
     """extracted(cell) -> (netlist text, subckt, ports) of the cell's Magic extraction in
     its tap row, made once per test process."""
     return _extracted
+
+
+# ------------------------------------------------------------------ the planted-fault table
+# (number, fault, check, test node id): each test passes only when its check catches
+# the fault; the table is printed at the end of every run.
+_T = "tests/"
+FAULTS = [
+    (1, "Metal1 one grid step under M1.b", "DRC", _T + "test_faults.py::test_drc_catches_spacing_cut"),
+    (2, "the only contact of a gate node removed", "LVS", _T + "test_faults.py::test_lvs_catches[cut_contact]"),
+    (3, "inner node cut (legs 0-1 off DYN)", "LVS", _T + "test_faults.py::test_lvs_catches[leg_cut]"),
+    (3, "inner node cut, footless", "simulation vs Verilog",
+     _T + "test_postlayout.py::test_planted_leg_cut_caught[cidra_dmux8]"),
+    (3, "inner node cut, SSPD", "simulation vs Verilog",
+     _T + "test_postlayout.py::test_planted_leg_cut_caught[cidra_sspd_mux8_x1]"),
+    (4, "a LEF pin moved off its shape", "LEF vs layout", _T + "test_faults.py::test_lef_check_catches_moved_pin"),
+    (5, "a Liberty CLK->Z delay halved", "re-simulated arc",
+     _T + "test_liberty.py::test_planted_fault_halved_delay_is_caught"),
+    (6, "CPG feedback from DYN1 cut (CPG)", "LVS", _T + "test_faults.py::test_lvs_catches[cpg_feedback_cut]"),
+    (6, "CPG feedback from DYN1 cut (SSPD)", "LVS", _T + "test_faults.py::test_lvs_catches[sspd_feedback_cut]"),
+    (6, "CPG feedback from DYN1 cut (CPG)", "simulation vs Verilog",
+     _T + "test_postlayout.py::test_planted_cpg_feedback_cut_caught"),
+    (6, "CPG feedback from DYN1 cut (SSPD)", "toggle counts",
+     _T + "test_toggles.py::test_planted_cpg_feedback_cut_breaks_the_toggle_count"),
+    (7, "tie-high and tie-low outputs swapped", "LVS", _T + "test_faults.py::test_lvs_catches[tie_swap]"),
+    (8, "spare NAND2 and NOR2 inputs exchanged", "LVS", _T + "test_faults.py::test_lvs_catches[spare_swap]"),
+    (9, "a pin moved onto a spot with < 2 tracks", "pin access", _T + "test_pin_access.py::test_moved_pin_fails"),
+    (10, "a renamed copy of a kit cell", "XOR", _T + "test_faults.py::test_xor_finds_no_copy_and_catches_one"),
+]
+_outcomes = {}
+
+
+def pytest_runtest_logreport(report):
+    if report.when == "call" or (report.when == "setup" and report.outcome != "passed"):
+        _outcomes[report.nodeid] = report.outcome
+
+
+def pytest_terminal_summary(terminalreporter):
+    w = terminalreporter
+    w.section("planted faults")
+    for num, fault, check, node in FAULTS:
+        got = {"passed": "caught", None: "not run"}.get(_outcomes.get(node), "NOT CAUGHT")
+        w.write_line(f"{num:>2}  {fault:<42} {check:<22} {got}")
+    caught = sum(_outcomes.get(n) == "passed" for *_, n in FAULTS)
+    w.write_line(f"{caught}/{len(FAULTS)} planted faults caught")

@@ -248,9 +248,13 @@ the Liberty). A pulse that ends by itself is the circuit change this points to.
 * `test_tech.py`, `test_signoff.py` (DRC, abutment, LVS, LEF/Verilog regenerated, LEF
   vs layout), `test_pin_access.py`, `test_router_access.py`, and `test_faults.py`: a
   spacing cut below M1.b (DRC), the only contact of a gate node removed (LVS), tie
-  HI/LO swapped (LVS), spare NAND2 and NOR2 inputs exchanged (LVS), a LEF pin moved
+  HI/LO swapped (LVS), spare NAND2 and NOR2 inputs exchanged (LVS), an inner node cut
+  (LVS), a LEF pin moved
   off its shape (LEF-vs-layout), a renamed copy of a kit cell (XOR), the CPG's DYN1
   feedback cut (LVS of the CPG and of an SSPD mux).
+
+Every run ends with a table of the planted faults (`tests/conftest.py`): fault, the
+check that must catch it, caught or not.
 
 The committed muxes are not re-characterised in CI (about 30 CPU-minutes per corner
 per mux family); `make lib` does it, and CI spot-checks one entry per cell.
