@@ -1,0 +1,30 @@
+// Functional check of the hand netlist (zero-delay models): write 16 words, read them back.
+// The SSPD read data for raddr presented before a rising clk edge appears after that edge.
+`timescale 1ns/1ps
+module tb;
+  reg clk = 0, rst_n = 0, we = 0;
+  reg [3:0] waddr = 0, raddr = 0;
+  reg [7:0] wdata = 0;
+  wire [7:0] rdata;
+  integer i, errors = 0;
+  reg [7:0] mem [0:15];
+  rf16x8 dut (.clk(clk), .rst_n(rst_n), .we(we), .waddr(waddr), .wdata(wdata),
+              .raddr(raddr), .rdata(rdata));
+  always #5 clk = ~clk;
+  initial begin
+    #12 rst_n = 1;
+    for (i = 0; i < 16; i = i + 1) begin
+      @(negedge clk); we = 1; waddr = i; wdata = (i * 37 + 11) & 8'hff; mem[i] = wdata;
+    end
+    @(negedge clk); we = 0; wdata = 8'hff;   // we low: nothing written
+    for (i = 0; i < 16; i = i + 1) begin
+      @(negedge clk); raddr = i;
+      @(posedge clk); #1;
+      if (rdata !== mem[i]) begin errors = errors + 1;
+        $display("FAIL raddr=%0d rdata=%h want %h", i, rdata, mem[i]); end
+    end
+    if (errors == 0) $display("PASS: 16 words written and read back");
+    else $display("FAILED: %0d errors", errors);
+    $finish;
+  end
+endmodule
