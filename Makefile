@@ -5,7 +5,7 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all test venv clean lib bench size report
+.PHONY: all test venv clean lib bench size report block
 all: $(VENV)/.done
 	$(PY) -m cidra.flow.charlib --from-results
 	$(PY) -m cidra.flow.signoff
@@ -25,6 +25,22 @@ size: $(VENV)/.done
 # and its plots (a few minutes on 8 cores); needs the equal-UNG sizes of `make size`.
 report: $(VENV)/.done
 	$(PY) -m cidra.study.acceptance
+
+# The 16x8 read-port block through ORFS, with CIDRA muxes (its DRC and LVS) and with
+# kit mux4 trees, and the side-by-side report reports/block.md (block/README.md).
+FLOW_HOME ?= /opt/orfs/flow
+ORFS = $(MAKE) -f $(FLOW_HOME)/Makefile NUM_CORES=$(shell nproc)
+block: $(VENV)/.done
+	$(PY) -m cidra.build >/dev/null
+	$(PY) block/gen_netlist.py
+	$(PY) block/gen_netlist.py --kit-mux
+	rm -rf build/block/results build/block/logs build/block/objects build/block/reports \
+	       build/block_kit/results build/block_kit/logs build/block_kit/objects build/block_kit/reports
+	$(ORFS) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block
+	$(PY) block/run_drc.py
+	$(PY) block/run_lvs.py
+	$(ORFS) DESIGN_CONFIG=$(CURDIR)/block/config_kit.mk WORK_HOME=$(CURDIR)/build/block_kit
+	$(PY) block/compare.py
 
 # Characterise every cell from its Magic extraction at both corners (about 40 minutes
 # on 8 cores); rewrites lib/char/*.json, the Liberty, the Verilog and the datasheets.

@@ -1,0 +1,61 @@
+"""The 16x8 read-port block (block/README.md) as CI runs it: the CIDRA cells' GDS, the
+hand netlist, ORFS from floorplan to the merged GDS (CIDRA taps at the latch-up
+pitch, the hand cells kept), then the checks on the routed block: detailed router
+with 0 violations, the kit's DRC (--no_density, main and extra decks) with 0 markers,
+and the kit's LVS (deep) matching a CDL written with the CIDRA hand schematics.
+(The same block from kit muxes and the side-by-side report: `make block`.)"""
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+RUN = ROOT / "build" / "block"
+FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+
+
+def _run(args, log):
+    p = subprocess.run(args, cwd=ROOT, capture_output=True, text=True)
+    (RUN / log).write_text(p.stdout + p.stderr)
+    return p
+
+
+@pytest.fixture(scope="module")
+def routed():
+    from cidra.flow.benches import build_cells, write_library
+    write_library(build_cells(), ROOT / "build" / "gds" / "cidra.gds")      # lib/ views are committed
+    for d in ("results", "logs", "objects", "reports"):
+        shutil.rmtree(RUN / d, ignore_errors=True)
+    RUN.mkdir(parents=True, exist_ok=True)
+    gen = _run([sys.executable, "block/gen_netlist.py"], "gen_netlist.out")
+    assert gen.returncode == 0, gen.stdout + gen.stderr
+    flow = _run(["make", "-f", f"{FLOW_HOME}/Makefile", f"DESIGN_CONFIG={ROOT}/block/config.mk",
+                 f"WORK_HOME={RUN}", f"NUM_CORES={os.cpu_count()}"], "flow.out")
+    assert flow.returncode == 0, (flow.stdout + flow.stderr)[-3000:]
+    return RUN / "results/ihp-sg13g2/rf16x8/base"
+
+
+def test_detailed_route_has_no_violations(routed):
+    metrics = json.loads((RUN / "logs/ihp-sg13g2/rf16x8/base/5_2_route.json").read_text())
+    assert metrics["detailedroute__route__drc_errors"] == 0
+
+
+def test_every_cidra_cell_is_in_the_routed_block(routed):
+    from cidra.cells import CELLS
+    text = (routed / "6_final.v").read_text() if (routed / "6_final.v").is_file() else \
+        (routed / "6_final.def").read_text()
+    assert [c for c in CELLS if c not in text] == []
+
+
+def test_kit_drc_on_the_merged_gds(routed):
+    p = _run([sys.executable, "block/run_drc.py"], "drc.out")
+    assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-2000:]
+
+
+def test_kit_lvs_on_the_merged_gds(routed):
+    p = _run([sys.executable, "block/run_lvs.py"], "lvs.out")
+    assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-2000:]

@@ -23,6 +23,7 @@ Longer jobs, each on every core:
     make size    # the sizing loop on every mux (about 4.5 minutes on 8 cores): lib/sizing.json
     make report  # the acceptance study: power against Pout(1), toggle counts (7 minutes)
     make lib     # characterise every cell at both corners (about 25 minutes on 8 cores)
+    make block   # the read-port block with CIDRA and with kit muxes: DRC, LVS, reports/block.md
     make bench   # the same characterisation into build/bench: wall time, simulations/s
 
 `make` does not re-simulate the Liberty: it rebuilds it from the committed measurements
@@ -216,6 +217,21 @@ typ), for two measured reasons: the CPG's clocked stages cost about 20 fJ a cycl
 even when nothing changes, and the pull-up pulse lasts the whole high phase, so a
 held 1 costs about 115 fJ of contention with the leg (the CLK pin's `when Z` energy in
 the Liberty). A pulse that ends by itself is the circuit change this points to.
+
+## The block (`make block`, `block/`)
+
+A 16-entry x 8-bit register file (kit flip-flops, write port, read decoder) whose read
+port is eight cidra_sspd_mux16_x1 and which instantiates every CIDRA cell, placed and
+routed by ORFS on ihp-sg13g2 from a hand netlist: CIDRA taps placed at the latch-up
+pitch by `block/tapcell.tcl`, the hand cells kept (`dont_touch`, lifted for CTS), then
+the kit's DRC (`--no_density`, main and extra decks) and LVS (`--run_mode=deep`,
+against a CDL written with the CIDRA hand schematics; the tapless CIDRA cells are
+flattened in the LVS copy of the GDS so their bulks meet the taps, as in the cell
+sign-off). `make block` also routes the same block with 5 x sg13g2_mux4_1 per bit and
+writes `reports/block.md` side by side (cell area, core area, wirelength, Metal2 use,
+read delay at typ and slow, power). CI runs the CIDRA block and its checks
+(`tests/test_block.py`); `block/lvs_fault.py` shows a LEF pin moved off its shape
+caught by the block's LVS and DRC. Details and measurements: `block/README.md`.
 
 ## Tests and planted faults
 

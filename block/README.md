@@ -91,3 +91,92 @@ therefore adds the same VDD/VSS rules as the platform before it connects.
 * LVS of the routed block (`write_cdl` + the kit's `run_lvs.py --run_mode=deep`).
 * Density DRC.
 * A timing sign-off of the dynamic mux beyond the Liberty contract.
+
+## Side by side
+
+The same block with the read port built the way users do today: per `rdata` bit a 16:1
+tree of 5 `sg13g2_mux4_1` (level 1: S0/S1 = `raddr[1:0]`, level 2: `raddr[3:2]`), no
+read decoder, no CIDRA cells, the platform's own tap step. Storage and write port are
+identical; both read ports drive the `rdata` ports directly (no output register).
+
+    PYTHONPATH=. .venv/bin/python block/gen_netlist.py --kit-mux  # build/block_kit/rf16x8_kit.v
+    make -f $FLOW_HOME/Makefile DESIGN_CONFIG=/work/main/block/config_kit.mk \
+        WORK_HOME=/work/main/build/block_kit NUM_CORES=$(nproc)
+    PYTHONPATH=. .venv/bin/python block/compare.py                # -> reports/block.md
+
+`config_kit.mk` keeps `CORE_UTILIZATION 35`, `PLACE_DENSITY 0.60`, the SDC and the fill
+cells of `config.mk`. The default `gen_netlist.py` output is unchanged (same md5), and
+`tb_rf16x8.v` also passes on the kit netlist. `compare.py` reads both runs and calls
+OpenROAD on each `6_final.odb` (typ and slow Liberty); `reports/block.md` says what each
+number counts. Headline numbers (2026-12-16, CIDRA | kit):
+
+* Read-path cell area: 1284.6 | 1671.1 um^2. The CIDRA block also carries
+  128 (2090.2 um^2) of hold-repair delay cells for the SSPD mux's D hold time
+  (kit block: 0 (0.0 um^2)). Mostly because of these delay cells, plus the CIDRA spare cells and decaps, all std cells together take 16349.6 | 12566.5 um^2.
+* Core area: 30630.7 | 29393.3 um^2.
+* Routed wirelength: 25831 | 18837 um. Metal2: 11846 | 9505 um.
+  Global-route Metal2 usage: 14.66 % (1973 / 13457) | 11.56 % (1515 / 13105).
+* Read delay (address to data): typ 1.122 | 1.510 ns, slow 1.777 | 2.374 ns.
+  For CIDRA this is raddr->S + setup + CLK->rdata. The kit path also includes the
+  `output*` port buffer that ORFS inserted (about 0.08 ns at typ). The CIDRA `rdata`
+  has no such buffer.
+* Power (typ, input activity 0.2, 5 ns clock): 4.5410 | 4.0757 mW.
+* Detailed-route violations: 332 -> 145 -> 142 -> 0 | 191 -> 30 -> 33 -> 0. Kit flow: make exit 0, wall
+  time 4:54 (`build/block_kit/time.txt`). Other jobs shared the 8 cores during this run.
+
+## LVS
+
+| file | what it does |
+|---|---|
+| `run_lvs.py` | LVS of the routed block with the kit's KLayout deck (`run_lvs.py --run_mode=deep`), judged strictly by `cidra.flow.kit.run_lvs`. Prints MATCH or MISMATCH with reasons and exits 1 on a mismatch, 2 on an error |
+| `lvs_fault.py` | planted fault: a LEF pin of `cidra_sspd_mux16_x1` is moved off its layout shape, the block is routed again, and the script shows that LVS (and, with `--drc`, the kit DRC) fails |
+
+    cd /work/main
+    PYTHONPATH=. .venv/bin/python block/run_lvs.py                  # -> build/block/lvs/
+    PYTHONPATH=. .venv/bin/python block/lvs_fault.py [--drc]        # flow + LVS -> build/block_fault/
+    PYTHONPATH=. .venv/bin/python block/lvs_fault.py --skip-flow    # LVS only, on the existing faulty GDS
+
+What `run_lvs.py` does (all outputs are in `build/block/lvs/`):
+1. `cidra.cdl`: every cell in `cidra.cells.CELLS`, taken from the hand schematics
+   (`cidra.schematic.netlist` through `cidra.flow.signoff.for_klayout`). Shared sub-circuits
+   (`cidra_rfleg`, `cidra_cpg`) are written once; the script stops if two copies differ.
+   The tap and tapfill cells are empty subcircuits, and so are the kit fillers.
+2. OpenROAD in batch (`write_cdl.tcl`): `read_db 6_final.odb`, then
+   `write_cdl -include_fillers -masters {kit sg13g2_stdcell.cdl, cidra.cdl}`. This writes only
+   the top subcircuit, so `rf16x8.cdl` = the kit CDL + `cidra.cdl` + the top.
+3. `6_final_lvs.gds`: a copy of `6_final.gds` in which the 317 CIDRA instances are flattened
+   into the top. The geometry does not change, the kit cells stay hierarchical, and the texts
+   of the CIDRA cells are removed (texts only). The reasons, both found on the first runs:
+   * Hierarchical: every CIDRA cell that has devices came out NoMatch. The cells have no
+     taps of their own, so their NMOS and PMOS bulks reach VSS/VDD only through the
+     `cidra_tap` cells in the parent. Extracted on its own, a cell therefore has extra
+     floating bulk pins (for example `cidra_decap_8 VSS VDD $3 $4`). The cell sign-off uses a
+     flat tap|cell|tap row for the same reason. Once the layout is flat, KLayout flattens the
+     CIDRA schematic subcircuits to match.
+   * Flat, with texts: every circuit matched, but the deck's strict port check
+     (`flag_missing_ports`) still reported "Netlists don't match". The reason is that the
+     CIDRA pin texts (D0, S0, PUb, DYN1, ...) became extra top-level ports (231 layout top
+     pins against 29 in the schematic).
+   No flag is relaxed: `--ignore_top_ports_mismatch` and `--disable_extra_rules` are not used.
+4. The kit's `run_lvs.py --run_mode=deep --topcell=rf16x8` in the emptied `run/`.
+
+Measured (2026-12-16, 8 cores):
+* `run_lvs.py` on the good block: **MATCH** ("Congratulations! Netlists match.", no errors).
+  In the top circuit, layout and schematic both have 643 devices (the flattened CIDRA
+  devices) and 563 kit subcircuit instances. Wall time 35.5 s (`/usr/bin/time`): write_cdl
+  and the flatten 1.4 s, the kit LVS 33.7 s. An earlier run took 54 s while the fault flow
+  was running on the same cores.
+* Planted fault (`lvs_fault.py`): both RECTs of pin D0 of `cidra_sspd_mux16_x1` were moved
+  by (-7.22, -1.44) um, using `cidra.checks.faults.lef_pin_moved`, to an empty Metal1 spot of
+  the cell. The LEF is `build/block_fault/cidra_fault.lef`, passed to make as
+  `ADDITIONAL_LEFS=`, with `WORK_HOME=build/block_fault`.
+  * The ORFS flow still finished: make exit 0 in 336 s, and detailed routing reported
+    0 violations.
+  * LVS: **MISMATCH**. The top is NoMatch, with 8 extra floating layout nets (the D0 gates of
+    the 8 read muxes, which the router no longer reaches), 78 nets not matched and 8 devices
+    not matched. The LVS took 33-35 s.
+  * Kit DRC (`--drc`): **8 markers, all M1.d** (minimum Metal1 area). These are the router's
+    Metal1 landings on the moved pin, which no cell metal surrounds. The whole
+    `--skip-flow --drc` run took 213 s. The script prints "FAULT CAUGHT" and exits 0.
+* Note: `run_lvs.py` imports its own copy of the LVS steps. The first fault run (6:06 wall)
+  loaded the older hierarchical version, so only the `--skip-flow` reruns above count.
