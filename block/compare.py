@@ -268,7 +268,6 @@ def main():
             sys.exit(f"{cfg['work']}: no 6_final.odb; run the flow first")
         data[name] = collect(cfg["work"], cfg["kind"])
     names = list(data)
-    kt = ROOT / "build" / "block_kit" / "time.txt"
 
     def row(label, f):
         return f"| {label} | " + " | ".join(f(data[n]) for n in names) + " |"
@@ -319,13 +318,6 @@ def main():
          f"* Power: `set_power_activity -input -activity {ACTIVITY}`, clock 5 ns from the SDC, "
          "typ corner, `report_power` with the final SPEF.",
          ]
-    if kt.exists():
-        m = re.search(r"(\S+)elapsed", kt.read_text())
-        rc = re.search(r"rc=(\d+)", kt.read_text())
-        L += ["", f"Kit flow wall time (`/usr/bin/time` of the make, build/block_kit/time.txt): "
-                  f"{m.group(1) if m else '?'} (make exit {rc.group(1) if rc else '?'}). "
-                  "The CIDRA run's own wall time was not recorded in build/block; the "
-                  "step-time sums above are comparable."]
     OUT.parent.mkdir(parents=True, exist_ok=True)
     OUT.write_text("\n".join(L) + "\n")
     print("\n".join(L))

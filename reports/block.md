@@ -25,5 +25,3 @@ What is counted:
 * Metal2 usage: last `Final congestion report` in `5_1_grt.log`.
 * Read delay: OpenROAD on `6_final.odb` + `6_final.spef` + `6_final.sdc`, kit and CIDRA Liberty of the corner, raddr input and rdata output delays set to 0. Kit: the worst `raddr -> rdata` arrival. CIDRA (a clocked mux, no combinational S->Z arc): worst `raddr -> S` arrival + the S setup time + `CLK -> rdata` (from the mux CLK pin to the port), i.e. the shortest time from an address change to valid data.
 * Power: `set_power_activity -input -activity 0.2`, clock 5 ns from the SDC, typ corner, `report_power` with the final SPEF.
-
-Kit flow wall time (`/usr/bin/time` of the make, build/block_kit/time.txt): 4:54.29 (make exit 0). The CIDRA run's own wall time was not recorded in build/block; the step-time sums above are comparable.
