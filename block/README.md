@@ -1,4 +1,4 @@
-# rf16x8: a placed-and-routed SSPD register-file read port (prototype for issue 8)
+# rf16x8: a placed-and-routed SSPD register-file read port
 
 A 16-entry x 8-bit register file: storage and write port in kit cells, and one read port
 made of eight `cidra_sspd_mux16_x1` (one per bit). ORFS places and routes it on
@@ -88,7 +88,6 @@ therefore adds the same VDD/VSS rules as the platform before it connects.
 
 ## Not done
 
-* LVS of the routed block (`write_cdl` + the kit's `run_lvs.py --run_mode=deep`).
 * Density DRC.
 * A timing sign-off of the dynamic mux beyond the Liberty contract.
 
@@ -122,7 +121,7 @@ number counts. Headline numbers (2026-12-16, CIDRA | kit):
   has no such buffer.
 * Power (typ, input activity 0.2, 5 ns clock): 4.5410 | 4.0757 mW.
 * Detailed-route violations: 332 -> 145 -> 142 -> 0 | 191 -> 30 -> 33 -> 0. Kit flow: make exit 0, wall
-  time 4:54 (`build/block_kit/time.txt`). Other jobs shared the 8 cores during this run.
+  time 4:54 with other jobs sharing the 8 cores.
 
 ## LVS
 
