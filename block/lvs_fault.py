@@ -32,6 +32,7 @@ import run_lvs  # noqa: E402
 MACRO, PIN = "cidra_sspd_mux16_x1", "D0"
 DX, DY = -7.22, -1.44          # D0 (14.67..15.92, 2.04..2.25) -> (7.45..8.70, 0.60..0.81): no Metal1 there
 WORK = ROOT / "build/block_fault"
+FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
 
 
 def faulty_lef(dst: Path) -> Path:
@@ -63,13 +64,13 @@ def faulty_lef(dst: Path) -> Path:
 def flow(lef: Path) -> float:
     for d in ("results", "logs", "objects", "reports"):
         shutil.rmtree(WORK / d, ignore_errors=True)
-    cmd = ["make", "-f", f"{os.environ['FLOW_HOME']}/Makefile",
+    cmd = ["make", "-f", f"{FLOW_HOME}/Makefile",
            f"DESIGN_CONFIG={ROOT}/block/config.mk", f"WORK_HOME={WORK}",
-           f"ADDITIONAL_LEFS={lef}", f"NUM_CORES={os.cpu_count()}"]
+           f"ADDITIONAL_LEFS={lef}", f"NUM_CORES={len(os.sched_getaffinity(0))}"]
     print(" ".join(cmd))
     t0 = time.time()
     with open(WORK / "flow.log", "w") as log:
-        p = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, cwd=os.environ["FLOW_HOME"])
+        p = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, cwd=FLOW_HOME)
     dt = time.time() - t0
     print(f"ORFS flow exit {p.returncode}, {dt:.0f} s wall (log {WORK / 'flow.log'})")
     if p.returncode != 0:

@@ -38,6 +38,7 @@ FAULTS = [
     (3, "inner node cut, SSPD", "simulation vs Verilog",
      _T + "test_postlayout.py::test_planted_leg_cut_caught[cidra_sspd_mux8_x1]"),
     (4, "a LEF pin moved off its shape", "LEF vs layout", _T + "test_faults.py::test_lef_check_catches_moved_pin"),
+    (4, "a LEF pin moved off its shape", "block LVS", _T + "test_block.py::test_planted_lef_pin_moved_fails_the_block"),
     (5, "a Liberty CLK->Z delay halved", "re-simulated arc",
      _T + "test_liberty.py::test_planted_fault_halved_delay_is_caught"),
     (6, "CPG feedback from DYN1 cut (CPG)", "LVS", _T + "test_faults.py::test_lvs_catches[cpg_feedback_cut]"),

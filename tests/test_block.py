@@ -2,7 +2,8 @@
 hand netlist, ORFS from floorplan to the merged GDS (CIDRA taps at the latch-up
 pitch, the hand cells kept), then the checks on the routed block: detailed router
 with 0 violations, the kit's DRC (--no_density, main and extra decks) with 0 markers,
-and the kit's LVS (deep) matching a CDL written with the CIDRA hand schematics.
+and the kit's LVS (deep) matching a CDL written with the CIDRA hand schematics; a
+planted LEF pin moved off its shape must make the block's LVS fail.
 (The same block from kit muxes and the side-by-side report: `make block`.)"""
 import json
 import os
@@ -34,7 +35,7 @@ def routed():
     gen = _run([sys.executable, "block/gen_netlist.py"], "gen_netlist.out")
     assert gen.returncode == 0, gen.stdout + gen.stderr
     flow = _run(["make", "-f", f"{FLOW_HOME}/Makefile", f"DESIGN_CONFIG={ROOT}/block/config.mk",
-                 f"WORK_HOME={RUN}", f"NUM_CORES={os.cpu_count()}"], "flow.out")
+                 f"WORK_HOME={RUN}", f"NUM_CORES={len(os.sched_getaffinity(0))}"], "flow.out")
     assert flow.returncode == 0, (flow.stdout + flow.stderr)[-3000:]
     return RUN / "results/ihp-sg13g2/rf16x8/base"
 
@@ -46,9 +47,8 @@ def test_detailed_route_has_no_violations(routed):
 
 def test_every_cidra_cell_is_in_the_routed_block(routed):
     from cidra.cells import CELLS
-    text = (routed / "6_final.v").read_text() if (routed / "6_final.v").is_file() else \
-        (routed / "6_final.def").read_text()
-    assert [c for c in CELLS if c not in text] == []
+    text = (routed / "6_final.def").read_text()          # physical-only cells too (taps, decaps)
+    assert [c for c in CELLS if f" {c} " not in text] == []
 
 
 def test_kit_drc_on_the_merged_gds(routed):
@@ -58,4 +58,11 @@ def test_kit_drc_on_the_merged_gds(routed):
 
 def test_kit_lvs_on_the_merged_gds(routed):
     p = _run([sys.executable, "block/run_lvs.py"], "lvs.out")
+    assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-2000:]
+
+
+def test_planted_lef_pin_moved_fails_the_block(routed):
+    """A cidra_sspd_mux16_x1 LEF pin moved off its shape: the router lands where the GDS
+    has no metal, and the block's LVS must fail (block/lvs_fault.py: flow + LVS)."""
+    p = _run([sys.executable, "block/lvs_fault.py"], "lvs_fault.out")
     assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-2000:]
