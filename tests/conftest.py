@@ -53,18 +53,31 @@ FAULTS = [
     (10, "a renamed copy of a kit cell", "XOR", _T + "test_faults.py::test_xor_finds_no_copy_and_catches_one"),
 ]
 _outcomes = {}
+_stages = {}          # test file -> [first start, last stop, tests]
 
 
 def pytest_runtest_logreport(report):
     if report.when == "call" or (report.when == "setup" and report.outcome != "passed"):
         _outcomes[report.nodeid] = report.outcome
+    stage = report.nodeid.split("::")[0]
+    t = _stages.setdefault(stage, [report.start, report.stop, 0])
+    t[0], t[1] = min(t[0], report.start), max(t[1], report.stop)
+    t[2] += report.when == "call"
 
 
 def pytest_terminal_summary(terminalreporter):
     w = terminalreporter
+    if _stages:
+        w.section("stages (test files: first start to last finish, wall seconds)")
+        t0 = min(t[0] for t in _stages.values())
+        for stage, (a, b, n) in sorted(_stages.items(), key=lambda kv: kv[1][0]):
+            w.write_line(f"{stage:<32} {n:4d} tests  from {a - t0:7.0f} s to {b - t0:7.0f} s  ({b - a:6.0f} s)")
     w.section("planted faults")
     for num, fault, check, node in FAULTS:
         got = {"passed": "caught", None: "not run"}.get(_outcomes.get(node), "NOT CAUGHT")
         w.write_line(f"{num:>2}  {fault:<42} {check:<22} {got}")
     caught = sum(_outcomes.get(n) == "passed" for *_, n in FAULTS)
-    w.write_line(f"{caught}/{len(FAULTS)} planted faults caught")
+    faults = {f[0] for f in FAULTS}
+    whole = sum(all(_outcomes.get(n) == "passed" for k, *_, n in FAULTS if k == f) for f in faults)
+    w.write_line(f"{caught}/{len(FAULTS)} checks caught their fault; {whole}/{len(faults)} faults "
+                 "caught by every check listed")
