@@ -15,7 +15,7 @@ Python, KLayout, Magic, ngspice, Icarus, OpenSTA, Yosys):
     make         # venv from PyPI; every cell, view and datasheet; DRC + LVS; pin access, XOR
     make test    # the tests (pytest, on all cores), planted faults included
 
-`.ci/run` runs `make test` (about 17 minutes on 2 cores, 4 on 8). Everything is written to `build/` (git-ignored) except the
+`.ci/run` runs `make test` (about 32 minutes on 2 cores). Everything is written to `build/` (git-ignored) except the
 committed views in `lib/` and the short reports in `reports/`.
 
 Longer jobs, each on every core:
@@ -274,6 +274,27 @@ check that must catch it, caught or not.
 
 The committed muxes are not re-characterised in CI (about 30 CPU-minutes per corner
 per mux family); `make lib` does it, and CI spot-checks one entry per cell.
+
+## What CI checks, and how long it takes
+
+`.ci/run` = `make test` on a clean clone: the venv, then pytest over all cores
+(`--dist loadfile`, one test file per worker at a time). A run ends with the wall time
+of each stage (test file) and the planted-fault table. Measured on a clean clone with
+`taskset -c 0,1 bash .ci/run` (2 cores): 31 min 44 s in all, 163 tests.
+
+| stage (test file) | what it checks | wall s on 2 cores |
+|---|---|---|
+| test_signoff.py | every cell rebuilt, kit DRC alone and in the abutment array, LVS, LEF/Verilog regenerated | 262 |
+| test_liberty.py | Liberty read by OpenSTA/Yosys, rebuilt equal, one arc a cell within 10 %, halved delay caught, STA path | 205 |
+| test_postlayout.py | extracted muxes and CPG against Verilog at typ and slow; inner node cut, CPG feedback cut | 203 |
+| test_dynamic.py | hand schematics against Verilog at typ and slow | 253 |
+| test_faults.py | DRC, LVS, LEF and XOR faults | 188 |
+| test_sizing.py | the loop re-run from the seed, bad input | 157 |
+| test_block.py | the read-port block through ORFS: 0 route violations, kit DRC, LVS; moved LEF pin caught | 1282 |
+| test_router_access.py, test_pin_access.py | router and track-file pin access, moved pin caught | 351, 39 |
+| test_toggles.py, test_dc.py, test_tech.py | toggle counts, DC tests, the rule table | 28, 5, 0 |
+
+Run one stage alone: `.venv/bin/python -m pytest tests/test_block.py` (any file).
 
 ## Reports (written by `make`, committed)
 
