@@ -5,7 +5,7 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all test venv clean lib bench size report block
+.PHONY: all test venv clean lib bench size report mc block
 all: $(VENV)/.done
 	$(PY) -m cidra.flow.charlib --from-results
 	$(PY) -m cidra.flow.signoff
@@ -25,6 +25,12 @@ size: $(VENV)/.done
 # and its plots (a few minutes on 8 cores); needs the equal-UNG sizes of `make size`.
 report: $(VENV)/.done
 	$(PY) -m cidra.study.acceptance
+
+# Monte Carlo of cidra_sspd_mux16_x1 and cidra_dmux16 (extracted, typ) on the kit's mismatch,
+# global and combined statistical sections: reports/mc.md and reports/mc.png (500 samples
+# each; about 20 minutes on 8 cores). MC_ARGS e.g. "--samples 50 --seed 7".
+mc: $(VENV)/.done
+	$(PY) -m cidra.study.mc $(MC_ARGS)
 
 # The 16x8 read-port block through ORFS, with CIDRA muxes (its DRC and LVS) and with
 # kit mux4 trees, and the side-by-side report reports/block.md (block/README.md).
@@ -48,6 +54,11 @@ lib: $(VENV)/.done
 	$(PY) -m cidra.flow.charlib --report reports/characterization.md
 	$(PY) -m cidra.build >/dev/null
 	$(PY) -m cidra.views.datasheet
+
+# The kit's four other corners (typ 1.50 V, slow 1.35 V, fast 1.32 / 1.65 V): Liberty
+# for each (lib/), all six checked with OpenSTA (reports/corners.md); about an hour on 8 cores.
+corners: $(VENV)/.done
+	$(PY) -m cidra.flow.corners
 
 # The same characterisation into build/bench (lib/ untouched): wall time, simulations/s.
 bench: $(VENV)/.done

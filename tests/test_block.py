@@ -66,3 +66,32 @@ def test_planted_lef_pin_moved_fails_the_block(routed):
     has no metal, and the block's LVS must fail (block/lvs_fault.py: flow + LVS)."""
     p = _run([sys.executable, "block/lvs_fault.py"], "lvs_fault.out")
     assert p.returncode == 0, p.stdout[-3000:] + p.stderr[-2000:]
+
+
+def _tb(netlist: Path, tmp_path: Path) -> str:
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+    vvp = tmp_path / "tb.vvp"
+    c = subprocess.run(["iverilog", "-g2012", "-gno-specify", "-o", str(vvp), "block/tb_rf16x8.v",
+                        str(netlist), "lib/cidra.v", str(kit / "sg13g2_stdcell.v"),
+                        str(kit / "sg13g2_udp.v")], cwd=ROOT, capture_output=True, text=True)
+    assert c.returncode == 0, c.stderr[-2000:]
+    return subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True).stdout
+
+
+@pytest.mark.parametrize("flag", ["", "--kit-mux"])
+def test_block_netlist_reads_back_every_word_and_rd32_entry(flag, tmp_path):
+    """Both block netlists (CIDRA and kit read ports) through the Icarus testbench; the
+    CIDRA one again with two rd32 data inputs swapped, which the testbench must catch."""
+    sys.path.insert(0, str(ROOT / "block"))
+    import gen_netlist
+    text = gen_netlist.netlist_kit() if flag else gen_netlist.netlist()
+    good = tmp_path / "good.v"
+    good.write_text(text)
+    assert "PASS" in _tb(good, tmp_path)
+    if not flag:
+        bad = tmp_path / "bad.v"
+        # word 2 holds 85 = 0b1010101: its bits 0 and 1 differ
+        bad.write_text(text.replace(".D4(q2[0]), .S5(rsel32[5]), .D5(q2[1])",
+                                    ".D4(q2[1]), .S5(rsel32[5]), .D5(q2[0])"))
+        assert bad.read_text() != text
+        assert "FAILED" in _tb(bad, tmp_path)

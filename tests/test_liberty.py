@@ -1,19 +1,21 @@
 """The committed Liberty files (lib/cidra_*.lib, written by cidra.flow.charlib from
-the Magic-extracted cells) and the Verilog's specify delays taken from them.
+the Magic-extracted cells, one per kit corner) and the Verilog's specify delays taken
+from them.  typ and slow are the sign-off corners; the other four come from `make corners`.
 
 * each Liberty equals the one rebuilt from its committed results (lib/char/*.json);
   the cells whose characterisation is cheap (row cells, CPG) are characterised again
-  from their extractions and must give the same Liberty text; the muxes (40 CPU
-  minutes a corner) are re-measured by `make lib` and spot-checked here;
+  from their extractions (sign-off corners) and must give the same Liberty text; the
+  muxes (hours of CPU a corner) are re-measured by `make lib` and spot-checked here;
 
 * OpenSTA and Yosys read each file with no warning at all (their output is parsed
   strictly: any line that is not OpenSTA's start-up banner fails the test);
 * the table grids are the kit's own, and every registered cell is in each file;
 * one entry per cell is simulated again on its extraction (the mid-grid point of its first delay table,
-  else an input capacitance, else the leakage) and lands within 10 % of the table;
+  else an input capacitance, else the leakage) and lands within 10 % of the table (at
+  the four other corners two cells each, in turn);
 * planted fault: a copy with that delay halved is caught by the same re-simulation;
 * OpenSTA times a register -> dynamic mux -> register path (kit flip-flops around a
-  CIDRA mux) with setup checks on the mux's data pins.
+  CIDRA mux) with setup checks on the mux's data pins, at every corner.
 """
 import os
 import re
@@ -24,7 +26,7 @@ from pathlib import Path
 import pytest
 
 from cidra.cells import CELLS
-from cidra.flow import charlib
+from cidra.flow import charlib, sta
 from cidra.views import liberty as lv
 from cidra.views import verilog
 
@@ -33,9 +35,6 @@ CORNERS = list(charlib.LIB_NAMES)
 LIB_DIR = Path(os.environ.get("CIDRA_LIB_DIR", ROOT / "lib"))     # another folder: for development
 LIBS = {c: LIB_DIR / f"{charlib.LIB_NAMES[c]}.lib" for c in CORNERS}
 TOLERANCE = 0.10
-
-STA_BANNER = [r"OpenSTA \S+ .*Copyright.*", r"License GPLv3.*", r"This is free software.*",
-              r"under certain conditions.*", r"This program comes with ABSOLUTELY NO WARRANTY.*", r""]
 
 
 def _text(corner):
@@ -48,24 +47,10 @@ def _cells(corner):
     return [g.args[0] for g in lv.parse(_text(corner)).find("cell")]
 
 
-def sta(script: str, tmp_path: Path) -> list:
-    """Run OpenSTA on a script; return its output lines after the start-up banner.
-    Fails on a non-zero exit."""
-    (tmp_path / "s.tcl").write_text(script)
-    p = subprocess.run(["sta", "-no_init", "-exit", str(tmp_path / "s.tcl")], capture_output=True,
-                       text=True, timeout=300, cwd=tmp_path)
-    assert p.returncode == 0, p.stdout + p.stderr
-    lines = (p.stdout + p.stderr).splitlines()
-    k = 0
-    while k < len(lines) and any(re.fullmatch(b, lines[k].strip()) for b in STA_BANNER):
-        k += 1
-    return lines[k:]
-
-
 @pytest.mark.parametrize("corner", CORNERS)
-def test_opensta_reads_without_warnings(corner, tmp_path):
-    out = sta(f"read_liberty {LIBS[corner]}\nputs CIDRA_READ_OK\n", tmp_path)
-    assert out == ["CIDRA_READ_OK"], "OpenSTA said:\n" + "\n".join(out)
+def test_opensta_reads_without_warnings(corner):
+    out = sta.read_check(LIBS[corner])
+    assert out == [], "OpenSTA said:\n" + "\n".join(out)
 
 
 @pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys not installed")
@@ -100,12 +85,19 @@ def test_grids_are_the_kits_and_every_cell_is_there(corner):
 
 
 def _params():
+    """Every cell at the sign-off corners; at each of the other four (`make corners`)
+    two cells in turn, a mux and another, so that all of them are exercised across the set."""
     out = []
     for c in CORNERS:
         try:
             names = _cells(c)
         except AssertionError:
             names = ["<missing>"]
+        if c not in charlib.SIGNOFF_CORNERS:
+            k = charlib.EXTRA_CORNERS.index(c)
+            muxes = [n for n in names if "mux" in n] or names
+            others = [n for n in names if n not in muxes] or names
+            names = sorted({muxes[k % len(muxes)], others[k % len(others)]})
         out += [(c, n) for n in names]
     return out
 
@@ -130,7 +122,7 @@ def test_liberty_equals_rebuilt_from_results(corner):
         "Liberty differs from lib/char results: run python -m cidra.flow.charlib --from-results"
 
 
-@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("corner", charlib.SIGNOFF_CORNERS)
 def test_cheap_cells_recharacterised_give_the_committed_liberty(corner, extracted):
     names = [n for n in CELLS if charlib.cell_kind(n) != "mux"]
     duts = {n: _dut(n, extracted) for n in names}
@@ -194,44 +186,12 @@ def test_verilog_specify_delay_is_the_liberty_delay(tmp_path):
     assert float(m.group(1)) == pytest.approx(want, abs=1e-3)
 
 
-def test_opensta_times_a_path_through_a_dynamic_mux(tmp_path):
+@pytest.mark.parametrize("corner", CORNERS)
+def test_opensta_times_a_path_through_a_dynamic_mux(corner, tmp_path):
     muxes = [n for n in CELLS if "mux" in n]
-    if not muxes:
-        pytest.skip("no dynamic mux registered in cidra.cells.CELLS yet")
     mux = min(muxes, key=lambda n: (int(re.search(r"mux(\d+)", n).group(1)), n))
     n = int(re.search(r"mux(\d+)", mux).group(1))
-    kit = charlib.kit_liberty("typ")
-    regs = []
-    for k in range(n):
-        for p in ("S", "D"):
-            regs.append(f"  sg13g2_dfrbp_1 r{p}{k} (.CLK(clk), .RESET_B(rst_n), .D(in{p}[{k}]), "
-                        f".Q({p.lower()}{k}), .Q_N());")
-    ports = ", ".join([f".S{k}(s{k}), .D{k}(d{k})" for k in range(n)])
-    wires = ", ".join([f"s{k}, d{k}" for k in range(n)])
-    v = f"""module top (clk, rst_n, inS, inD, q);
-  input clk, rst_n;
-  input [{n - 1}:0] inS, inD;
-  output q;
-  wire {wires}, z;
-{chr(10).join(regs)}
-  {mux} u_mux (.CLK(clk), {ports}, .Z(z));
-  sg13g2_dfrbp_1 r_out (.CLK(clk), .RESET_B(rst_n), .D(z), .Q(q), .Q_N());
-endmodule
-"""
-    (tmp_path / "top.v").write_text(v)
-    script = f"""read_liberty {kit}
-read_liberty {LIBS['typ']}
-read_verilog {tmp_path / 'top.v'}
-link_design top
-create_clock -name clk -period 5 [get_ports clk]
-set_input_delay 0 -clock clk [get_ports {{rst_n inS* inD*}}]
-set_output_delay 0 -clock clk [get_ports q]
-set_load 0.01 [get_nets z]
-report_checks -path_delay max -through [get_pins u_mux/Z] -digits 4
-report_checks -path_delay max -to [get_pins u_mux/D0] -digits 4
-report_checks -path_delay min -to [get_pins u_mux/D0] -digits 4
-"""
-    out = "\n".join(sta(script, tmp_path))
+    out = "\n".join(sta.mux_path(charlib.kit_liberty(corner), LIBS[corner], mux, n, tmp_path))
     assert not re.search(r"warning|error", out, re.I), out
     reports = out.split("Startpoint:")[1:]
     assert len(reports) == 3, out

@@ -39,8 +39,8 @@ def _specs():
     yield CellSpec("cidra_spare", spare.spare, "CORE", "logic",
                    {"Y_INV": "1'b1", "Y_NAND": "1'b0", "Y_NOR": "1'b1"},
                    "Spare gates for metal-only ECO: INV, NAND2, NOR2 with tied inputs")
-    for n in (8, 16):
-        yield CellSpec(f"cidra_dmux{n}", getattr(domino, f"dmux{n}"), "CORE", "logic",
+    for n in (8, 16, 32):
+        yield CellSpec(f"cidra_dmux{n}", lambda n=n: domino.dmux(n), "CORE", "logic",
                        {"Z": "CLK & |(S & D)"},
                        f"Footless domino {n}:1 read mux (reference); Z = 0 while CLK is low")
     yield CellSpec("cidra_cpg", cpg.cpg, "CORE", "logic",
@@ -49,11 +49,12 @@ def _specs():
                    # L: the transmission-gate latch, transparent while CLK is low
                    behaviour="  reg L;\n  always @(CLK or DYN1) if (!CLK) L = DYN1;\n"
                              "  assign CLKd = CLK;\n  assign CLKi = CLK & ~L;\n  assign PUb = ~(CLK & ~L);")
-    for n in (8, 16):
+    for n in (8, 16, 32):
         for d in (1, 2):
             yield CellSpec(f"cidra_sspd_mux{n}_x{d}", lambda n=n, d=d: sspd.sspd_mux(n, d),
                            "CORE", "logic", {"Z": "|(S & D)"},
-                           f"SSPD {n}:1 read mux, drive x{d}; Z held between clock edges",
+                           f"SSPD {n}:1 read mux, drive x{d}; Z held between clock edges"
+                           + ("; split bitline: two 16-leg halves merged at DYN1" if n == 32 else ""),
                            clock="CLK")
 
 

@@ -51,6 +51,7 @@ class Gate:
 @dataclass
 class Via:
     net: str
+    pre: float = 0.0         # extra space after a column (whose Metal1 meets the via's pads)
 
 
 BRK = "brk"                  # Activ break between two columns
@@ -101,7 +102,7 @@ def place(c: CellLayout, x0: float, objs: list) -> tuple:
         elif isinstance(o, Via) and isinstance(prev, Via):
             x = xs[-1] + 2 * pad + r["Gat_b"]
         elif isinstance(o, Via) or isinstance(prev, Via):
-            x = xs[-1] + via_col
+            x = xs[-1] + via_col + (o.pre if isinstance(o, Via) else 0)
         else:
             assert brk, "two columns need a break between them"
             x = xs[-1] + 2 * end + r["Act_b"]

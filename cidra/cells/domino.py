@@ -1,4 +1,4 @@
-"""Footless domino read muxes cidra_dmux8 / cidra_dmux16 (the reference design).
+"""Footless domino read muxes cidra_dmux8 / 16 / 32 (the reference design).
 
 A head on the left, then the legs block (legs.draw_legs) from the seam x0.
 Head columns, left to right (PMOS net / NMOS net; '-' no device):
@@ -90,7 +90,9 @@ def _head(c: CellLayout, sz: dict, x_left: float, draw=True, seam=None) -> float
     c.rect("Metal1", xi - a / 2 - c1, strip[0], seam, strip[1])  # DYN strip to the seam
     # gK: keeper (long channel) from above the neck down to a contact in the Z wire
     yk = t.snap(zw0 + (bar_h - a) / 2)
-    xk = t.snap(gK + lk / 2 - a / 2) + a / 2                     # cut on the grid
+    # cut centred on the gate, on the grid; a short keeper's pad (wider than the gate)
+    # moves right to keep Cnt.e and Gat.d from XINVN's Activ (nothing Activ to its right)
+    xk = max(t.snap(gK + lk / 2 - a / 2), t.snap(cx + end + max(r["Cnt_e"], gd + cd))) + a / 2
     c.gate(gK, lk, yk - cd, p0 + wk + gc)
     c.poly_contact(xk, yk)
     z_x0 = t.snap(x_left + m1b / 2)
@@ -124,11 +126,3 @@ def dmux(n: int, sz: dict | None = None):
     c.label("Metal1_text", "DYN", round(seam + legs["width"] / 2, 4), round(sum(legs["strip"]) / 2, 4))
     c.devices = dict(sz, seam=seam, legs=legs)
     return c
-
-
-def dmux8():
-    return dmux(8)
-
-
-def dmux16():
-    return dmux(16)

@@ -76,9 +76,9 @@ def bar_pin(c: CellLayout, name: str, gx: float, row_y: float, x_lo: float,
     return bx1, (round(cy - d, 4), round(cy + a + d, 4))
 
 
-def draw_legs(c: CellLayout, x0: float, n: int, wleg: float, node: str) -> dict:
-    """Draw n legs from x = x0 (see module doc); returns {"width", "columns", "node",
-    "gates": {pin: x of gate left edge}, "strip": (y0, y1)}."""
+def draw_legs(c: CellLayout, x0: float, n: int, wleg: float, node: str, first: int = 0) -> dict:
+    """Draw n legs from x = x0 (see module doc), inputs S<first>.., D<first>..; returns
+    {"width", "columns", "node", "gates": {pin: x of gate left edge}, "strip": (y0, y1)}."""
     t, r, rows = c.t, c.t.rules, c.rows
     a, cc, c1, m1b, L = r["Cnt_a"], r["Cnt_c"], r["M1_c1"], r["M1_b"], r["Gat_a"]
     assert 0 < n and r["Act_a"] <= wleg <= WLEG_MAX + 1e-9, wleg
@@ -110,7 +110,8 @@ def draw_legs(c: CellLayout, x0: float, n: int, wleg: float, node: str) -> dict:
         vss_left = i % 2 == 0                      # the VSS side gets the extra
         left = cols[i] + sd + (extra if vss_left else 0)
         right = cols[i + 1] - sd - L - (0 if vss_left else extra)
-        names = (f"D{i}", f"S{i}") if i % 2 == 0 else (f"S{i}", f"D{i}")
+        k = first + i
+        names = (f"D{k}", f"S{k}") if i % 2 == 0 else (f"S{k}", f"D{k}")
         gates += [(names[0], round(left, 4)), (names[1], round(right, 4))]
     # Pin bars: gate k goes to row k mod PIN_ROWS (neighbours never share a row, so
     # pads only meet lines, m_gap apart); each row packs its bars left to right.

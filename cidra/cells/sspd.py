@@ -19,7 +19,7 @@ import math
 
 from ..layout import CellLayout
 from ..schematic import sizes as table_sizes
-from .cpg import BRK, EXIT, NLEV, Col, Gate, Via, cpg_objects, draw_cpg, draw_strip, place
+from .cpg import BRK, EXIT, NLEV, Col, Gate, Via, cpg_objects, draw_cpg, draw_strip, levels, place
 from .legs import draw_legs, dyn_strip_y
 
 
@@ -30,7 +30,7 @@ def m1_fingers(s: dict) -> int:
     return 1 if s["wm1"] <= WM1_FINGER + 1e-9 else 2
 
 
-def head_objects(c: CellLayout, s: dict, drive: int) -> list:
+def head_objects(c: CellLayout, s: dict, drive: int, split: bool = False) -> list:
     r = c.t.rules
     lm2 = s["lm2"]
     # XM2's contact stub: its pads end at the gate's right end, which keeps Gat.d (and
@@ -43,53 +43,104 @@ def head_objects(c: CellLayout, s: dict, drive: int) -> list:
     m1 = [Col(None, "VDD"), Gate(None, "PUb", 0, w1), Col(None, "DYN1")]               # XM1
     if m1_fingers(s) == 2:                                                            # VDD|PUb|DYN1|PUb|VDD
         m1 += [Gate(None, "PUb", 0, w1), Col(None, "VDD")]
-    return (m1 + [Via("DYN1"),
-                  Col(None, "DYN1"), Gate(None, "Z", 0, s["wm2"], l=lm2, stub=stub),  # XM2
-                  Col("VSS", "VDD")] + inv + [BRK,                                    # INV
-            Col("DYN1", None), Gate("CLKd", None, s["wiso"]), Col("DYN2", None),      # XM4
-            Gate("DYN1", None, s["wmn2"]), Col("VDD", None), Via("VDD")])             # XMN2
+    head = m1 + [Via("DYN1"),
+                 Col(None, "DYN1"), Gate(None, "Z", 0, s["wm2"], l=lm2, stub=stub),   # XM2
+                 Col("VSS", "VDD")] + inv                                             # INV
+    if split:   # vVDD | XMN2B | XM4B | XM4A (sharing DYN1) | XMN2A | vVDD
+        # the first via's level-0 and top pads face the inverter's Z column: M1.b to it
+        a = r["Cnt_a"]
+        via_col = c.end_ext() + r["Gat_d"] + a / 2 + r["Cnt_d"]      # as cpg.place spaces it
+        pre = c.t.snap(max(0.0, a / 2 + r["M1_c1"] + r["M1_b"] + a / 2 - via_col))
+        return head + [Via("VDD", pre), Col("VDD", None), Gate("DYN1", None, s["wmn2"]),
+                       Col("DYN2B", None), Gate("CLKd", None, s["wiso"]), Col("DYN1", None),
+                       Gate("CLKd", None, s["wiso"]), Col("DYN2", None),
+                       Gate("DYN1", None, s["wmn2"]), Col("VDD", None), Via("VDD")]
+    return head + [BRK,
+                   Col("DYN1", None), Gate("CLKd", None, s["wiso"]), Col("DYN2", None),   # XM4
+                   Gate("DYN1", None, s["wmn2"]), Col("VDD", None), Via("VDD")]          # XMN2
 
 
-def head_wires(drive: int, fingers: int = 1) -> list:
+def head_wires(drive: int, fingers: int = 1, split: bool = False) -> list:
     top = NLEV - 1
     j = 2 * (fingers - 1)                  # objects added by a second M1 finger
-    k = (9 if drive == 1 else 11) + j      # index of XM4's DYN1 column
+    k = (9 if drive == 1 else 11) + j      # index of the first object after the inverter
     inv_gates = [("g", 7 + j)] + ([("g", 9 + j)] if drive == 2 else [])
-    return [
+    # split: k vVDD, k+1 VDD, k+2 MN2B, k+3 DYN2B, k+4 M4B, k+5 DYN1, k+6 M4A, k+7 DYN2,
+    #        k+8 MN2A, k+9 VDD, k+10 vVDD;  else: k DYN1, k+1 M4, k+2 DYN2, k+3 MN2, k+4 VDD, k+5 v
+    iso, mn2, dyn1, dyn2 = ([k + 4, k + 6], [k + 2, k + 8], k + 5, k + 7) if split else \
+                           ([k + 1], [k + 3], k, k + 2)
+    vdd = [(k + 1, k), (k + 9, k + 10)] if split else [(k + 4, k + 5)]
+    wires = [
         ("PUb", EXIT["PUb"], ["L", ("g", 1)] + ([("g", 3)] if fingers == 2 else [])),
-        ("CLKd", EXIT["CLKd"], ["L", ("g", k + 1)]),
+        ("CLKd", EXIT["CLKd"], ["L"] + [("g", i) for i in iso]),
         ("DYN1", EXIT["DYN1"], ["L", ("g", 3 + j)]),
         ("DYN1", top, [("p", 2), ("g", 3 + j), ("p", 4 + j)]),
-        ("DYN1", 2, [("g", 3 + j)] + inv_gates + [("n", k)]),
-        ("DYN1", 4, [("g", 3 + j), ("g", k + 3)]),
+        ("DYN1", 2, [("g", 3 + j)] + inv_gates + [("n", dyn1)]),
+        ("DYN1", 4, [("g", 3 + j)] + [("g", i) for i in mn2]),
         ("Z", 0, [("n", 8 + j), ("g", 5 + j)]),
         ("Z", top, [("p", 8 + j), ("g", 5 + j)]),
-        ("DYN2", 2, [("n", k + 2), "R"]),
-        ("VDD", 0, [("n", k + 4), ("g", k + 5)]),
-        ("VDD", top, [("g", k + 5), ("top", k + 5)]),
+        ("DYN2", 2, [("n", dyn2), "R"]),
     ]
+    for col, via in vdd:
+        wires += [("VDD", 0, [("n", col), ("g", via)]), ("VDD", top, [("g", via), ("top", via)])]
+    if split:   # DYN2B's column rises to level 1, where it takes a Via1 (see dyn2b_jumper)
+        wires.append(("DYN2B", 1, [("n", k + 3)]))
+    return wires
+
+
+def dyn2b_jumper(c: CellLayout, x_col: float, lev: float, x_via: float, strip: tuple):
+    """DYN2B from its head column (level-1 stub at x_col) to the far half's strip at
+    x_via: Via1 on a vertical Metal1 pad over levels 0-1, a Metal2 jog up to the strip
+    height, then along the near half (whose Metal1 has no free track) to a Via1 on the
+    far strip.  The Metal2 stays below the pin-bar rows, so pin access is untouched."""
+    r = c.t.rules
+    v, e, e1 = r["V1_a"], r["V1_c"], r["V1_c1"]
+    me, me1, mw = r["Vn_c"], r["Vn_c1"], max(r["Mn_a"], r["V1_a"] + 2 * r["Vn_c"])
+    ys = levels(c)
+    y_h = c.t.snap((ys[0] + ys[1] + r["Cnt_a"]) / 2)           # via centre on the pad
+    y_s = c.t.snap((strip[0] + strip[1]) / 2)                  # via centre on the strip
+    c.rect("Metal1", x_col - v / 2 - e, y_h - v / 2 - e1, x_col + v / 2 + e, y_h + v / 2 + e1)
+    assert y_h + v / 2 + e1 + r["M1_b"] <= ys[2] + 1e-6 and strip[1] - strip[0] >= v + 2 * e
+    for x, y in ((x_col, y_h), (x_via, y_s)):
+        c.rect("Via1", x - v / 2, y - v / 2, x + v / 2, y + v / 2)
+    c.rect("Metal2", x_col - mw / 2, y_h - v / 2 - me1, x_col + mw / 2, y_s + mw / 2)
+    c.rect("Metal2", x_col - mw / 2, y_s - mw / 2, x_via + v / 2 + me1, y_s + mw / 2)
 
 
 def sspd_mux(n: int, drive: int, cut_feedback: bool = False, sizes: dict | None = None):
-    """SSPD n:1 mux; device sizes from the sizing table unless `sizes` is given."""
+    """SSPD n:1 mux; device sizes from the sizing table unless `sizes` is given.
+    n = 32 splits the bitline: two 16-leg halves (DYN2 next to the head, DYN2B beyond)."""
     name = f"cidra_sspd_mux{n}_x{drive}"
     s = sizes or table_sizes(name)
+    split = n == 32
+    half = n // 2 if split else n
     probe = CellLayout(name, 1)
+    r = probe.t.rules
     _, cpg_end = place(probe, 0, cpg_objects(s))
-    _, head_end = place(probe, cpg_end, head_objects(probe, s, drive))
-    legs_w = draw_legs(CellLayout(name, 1), 0, n, s["wleg"], "DYN2")["width"]
-    sites = math.ceil(round((head_end + legs_w) / probe.t.site, 6))
+    _, head_end = place(probe, cpg_end, head_objects(probe, s, drive, split))
+    legs_w = draw_legs(CellLayout(name, 1), 0, half, s["wleg"], "DYN2")["width"]
+    gap = probe.t.snap(r["M1_b"])                  # between the two halves' strips
+    total = head_end + legs_w + ((gap + legs_w) if split else 0)
+    sites = math.ceil(round(total / probe.t.site, 6))
     c = CellLayout(name, sites)
     cpg_io = draw_cpg(c, 0, s, pins=False, cut_feedback=cut_feedback)
     x0 = cpg_io["width"]
-    _, x_end, rects = draw_strip(c, x0, head_objects(c, s, drive), head_wires(drive, m1_fingers(s)))
+    xs, x_end, rects = draw_strip(c, x0, head_objects(c, s, drive, split),
+                                  head_wires(drive, m1_fingers(s), split))
     assert x_end == head_end
     dyn2 = max(rects["DYN2"], key=lambda q: q[2])
     y0, y1 = dyn_strip_y(c)
     assert dyn2[2] == x_end and y0 <= dyn2[1] and dyn2[3] <= y1, "DYN2 misses the legs' strip"
-    draw_legs(c, x_end, n, s["wleg"], "DYN2")
+    legs = draw_legs(c, x_end, half, s["wleg"], "DYN2")
+    nets = ["DYN1", "DYN2", "PUb"]
+    if split:
+        xb = round(x_end + legs["width"] + gap, 4)
+        far = draw_legs(c, xb, half, s["wleg"], "DYN2B", first=half)
+        stub = rects["DYN2B"][0]
+        dyn2b_jumper(c, (stub[0] + stub[2]) / 2, stub[1], xb + 2 * r["V1_a"], far["strip"])
+        nets.append("DYN2B")
     # net names (no pins) so that an extraction can be probed at the dynamic nodes
-    for net in ("DYN1", "DYN2", "PUb"):
+    for net in nets:
         x0r, y0r, x1r, y1r = rects[net][0]
         c.label("Metal1_text", net, round((x0r + x1r) / 2, 4), round((y0r + y1r) / 2, 4))
     c.pin("CLK", *cpg_io["CLK"], direction="INPUT")

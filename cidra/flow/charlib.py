@@ -51,18 +51,19 @@ _trapz = getattr(np, "trapezoid", None) or np.trapz
 from .. import schematic
 from ..tech import pdk_dir
 from ..views import liberty as lv
-from .spice import CORNERS, OMP_ENV, SpiceError, header, instance, run
+from .spice import CORNERS, EXTRA_CORNERS, OMP_ENV, SIGNOFF_CORNERS, corner_stem, SpiceError, header, instance, run
 
 ROOT = Path(__file__).resolve().parents[2]
-LIB_NAMES = {"typ": "cidra_typ_1p20V_25C", "slow": "cidra_slow_1p08V_125C"}
-KIT_LIBS = {"typ": "sg13g2_stdcell_typ_1p20V_25C", "slow": "sg13g2_stdcell_slow_1p08V_125C"}
+LIB_NAMES = {c: f"cidra_{corner_stem(c)}" for c in CORNERS}
+KIT_LIBS = {c: f"sg13g2_stdcell_{corner_stem(c)}" for c in CORNERS}
 DELAY_T, CONS_T, MPW_T = "TIMING_DELAY_7x7ds1", "CONSTRAINT_4x4", "mpw_CONSTRAINT_4x4"
 POWER_T, PPOWER_T = "POWER_7x7ds1", "passive_POWER_7x1ds1"
 DYNAMIC = ["cidra_cpg", "cidra_dmux8", "cidra_dmux16", "cidra_sspd_mux8_x1", "cidra_sspd_mux8_x2",
            "cidra_sspd_mux16_x1", "cidra_sspd_mux16_x2"]
 PUSHOUT = 0.10            # constraint failure: CLK->Z delay pushed out by more than 10 %
 TOL = 4e-12               # bisection resolution (s)
-SLOWDOWN = {"typ": 1.0, "slow": 1.8}   # time margins scale (only margins, never results)
+# time margins scale (only margins, never results): the slow model section needs more
+SLOWDOWN = {c: 1.8 if lib == "mos_ss" else 1.0 for c, (lib, _, _) in CORNERS.items()}
 LO, HI, MID = 0.2, 0.8, 0.5
 TMAX = None
 OPTIONS = ""
@@ -195,7 +196,7 @@ class Wave:
         return f"PWL({self.pwl_values()})"
 
 
-DIODE_LIBS = {"typ": "dio_tt", "slow": "dio_ss"}
+DIODE_LIBS = {c: lib.replace("mos_", "dio_") for c, (lib, _, _) in CORNERS.items()}
 
 
 def _head(corner: str, text: str) -> tuple:
@@ -1414,7 +1415,8 @@ def recheck(lib_text: str, cell: str, corner: str, dut: Dut | None = None) -> tu
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--corner", default="all", choices=["typ", "slow", "all"])
+    ap.add_argument("--corner", default="all", choices=list(CORNERS) + ["all", "extra"],
+                    help="all: the sign-off corners typ and slow; extra: the kit's other four")
     ap.add_argument("--cells", default=None, help="regex on cell names (default: every registered cell)")
     ap.add_argument("--schematic", action="store_true",
                     help="characterise the hand schematics instead of the Magic-extracted layouts")
@@ -1426,7 +1428,7 @@ def main(argv=None):
     ap.add_argument("--cache", default=None, help="development only: reuse results kept in this folder")
     a = ap.parse_args(argv)
     from ..cells import CELLS
-    corners = ["typ", "slow"] if a.corner == "all" else [a.corner]
+    corners = {"all": SIGNOFF_CORNERS, "extra": EXTRA_CORNERS}.get(a.corner, [a.corner])
     out = Path(a.out)
     out.mkdir(parents=True, exist_ok=True)
     if a.from_results:

@@ -6,6 +6,7 @@ models, and needs PDK=ihp-sg13g2 in the environment).  Results are read from
 """
 from __future__ import annotations
 
+import contextlib
 import math
 import os
 import re
@@ -22,7 +23,20 @@ from .. import schematic
 # against 0.96 s with a passive wait policy).
 OMP_ENV = {"OMP_WAIT_POLICY": "PASSIVE", "OMP_NUM_THREADS": "1"}
 
-CORNERS = {"typ": ("mos_tt", 1.20, 25), "slow": ("mos_ss", 1.08, 125)}
+# The kit's six Liberty corners: key -> (MOS model section, VDD, temperature C).
+# typ and slow are signed off in CI; the other four come from `make corners`.
+CORNERS = {"typ": ("mos_tt", 1.20, 25), "slow": ("mos_ss", 1.08, 125), "fast": ("mos_ff", 1.32, -40),
+           "typ_1p50": ("mos_tt", 1.50, 25), "slow_1p35": ("mos_ss", 1.35, 125),
+           "fast_1p65": ("mos_ff", 1.65, -40)}
+SIGNOFF_CORNERS = ["typ", "slow"]
+EXTRA_CORNERS = [c for c in CORNERS if c not in SIGNOFF_CORNERS]
+
+
+def corner_stem(corner: str) -> str:
+    """The kit's Liberty name stem of a corner, e.g. slow_1p08V_125C, fast_1p32V_m40C."""
+    lib, vdd, temp = CORNERS[corner]
+    kind = {"mos_tt": "typ", "mos_ss": "slow", "mos_ff": "fast"}[lib]
+    return f"{kind}_{vdd:.2f}V_{temp}C".replace(".", "p").replace("-", "m")
 
 
 class SpiceError(RuntimeError):
@@ -64,9 +78,27 @@ def instance(name: str, nets: dict, ref: str = "X1", ports: list | None = None) 
     return f"{ref} {' '.join(nets[p] for p in ports)} {name}\n"
 
 
+# Monte Carlo hook (cidra.study.mc): while set, this text replaces the corner's MOS
+# `.lib` line in every deck header() builds; None (the default) leaves decks unchanged.
+MODEL_OVERRIDE: str | None = None
+
+
+@contextlib.contextmanager
+def model_override(text: str):
+    """Route every bench built inside the block to other model text (e.g. a statistical
+    section and an `.option seed=`)."""
+    global MODEL_OVERRIDE
+    old, MODEL_OVERRIDE = MODEL_OVERRIDE, text
+    try:
+        yield
+    finally:
+        MODEL_OVERRIDE = old
+
+
 def header(corner: str) -> tuple[str, float]:
     lib, vdd, temp = CORNERS[corner]
-    return f".lib cornerMOSlv.lib {lib}\n.temp {temp}\n", vdd
+    models = f".lib cornerMOSlv.lib {lib}\n" if MODEL_OVERRIDE is None else MODEL_OVERRIDE
+    return f"{models}.temp {temp}\n", vdd
 
 
 def _cell_text(name: str, extracted: tuple | None):

@@ -2,6 +2,7 @@
 
     python -m cidra.sizing [--cell REGEX] [--target-ung V] [--corner typ] [--seed FILE]
                            [--tol-ung 0.005] [--tol-delay 0.02] [--max-iter 16] [--out FILE]
+                           [--mc N]
 
 Step one sizes the keeper (M2 of an SSPD mux, XKEEP of a footless one) to a unity-noise-
 gain target: by default the UNG that cidra_dmux16 reaches with the paper's 7 % keeper
@@ -271,19 +272,22 @@ def size_cell(cell: str, seed: dict, target_ung: float, corner: str, tol_ung: fl
 
 
 def choose_decap(cell: str, sizes: dict, corner: str, work: Path, log: Log) -> dict:
-    """The smallest decap set (one cell type, 1 or 2 copies) under the droop limit."""
+    """The smallest decap set under the droop limit: one cell type, 1 or 2 copies, then
+    3 or 4 of the largest (a 32-input mux discharges twice the legs of a 16-input one)."""
     from ..flow.charlib import extracted_duts
     dut, _ = extracted(cell, sizes, work / "droop")
     decaps = extracted_duts(DECAPS, work / "decaps")
     vdd = CORNERS[corner][1]
     options = [(None, 0)] + sorted(((d, k) for d in DECAPS for k in (1, 2)),
                                    key=lambda o: (CELLS[o[0]].build().sites * o[1], o[1]))
+    options += [(DECAPS[-1], k) for k in (3, 4)]
     for name, count in options:
         v = measure.droop(dut, [(decaps[name], count)] if name else [], corner)
         log.note(f"droop with {count} x {name or 'no decap'}: {1000 * v:.1f} mV")
         if v <= measure.DROOP_LIMIT * vdd:
             return {"decap": name, "count": count, "droop_mV": round(1000 * v, 2)}
-    raise SizingError(f"{cell}: droop above {100 * measure.DROOP_LIMIT:g} % of VDD even with 2 x {DECAPS[-1]}")
+    raise SizingError(f"{cell}: droop above {100 * measure.DROOP_LIMIT:g} % of VDD even with "
+                      f"{options[-1][1]} x {DECAPS[-1]}")
 
 
 # ------------------------------------------------------------------ command line
@@ -398,6 +402,9 @@ def main(argv=None):
     ap.add_argument("--out", default=str(TABLE))
     ap.add_argument("--logs", default=str(LOGS))
     ap.add_argument("--jobs", type=int, default=None)
+    ap.add_argument("--mc", type=int, default=0, metavar="N",
+                    help="then N Monte Carlo samples of the cells just sized (cidra.study.mc; "
+                         "report in the logs folder: mc.md, mc.png)")
     a = ap.parse_args(argv)
     cells = [c for c in MUXES if re.search(a.cell, c)] or [a.cell]
     t0 = time.time()
@@ -418,6 +425,14 @@ def main(argv=None):
               f"{m['count']} x {m['decap']} (droop {m['droop_mV']} mV); step 1 {m['step1']}, "
               f"step 2 {m['step2']}, {m['iterations']} iterations, {m['seconds']} s", file=sys.stderr)
     print(f"[size] wrote {a.out} in {time.time() - t0:.0f} s", file=sys.stderr)
+    if a.mc > 0:
+        from ..study import mc
+        work = Path(tempfile.mkdtemp(prefix="size_mc_"))
+        duts = {c: extracted(c, e["sizes"], work / c)[0] for c, e in result["cells"].items()}
+        folder = Path(a.logs) if a.logs else ROOT / "build" / "mc"
+        mc.study(duts, a.mc, jobs=a.jobs, out=folder / "mc.md", png=folder / "mc.png",
+                 vn=result["target_ung_V"])
+        print(f"[size] Monte Carlo ({a.mc} samples) of {', '.join(duts)}: {folder / 'mc.md'}", file=sys.stderr)
     return 0
 
 

@@ -42,14 +42,16 @@ from ..flow.charlib import CORNERS, Dut, _trapz
 from ..flow.dynsim import EDGE, Bench, _pwl, clock, simulate
 from ..flow.spice import header, instance, run
 from ..schematic import SIZING
+from ..views.area import tree_levels
 
 ROOT = Path(__file__).resolve().parents[2]
 PERIOD = 2e-9                         # 500 MHz
 N_CYCLES = 20
 POUT = [round(0.1 * k, 1) for k in range(1, 10)]
 FO4 = {"2FO4": 8, "3FO4": 12}
-WIDTHS = (8, 16)
-TOGGLE_DATA = 0b1011001110001101      # the data word of the 16-vector toggle test
+WIDTHS = (8, 16, 32)
+PAIR = "2 x SSPD16 + mux2"            # the 32:1 alternative to the split bitline
+TOGGLE_DATA = 0x65CAB38D              # the data word of the toggle test (n:1 reads its low n bits)
 
 
 # ------------------------------------------------------------------ sequences
@@ -76,22 +78,35 @@ def sequence(p: float, n: int = N_CYCLES) -> list:
 
 
 def tree_netlist(n: int) -> tuple:
-    """(subckt text, name, ports) of the kit's n:1 tree: mux4_1 first level, mux4_1
-    (16:1) or mux2_1 (8:1) second level, binary selects A0..A3."""
+    """(subckt text, name, ports) of the kit's n:1 tree (cidra.views.area.tree_levels):
+    binary selects A0.. from the first level on (a mux4 takes two, a mux2 one)."""
     name = f"kit_tree{n}"
-    lines = [f".subckt {name} " + " ".join(f"D{i}" for i in range(n)) + " A0 A1 A2 Z VDD VSS"
-             + (" A3" if n == 16 else "")]
-    firsts = n // 4
-    for j in range(firsts):
-        d = " ".join(f"D{4 * j + i}" for i in range(4))
-        lines.append(f"XF{j} Y{j} {d} A0 A1 VDD VSS sg13g2_mux4_1")
-    if n == 16:
-        lines.append("XS Z Y0 Y1 Y2 Y3 A2 A3 VDD VSS sg13g2_mux4_1")
-    else:
-        lines.append("XS Z Y0 Y1 A2 VDD VSS sg13g2_mux2_1")
-    lines.append(f".ends {name}")
-    ports = lines[0].split()[2:]
-    return "\n".join(lines) + "\n", name, ports
+    lines, ins, a = [], [f"D{i}" for i in range(n)], 0
+    for lev, (cell, count) in enumerate(tree_levels(n)):
+        k = len(ins) // count
+        sel = [f"A{a + j}" for j in range(k // 2)]
+        a += len(sel)
+        outs = ["Z"] if count == 1 else [f"Y{lev}_{j}" for j in range(count)]
+        for j, y in enumerate(outs):
+            lines.append(f"X{lev}_{j} {y} {' '.join(ins[k * j:k * j + k])} {' '.join(sel)} VDD VSS {cell}")
+        ins = outs
+    head = f".subckt {name} {' '.join(f'D{i}' for i in range(n))} {' '.join(f'A{i}' for i in range(a))} Z VDD VSS"
+    lines = [head] + lines + [f".ends {name}"]
+    return "\n".join(lines) + "\n", name, head.split()[2:]
+
+
+def pair_netlist(half: Dut) -> Dut:
+    """The 32:1 mux as two 16:1 SSPD muxes and a kit sg13g2_mux2_1 on their outputs
+    (select static at half A: reading rows 0-15), as one subcircuit with the 32:1 pins."""
+    n = 2 * len([p for p in half.pins() if re.fullmatch(r"S\d+", p)])
+    ports = ["CLK"] + [f"S{i}" for i in range(n)] + [f"D{i}" for i in range(n)] + ["Z", "VDD", "VSS"]
+    lines = [half.text(), f".subckt sspd_pair{n} {' '.join(ports)}"]
+    for h, z in enumerate(("za", "zb")):
+        nets = {"CLK": "CLK", "Z": z, "VDD": "VDD", "VSS": "VSS"}
+        nets.update({f"{p}{i}": f"{p}{i + h * n // 2}" for p in "SD" for i in range(n // 2)})
+        lines.append(instance(half.subckt or half.cell, nets, f"XH{h}", ports=half.port_list()).strip())
+    lines += ["XMUX2 Z za zb VSS VDD VSS sg13g2_mux2_1", f".ends sspd_pair{n}"]
+    return Dut(f"{half.cell}_pair", "\n".join(lines) + "\n", f"sspd_pair{n}", ports)
 
 
 def devices(n: int, table: dict, work: Path) -> dict:
@@ -104,6 +119,9 @@ def devices(n: int, table: dict, work: Path) -> dict:
         raise RuntimeError(f"{foot} has no equal-UNG sizing in {SIZING}: run make size")
     out["footless (equal UNG)"] = extracted(foot, eq["sizes"], work / f"{foot}_eq")[0]
     out["kit tree"] = tree_netlist(n)
+    if n == 32:
+        half = "cidra_sspd_mux16_x1"
+        out[PAIR] = pair_netlist(extracted(half, table["cells"][half], work / f"{half}_pair")[0])
     return out
 
 
@@ -223,16 +241,22 @@ def study(corners: list, jobs: int) -> dict:
     return {"energy": out, "toggles": toggles, "table": table, "seconds": time.time() - t0}
 
 
+def labels(res: dict, n: int) -> list:
+    """The devices compared at width n, in the order they were run."""
+    return list(dict.fromkeys(k[2] for k in res["energy"] if k[1] == n))
+
+
 def plot(res: dict, corner: str, path: Path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, axs = plt.subplots(1, 2, figsize=(9, 3.6), sharey=True)
-    styles = {"SSPD": "-o", "footless (equal UNG)": "--s", "kit tree": ":^"}
-    colors = {8: "tab:blue", 16: "tab:red"}
+    styles = {"SSPD": "-o", "footless (equal UNG)": "--s", "kit tree": ":^", PAIR: "-.v"}
+    colors = {8: "tab:blue", 16: "tab:red", 32: "tab:green"}
     for ax, load in zip(axs, FO4):
         for n in WIDTHS:
-            for label, st in styles.items():
+            for label in labels(res, n):
+                st = styles[label]
                 ys = [res["energy"][(corner, n, label, load, p)] / PERIOD * 1e6 for p in POUT]
                 ax.plot(POUT, ys, st, color=colors[n], ms=3, lw=1, label=f"{n}:1 {label}")
         ax.set_title(f"{load} load ({FO4[load]} x sg13g2_inv_1), {corner}", fontsize=9)
@@ -263,7 +287,10 @@ def write_report(res: dict, corners: list, out: Path) -> Path:
          "footless word line's driver) and the loads' own supply;",
          "* devices: the x1 SSPD muxes as committed; the footless muxes re-sized by the sizing loop to "
          "the UNG their SSPD counterpart reached (`lib/sizing.json`, `equal_ung`); the kit tree "
-         "(16:1 = 5 x sg13g2_mux4_1, 8:1 = 2 x sg13g2_mux4_1 + sg13g2_mux2_1), selects static.", ""]
+         "(8:1 = 2 x sg13g2_mux4_1 + sg13g2_mux2_1, 16:1 = 5 x sg13g2_mux4_1, 32:1 = 10 x "
+         "sg13g2_mux4_1 + sg13g2_mux2_1), selects static; at 32:1 also the split bitline's "
+         f"alternative, {PAIR}: two cidra_sspd_mux16_x1 (both clocked, the unselected half with "
+         "every S low) and a kit sg13g2_mux2_1 (select static) on their outputs.", ""]
     eq = res["table"].get("equal_ung", {})
     meas = res["table"]["measured"]
     L += ["| width | SSPD keeper ratio / UNG | footless (equal UNG) keeper ratio / UNG |", "|---|---|---|"]
@@ -277,7 +304,7 @@ def write_report(res: dict, corners: list, out: Path) -> Path:
         L += [hdr, "|" + "---|" * (3 + len(POUT))]
         for n in WIDTHS:
             for load in FO4:
-                for label in ("SSPD", "footless (equal UNG)", "kit tree"):
+                for label in labels(res, n):
                     vals = [e[(c, n, label, load, p)] for p in POUT]
                     L.append(f"| {n} | {load} | {label} | " + " | ".join(
                         f"{1e15 * v:.1f} / {1e6 * v / PERIOD:.1f}" for v in vals) + " |")
@@ -285,18 +312,19 @@ def write_report(res: dict, corners: list, out: Path) -> Path:
         plot(res, c, png)
         L += ["", f"![power against Pout(1), {c}]({png.name})", ""]
         L += [f"Saving of SSPD ({c}): 1 - P(SSPD) / P(other), at Pout(1) = 0.1 / 0.5 / 0.9:", "",
-              "| width | load | against footless (equal UNG) | against the kit tree |", "|---|---|---|---|"]
+              f"| width | load | against footless (equal UNG) | against the kit tree | against {PAIR} |",
+              "|---|---|---|---|---|"]
         for n in WIDTHS:
             for load in FO4:
                 cells = []
-                for other in ("footless (equal UNG)", "kit tree"):
+                for other in ("footless (equal UNG)", "kit tree", PAIR):
                     cells.append(" / ".join(
                         f"{100 * (1 - e[(c, n, 'SSPD', load, p)] / e[(c, n, other, load, p)]):+.0f} %"
-                        for p in (0.1, 0.5, 0.9)))
-                L.append(f"| {n} | {load} | {cells[0]} | {cells[1]} |")
+                        for p in (0.1, 0.5, 0.9)) if (c, n, other, load, 0.1) in e else "-")
+                L.append(f"| {n} | {load} | {' | '.join(cells)} |")
     L += ["", "## Dynamic-node toggles (typ, 2 sg13g2_inv_1 on Z)", "",
-          f"Every one-hot select once (row k in cycle k) with data word 0b{TOGGLE_DATA:016b} (bit k read "
-          "in cycle k; the 8-input muxes read its low 8 bits), after a warm-up cycle reading a 0. "
+          f"Every one-hot select once (row k in cycle k) with data word 0b{TOGGLE_DATA:032b} (bit k read "
+          "in cycle k; an n-input mux reads its low n bits), after a warm-up cycle reading a 0. "
           "By hand, as the lecture's NOR4 example: the footless dynamic node discharges in every "
           "evaluate whose output is 1 and is precharged after it, so it crosses VDD/2 twice per 1 read "
           "(activity = P(out = 1)); the SSPD's DYN1 moves only when the output changes (activity = "

@@ -21,13 +21,13 @@ from matplotlib.patches import Patch  # noqa: E402
 from PIL import Image  # noqa: E402
 
 from . import liberty as lv  # noqa: E402
+from .area import tree as kit_tree, tree_levels  # noqa: E402
 from ..cells import CELLS  # noqa: E402
 
 CORNERS = {"typ": "cidra_typ_1p20V_25C", "slow": "cidra_slow_1p08V_125C"}
 DELAY_I, CONS_I = 3, 1          # grid points used: delay slew/load 3 of 0..6; constraint slew 1 of 0..3
 LAYERS = {"NWell": "#b6e3a8", "pSD": "#f3e38c", "Activ": "#2ca02c", "GatPoly": "#d62728",
           "Metal1": "#1f5fd0", "Cont": "#111111", "Via1": "#7a3fbf", "Metal2": "#e377c2"}
-TREES = {8: {"sg13g2_mux4_1": 2, "sg13g2_mux2_1": 1}, 16: {"sg13g2_mux4_1": 5}}
 REPLACES = {"cidra_tiehilo": {"sg13g2_tiehi": 1, "sg13g2_tielo": 1},
             "cidra_decap_4": {"sg13g2_decap_4": 1}, "cidra_decap_8": {"sg13g2_decap_8": 1},
             "cidra_decap_16": {"sg13g2_decap_8": 2}, "cidra_antenna": {"sg13g2_antennanp": 1},
@@ -95,13 +95,14 @@ def kit_cap(corner: str, cell: str, p: str) -> float:
 
 
 def kit_tree_delay(corner: str, n: int, kind: str, slew: float, load: float) -> float:
-    """Two-level kit tree, worst S->X arc of each level at `slew`; the first level drives
-    the second level's data pin capacitance."""
+    """The kit n:1 tree (area.tree_levels), worst S->X arc of each level at `slew`; each
+    level drives the next level's data pin capacitance, the last one `load`."""
     def worst(cell, c):
         x = pin(kit_cell(corner, cell), "X")
         return max(interp(t.find(kind)[0], slew, c) for t in timings(x, "combinational", r"S\d*"))
-    second = "sg13g2_mux4_1" if n == 16 else "sg13g2_mux2_1"
-    return worst("sg13g2_mux4_1", kit_cap(corner, second, "A0")) + worst(second, load)
+    cells = [c for c, _ in tree_levels(n)]
+    loads = [kit_cap(corner, nxt, "A0") for nxt in cells[1:]] + [load]
+    return sum(worst(c, l) for c, l in zip(cells, loads))
 
 # ------------------------------------------------------------------ pictures
 
@@ -263,7 +264,7 @@ def sizing_section(name: str) -> list:
 def replaces(name: str, area: float) -> list:
     spec = CELLS[name]
     m = re.search(r"mux(\d+)", name)
-    tree = TREES[int(m.group(1))] if m else REPLACES.get(name)
+    tree = kit_tree(int(m.group(1))) if m else REPLACES.get(name)
     if tree is None:
         return [NO_KIT.get("tap" if spec.kind == "tap" else name, "none")]
     kit = sum(float(kit_cell("typ", c).attrs["area"]) * k for c, k in tree.items())
@@ -304,14 +305,14 @@ def page(name: str, libs: dict, out: Path) -> tuple:
         n = int(re.search(r"mux(\d+)", name).group(1))
         slews, _ = delay_grid(typ)
         delay_png(name, libs, n, out / "img" / f"{name}_delay.png")
-        tree = " + ".join(f"{k} x {c}" for c, k in TREES[n].items())
+        tree = " + ".join(f"{k} x {c}" for c, k in kit_tree(n).items())
         L += ["", "Slews and loads are grid points of the Liberty tables (delay: middle point, index 3 of 0..6; "
               "constraints: index 1 of 0..3, the point nearest the delay slew, as the higher ones are "
               "dominated by the slow ramp itself); 2 x FO4 = 8 x the A capacitance of sg13g2_inv_1 (typ), "
               "interpolated.", "", f"![CLK->Z delay of {name}](img/{name}_delay.png)", "",
-              f"Kit reference: the tree {tree} (two levels), delay = worst S->X arc of the first "
-              "level, loaded by the second level's A0 capacitance, plus the worst S->X arc of the "
-              f"second level at the plotted load, both at input slew {slews[DELAY_I]} ns, from the "
+              f"Kit reference: the tree {tree} ({len(tree_levels(n))} levels), delay = the worst S->X "
+              "arc of each level, loaded by the next level's A0 capacitance, the last level by the "
+              f"plotted load, all at input slew {slews[DELAY_I]} ns, from the "
               "kit's Liberty of the same corner. It assumes the selects arrive together and "
               "ignores the first level's output slew."]
     L += sizing_section(name)

@@ -1,7 +1,8 @@
 """LEF writer and the LEF-versus-layout check.
 
 Every Metal1 rectangle a cell draws is sorted by connectivity: rectangles
-connected (through Metal1) to a pin shape become that pin's PORT, the rest OBS.
+connected (through Metal1) to a pin shape become that pin's PORT, the rest OBS,
+with any Via1 and Metal2 (inner nets only).
 So the router sees the whole net of a pin, as in the kit's LEF.
 """
 from __future__ import annotations
@@ -19,8 +20,8 @@ def _f(v: float) -> str:
     return f"{v:.3f}".rstrip("0").rstrip(".")
 
 
-def metal1_rects(lay) -> list:
-    lay_no, dt = lay.t.layers["Metal1"]
+def layer_rects(lay, layer: str = "Metal1") -> list:
+    lay_no, dt = lay.t.layers[layer]
     rects = []
     for p in lay.cell.polygons:
         if p.layer == lay_no and p.datatype == dt:
@@ -35,7 +36,7 @@ def _touch(a, b) -> bool:
 
 def classify(lay) -> tuple[dict, list]:
     """({pin: [rects]}, [obs rects]) by flood fill over touching Metal1 rectangles."""
-    rects = metal1_rects(lay)
+    rects = layer_rects(lay)
     owner = [None] * len(rects)
     for name, pin in lay.pins.items():
         stack = [i for i, r in enumerate(rects) if any(_touch(r, p) for p in pin["rects"])]
@@ -67,9 +68,14 @@ def macro(lay) -> str:
         out += ["    PORT", "      LAYER Metal1 ;"]
         out += [f"        RECT {' '.join(_f(v) for v in r)} ;" for r in ports[name]]
         out += ["    END", f"  END {name}"]
-    if obs:
-        out += ["  OBS", "    LAYER Metal1 ;"]
-        out += [f"      RECT {' '.join(_f(v) for v in r)} ;" for r in obs]
+    # Via1/Metal2 only carry inner nets (the split muxes' DYN2B jumper): all OBS
+    upper = {layer: sorted(layer_rects(lay, layer)) for layer in ("Via1", "Metal2")}
+    if obs or any(upper.values()):
+        out.append("  OBS")
+        for layer, rects in (("Metal1", obs), *upper.items()):
+            if rects:
+                out.append(f"    LAYER {layer} ;")
+                out += [f"      RECT {' '.join(_f(v) for v in r)} ;" for r in rects]
         out.append("  END")
     out.append(f"END {lay.name}")
     return "\n".join(out) + "\n"

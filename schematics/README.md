@@ -11,13 +11,22 @@ shared subcircuits (`cidra_rfleg.sp`, `cidra_cpg.sp`).
 
 * **Leg** (`cidra_rfleg`): S<i> on top of D<i>, two NMOS in series from the dynamic
   node to VSS. Z is the selected D, not inverted.
-* **Footless domino** (`cidra_dmux8/16`): precharge PMOS on CLK, no foot, keeper PMOS
+* **Footless domino** (`cidra_dmux8/16/32`): precharge PMOS on CLK, no foot, keeper PMOS
   on Z with keeper ratio K = (W/L)keeper / (W/L)leg transistor (seed: 0.15/0.375 against
   0.74/0.13, K = 7 %, the paper's good-noise reference), static output inverter.
 * **SSPD** (`cidra_sspd_mux8/16_x1/x2`): legs on DYN2; isolation NMOS M4 (gate CLKd)
   between DYN2 and DYN1; minimum NMOS keeper MN2 on DYN2 (drain VDD, gate DYN1); pull-up
   PMOS M1 on DYN1 driven by the pulse PUb; keeper PMOS M2 (gate Z) forming a half latch
   with the output inverter; the conditional pulse generator `cidra_cpg` inside.
+* **Split-bitline SSPD** (`cidra_sspd_mux32_x1/x2`): the local bitline split in two
+  16-leg halves, DYN2A (S0-S15) and DYN2B (S16-S31), each behind its own isolation
+  NMOS (XM4A, XM4B, both gated by CLKd) and with its own minimum keeper (XMN2A,
+  XMN2B), merged at the one DYN1 with its M1, M2, inverter and CPG. Why this split:
+  the paper's 32-bit SSPD mux beats its conventional one "due to the split bitline",
+  and this is the split its isolation transistor makes possible at no cost: each
+  dynamic node sees 16 legs' drain capacitance and leakage, not 32, while the output
+  stage and the pulse generator are shared (one CPG, not two plus a mux2). In the
+  layout DYN2B reaches its half on a Metal2 jumper below the pin rows (declared OBS).
 * **CPG** (`cidra_cpg`): CLK -> c1 -> CLKd (two inverters); a transmission gate, open
   while CLK is low, copies DYN1 onto a latch node L; CLKi = NOR(c1, L); PUb =
   NAND(CLK, CLKi). So PUb is low from just after the rising edge until CLK falls, and
