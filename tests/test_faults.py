@@ -16,7 +16,7 @@ def test_drc_catches_spacing_cut(tmp_path):
     assert "M1.b" in result.categories_in(regions[bad.name])
 
 
-LVS_FAULTS = {"cut_contact": faults.cut_contact, "leg_cut": faults.leg_cut}
+LVS_FAULTS = {"cut_contact": faults.cut_contact, "leg_cut": faults.leg_cut, "jumper_cut": faults.jumper_cut}
 if "cidra_tiehilo" in CELLS:
     LVS_FAULTS["tie_swap"] = faults.tie_swap
 if "cidra_spare" in CELLS:

@@ -2,14 +2,14 @@
 against their Verilog models in Icarus: the muxes on the cycle benches (every select
 with data 0 and 1), the CPG on a DYN1 sequence sampled at the end of every CLK phase.
 Planted faults caught by the same comparison: an inner node cut (legs 0 and 1 off the
-dynamic node) and the CPG's DYN1 feedback cut."""
+dynamic node; the split mux's DYN2B jumper without its vias) and the CPG's DYN1 feedback cut."""
 import tempfile
 from pathlib import Path
 
 import pytest
 
 from cidra.cells import CELLS
-from cidra.checks.faults import leg_cut
+from cidra.checks.faults import jumper_cut, leg_cut
 from cidra.flow.dynsim import Bench, cpg_samples, exhaustive_cycles, simulate, z_at_end_of_evaluate
 from cidra.flow.extract import extract_cell
 from cidra.flow.vsim import cpg_verilog_samples, verilog_samples
@@ -49,6 +49,14 @@ def test_planted_leg_cut_caught(name):
     """Inner node cut: the extracted mux with legs 0 and 1 off its dynamic node."""
     ext = extract_cell(leg_cut(name), _helpers(), Path(tempfile.mkdtemp(prefix="leg_cut_")))
     assert not _mux_matches(name, "typ", ext, exhaustive_cycles(_inputs(name))[:8])
+
+
+def test_planted_jumper_cut_caught():
+    """The split mux with its far half (DYN2B, S16-S31) cut off DYN1: reads there fail."""
+    name = "cidra_sspd_mux32_x1"
+    ext = extract_cell(jumper_cut(name), _helpers(), Path(tempfile.mkdtemp(prefix="jumper_cut_")))
+    far = [c for c in exhaustive_cycles(32) if c[0] >= 16][:8]
+    assert far and not _mux_matches(name, "typ", ext, far)
 
 
 def test_planted_cpg_feedback_cut_caught():

@@ -9,6 +9,9 @@ check must fail.  The tests run every fault and expect it caught.
   leg_cut          the Metal1 riser from the first legs' shared drain column to the
                    dynamic-node strip removed: legs 0 and 1 float (extracted simulation
                    against the Verilog model, tests/test_postlayout.py)
+  jumper_cut       the split 32-input SSPD mux's DYN2B jumper (Via1s and Metal2) removed:
+                   the far half of the bitline (S16-S31) is cut off DYN1's isolation
+                   transistor (LVS; extracted simulation)
   cpg_feedback_cut / sspd_feedback_cut
                    the DYN1 feedback into the pulse generator cut (LVS; the extracted
                    CPG is also simulated, tests/test_postlayout.py)
@@ -101,4 +104,16 @@ def leg_cut(name="cidra_dmux8"):
     if not risers:
         raise ValueError(f"{name}: no riser to the dynamic-node strip found")
     lay.cell.remove(min(risers, key=lambda p: p.bounding_box()[0][0]))
+    return lay
+
+
+def jumper_cut(name="cidra_sspd_mux32_x1"):
+    """Cut an inner node of the split mux: remove the DYN2B jumper (a Metal2 island
+    left behind would be a node with capacitors only, which ngspice cannot solve)."""
+    lay = CELLS[name].build()
+    jumper = _layer_polys(lay, "Via1") + _layer_polys(lay, "Metal2")
+    if not jumper:
+        raise ValueError(f"{name}: no DYN2B jumper found")
+    for p in jumper:
+        lay.cell.remove(p)
     return lay
