@@ -28,7 +28,7 @@ report: $(VENV)/.done
 
 # Monte Carlo of cidra_sspd_mux16_x1 and cidra_dmux16 (extracted, typ) on the kit's mismatch,
 # global and combined statistical sections: reports/mc.md and reports/mc.png (500 samples
-# each; about 20 minutes on 8 cores). MC_ARGS e.g. "--samples 50 --seed 7".
+# each; about 220 CPU-minutes: 30 min on 8 idle cores). MC_ARGS e.g. "--samples 50 --seed 7".
 mc: $(VENV)/.done
 	$(PY) -m cidra.study.mc $(MC_ARGS)
 

@@ -270,6 +270,27 @@ def plot(res: dict, corner: str, path: Path):
     plt.close(fig)
 
 
+def split_vs_pair(corner: str, slew: float = 0.0966, load: float = 0.0234) -> dict:
+    """CLK->Z delays (ns) from the Liberty files: cidra_sspd_mux32_x1 at `load`, against
+    cidra_sspd_mux16_x1 driving a kit sg13g2_mux2_1's A0, then that mux2's A0->X at `load`
+    with the 16-input mux's output transition as its input slew."""
+    from ..flow.charlib import LIB_NAMES
+    from ..views.datasheet import interp, kit_cap, kit_cell, pin, read_lib, timings
+    lib = read_lib(ROOT / "lib" / f"{LIB_NAMES[corner]}.lib")
+    mux2 = pin(kit_cell(corner, "sg13g2_mux2_1"), "X")
+    cin = kit_cap(corner, "sg13g2_mux2_1", "A0")
+    out = {}
+    for kind, tr in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+        def clk_z(cell, c):
+            t = timings(pin(lib[cell], "Z"), "rising_edge")[0]
+            return interp(t.find(kind)[0], slew, c), interp(t.find(tr)[0], slew, c)
+        d32, _ = clk_z("cidra_sspd_mux32_x1", load)
+        d16, s16 = clk_z("cidra_sspd_mux16_x1", cin)
+        d2 = max(interp(t.find(kind)[0], s16, load) for t in timings(mux2, "combinational", "A0"))
+        out[kind[5:]] = {"split": d32, "pair": d16 + d2, "mux16": d16, "mux2": d2}
+    return out
+
+
 def write_report(res: dict, corners: list, out: Path) -> Path:
     e = res["energy"]
     L = ["# Acceptance study: power against Pout(1), and dynamic-node toggles", "",
@@ -322,6 +343,21 @@ def write_report(res: dict, corners: list, out: Path) -> Path:
                         f"{100 * (1 - e[(c, n, 'SSPD', load, p)] / e[(c, n, other, load, p)]):+.0f} %"
                         for p in (0.1, 0.5, 0.9)) if (c, n, other, load, 0.1) in e else "-")
                 L.append(f"| {n} | {load} | {' | '.join(cells)} |")
+    L += ["", f"## 32:1: the split bitline against {PAIR}", "",
+          "CLK->Z delay (ps) from the Liberty files at CLK slew 0.0966 ns and 0.0234 pF (2 FO4): the "
+          "split cidra_sspd_mux32_x1, against cidra_sspd_mux16_x1 loaded by a kit sg13g2_mux2_1 "
+          "(A0) plus that mux2's A0->X arc at the same load, with the 16:1 output transition as "
+          "its input slew. Energy per cycle (fJ, simulated above, 2 FO4) at Pout(1) = 0.1 / 0.5 / 0.9.", "",
+          "| corner | split rise / fall | pair rise / fall (16:1 + mux2) | split energy | pair energy |",
+          "|---|---|---|---|---|"]
+    for c in corners:
+        d = split_vs_pair(c)
+        en = {lab: " / ".join(f"{1e15 * e[(c, 32, lab, '2FO4', p)]:.0f}" for p in (0.1, 0.5, 0.9))
+              for lab in ("SSPD", PAIR)}
+        L.append(f"| {c} | {1e3 * d['rise']['split']:.0f} / {1e3 * d['fall']['split']:.0f} | "
+                 f"{1e3 * d['rise']['pair']:.0f} / {1e3 * d['fall']['pair']:.0f} "
+                 f"({1e3 * d['rise']['mux16']:.0f} + {1e3 * d['rise']['mux2']:.0f} / "
+                 f"{1e3 * d['fall']['mux16']:.0f} + {1e3 * d['fall']['mux2']:.0f}) | {en['SSPD']} | {en[PAIR]} |")
     L += ["", "## Dynamic-node toggles (typ, 2 sg13g2_inv_1 on Z)", "",
           f"Every one-hot select once (row k in cycle k) with data word 0b{TOGGLE_DATA:032b} (bit k read "
           "in cycle k; an n-input mux reads its low n bits), after a warm-up cycle reading a 0. "

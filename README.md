@@ -3,9 +3,10 @@
 A standard-cell library for the IHP SG13G2 open kit, drawn by Python (gdstk) from a
 rule table read from the kit itself, for register-file read ports built from
 static-switching pulse domino (SSPD) multiplexers: the rule table, the row template,
-the row cells, the dynamic read muxes, their characterised views (Liberty at two
-corners, Verilog, LEF, datasheets), the sizing loop, the acceptance study, and strict
-sign-off.
+the row cells, the dynamic read muxes (8, 16 and 32 inputs, the 32-input ones on a
+split local bitline), their characterised views (Liberty at all six kit corners,
+Verilog, LEF, datasheets), the sizing loop with a Monte Carlo option, the acceptance
+study, and strict sign-off.
 
 ## Two commands
 
@@ -22,7 +23,9 @@ Longer jobs, each on every core:
 
     make size    # the sizing loop on every mux (about 4.5 minutes on 8 cores): lib/sizing.json
     make report  # the acceptance study: power against Pout(1), toggle counts (7 minutes)
-    make lib     # characterise every cell at both corners (about 25 minutes on 8 cores)
+    make lib     # characterise every cell at typ and slow (about 25 minutes on 8 cores)
+    make corners # the kit's four other corners: Liberty, OpenSTA check, reports/corners.md
+    make mc      # Monte Carlo of the 16-input SSPD and footless muxes: reports/mc.md
     make block   # the read-port block with CIDRA and with kit muxes: DRC, LVS, reports/block.md
     make bench   # the same characterisation into build/bench: wall time, simulations/s
 
@@ -39,9 +42,10 @@ Longer jobs, each on every core:
 | cidra_tiehilo | 4 | tie-high (HI) and tie-low (LO) in one cell, no gate on a rail |
 | cidra_antenna | 2 | antenna diode on the kit's `dantenna` (N+ to substrate), pin A; `CORE ANTENNACELL` |
 | cidra_spare | 8 | spare inverter, NAND2 and NOR2; INV and NOR2 inputs tied to VSS, NAND2 inputs to VDD, by Metal1 straps an ECO cuts |
-| cidra_dmux8, cidra_dmux16 | 28, 38 | conventional footless domino read muxes (reference), keepers sized by the loop |
+| cidra_dmux8, _16, _32 | 28, 38, 71 | conventional footless domino read muxes (reference), keepers sized by the loop |
 | cidra_cpg | 16 | conditional pulse generator (CLK, DYN1 in; CLKd, CLKi, PUb out) |
 | cidra_sspd_mux8_x1/_x2, cidra_sspd_mux16_x1/_x2 | 50-66 | SSPD read muxes: CPG, M1 (one or two fingers), keeper M2, isolation M4, DYN2 keeper MN2, output inverter (1 or 2 fingers), legs |
+| cidra_sspd_mux32_x1/_x2 | 97, 98 | SSPD 32:1 on a split local bitline: two 16-leg halves (DYN2A, DYN2B), each with its own isolation M4 and keeper MN2, merged at one DYN1 (one CPG, M1, M2, inverter); DYN2B reaches the far half on a Metal2 jumper below the pin rows (LEF OBS) |
 
 Logic cells are tapless: place a `cidra_tap` at least every `tap_pitch` (39.84 um,
 from LU.a/LU.b) along each row. Kit cells are self-tapped and abut CIDRA cells on
