@@ -75,7 +75,7 @@ Slews and loads are grid points of the Liberty tables (delay: middle point, inde
 
 ![CLK->Z delay of cidra_sspd_mux8_x1](img/cidra_sspd_mux8_x1_delay.png)
 
-Kit reference: the tree 2 x sg13g2_mux4_1 + 1 x sg13g2_mux2_1 (two levels), delay = worst S->X arc of the first level, loaded by the second level's A0 capacitance, plus the worst S->X arc of the second level at the plotted load, both at input slew 0.3294 ns, from the kit's Liberty of the same corner. It assumes the selects arrive together and ignores the first level's output slew.
+Kit reference: the tree 2 x sg13g2_mux4_1 + 1 x sg13g2_mux2_1 (2 levels), delay = the worst S->X arc of each level, loaded by the next level's A0 capacitance, the last level by the plotted load, all at input slew 0.3294 ns, from the kit's Liberty of the same corner. It assumes the selects arrive together and ignores the first level's output slew.
 
 ## Sizing (typ, extracted; `lib/sizing.json`)
 

@@ -1,0 +1,140 @@
+# cidra_sspd_mux32_x1
+
+SSPD 32:1 read mux, drive x1; Z held between clock edges; split bitline: two 16-leg halves merged at DYN1.
+
+## Function
+
+    Z = |(S & D)
+
+Outputs evaluated on the rising edge of CLK and held until the next.
+
+## Pins
+
+| pin | direction | capacitance (typ) fF |
+|---|---|---|
+| VSS | inout | - |
+| VDD | inout | - |
+| D0 | input | 1.966 |
+| S0 | input | 1.363 |
+| S1 | input | 1.414 |
+| D1 | input | 2.05 |
+| D2 | input | 1.944 |
+| S2 | input | 1.396 |
+| S3 | input | 1.501 |
+| D3 | input | 1.971 |
+| D4 | input | 1.93 |
+| S4 | input | 1.463 |
+| S5 | input | 1.456 |
+| D5 | input | 1.988 |
+| D6 | input | 2.009 |
+| S6 | input | 1.406 |
+| S7 | input | 1.458 |
+| D7 | input | 2.047 |
+| D8 | input | 1.944 |
+| S8 | input | 1.417 |
+| S9 | input | 1.511 |
+| D9 | input | 1.971 |
+| D10 | input | 1.94 |
+| S10 | input | 1.472 |
+| S11 | input | 1.465 |
+| D11 | input | 1.982 |
+| D12 | input | 2.009 |
+| S12 | input | 1.413 |
+| S13 | input | 1.464 |
+| D13 | input | 2.043 |
+| D14 | input | 1.944 |
+| S14 | input | 1.384 |
+| S15 | input | 1.482 |
+| D15 | input | 1.855 |
+| D16 | input | 1.967 |
+| S16 | input | 1.351 |
+| S17 | input | 1.403 |
+| D17 | input | 2.039 |
+| D18 | input | 1.936 |
+| S18 | input | 1.39 |
+| S19 | input | 1.492 |
+| D19 | input | 1.963 |
+| D20 | input | 1.924 |
+| S20 | input | 1.453 |
+| S21 | input | 1.448 |
+| D21 | input | 1.981 |
+| D22 | input | 1.998 |
+| S22 | input | 1.398 |
+| S23 | input | 1.451 |
+| D23 | input | 2.036 |
+| D24 | input | 1.936 |
+| S24 | input | 1.41 |
+| S25 | input | 1.501 |
+| D25 | input | 1.964 |
+| D26 | input | 1.934 |
+| S26 | input | 1.462 |
+| S27 | input | 1.458 |
+| D27 | input | 1.976 |
+| D28 | input | 1.998 |
+| S28 | input | 1.406 |
+| S29 | input | 1.458 |
+| D29 | input | 2.032 |
+| D30 | input | 1.936 |
+| S30 | input | 1.379 |
+| S31 | input | 1.464 |
+| D31 | input | 1.842 |
+| CLK | input | 4.421 |
+| Z | output | - |
+
+## Size
+
+97 sites, 46.56 x 3.78 um, area 176.00 um2 (Liberty)
+
+![layout of cidra_sspd_mux32_x1](img/cidra_sspd_mux32_x1.png)
+
+Drawn: NWell, pSD, Activ, GatPoly, Metal1, Cont, Via1, Metal2; pin names on their Metal1 shapes.
+
+## Key numbers
+
+| quantity | condition | typ 1.20 V 25 C | slow 1.08 V 125 C |
+|---|---|---|---|
+| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0648 pF | 814.2 ps | 1236 ps |
+| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 640.1 ps | 961.2 ps |
+| CLK->Z fall (rising_edge) | slew 0.3294 ns, load 0.0648 pF | 849.8 ps | 1300 ps |
+| CLK->Z fall (rising_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 737.6 ps | 1116 ps |
+| kit tree S->X rise (reference) | slew 0.3294 ns, load 0.0648 pF | 948.3 ps | 1425 ps |
+| kit tree S->X rise (reference) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 831.4 ps | 1242 ps |
+| kit tree S->X fall (reference) | slew 0.3294 ns, load 0.0648 pF | 990.9 ps | 1494 ps |
+| kit tree S->X fall (reference) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 894.9 ps | 1335 ps |
+| D0 setup_rising rise | D0 slew 0.51636 ns, CLK slew 0.51636 ns | -133.9 ps | -233.6 ps |
+| D0 setup_rising fall | D0 slew 0.51636 ns, CLK slew 0.51636 ns | -650.2 ps | -928.8 ps |
+| D0 hold_rising fall | D0 slew 0.51636 ns, CLK slew 0.51636 ns | 761.5 ps | 1044 ps |
+| D0 hold_falling rise | D0 slew 0.51636 ns, CLK slew 0.51636 ns | -125.9 ps | -182.3 ps |
+| D0 hold_falling fall | D0 slew 0.51636 ns, CLK slew 0.51636 ns | 71.47 ps | 64.96 ps |
+| S0 setup_rising rise | S0 slew 0.51636 ns, CLK slew 0.51636 ns | -114.1 ps | -223.9 ps |
+| S0 setup_rising fall | S0 slew 0.51636 ns, CLK slew 0.51636 ns | -657.2 ps | -931.2 ps |
+| S0 hold_rising fall | S0 slew 0.51636 ns, CLK slew 0.51636 ns | 789.1 ps | 1070 ps |
+| S0 hold_falling rise | S0 slew 0.51636 ns, CLK slew 0.51636 ns | -136.8 ps | -186.7 ps |
+| S0 hold_falling fall | S0 slew 0.51636 ns, CLK slew 0.51636 ns | 106.2 ps | 97.5 ps |
+| CLK min_pulse_width high | CLK slew 0.51636 ns | 860.6 ps | 1063 ps |
+| CLK min_pulse_width low | CLK slew 0.51636 ns | 860.6 ps | 860.6 ps |
+| CLK pin energy (rise, a cycle holding Z = 0) | CLK slew 0.3294 ns | 9.817 fJ | 7.845 fJ |
+| CLK pin energy (fall, a cycle holding Z = 0) | CLK slew 0.3294 ns | 15.28 fJ | 12.4 fJ |
+| CLK pin energy (rise, a cycle holding Z = 1) | CLK slew 0.3294 ns | 80.04 fJ | 65.1 fJ |
+| CLK pin energy (fall, a cycle holding Z = 1) | CLK slew 0.3294 ns | 67.33 fJ | 44.02 fJ |
+| leakage | mean of the leakage states | 0.3547 nW | 1.962 nW |
+
+Slews and loads are grid points of the Liberty tables (delay: middle point, index 3 of 0..6; constraints: index 1 of 0..3, the point nearest the delay slew, as the higher ones are dominated by the slow ramp itself); 2 x FO4 = 8 x the A capacitance of sg13g2_inv_1 (typ), interpolated.
+
+![CLK->Z delay of cidra_sspd_mux32_x1](img/cidra_sspd_mux32_x1_delay.png)
+
+Kit reference: the tree 10 x sg13g2_mux4_1 + 1 x sg13g2_mux2_1 (3 levels), delay = the worst S->X arc of each level, loaded by the next level's A0 capacitance, the last level by the plotted load, all at input slew 0.3294 ns, from the kit's Liberty of the same corner. It assumes the selects arrive together and ignores the first level's output slew.
+
+## Sizing (typ, extracted; `lib/sizing.json`)
+
+Keeper ratio 2.03 %, unity noise gain 0.460 V, CLK->Z rise 544 ps / fall 647 ps at 0.0966 ns, 0.0234 pF; energy 67.4 fJ per cycle (alternating data); DYN1 with a held 1: 0.39 VDD.
+Place 3 x cidra_decap_16 beside each instance (rail droop 51.1 mV of the 60 mV allowed in a word of 8 muxes evaluating together). Step one: converged; step two: contention-limited: a wider M1 lifts DYN1 above 0.4 VDD against a held 1; fall - rise = +18.8 %.
+
+## Replaces
+
+| | cells | area um2 |
+|---|---|---|
+| kit | 10 x sg13g2_mux4_1 + 1 x sg13g2_mux2_1 | 399.17 |
+| CIDRA | cidra_sspd_mux32_x1 | 176.00 |
+
+CIDRA / kit = 0.44 (kit areas from its typ Liberty).
