@@ -6,8 +6,9 @@ Write decode: 4 inverters + 16 sg13g2_and4_1 (address) + 16 sg13g2_and2_1 (with 
 Read decode: 4 inverters + 16 sg13g2_and4_1 -> one-hot rsel[15:0].
 Read port: per bit one cidra_sspd_mux16_x1 (S = rsel, D = the 16 stored bits, CLK = clk).
 Second, 1-bit read port rd32 over bits 1:0 of all words seen as 32 entries (entry
-2r + rbit = word r, bit rbit): one cidra_sspd_mux32_x1, selects rsel[r] & ~rbit /
-rsel[r] & rbit (32 sg13g2_and2_1), so the split-bitline mux reads real data.
+2r + rbit = word r, bit rbit): one cidra_sspd_mux32_x1 with its own decoder (16
+sg13g2_and4_1 on raddr, then 32 sg13g2_and2_1 with rbit / ~rbit; sharing rsel made its
+nets too loaded for the dont_touch mux pins), so the split-bitline mux reads real data.
 Extra CIDRA cells so every cell of cidra/cells is instantiated at least once:
 cidra_antenna on each rdata bit, cidra_tiehilo driving the inputs of the spare
 (unused-output) instances of the other muxes and the CPG, cidra_spare, the decaps and
@@ -89,13 +90,17 @@ def netlist():
 
     # the 32-entry x 1-bit read port over bits 1:0 (entry 2r + k = q{r}[k])
     w("  wire rbit_n;")
+    w("  wire [15:0] rdec32;")
     w("  wire [31:0] rsel32;")
     I("sg13g2_inv_1", "u_rbit_inv", {"A": "rbit", "Y": "rbit_n"})
     pins = {}
     for r in range(N_WORDS):
+        I("sg13g2_and4_1", f"u_rdec32_{r}", {"A": lit("raddr", r, 0), "B": lit("raddr", r, 1),
+                                            "C": lit("raddr", r, 2), "D": lit("raddr", r, 3),
+                                            "X": f"rdec32[{r}]"})
         for k, bit in ((0, "rbit_n"), (1, "rbit")):
             e = 2 * r + k
-            I("sg13g2_and2_1", f"u_rsel32_{e}", {"A": f"rsel[{r}]", "B": bit, "X": f"rsel32[{e}]"})
+            I("sg13g2_and2_1", f"u_rsel32_{e}", {"A": f"rdec32[{r}]", "B": bit, "X": f"rsel32[{e}]"})
             pins[f"S{e}"], pins[f"D{e}"] = f"rsel32[{e}]", f"q{r}[{k}]"
     I("cidra_sspd_mux32_x1", "u_rd32", {**pins, "CLK": "clk", "Z": "rd32"})
 

@@ -21,6 +21,7 @@ from ..layout import CellLayout
 from ..schematic import sizes as table_sizes
 from .cpg import BRK, EXIT, NLEV, Col, Gate, Via, cpg_objects, draw_cpg, draw_strip, levels, place
 from .legs import draw_legs, dyn_strip_y
+from .tap import TAP_SITES, insert_tie, tap
 
 
 WM1_FINGER = 0.70   # widest M1 finger whose PUb contact stays Cnt.e below the PMOS band
@@ -109,22 +110,23 @@ def dyn2b_jumper(c: CellLayout, x_col: float, lev: float, x_via: float, strip: t
 
 def sspd_mux(n: int, drive: int, cut_feedback: bool = False, sizes: dict | None = None):
     """SSPD n:1 mux; device sizes from the sizing table unless `sizes` is given.
-    n = 32 splits the bitline: two 16-leg halves (DYN2 next to the head, DYN2B beyond)."""
+    n = 32 splits the bitline: two 16-leg halves (DYN2 next to the head, DYN2B beyond).
+    Wider than the tap pitch, the split cell carries its own ties (tap.insert_tie) at
+    both ends and between the halves: tie | CPG, head, DYN2 half | tie | DYN2B half | tie."""
     name = f"cidra_sspd_mux{n}_x{drive}"
     s = sizes or table_sizes(name)
     split = n == 32
     half = n // 2 if split else n
     probe = CellLayout(name, 1)
-    r = probe.t.rules
-    _, cpg_end = place(probe, 0, cpg_objects(s))
+    tie_w = tap(sites=TAP_SITES).width if split else 0.0
+    _, cpg_end = place(probe, tie_w, cpg_objects(s))
     _, head_end = place(probe, cpg_end, head_objects(probe, s, drive, split))
     legs_w = draw_legs(CellLayout(name, 1), 0, half, s["wleg"], "DYN2")["width"]
-    gap = probe.t.snap(r["M1_b"])                  # between the two halves' strips
-    total = head_end + legs_w + ((gap + legs_w) if split else 0)
+    total = head_end + legs_w + ((2 * tie_w + legs_w) if split else 0)
     sites = math.ceil(round(total / probe.t.site, 6))
     c = CellLayout(name, sites)
-    cpg_io = draw_cpg(c, 0, s, pins=False, cut_feedback=cut_feedback)
-    x0 = cpg_io["width"]
+    cpg_io = draw_cpg(c, tie_w, s, pins=False, cut_feedback=cut_feedback)
+    x0 = round(tie_w + cpg_io["width"], 4)
     xs, x_end, rects = draw_strip(c, x0, head_objects(c, s, drive, split),
                                   head_wires(drive, m1_fingers(s), split))
     assert x_end == head_end
@@ -133,12 +135,16 @@ def sspd_mux(n: int, drive: int, cut_feedback: bool = False, sizes: dict | None 
     assert dyn2[2] == x_end and y0 <= dyn2[1] and dyn2[3] <= y1, "DYN2 misses the legs' strip"
     legs = draw_legs(c, x_end, half, s["wleg"], "DYN2")
     nets = ["DYN1", "DYN2", "PUb"]
+    c.ties = []
     if split:
-        xb = round(x_end + legs["width"] + gap, 4)
+        xm = round(x_end + legs["width"], 4)
+        xb = round(xm + tie_w, 4)
         far = draw_legs(c, xb, half, s["wleg"], "DYN2B", first=half)
+        assert xb + far["width"] <= c.width - tie_w + 1e-6
         stub = rects["DYN2B"][0]
-        dyn2b_jumper(c, (stub[0] + stub[2]) / 2, stub[1], xb + 2 * r["V1_a"], far["strip"])
+        dyn2b_jumper(c, (stub[0] + stub[2]) / 2, stub[1], xb + 2 * c.t.rules["V1_a"], far["strip"])
         nets.append("DYN2B")
+        c.ties = [insert_tie(c, x) for x in (0.0, xm, round(c.width - tie_w, 4))]
     # net names (no pins) so that an extraction can be probed at the dynamic nodes
     for net in nets:
         x0r, y0r, x1r, y1r = rects[net][0]

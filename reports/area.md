@@ -9,5 +9,5 @@
 | cidra_sspd_mux8_x2 | 8 | 24.00 | 90.72 | 2 x sg13g2_mux4_1 + 1 x sg13g2_mux2_1 | 94.35 | 0.96 |
 | cidra_sspd_mux16_x1 | 16 | 30.72 | 116.12 | 5 x sg13g2_mux4_1 | 190.51 | 0.61 |
 | cidra_sspd_mux16_x2 | 16 | 31.20 | 117.94 | 5 x sg13g2_mux4_1 | 190.51 | 0.62 |
-| cidra_sspd_mux32_x1 | 32 | 46.56 | 176.00 | 10 x sg13g2_mux4_1 + 1 x sg13g2_mux2_1 | 399.17 | 0.44 |
-| cidra_sspd_mux32_x2 | 32 | 47.04 | 177.81 | 10 x sg13g2_mux4_1 + 1 x sg13g2_mux2_1 | 399.17 | 0.45 |
+| cidra_sspd_mux32_x1 | 32 | 50.88 | 192.33 | 10 x sg13g2_mux4_1 + 1 x sg13g2_mux2_1 | 399.17 | 0.48 |
+| cidra_sspd_mux32_x2 | 32 | 51.36 | 194.14 | 10 x sg13g2_mux4_1 + 1 x sg13g2_mux2_1 | 399.17 | 0.49 |
