@@ -122,8 +122,13 @@ def sspd_mux(n: int, drive: int, cut_feedback: bool = False, sizes: dict | None 
     _, cpg_end = place(probe, tie_w, cpg_objects(s))
     _, head_end = place(probe, cpg_end, head_objects(probe, s, drive, split))
     legs_w = draw_legs(CellLayout(name, 1), 0, half, s["wleg"], "DYN2")["width"]
-    total = head_end + legs_w + ((2 * tie_w + legs_w) if split else 0)
-    sites = math.ceil(round(total / probe.t.site, 6))
+    site = probe.t.site
+    # the middle tie on whole sites, as a tap's: its rail contacts then sit on site
+    # centres like every kit cell's, so contacts of the rows above and below coincide
+    # or keep Cnt.b
+    xm = math.ceil(round((head_end + legs_w) / site, 6)) * site
+    total = xm + 2 * tie_w + legs_w if split else head_end + legs_w
+    sites = math.ceil(round(total / site, 6))
     c = CellLayout(name, sites)
     cpg_io = draw_cpg(c, tie_w, s, pins=False, cut_feedback=cut_feedback)
     x0 = round(tie_w + cpg_io["width"], 4)
@@ -137,7 +142,7 @@ def sspd_mux(n: int, drive: int, cut_feedback: bool = False, sizes: dict | None 
     nets = ["DYN1", "DYN2", "PUb"]
     c.ties = []
     if split:
-        xm = round(x_end + legs["width"], 4)
+        xm = round(xm, 4)
         xb = round(xm + tie_w, 4)
         far = draw_legs(c, xb, half, s["wleg"], "DYN2B", first=half)
         assert xb + far["width"] <= c.width - tie_w + 1e-6
