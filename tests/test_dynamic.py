@@ -2,7 +2,9 @@
 
 Every select with data 0 and 1 (other rows opposite), several cycles, at the typical
 and slow corners; Z sampled at the end of each evaluate.  SSPD: DYN1 crosses VDD/2
-exactly as often as Z (it toggles only when the output changes).
+exactly as often as Z (it toggles only when the output changes).  The 32-input muxes
+are run after extraction only (tests/test_postlayout.py): their legs and head are the
+16-input ones', and LVS holds their layout to the hand schematic.
 """
 import pytest
 
@@ -10,7 +12,7 @@ from cidra.cells import CELLS
 from cidra.flow.dynsim import Bench, exhaustive_cycles, expected, simulate, z_at_end_of_evaluate
 from cidra.flow.vsim import verilog_samples
 
-MUXES = [n for n in CELLS if "mux" in n]
+MUXES = [n for n in CELLS if "mux" in n and "mux32" not in n]
 
 
 def inputs(name):

@@ -12,6 +12,7 @@ from __future__ import annotations
 import argparse
 import os
 import re
+import shutil
 import sys
 import time
 from pathlib import Path
@@ -68,6 +69,7 @@ def main(argv=None):
     bench = ROOT / "build" / "corners" / "characterization.md"
     t0 = time.time()
     if not a.check_only:
+        shutil.rmtree(bench.parent, ignore_errors=True)
         bench.parent.mkdir(parents=True, exist_ok=True)
         charlib.main(["--corner", "extra", "--out", str(out), "--jobs", str(a.jobs), "--report", str(bench)])
     table, ok = check(out)
@@ -78,9 +80,11 @@ def main(argv=None):
              f"Each file is read by OpenSTA (any message fails) and times kit sg13g2_dfrbp_1 -> "
              f"{PATH_MUX} -> sg13g2_dfrbp_1 at a 5 ns clock against the kit Liberty of the same corner.",
              "", table]
-    if bench.is_file() and not a.check_only:
-        lines += ["## Characterisation of the four corners", "",
-                  bench.read_text().split("\n", 2)[2].split("## The muxes")[0].strip(), ""]
+    runs = sorted(bench.parent.glob("characterization*.md"))
+    if runs:      # this machine's runs (`make corners`, or per corner / per cell set)
+        lines += ["## Characterisation runs", ""]
+        for r in runs:
+            lines += [r.read_text().split("\n", 2)[2].split("## The muxes")[0].strip(), ""]
     have = [c for c in charlib.CORNERS if (out / f"{charlib.LIB_NAMES[c]}.lib").is_file()]
     lines += [charlib.mux_summary(out, have)]
     if not a.check_only:

@@ -141,14 +141,20 @@ def expected(b: Bench) -> list:
     return [(data >> sel) & 1 for sel, data in b.cycles]
 
 
+HELD_SELECTS = 16   # above this width the repeated 1 is read at the first and last select only
+
+
 def exhaustive_cycles(n: int) -> list:
     """Every select with data 0 and 1, other rows holding the opposite value, and a
-    repeated 1 (the static-switching case): four cycles per select."""
+    repeated 1 (the static-switching case): four cycles per select; for muxes wider
+    than HELD_SELECTS the repeated 1 only at the first and last select of each half
+    (every leg still reads a 0 and a 1; the held 1 does not depend on which leg holds it)."""
     mask = (1 << n) - 1
+    held = set(range(n)) if n <= HELD_SELECTS else {0, n // 2 - 1, n // 2, n - 1}
     cycles = []
     for i in range(n):
         one, zero = 1 << i, mask ^ (1 << i)
-        cycles += [(i, one), (i, zero), (i, mask), (i, mask)]
+        cycles += [(i, one), (i, zero)] + ([(i, mask), (i, mask)] if i in held else [])
     return cycles
 
 

@@ -45,10 +45,13 @@ Longer jobs, each on every core:
 | cidra_dmux8, _16, _32 | 28, 38, 71 | conventional footless domino read muxes (reference), keepers sized by the loop |
 | cidra_cpg | 16 | conditional pulse generator (CLK, DYN1 in; CLKd, CLKi, PUb out) |
 | cidra_sspd_mux8_x1/_x2, cidra_sspd_mux16_x1/_x2 | 50-66 | SSPD read muxes: CPG, M1 (one or two fingers), keeper M2, isolation M4, DYN2 keeper MN2, output inverter (1 or 2 fingers), legs |
-| cidra_sspd_mux32_x1/_x2 | 97, 98 | SSPD 32:1 on a split local bitline: two 16-leg halves (DYN2A, DYN2B), each with its own isolation M4 and keeper MN2, merged at one DYN1 (one CPG, M1, M2, inverter); DYN2B reaches the far half on a Metal2 jumper below the pin rows (LEF OBS) |
+| cidra_sspd_mux32_x1/_x2 | 106, 107 | SSPD 32:1 on a split local bitline: two 16-leg halves (DYN2A, DYN2B), each with its own isolation M4 and keeper MN2, merged at one DYN1 (one CPG, M1, M2, inverter); DYN2B reaches the far half on a Metal2 jumper below the pin rows (LEF OBS). Wider than a tap gap, so self-tapped: a tap's ties at both ends and between the halves |
 
 Logic cells are tapless: place a `cidra_tap` at least every `tap_pitch` (39.84 um,
-from LU.a/LU.b) along each row. Kit cells are self-tapped and abut CIDRA cells on
+from LU.a/LU.b) along each row. The two split 32-input SSPD muxes are the exception:
+at 51 um they cannot sit between two taps, so they carry a tap's ties inside (tie
+centres at most 32 um apart); place them first and tap the stretches beside them
+(`block/tapcell.tcl` does, reading the tie positions from `cidra.cells.self_tapped`). Kit cells are self-tapped and abut CIDRA cells on
 both sides, in N and FS rows.
 
 The dynamic muxes, their transistors' roles and their timing contract are described in
@@ -110,13 +113,18 @@ about 1 % (`reports/extraction.md`, `python -m cidra.flow.extract --compare-rc C
 
 ## Characterisation and Liberty (`cidra/flow/charlib.py`, `cidra/views/liberty.py`)
 
-`python -m cidra.flow.charlib [--corner typ|slow|all] [--cells REGEX] [--schematic]`
+`python -m cidra.flow.charlib [--corner typ|slow|...|all|extra] [--cells REGEX] [--schematic]`
 simulates every cell's Magic extraction with ngspice (one persistent ngspice session
 per bench, a thread pool over all cores, progress every 5 s) and writes
-`lib/char/<library>.json` (every measured number) and from it
-`lib/cidra_typ_1p20V_25C.lib` and `lib/cidra_slow_1p08V_125C.lib` (mos_tt 1.20 V 25 C,
-mos_ss 1.08 V 125 C, named like the kit's). `--from-results` rebuilds the Liberty from
-the JSON without simulating. Conventions (repeated in each file's header):
+`lib/char/<library>.json` (every measured number) and from it one Liberty per corner,
+named like the kit's. The six corners are the kit's (`cidra/flow/spice.py` CORNERS):
+the sign-off pair `all` = typ (mos_tt 1.20 V 25 C) and slow (mos_ss 1.08 V 125 C), which
+`make lib` writes and CI checks in full, and `extra` = typ 1.50 V, slow 1.35 V, fast
+(mos_ff) 1.32 V and 1.65 V at -40 C, which `make corners` writes
+(`cidra/flow/corners.py`; it also has OpenSTA read all six files and time a kit
+flip-flop -> cidra_sspd_mux16_x1 -> flip-flop path against the kit Liberty of the same
+corner: `reports/corners.md`). `--from-results` rebuilds the Liberty from the JSON
+without simulating. Conventions (repeated in each file's header):
 
 * table grids read from the kit's own Liberty of the same corner: 7x7 input slew x
   load for delay, transition and internal power, 4x4 for constraints, 4 for
@@ -200,6 +208,25 @@ with the smallest keeper, so step one takes the smallest M2 (K = 1 %). Step two 
 contention-limited: M1 wide enough for equal delays (0.7-0.9 um) lets the pull-up beat
 a held 1, so M1 stays at 0.45-0.48 um and the fall is 11-19 % slower than the rise.
 
+## Monte Carlo (`make mc`, `cidra/study/mc.py`, `python -m cidra.sizing --mc N`)
+
+N samples (default 500, `--samples`, `--seed`; seeded through ngspice's `.option seed=`,
+so one seed repeats a sample exactly) of the extracted cidra_sspd_mux16_x1 and
+cidra_dmux16 at typ, in three populations from the kit's `cornerMOSlv.lib`: local
+mismatch (`mos_tt_mismatch`), global process (`mos_tt_stat`) and both together (the
+statistical section with the mismatch model includes, composed at run time from the kit
+files). Per sample: the Liberty CLK->Z arc, a short function run (fail = wrong Z) and
+one noise run at the UNG target (fail = output noise above the input noise, i.e. the
+sample's UNG is below the target). `reports/mc.md` gives mean, sigma, min and max of
+the delays and the fail fractions, with histograms (`reports/mc.png`); the sizing
+loop's `--mc N` runs the same on the cells it has just sized.
+
+What it found (500 samples): no sample of either mux fails its function. The SSPD
+mux's delay spreads by 8 ps (rise, 1 sigma) under local mismatch and 30 ps under
+global variation (465 ps mean); it never fails the UNG target under mismatch and fails
+it in 29 % of the global samples. The footless reference sits on the target by
+construction (the target is its own UNG) and fails it in 53-58 % of samples.
+
 ## The acceptance study (`make report`, `cidra/study/acceptance.py`)
 
 `reports/acceptance.md` and its plots (`reports/acceptance_typ.png`, `_slow.png`):
@@ -212,7 +239,7 @@ the kit's SPICE). Each 20-cycle sequence has exactly 20 Pout(1) ones and
 zeros above). Counted: the cell's supply (the SSPD's pulse generator is inside it)
 and the energy the clock source puts into CLK; excluded: the input drivers (the
 footless word line's too) and the load inverters' own supply. The report also gives
-the dynamic-node toggle counts over a 16-vector one-hot sequence against the counts
+the dynamic-node toggle counts over an n-vector one-hot sequence against the counts
 worked out by hand.
 
 What it found: DYN1 toggles only with the output, as intended, but the SSPD muxes as
@@ -225,7 +252,9 @@ the Liberty). A pulse that ends by itself is the circuit change this points to.
 ## The block (`make block`, `block/`)
 
 A 16-entry x 8-bit register file (kit flip-flops, write port, read decoder) whose read
-port is eight cidra_sspd_mux16_x1 and which instantiates every CIDRA cell, placed and
+port is eight cidra_sspd_mux16_x1, with a second 1-bit port `rd32` that reads bits 1:0
+of every word as 32 entries through a cidra_sspd_mux32_x1, and which instantiates every
+CIDRA cell, placed and
 routed by ORFS on ihp-sg13g2 from a hand netlist: CIDRA taps placed at the latch-up
 pitch by `block/tapcell.tcl`, the hand cells kept (`dont_touch`, lifted for CTS), then
 the kit's DRC (`--no_density`, main and extra decks) and LVS (`--run_mode=deep`,
@@ -246,19 +275,22 @@ caught by the block's LVS and DRC. Details and measurements: `block/README.md`.
   slow against the Verilog models, and the CPG on a DYN1 sequence (every CLK phase
   sampled) against its model. Planted faults caught here: an inner node cut (the
   riser joining legs 0 and 1 to the dynamic node removed, in a footless and an SSPD
-  mux) and the CPG's DYN1 feedback cut.
+  mux; the split 32-input mux's DYN2B jumper removed) and the CPG's DYN1 feedback cut.
 * `test_dc.py` (cells without logic, extracted, typ and slow): decap capacitance and
   leakage per area; every tie and spare output at the level its Verilog model gives.
-* `test_liberty.py`: OpenSTA and Yosys read both Liberty files without a warning; the
-  grids are the kit's and every cell is there with a unique footprint; each Liberty
-  equals the one rebuilt from `lib/char/*.json`; the row cells and the CPG,
-  characterised again from their extractions, give the committed text; one entry per
-  cell and corner re-simulated on its extraction lands within 10 %; a copy with an
-  SSPD CLK->Z delay halved is caught by that re-simulation; OpenSTA times a
-  flip-flop -> mux -> flip-flop path with the mux's setup and hold; `iverilog
+* `test_liberty.py`: OpenSTA and Yosys read all six Liberty files without a warning;
+  the grids are the kit's and every cell is there with a unique footprint; each
+  Liberty equals the one rebuilt from `lib/char/*.json`; the row cells and the CPG,
+  characterised again from their extractions, give the committed text (typ, slow);
+  one entry per cell re-simulated on its extraction lands within 10 % (typ and slow:
+  every cell; each other corner: a mux and another cell, in turn); a copy with an SSPD
+  CLK->Z delay halved is caught by that re-simulation; OpenSTA times a flip-flop ->
+  mux -> flip-flop path with the mux's setup and hold at every corner; `iverilog
   -gspecify` sees the Liberty delay.
-* `test_toggles.py` (extracted 16-input muxes): SSPD DYN1 crosses VDD/2 exactly as often
-  as Z changes and its pull-up pulse fires only after a 1; the footless DYN crosses
+* `test_mc.py`: the Monte Carlo repeats a sample for the same seed, changes it for
+  another, spreads the samples, and gives no spread without a variation section.
+* `test_toggles.py` (extracted 16-input muxes and the split 32-input SSPD): SSPD DYN1
+  crosses VDD/2 exactly as often as Z changes and its pull-up pulse fires only after a 1; the footless DYN crosses
   twice per 1 read, as counted by hand; the SSPD with its CPG feedback cut fails.
 * `test_sizing.py`: re-running the loop on cidra_sspd_mux8_x1 from the seed gives the
   committed sizes (and delays, UNG within the loop's tolerances); the default target
@@ -269,7 +301,7 @@ caught by the block's LVS and DRC. Details and measurements: `block/README.md`.
   vs layout), `test_pin_access.py`, `test_router_access.py`, and `test_faults.py`: a
   spacing cut below M1.b (DRC), the only contact of a gate node removed (LVS), tie
   HI/LO swapped (LVS), spare NAND2 and NOR2 inputs exchanged (LVS), an inner node cut
-  (LVS), a LEF pin moved
+  (LVS), the split mux's DYN2B jumper removed (LVS), a LEF pin moved
   off its shape (LEF-vs-layout), a renamed copy of a kit cell (XOR), the CPG's DYN1
   feedback cut (LVS of the CPG and of an SSPD mux).
 
