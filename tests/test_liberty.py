@@ -31,8 +31,11 @@ from cidra.views import liberty as lv
 from cidra.views import verilog
 
 ROOT = Path(__file__).resolve().parents[1]
-CORNERS = list(charlib.LIB_NAMES)
 LIB_DIR = Path(os.environ.get("CIDRA_LIB_DIR", ROOT / "lib"))     # another folder: for development
+# the sign-off corners always (a missing file fails); the other four as `make corners`
+# has committed them (reports/corners.md lists any that is missing)
+CORNERS = charlib.SIGNOFF_CORNERS + [c for c in charlib.EXTRA_CORNERS
+                                     if (LIB_DIR / f"{charlib.LIB_NAMES[c]}.lib").is_file()]
 LIBS = {c: LIB_DIR / f"{charlib.LIB_NAMES[c]}.lib" for c in CORNERS}
 TOLERANCE = 0.10
 

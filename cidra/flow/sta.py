@@ -35,7 +35,7 @@ def run(script: str, workdir: Path | None = None) -> list:
 
 def read_check(lib: Path) -> list:
     """What OpenSTA says when it reads `lib` (an empty list: read silently)."""
-    out = run(f"read_liberty {lib}\nputs CIDRA_READ_OK\n")
+    out = run(f"read_liberty {Path(lib).resolve()}\nputs CIDRA_READ_OK\n")
     return [l for l in out if l != "CIDRA_READ_OK"] + ([] if "CIDRA_READ_OK" in out else ["no read"])
 
 
@@ -47,6 +47,7 @@ def mux_path(kit_lib: Path, lib: Path, mux: str, n: int, workdir: Path | None = 
     ports = ", ".join(f".S{k}(s{k}), .D{k}(d{k})" for k in range(n))
     wires = ", ".join(f"s{k}, d{k}" for k in range(n))
     nl = "\n"
+    kit_lib, lib = Path(kit_lib).resolve(), Path(lib).resolve()
     v = (f"module top (clk, rst_n, inS, inD, q);\n  input clk, rst_n;\n  input [{n - 1}:0] inS, inD;\n"
          f"  output q;\n  wire {wires}, z;\n{nl.join(regs)}\n  {mux} u_mux (.CLK(clk), {ports}, .Z(z));\n"
          "  sg13g2_dfrbp_1 r_out (.CLK(clk), .RESET_B(rst_n), .D(z), .Q(q), .Q_N());\nendmodule\n")

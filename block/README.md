@@ -1,7 +1,9 @@
 # rf16x8: a placed-and-routed SSPD register-file read port
 
 A 16-entry x 8-bit register file: storage and write port in kit cells, and one read port
-made of eight `cidra_sspd_mux16_x1` (one per bit). ORFS places and routes it on
+made of eight `cidra_sspd_mux16_x1` (one per bit), plus a 1-bit port `rd32` that reads
+bits 1:0 of every word as 32 entries through one `cidra_sspd_mux32_x1` (the split-bitline
+mux, self-tapped: `tapcell.tcl` locks it in a middle row first and taps around it). ORFS places and routes it on
 `ihp-sg13g2`, and the kit's full DRC then checks the final GDS.
 
 ## Files
@@ -13,9 +15,9 @@ made of eight `cidra_sspd_mux16_x1` (one per bit). ORFS places and routes it on
 | `constraint.sdc` | `clk`, 5.0 ns period, 20 % input and output delays |
 | `pre_floorplan.tcl` | `add_global_connection` VDD/VSS + `global_connect`, then `set_dont_touch` on every CIDRA instance |
 | `pre_cts.tcl` | `unset_dont_touch` on the SSPD muxes so that CTS can drive their CLK pins |
-| `tapcell.tcl` | replaces the platform's tap step (which only runs `cut_rows`). It places `cidra_tap` at both ends of every row, with centres at most `CIDRA_TAP_PITCH` apart. The pitch comes from `cidra.tech.tech().tap_pitch` and is 39.84 um. The script then measures every row and stops the flow if any gap is larger than the pitch |
+| `tapcell.tcl` | replaces the platform's tap step (which only runs `cut_rows`). It first locks the self-tapped cells (`CIDRA_SELF_TAPPED`, from `cidra.cells.self_tapped`: the split 32-input muxes, 51 um wide, more than a tap gap) in the middle rows, then places `cidra_tap` at both ends of every free stretch of every row, with centres at most `CIDRA_TAP_PITCH` apart. The pitch comes from `cidra.tech.tech().tap_pitch` and is 39.84 um. The script then measures every row, counting the self-tapped cells' ties as taps, and stops the flow if any gap is larger than the pitch |
 | `run_drc.py` | the kit's `run_drc.py` (main + extra decks, `--no_density`, `--mp=nproc`), called through `cidra.flow.kit.run_drc`. It prints the marker count for each rule |
-| `tb_rf16x8.v` | Icarus testbench on the hand netlist: writes 16 words, then reads them back |
+| `tb_rf16x8.v` | Icarus testbench on the hand netlist: writes 16 words, reads them back, then reads all 32 entries of `rd32` (run by `tests/test_block.py` on both netlists, and on a copy with two rd32 data inputs swapped, which it must catch) |
 
 ### The netlist
 * Storage: 128 `sg13g2_dfrbpq_1` (RESET_B = `rst_n`). Each one has a `sg13g2_mux2_1`
@@ -26,8 +28,13 @@ made of eight `cidra_sspd_mux16_x1` (one per bit). ORFS places and routes it on
   `rsel[15:0]`. Per bit, one `cidra_sspd_mux16_x1` takes S0..S15 = `rsel`,
   D0..D15 = the 16 stored bits, CLK = `clk` and gives Z = `rdata[b]`. A `cidra_antenna`
   sits on every `rdata` bit.
+* Port `rd32`: input `rbit`, 16 `sg13g2_and4_1` (its own decode of `raddr`: sharing
+  `rsel` overloaded those nets, whose mux pins are dont_touch, and global placement
+  stopped with RSZ-3006), 32 `sg13g2_and2_1` with `rbit`/`~rbit`, one
+  `cidra_sspd_mux32_x1` (entry 2r + k = word r, bit k).
 * Spares, so that every CIDRA cell is used at least once: `cidra_sspd_mux16_x2`,
-  `cidra_sspd_mux8_x1`, `cidra_sspd_mux8_x2`, `cidra_dmux8`, `cidra_dmux16` and `cidra_cpg`.
+  `cidra_sspd_mux8_x1`, `cidra_sspd_mux8_x2`, `cidra_dmux8`, `cidra_dmux16`,
+  `cidra_sspd_mux32_x2`, `cidra_dmux32` and `cidra_cpg`.
   Their inputs are driven by one `cidra_tiehilo` and their outputs are left unconnected.
   The netlist also holds 2 `cidra_spare`, 4 each of `cidra_decap_4/8/16` and 2 each of
   `cidra_tapfill_2/4`. `cidra_tap` is placed by `tapcell.tcl`.
@@ -77,6 +84,18 @@ messages are harmless with `-gno-specify`. To rerun the flow from scratch, first
 * Kit DRC (`run_drc.py` main + extra decks, `--no_density`, `--mp=8`) on `6_final.gds`:
   **0 markers**, 139 s wall ("KLayout DRC Check Passed"). The GDS holds the real CIDRA
   layouts (for example, `cidra_sspd_mux16_x1` has 553 shapes).
+
+## With the 32-input muxes (2026-12-16, 8 cores shared with characterisation runs)
+
+* First try: detailed placement failed (DPL-0036) on the two 32-input SSPD muxes: at
+  about 48 um they are wider than any stretch between two taps (39.84 um pitch), and,
+  tapless, they would also have left Activ beyond LU.b of any tie. They now carry a
+  tap's ties at both ends and between their halves and are placed first.
+* Second try: kit DRC found 16 Cnt.b markers where the middle tie's rail contact (not
+  on a site centre) met a kit cell's rail contact in the row across the rail; the tie
+  now sits on whole sites, like every kit rail contact.
+* Final run: detailed route 0 violations, kit DRC 0 markers (355 s), kit LVS MATCH;
+  `tb_rf16x8.v` passes on both netlists. Side by side: `reports/block.md`.
 
 ## Issue found along the way
 
