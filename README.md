@@ -248,6 +248,10 @@ typ), for two measured reasons: the CPG's clocked stages cost about 20 fJ a cycl
 even when nothing changes, and the pull-up pulse lasts the whole high phase, so a
 held 1 costs about 115 fJ of contention with the leg (the CLK pin's `when Z` energy in
 the Liberty). A pulse that ends by itself is the circuit change this points to.
+At 32:1 the split bitline is the better way to build an SSPD read port: against two
+cidra_sspd_mux16_x1 and a kit mux2 it uses 12-33 % less energy (typ, 2 FO4, Pout(1)
+0.9 ... 0.1) and is 2-4 % faster (545 / 648 ps against 555 / 676 ps rise / fall), from
+one CPG and one output stage instead of two plus the mux2.
 
 ## The block (`make block`, `block/`)
 

@@ -6,12 +6,13 @@ Made by `make report` (`python -m cidra.study.acceptance`); every number from ng
 * sequences: exactly 20 Pout(1) ones and 20 alpha cyclic output changes, alpha = 2 min(Pout(1), 1 - Pout(1)) (isolated ones below 0.5, isolated zeros above);
 * 1 FO4 = 4 sg13g2_inv_1 inputs: 2 FO4 = 8 and 3 FO4 = 12 kit inverter instances on Z, on their own supply (their energy is excluded);
 * counted: the cell's VDD (pulse generator inside the SSPD cell, the load's charge) and the energy the CLK source delivers into the CLK pin; excluded: the D/S input drivers (also the footless word line's driver) and the loads' own supply;
-* devices: the x1 SSPD muxes as committed; the footless muxes re-sized by the sizing loop to the UNG their SSPD counterpart reached (`lib/sizing.json`, `equal_ung`); the kit tree (16:1 = 5 x sg13g2_mux4_1, 8:1 = 2 x sg13g2_mux4_1 + sg13g2_mux2_1), selects static.
+* devices: the x1 SSPD muxes as committed; the footless muxes re-sized by the sizing loop to the UNG their SSPD counterpart reached (`lib/sizing.json`, `equal_ung`); the kit tree (8:1 = 2 x sg13g2_mux4_1 + sg13g2_mux2_1, 16:1 = 5 x sg13g2_mux4_1, 32:1 = 10 x sg13g2_mux4_1 + sg13g2_mux2_1), selects static; at 32:1 also the split bitline's alternative, 2 x SSPD16 + mux2: two cidra_sspd_mux16_x1 (both clocked, the unselected half with every S low) and a kit sg13g2_mux2_1 (select static) on their outputs.
 
 | width | SSPD keeper ratio / UNG | footless (equal UNG) keeper ratio / UNG |
 |---|---|---|
 | 8 | 1.0 % / 0.516 V | 17.0 % / 0.514 V |
 | 16 | 1.0 % / 0.483 V | 24.7 % / 0.482 V |
+| 32 | 2.0 % / 0.460 V | 21.4 % / 0.455 V |
 
 ## Energy per cycle (fJ) and average power (uW), typ (1.2 V, 25 C)
 
@@ -27,19 +28,29 @@ Made by `make report` (`python -m cidra.study.acceptance`); every number from ng
 | 16 | 2FO4 | footless (equal UNG) | 8.7 / 4.3 | 17.2 / 8.6 | 25.8 / 12.9 | 34.4 / 17.2 | 42.9 / 21.5 | 51.3 / 25.7 | 59.7 / 29.9 | 68.1 / 34.1 | 76.5 / 38.3 |
 | 16 | 2FO4 | kit tree | 9.7 / 4.9 | 19.4 / 9.7 | 29.0 / 14.5 | 38.7 / 19.3 | 48.3 / 24.2 | 38.7 / 19.4 | 29.1 / 14.5 | 19.4 / 9.7 | 9.7 / 4.9 |
 | 16 | 3FO4 | SSPD | 40.8 / 20.4 | 58.5 / 29.2 | 73.4 / 36.7 | 87.1 / 43.6 | 99.9 / 49.9 | 104.4 / 52.2 | 110.8 / 55.4 | 117.2 / 58.6 | 123.6 / 61.8 |
-| 16 | 3FO4 | footless (equal UNG) | 10.9 / 5.5 | 21.8 / 10.9 | 32.6 / 16.3 | 43.4 / 21.7 | 54.3 / 27.1 | 64.9 / 32.5 | 75.6 / 37.8 | 86.3 / 43.1 | 97.0 / 48.5 |
+| 16 | 3FO4 | footless (equal UNG) | 10.9 / 5.5 | 21.8 / 10.9 | 32.6 / 16.3 | 43.4 / 21.7 | 54.3 / 27.1 | 64.9 / 32.5 | 75.6 / 37.8 | 86.3 / 43.1 | 96.9 / 48.5 |
 | 16 | 3FO4 | kit tree | 11.9 / 5.9 | 23.7 / 11.9 | 35.6 / 17.8 | 47.4 / 23.7 | 59.2 / 29.6 | 47.4 / 23.7 | 35.6 / 17.8 | 23.7 / 11.9 | 11.9 / 5.9 |
+| 32 | 2FO4 | SSPD | 41.8 / 20.9 | 59.7 / 29.8 | 74.8 / 37.4 | 87.4 / 43.7 | 98.6 / 49.3 | 104.1 / 52.0 | 111.4 / 55.7 | 119.8 / 59.9 | 128.2 / 64.1 |
+| 32 | 2FO4 | footless (equal UNG) | 10.9 / 5.4 | 21.7 / 10.8 | 32.5 / 16.2 | 43.3 / 21.6 | 54.0 / 27.0 | 64.7 / 32.3 | 75.3 / 37.7 | 85.9 / 43.0 | 96.6 / 48.3 |
+| 32 | 2FO4 | kit tree | 11.8 / 5.9 | 23.7 / 11.8 | 35.5 / 17.7 | 47.3 / 23.6 | 59.0 / 29.5 | 47.3 / 23.6 | 35.5 / 17.7 | 23.7 / 11.8 | 11.9 / 5.9 |
+| 32 | 2FO4 | 2 x SSPD16 + mux2 | 62.0 / 31.0 | 79.6 / 39.8 | 94.5 / 47.3 | 108.2 / 54.1 | 120.9 / 60.4 | 125.5 / 62.8 | 132.0 / 66.0 | 138.5 / 69.3 | 145.0 / 72.5 |
+| 32 | 3FO4 | SSPD | 44.0 / 22.0 | 64.1 / 32.0 | 81.4 / 40.7 | 96.1 / 48.1 | 109.5 / 54.8 | 112.8 / 56.4 | 118.0 / 59.0 | 124.2 / 62.1 | 130.4 / 65.2 |
+| 32 | 3FO4 | footless (equal UNG) | 13.2 / 6.6 | 26.2 / 13.1 | 39.3 / 19.7 | 52.4 / 26.2 | 65.4 / 32.7 | 78.3 / 39.2 | 91.3 / 45.6 | 104.2 / 52.1 | 117.1 / 58.5 |
+| 32 | 3FO4 | kit tree | 14.0 / 7.0 | 28.0 / 14.0 | 42.0 / 21.0 | 55.9 / 28.0 | 69.9 / 35.0 | 56.0 / 28.0 | 42.0 / 21.0 | 28.0 / 14.0 | 14.0 / 7.0 |
+| 32 | 3FO4 | 2 x SSPD16 + mux2 | 64.2 / 32.1 | 84.0 / 42.0 | 101.0 / 50.5 | 116.9 / 58.4 | 131.8 / 65.9 | 134.2 / 67.1 | 138.6 / 69.3 | 142.9 / 71.4 | 147.1 / 73.6 |
 
 ![power against Pout(1), typ](acceptance_typ.png)
 
 Saving of SSPD (typ): 1 - P(SSPD) / P(other), at Pout(1) = 0.1 / 0.5 / 0.9:
 
-| width | load | against footless (equal UNG) | against the kit tree |
-|---|---|---|---|
-| 8 | 2FO4 | -411 % / -136 % / -83 % | -324 % / -94 % / -1232 % |
-| 8 | 3FO4 | -315 % / -103 % / -43 % | -261 % / -75 % / -992 % |
-| 16 | 2FO4 | -345 % / -107 % / -59 % | -298 % / -84 % / -1150 % |
-| 16 | 3FO4 | -273 % / -84 % / -27 % | -243 % / -69 % / -940 % |
+| width | load | against footless (equal UNG) | against the kit tree | against 2 x SSPD16 + mux2 |
+|---|---|---|---|---|
+| 8 | 2FO4 | -411 % / -136 % / -83 % | -324 % / -94 % / -1232 % | - |
+| 8 | 3FO4 | -315 % / -103 % / -43 % | -261 % / -75 % / -992 % | - |
+| 16 | 2FO4 | -345 % / -107 % / -59 % | -298 % / -84 % / -1150 % | - |
+| 16 | 3FO4 | -273 % / -84 % / -27 % | -243 % / -69 % / -940 % | - |
+| 32 | 2FO4 | -284 % / -82 % / -33 % | -253 % / -67 % / -980 % | +33 % / +18 % / +12 % |
+| 32 | 3FO4 | -235 % / -67 % / -11 % | -214 % / -57 % / -829 % | +31 % / +17 % / +11 % |
 
 ## Energy per cycle (fJ) and average power (uW), slow (1.08 V, 125 C)
 
@@ -49,7 +60,7 @@ Saving of SSPD (typ): 1 - P(SSPD) / P(other), at Pout(1) = 0.1 / 0.5 / 0.9:
 | 8 | 2FO4 | footless (equal UNG) | 5.8 / 2.9 | 11.5 / 5.8 | 17.2 / 8.6 | 22.9 / 11.5 | 28.6 / 14.3 | 34.2 / 17.1 | 39.7 / 19.9 | 45.3 / 22.7 | 50.9 / 25.4 |
 | 8 | 2FO4 | kit tree | 7.0 / 3.5 | 14.1 / 7.0 | 21.1 / 10.5 | 28.1 / 14.0 | 35.1 / 17.6 | 28.1 / 14.1 | 21.1 / 10.6 | 14.1 / 7.0 | 7.1 / 3.5 |
 | 8 | 3FO4 | SSPD | 31.1 / 15.6 | 43.2 / 21.6 | 53.8 / 26.9 | 63.4 / 31.7 | 71.7 / 35.9 | 71.2 / 35.6 | 71.4 / 35.7 | 71.6 / 35.8 | 71.8 / 35.9 |
-| 8 | 3FO4 | footless (equal UNG) | 7.5 / 3.8 | 14.9 / 7.5 | 22.3 / 11.2 | 29.7 / 14.9 | 37.2 / 18.6 | 44.4 / 22.2 | 51.7 / 25.8 | 58.9 / 29.5 | 66.2 / 33.1 |
+| 8 | 3FO4 | footless (equal UNG) | 7.5 / 3.8 | 14.9 / 7.5 | 22.3 / 11.2 | 29.7 / 14.9 | 37.1 / 18.6 | 44.4 / 22.2 | 51.7 / 25.8 | 58.9 / 29.5 | 66.2 / 33.1 |
 | 8 | 3FO4 | kit tree | 8.7 / 4.4 | 17.4 / 8.7 | 26.1 / 13.0 | 34.8 / 17.4 | 43.4 / 21.7 | 34.8 / 17.4 | 26.1 / 13.1 | 17.4 / 8.7 | 8.7 / 4.4 |
 | 16 | 2FO4 | SSPD | 30.1 / 15.0 | 40.9 / 20.5 | 50.4 / 25.2 | 58.6 / 29.3 | 65.6 / 32.8 | 66.1 / 33.1 | 67.6 / 33.8 | 69.2 / 34.6 | 70.7 / 35.4 |
 | 16 | 2FO4 | footless (equal UNG) | 6.8 / 3.4 | 13.6 / 6.8 | 20.4 / 10.2 | 27.2 / 13.6 | 33.9 / 17.0 | 40.6 / 20.3 | 47.2 / 23.6 | 53.8 / 26.9 | 60.4 / 30.2 |
@@ -57,21 +68,40 @@ Saving of SSPD (typ): 1 - P(SSPD) / P(other), at Pout(1) = 0.1 / 0.5 / 0.9:
 | 16 | 3FO4 | SSPD | 32.4 / 16.2 | 45.5 / 22.8 | 56.8 / 28.4 | 65.4 / 32.7 | 72.6 / 36.3 | 72.1 / 36.0 | 72.2 / 36.1 | 72.4 / 36.2 | 72.6 / 36.3 |
 | 16 | 3FO4 | footless (equal UNG) | 8.6 / 4.3 | 17.1 / 8.5 | 25.6 / 12.8 | 34.0 / 17.0 | 42.5 / 21.3 | 50.8 / 25.4 | 59.2 / 29.6 | 67.5 / 33.7 | 75.8 / 37.9 |
 | 16 | 3FO4 | kit tree | 9.3 / 4.7 | 18.6 / 9.3 | 27.9 / 14.0 | 37.2 / 18.6 | 46.4 / 23.2 | 37.2 / 18.6 | 27.9 / 14.0 | 18.6 / 9.3 | 9.3 / 4.7 |
+| 32 | 2FO4 | SSPD | 33.2 / 16.6 | 46.7 / 23.3 | 58.2 / 29.1 | 65.0 / 32.5 | 69.5 / 34.7 | 70.6 / 35.3 | 72.2 / 36.1 | 73.6 / 36.8 | 75.0 / 37.5 |
+| 32 | 2FO4 | footless (equal UNG) | 8.6 / 4.3 | 17.2 / 8.6 | 25.7 / 12.9 | 34.3 / 17.1 | 42.8 / 21.4 | 51.2 / 25.6 | 59.6 / 29.8 | 68.0 / 34.0 | 76.4 / 38.2 |
+| 32 | 2FO4 | kit tree | 9.4 / 4.7 | 18.7 / 9.3 | 28.0 / 14.0 | 37.3 / 18.6 | 46.6 / 23.3 | 37.3 / 18.7 | 28.0 / 14.0 | 18.7 / 9.4 | 9.4 / 4.7 |
+| 32 | 2FO4 | 2 x SSPD16 + mux2 | 48.2 / 24.1 | 60.2 / 30.1 | 71.0 / 35.5 | 81.4 / 40.7 | 90.9 / 45.5 | 90.1 / 45.0 | 90.0 / 45.0 | 89.9 / 44.9 | 89.7 / 44.9 |
+| 32 | 3FO4 | SSPD | 35.7 / 17.8 | 51.8 / 25.9 | 64.9 / 32.5 | 69.8 / 34.9 | 73.6 / 36.8 | 74.4 / 37.2 | 75.4 / 37.7 | 76.0 / 38.0 | 76.5 / 38.2 |
+| 32 | 3FO4 | footless (equal UNG) | 10.3 / 5.1 | 20.5 / 10.2 | 30.7 / 15.3 | 40.9 / 20.4 | 51.1 / 25.5 | 61.0 / 30.5 | 70.9 / 35.5 | 80.8 / 40.4 | 90.7 / 45.4 |
+| 32 | 3FO4 | kit tree | 11.0 / 5.5 | 22.0 / 11.0 | 33.0 / 16.5 | 44.0 / 22.0 | 54.9 / 27.5 | 44.0 / 22.0 | 33.0 / 16.5 | 22.1 / 11.0 | 11.1 / 5.5 |
+| 32 | 3FO4 | 2 x SSPD16 + mux2 | 49.8 / 24.9 | 63.5 / 31.8 | 76.0 / 38.0 | 88.0 / 44.0 | 99.3 / 49.6 | 97.5 / 48.7 | 95.7 / 47.9 | 93.9 / 47.0 | 92.1 / 46.1 |
 
 ![power against Pout(1), slow](acceptance_slow.png)
 
 Saving of SSPD (slow): 1 - P(SSPD) / P(other), at Pout(1) = 0.1 / 0.5 / 0.9:
 
-| width | load | against footless (equal UNG) | against the kit tree |
-|---|---|---|---|
-| 8 | 2FO4 | -400 % / -122 % / -37 % | -313 % / -81 % / -888 % |
-| 8 | 3FO4 | -315 % / -93 % / -8 % | -258 % / -65 % / -722 % |
-| 16 | 2FO4 | -339 % / -93 % / -17 % | -293 % / -72 % / -823 % |
-| 16 | 3FO4 | -279 % / -71 % / +4 % | -248 % / -56 % / -677 % |
+| width | load | against footless (equal UNG) | against the kit tree | against 2 x SSPD16 + mux2 |
+|---|---|---|---|---|
+| 8 | 2FO4 | -401 % / -122 % / -37 % | -313 % / -81 % / -888 % | - |
+| 8 | 3FO4 | -315 % / -93 % / -8 % | -258 % / -65 % / -722 % | - |
+| 16 | 2FO4 | -339 % / -93 % / -17 % | -293 % / -72 % / -823 % | - |
+| 16 | 3FO4 | -279 % / -71 % / +4 % | -248 % / -56 % / -677 % | - |
+| 32 | 2FO4 | -285 % / -62 % / +2 % | -254 % / -49 % / -699 % | +31 % / +24 % / +16 % |
+| 32 | 3FO4 | -247 % / -44 % / +16 % | -223 % / -34 % / -592 % | +28 % / +26 % / +17 % |
+
+## 32:1: the split bitline against 2 x SSPD16 + mux2
+
+CLK->Z delay (ps) from the Liberty files at CLK slew 0.0966 ns and 0.0234 pF (2 FO4): the split cidra_sspd_mux32_x1, against cidra_sspd_mux16_x1 loaded by a kit sg13g2_mux2_1 (A0) plus that mux2's A0->X arc at the same load, with the 16:1 output transition as its input slew. Energy per cycle (fJ, simulated above, 2 FO4) at Pout(1) = 0.1 / 0.5 / 0.9.
+
+| corner | split rise / fall | pair rise / fall (16:1 + mux2) | split energy | pair energy |
+|---|---|---|---|---|
+| typ | 545 / 648 | 555 / 676 (388 + 167 / 480 + 195) | 42 / 99 / 128 | 62 / 121 / 145 |
+| slow | 853 / 1012 | 868 / 1057 (601 + 267 / 747 + 310) | 33 / 69 / 75 | 48 / 91 / 90 |
 
 ## Dynamic-node toggles (typ, 2 sg13g2_inv_1 on Z)
 
-Every one-hot select once (row k in cycle k) with data word 0b1011001110001101 (bit k read in cycle k; the 8-input muxes read its low 8 bits), after a warm-up cycle reading a 0. By hand, as the lecture's NOR4 example: the footless dynamic node discharges in every evaluate whose output is 1 and is precharged after it, so it crosses VDD/2 twice per 1 read (activity = P(out = 1)); the SSPD's DYN1 moves only when the output changes (activity = P(change)). Its pulse generator fires only in a cycle that follows a 1 (DYN1 low at the edge).
+Every one-hot select once (row k in cycle k) with data word 0b01100101110010101011001110001101 (bit k read in cycle k; an n-input mux reads its low n bits), after a warm-up cycle reading a 0. By hand, as the lecture's NOR4 example: the footless dynamic node discharges in every evaluate whose output is 1 and is precharged after it, so it crosses VDD/2 twice per 1 read (activity = P(out = 1)); the SSPD's DYN1 moves only when the output changes (activity = P(change)). Its pulse generator fires only in a cycle that follows a 1 (DYN1 low at the edge).
 
 | width | device | node | vectors with Z = 1 | Z changes | expected node crossings | simulated node crossings | pull-up pulses expected / simulated |
 |---|---|---|---|---|---|---|---|
@@ -79,5 +109,7 @@ Every one-hot select once (row k in cycle k) with data word 0b1011001110001101 (
 | 8 | footless (equal UNG) | DYN | 4 | 5 | 8 | 8 | - |
 | 16 | SSPD | DYN1 | 9 | 9 | 9 | 9 | 8 / 8 |
 | 16 | footless (equal UNG) | DYN | 9 | 9 | 18 | 18 | - |
+| 32 | SSPD | DYN1 | 17 | 20 | 20 | 20 | 17 / 17 |
+| 32 | footless (equal UNG) | DYN | 17 | 20 | 34 | 34 | - |
 
-Wall time: 420 s on 8 cores.
+Wall time: 3082 s on 8 cores.
