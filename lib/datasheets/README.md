@@ -21,5 +21,5 @@ Read from cidra_typ_1p20V_25C.lib, cidra_slow_1p08V_125C.lib; key number at typ 
 | cidra_sspd_mux8_x2 | 50 | 90.72 | CLK->Z rise (rising_edge): 617.7 ps | [cidra_sspd_mux8_x2.md](cidra_sspd_mux8_x2.md) |
 | cidra_sspd_mux16_x1 | 64 | 116.12 | CLK->Z rise (rising_edge): 683.5 ps | [cidra_sspd_mux16_x1.md](cidra_sspd_mux16_x1.md) |
 | cidra_sspd_mux16_x2 | 65 | 117.94 | CLK->Z rise (rising_edge): 618.8 ps | [cidra_sspd_mux16_x2.md](cidra_sspd_mux16_x2.md) |
-| cidra_sspd_mux32_x1 | 97 | 176.00 | CLK->Z rise (rising_edge): 814.2 ps | [cidra_sspd_mux32_x1.md](cidra_sspd_mux32_x1.md) |
-| cidra_sspd_mux32_x2 | 98 | 177.81 | CLK->Z rise (rising_edge): 716.5 ps | [cidra_sspd_mux32_x2.md](cidra_sspd_mux32_x2.md) |
+| cidra_sspd_mux32_x1 | 106 | 192.33 | CLK->Z rise (rising_edge): 815.1 ps | [cidra_sspd_mux32_x1.md](cidra_sspd_mux32_x1.md) |
+| cidra_sspd_mux32_x2 | 107 | 194.14 | CLK->Z rise (rising_edge): 717 ps | [cidra_sspd_mux32_x2.md](cidra_sspd_mux32_x2.md) |

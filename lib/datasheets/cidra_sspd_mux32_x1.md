@@ -44,11 +44,11 @@ Outputs evaluated on the rising edge of CLK and held until the next.
 | D13 | input | 2.043 |
 | D14 | input | 1.944 |
 | S14 | input | 1.384 |
-| S15 | input | 1.482 |
-| D15 | input | 1.855 |
-| D16 | input | 1.967 |
-| S16 | input | 1.351 |
-| S17 | input | 1.403 |
+| S15 | input | 1.473 |
+| D15 | input | 1.849 |
+| D16 | input | 1.958 |
+| S16 | input | 1.345 |
+| S17 | input | 1.404 |
 | D17 | input | 2.039 |
 | D18 | input | 1.936 |
 | S18 | input | 1.39 |
@@ -77,13 +77,13 @@ Outputs evaluated on the rising edge of CLK and held until the next.
 | D30 | input | 1.936 |
 | S30 | input | 1.379 |
 | S31 | input | 1.464 |
-| D31 | input | 1.842 |
-| CLK | input | 4.421 |
+| D31 | input | 1.843 |
+| CLK | input | 4.422 |
 | Z | output | - |
 
 ## Size
 
-97 sites, 46.56 x 3.78 um, area 176.00 um2 (Liberty)
+106 sites, 50.88 x 3.78 um, area 192.33 um2 (Liberty)
 
 ![layout of cidra_sspd_mux32_x1](img/cidra_sspd_mux32_x1.png)
 
@@ -93,30 +93,30 @@ Drawn: NWell, pSD, Activ, GatPoly, Metal1, Cont, Via1, Metal2; pin names on thei
 
 | quantity | condition | typ 1.20 V 25 C | slow 1.08 V 125 C |
 |---|---|---|---|
-| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0648 pF | 814.2 ps | 1236 ps |
-| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 640.1 ps | 961.2 ps |
-| CLK->Z fall (rising_edge) | slew 0.3294 ns, load 0.0648 pF | 849.8 ps | 1300 ps |
-| CLK->Z fall (rising_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 737.6 ps | 1116 ps |
+| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0648 pF | 815.1 ps | 1237 ps |
+| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 640.4 ps | 961.7 ps |
+| CLK->Z fall (rising_edge) | slew 0.3294 ns, load 0.0648 pF | 850.6 ps | 1302 ps |
+| CLK->Z fall (rising_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 738.4 ps | 1117 ps |
 | kit tree S->X rise (reference) | slew 0.3294 ns, load 0.0648 pF | 948.3 ps | 1425 ps |
 | kit tree S->X rise (reference) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 831.4 ps | 1242 ps |
 | kit tree S->X fall (reference) | slew 0.3294 ns, load 0.0648 pF | 990.9 ps | 1494 ps |
 | kit tree S->X fall (reference) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 894.9 ps | 1335 ps |
-| D0 setup_rising rise | D0 slew 0.51636 ns, CLK slew 0.51636 ns | -133.9 ps | -233.6 ps |
-| D0 setup_rising fall | D0 slew 0.51636 ns, CLK slew 0.51636 ns | -650.2 ps | -928.8 ps |
-| D0 hold_rising fall | D0 slew 0.51636 ns, CLK slew 0.51636 ns | 761.5 ps | 1044 ps |
+| D0 setup_rising rise | D0 slew 0.51636 ns, CLK slew 0.51636 ns | -134.2 ps | -234.1 ps |
+| D0 setup_rising fall | D0 slew 0.51636 ns, CLK slew 0.51636 ns | -650.4 ps | -929.2 ps |
+| D0 hold_rising fall | D0 slew 0.51636 ns, CLK slew 0.51636 ns | 762.3 ps | 1045 ps |
 | D0 hold_falling rise | D0 slew 0.51636 ns, CLK slew 0.51636 ns | -125.9 ps | -182.3 ps |
 | D0 hold_falling fall | D0 slew 0.51636 ns, CLK slew 0.51636 ns | 71.47 ps | 64.96 ps |
-| S0 setup_rising rise | S0 slew 0.51636 ns, CLK slew 0.51636 ns | -114.1 ps | -223.9 ps |
-| S0 setup_rising fall | S0 slew 0.51636 ns, CLK slew 0.51636 ns | -657.2 ps | -931.2 ps |
-| S0 hold_rising fall | S0 slew 0.51636 ns, CLK slew 0.51636 ns | 789.1 ps | 1070 ps |
+| S0 setup_rising rise | S0 slew 0.51636 ns, CLK slew 0.51636 ns | -114.4 ps | -224.4 ps |
+| S0 setup_rising fall | S0 slew 0.51636 ns, CLK slew 0.51636 ns | -657.5 ps | -931.4 ps |
+| S0 hold_rising fall | S0 slew 0.51636 ns, CLK slew 0.51636 ns | 789.8 ps | 1071 ps |
 | S0 hold_falling rise | S0 slew 0.51636 ns, CLK slew 0.51636 ns | -136.8 ps | -186.7 ps |
 | S0 hold_falling fall | S0 slew 0.51636 ns, CLK slew 0.51636 ns | 106.2 ps | 97.5 ps |
 | CLK min_pulse_width high | CLK slew 0.51636 ns | 860.6 ps | 1063 ps |
 | CLK min_pulse_width low | CLK slew 0.51636 ns | 860.6 ps | 860.6 ps |
-| CLK pin energy (rise, a cycle holding Z = 0) | CLK slew 0.3294 ns | 9.817 fJ | 7.845 fJ |
+| CLK pin energy (rise, a cycle holding Z = 0) | CLK slew 0.3294 ns | 9.819 fJ | 7.848 fJ |
 | CLK pin energy (fall, a cycle holding Z = 0) | CLK slew 0.3294 ns | 15.28 fJ | 12.4 fJ |
-| CLK pin energy (rise, a cycle holding Z = 1) | CLK slew 0.3294 ns | 80.04 fJ | 65.1 fJ |
-| CLK pin energy (fall, a cycle holding Z = 1) | CLK slew 0.3294 ns | 67.33 fJ | 44.02 fJ |
+| CLK pin energy (rise, a cycle holding Z = 1) | CLK slew 0.3294 ns | 80.03 fJ | 65.09 fJ |
+| CLK pin energy (fall, a cycle holding Z = 1) | CLK slew 0.3294 ns | 67.34 fJ | 44.03 fJ |
 | leakage | mean of the leakage states | 0.3547 nW | 1.962 nW |
 
 Slews and loads are grid points of the Liberty tables (delay: middle point, index 3 of 0..6; constraints: index 1 of 0..3, the point nearest the delay slew, as the higher ones are dominated by the slow ramp itself); 2 x FO4 = 8 x the A capacitance of sg13g2_inv_1 (typ), interpolated.
@@ -135,6 +135,6 @@ Place 3 x cidra_decap_16 beside each instance (rail droop 51.1 mV of the 60 mV a
 | | cells | area um2 |
 |---|---|---|
 | kit | 10 x sg13g2_mux4_1 + 1 x sg13g2_mux2_1 | 399.17 |
-| CIDRA | cidra_sspd_mux32_x1 | 176.00 |
+| CIDRA | cidra_sspd_mux32_x1 | 192.33 |
 
-CIDRA / kit = 0.44 (kit areas from its typ Liberty).
+CIDRA / kit = 0.48 (kit areas from its typ Liberty).

@@ -44,11 +44,11 @@ Outputs evaluated on the rising edge of CLK and held until the next.
 | D13 | input | 2.043 |
 | D14 | input | 1.944 |
 | S14 | input | 1.384 |
-| S15 | input | 1.482 |
-| D15 | input | 1.855 |
-| D16 | input | 1.967 |
-| S16 | input | 1.351 |
-| S17 | input | 1.403 |
+| S15 | input | 1.473 |
+| D15 | input | 1.849 |
+| D16 | input | 1.958 |
+| S16 | input | 1.345 |
+| S17 | input | 1.404 |
 | D17 | input | 2.039 |
 | D18 | input | 1.936 |
 | S18 | input | 1.39 |
@@ -77,13 +77,13 @@ Outputs evaluated on the rising edge of CLK and held until the next.
 | D30 | input | 1.936 |
 | S30 | input | 1.379 |
 | S31 | input | 1.464 |
-| D31 | input | 1.842 |
+| D31 | input | 1.843 |
 | CLK | input | 4.421 |
 | Z | output | - |
 
 ## Size
 
-98 sites, 47.04 x 3.78 um, area 177.81 um2 (Liberty)
+107 sites, 51.36 x 3.78 um, area 194.14 um2 (Liberty)
 
 ![layout of cidra_sspd_mux32_x2](img/cidra_sspd_mux32_x2.png)
 
@@ -93,29 +93,29 @@ Drawn: NWell, pSD, Activ, GatPoly, Metal1, Cont, Via1, Metal2; pin names on thei
 
 | quantity | condition | typ 1.20 V 25 C | slow 1.08 V 125 C |
 |---|---|---|---|
-| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0648 pF | 716.5 ps | 1083 ps |
-| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 594.3 ps | 888.4 ps |
-| CLK->Z fall (rising_edge) | slew 0.3294 ns, load 0.0648 pF | 795.3 ps | 1207 ps |
-| CLK->Z fall (rising_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 722.7 ps | 1090 ps |
+| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0648 pF | 717 ps | 1084 ps |
+| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 594.4 ps | 888.5 ps |
+| CLK->Z fall (rising_edge) | slew 0.3294 ns, load 0.0648 pF | 796.1 ps | 1208 ps |
+| CLK->Z fall (rising_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 723.5 ps | 1091 ps |
 | kit tree S->X rise (reference) | slew 0.3294 ns, load 0.0648 pF | 948.3 ps | 1425 ps |
 | kit tree S->X rise (reference) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 831.4 ps | 1242 ps |
 | kit tree S->X fall (reference) | slew 0.3294 ns, load 0.0648 pF | 990.9 ps | 1494 ps |
 | kit tree S->X fall (reference) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 894.9 ps | 1335 ps |
-| D0 setup_rising rise | D0 slew 0.51636 ns, CLK slew 0.51636 ns | -128.7 ps | -227 ps |
-| D0 setup_rising fall | D0 slew 0.51636 ns, CLK slew 0.51636 ns | -655.3 ps | -936.8 ps |
-| D0 hold_rising fall | D0 slew 0.51636 ns, CLK slew 0.51636 ns | 743.9 ps | 1004 ps |
+| D0 setup_rising rise | D0 slew 0.51636 ns, CLK slew 0.51636 ns | -128.9 ps | -227.4 ps |
+| D0 setup_rising fall | D0 slew 0.51636 ns, CLK slew 0.51636 ns | -654 ps | -937.3 ps |
+| D0 hold_rising fall | D0 slew 0.51636 ns, CLK slew 0.51636 ns | 744.1 ps | 1004 ps |
 | D0 hold_falling rise | D0 slew 0.51636 ns, CLK slew 0.51636 ns | -147.6 ps | -212.7 ps |
 | D0 hold_falling fall | D0 slew 0.51636 ns, CLK slew 0.51636 ns | 95.33 ps | 106.2 ps |
-| S0 setup_rising rise | S0 slew 0.51636 ns, CLK slew 0.51636 ns | -109.4 ps | -218.5 ps |
-| S0 setup_rising fall | S0 slew 0.51636 ns, CLK slew 0.51636 ns | -655.8 ps | -936.9 ps |
-| S0 hold_rising fall | S0 slew 0.51636 ns, CLK slew 0.51636 ns | 773.3 ps | 1032 ps |
+| S0 setup_rising rise | S0 slew 0.51636 ns, CLK slew 0.51636 ns | -109.9 ps | -218.9 ps |
+| S0 setup_rising fall | S0 slew 0.51636 ns, CLK slew 0.51636 ns | -659.9 ps | -937.2 ps |
+| S0 hold_rising fall | S0 slew 0.51636 ns, CLK slew 0.51636 ns | 773.5 ps | 1033 ps |
 | S0 hold_falling rise | S0 slew 0.51636 ns, CLK slew 0.51636 ns | -158.5 ps | -217 ps |
 | S0 hold_falling fall | S0 slew 0.51636 ns, CLK slew 0.51636 ns | 127.9 ps | 138.7 ps |
 | CLK min_pulse_width high | CLK slew 0.51636 ns | 860.6 ps | 1069 ps |
 | CLK min_pulse_width low | CLK slew 0.51636 ns | 860.6 ps | 860.6 ps |
-| CLK pin energy (rise, a cycle holding Z = 0) | CLK slew 0.3294 ns | 10.04 fJ | 8.028 fJ |
+| CLK pin energy (rise, a cycle holding Z = 0) | CLK slew 0.3294 ns | 10.04 fJ | 8.03 fJ |
 | CLK pin energy (fall, a cycle holding Z = 0) | CLK slew 0.3294 ns | 15.29 fJ | 12.39 fJ |
-| CLK pin energy (rise, a cycle holding Z = 1) | CLK slew 0.3294 ns | 80.14 fJ | 65.26 fJ |
+| CLK pin energy (rise, a cycle holding Z = 1) | CLK slew 0.3294 ns | 80.13 fJ | 65.26 fJ |
 | CLK pin energy (fall, a cycle holding Z = 1) | CLK slew 0.3294 ns | 70.08 fJ | 45.92 fJ |
 | leakage | mean of the leakage states | 0.4343 nW | 2.438 nW |
 
@@ -135,6 +135,6 @@ Place 3 x cidra_decap_16 beside each instance (rail droop 51.0 mV of the 60 mV a
 | | cells | area um2 |
 |---|---|---|
 | kit | 10 x sg13g2_mux4_1 + 1 x sg13g2_mux2_1 | 399.17 |
-| CIDRA | cidra_sspd_mux32_x2 | 177.81 |
+| CIDRA | cidra_sspd_mux32_x2 | 194.14 |
 
-CIDRA / kit = 0.45 (kit areas from its typ Liberty).
+CIDRA / kit = 0.49 (kit areas from its typ Liberty).
