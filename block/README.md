@@ -128,19 +128,19 @@ cells of `config.mk`. The default `gen_netlist.py` output is unchanged (same md5
 OpenROAD on each `6_final.odb` (typ and slow Liberty); `reports/block.md` says what each
 number counts. Headline numbers (2026-12-16, CIDRA | kit):
 
-* Read-path cell area: 1284.6 | 1671.1 um^2. The CIDRA block also carries
-  128 (2090.2 um^2) of hold-repair delay cells for the SSPD mux's D hold time
-  (kit block: 0 (0.0 um^2)). Mostly because of these delay cells, plus the CIDRA spare cells and decaps, all std cells together take 16349.6 | 12566.5 um^2.
-* Core area: 30630.7 | 29393.3 um^2.
-* Routed wirelength: 25831 | 18837 um. Metal2: 11846 | 9505 um.
-  Global-route Metal2 usage: 14.66 % (1973 / 13457) | 11.56 % (1515 / 13105).
-* Read delay (address to data): typ 1.122 | 1.510 ns, slow 1.777 | 2.374 ns.
+* Read-path cell area (the 8-bit port): 1371.7 | 1698.3 um^2. The CIDRA block also
+  carries 128 (2090.2 um^2) hold-repair delay cells for the SSPD mux's D hold time
+  (kit block: 0). Mostly because of these, plus the CIDRA spare cells and decaps, all
+  std cells together take 17574.3 | 13007.4 um^2.
+* Core area: 33443.0 | 30630.7 um^2.
+* Routed wirelength: 28322 | 20122 um. Metal2: 13331 | 9329 um.
+  Global-route Metal2 usage: 15.00 % | 11.42 %.
+* Read delay (address to data, 8-bit port): typ 1.250 | 1.418 ns, slow 1.983 | 2.236 ns.
   For CIDRA this is raddr->S + setup + CLK->rdata. The kit path also includes the
-  `output*` port buffer that ORFS inserted (about 0.08 ns at typ). The CIDRA `rdata`
-  has no such buffer.
-* Power (typ, input activity 0.2, 5 ns clock): 4.5410 | 4.0757 mW.
-* Detailed-route violations: 332 -> 145 -> 142 -> 0 | 191 -> 30 -> 33 -> 0. Kit flow: make exit 0, wall
-  time 4:54 with other jobs sharing the 8 cores.
+  `output*` port buffer that ORFS inserted. The CIDRA `rdata` has no such buffer.
+* Power (typ, input activity 0.2, 5 ns clock): 4.6137 | 4.1568 mW.
+* Detailed-route violations: 434 -> 247 -> 134 -> 30 -> 0 | 346 -> 67 -> 67 -> 0.
+  (Both blocks with the rd32 port, 2026-12-16; numbers from `reports/block.md`.)
 
 ## LVS
 
