@@ -25,6 +25,7 @@ Longer jobs, each on every core:
     make report  # the acceptance study: power against Pout(1), toggle counts (7 minutes)
     make lib     # characterise every cell at typ and slow (about 25 minutes on 8 cores)
     make corners # the kit's four other corners: Liberty, OpenSTA check, reports/corners.md
+                 # (about 25 minutes a corner on 8 idle cores)
     make mc      # Monte Carlo of the 16-input SSPD and footless muxes: reports/mc.md
     make block   # the read-port block with CIDRA and with kit muxes: DRC, LVS, reports/block.md
     make bench   # the same characterisation into build/bench: wall time, simulations/s
@@ -123,8 +124,10 @@ the sign-off pair `all` = typ (mos_tt 1.20 V 25 C) and slow (mos_ss 1.08 V 125 C
 (mos_ff) 1.32 V and 1.65 V at -40 C, which `make corners` writes
 (`cidra/flow/corners.py`; it also has OpenSTA read all six files and time a kit
 flip-flop -> cidra_sspd_mux16_x1 -> flip-flop path against the kit Liberty of the same
-corner: `reports/corners.md`). `--from-results` rebuilds the Liberty from the JSON
-without simulating. Conventions (repeated in each file's header):
+corner: `reports/corners.md`). Committed so far: typ, slow, fast 1.32 V and typ
+1.50 V; slow 1.35 V and fast 1.65 V are not characterised yet (each about 25 minutes
+of an idle 8-core machine: `make corners`, or `python -m cidra.flow.charlib --corner
+slow_1p35`). `--from-results` rebuilds the Liberty from the JSON without simulating. Conventions (repeated in each file's header):
 
 * table grids read from the kit's own Liberty of the same corner: 7x7 input slew x
   load for delay, transition and internal power, 4x4 for constraints, 4 for
@@ -320,7 +323,11 @@ per mux family); `make lib` does it, and CI spot-checks one entry per cell.
 `.ci/run` = `make test` on a clean clone: the venv, then pytest over all cores
 (`--dist loadfile`, one test file per worker at a time). A run ends with the wall time
 of each stage (test file) and the planted-fault table. Measured on a clean clone with
-`taskset -c 0,1 bash .ci/run` (2 cores): 31 min 44 s in all, 163 tests.
+`taskset -c 0,1 bash .ci/run` (2 cores): 31 min 44 s in all, 163 tests, before the
+32-input muxes, the other corners and the Monte Carlo test were added; not yet measured
+again on 2 cores. With them, on the 8-core machine shared with characterisation runs
+(load about 25): test_postlayout 1121 s and test_dynamic 1042 s (4 workers), the block
+stage 1155 s wall for four files on 3 workers, test_liberty 29 s on 8 workers.
 
 | stage (test file) | what it checks | wall s on 2 cores |
 |---|---|---|

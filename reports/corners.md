@@ -1,0 +1,72 @@
+# All six kit corners (`make corners`)
+
+The sign-off corners typ and slow are characterised by `make lib` and checked in CI; the other four by `make corners` (cidra.flow.charlib --corner extra), from the same Magic extractions and benches, table grids read from the kit Liberty of each corner. Each file is read by OpenSTA (any message fails) and times kit sg13g2_dfrbp_1 -> cidra_sspd_mux16_x1 -> sg13g2_dfrbp_1 at a 5 ns clock against the kit Liberty of the same corner.
+
+| corner | Liberty | OpenSTA read | max path through Z: arrival ns (slack) | setup at D0: slack ns | hold at D0: slack ns |
+|---|---|---|---|---|---|
+| typ | cidra_typ_1p20V_25C.lib | silent | 0.473 (4.377 MET) | 4.890 MET | -0.138 VIOLATED |
+| slow | cidra_slow_1p08V_125C.lib | silent | 0.761 (3.986 MET) | 4.838 MET | -0.229 VIOLATED |
+| fast | cidra_fast_1p32V_m40C.lib | silent | 0.306 (4.608 MET) | 4.923 MET | -0.087 VIOLATED |
+| typ_1p50 | cidra_typ_1p50V_25C.lib | silent | 0.319 (4.593 MET) | 4.928 MET | -0.085 VIOLATED |
+| slow_1p35 | cidra_slow_1p35V_125C.lib | MISSING | - | - | - |
+| fast_1p65 | cidra_fast_1p65V_m40C.lib | MISSING | - | - | - |
+
+## Characterisation runs
+
+`python -m cidra.flow.charlib --corner extra` (first corner of `make corners`) on 8 cores (8 ngspice workers), Magic-extracted netlists (C parasitics, cell in its tap row):
+
+- fast: 19 cells, 12959 simulations in 1412.2 s wall (9.2 sims/s, 8 workers)
+
+`python -m cidra.flow.charlib` on 8 cores (8 ngspice workers), Magic-extracted netlists (C parasitics, cell in its tap row):
+
+- extraction of 3 cells: 0.7 s
+- fast: 3 cells, 4299 simulations in 2172.0 s wall (2.0 sims/s, 8 workers)
+
+`python -m cidra.flow.charlib` on 8 cores (4 ngspice workers), Magic-extracted netlists (C parasitics, cell in its tap row):
+
+- extraction of 16 cells: 6.4 s
+- typ_1p50: 19 cells, 13035 simulations in 4444.4 s wall (2.9 sims/s, 4 workers)
+
+## The muxes
+
+CLK->Z at CLK slew index 1 (0.0966 ns) and load index 1 (0.0234 pF); setup of D0 and S0 (worst of rise and fall) at the fastest edges; energy per cycle = mean of the rise and fall internal energy at that point + the CLK pin's energy of a cycle (held-0 cycle for the SSPD), load charge excluded. A footless mux's fall is its precharge (from CLK falling).
+
+| cell | corner | CLK->Z rise ps | CLK->Z fall ps | setup D0 / S0 ps | energy fJ/cycle |
+|---|---|---|---|---|---|
+| cidra_dmux8 | typ | 200 | 244 | -10 / -19 | 17.0 |
+| cidra_dmux16 | typ | 234 | 281 | -13 / -23 | 19.3 |
+| cidra_dmux32 | typ | 350 | 377 | -25 / -35 | 32.1 |
+| cidra_sspd_mux8_x1 | typ | 464 | 517 | -127 / -132 | 56.2 |
+| cidra_sspd_mux8_x2 | typ | 453 | 509 | -126 / -134 | 60.4 |
+| cidra_sspd_mux16_x1 | typ | 465 | 555 | -83 / -89 | 59.5 |
+| cidra_sspd_mux16_x2 | typ | 452 | 540 | -85 / -91 | 63.6 |
+| cidra_sspd_mux32_x1 | typ | 545 | 648 | -102 / -107 | 68.5 |
+| cidra_sspd_mux32_x2 | typ | 497 | 632 | -99 / -104 | 72.7 |
+| cidra_dmux8 | slow | 318 | 371 | -15 / -31 | 13.6 |
+| cidra_dmux16 | slow | 379 | 431 | -24 / -38 | 15.6 |
+| cidra_dmux32 | slow | 578 | 587 | -43 / -58 | 26.1 |
+| cidra_sspd_mux8_x1 | slow | 721 | 812 | -207 / -215 | 43.5 |
+| cidra_sspd_mux8_x2 | slow | 706 | 795 | -210 / -219 | 46.7 |
+| cidra_sspd_mux16_x1 | slow | 723 | 870 | -142 / -150 | 46.2 |
+| cidra_sspd_mux16_x2 | slow | 704 | 842 | -144 / -152 | 49.4 |
+| cidra_sspd_mux32_x1 | slow | 853 | 1012 | -172 / -180 | 53.6 |
+| cidra_sspd_mux32_x2 | slow | 778 | 984 | -166 / -174 | 56.7 |
+| cidra_dmux8 | fast | 136 | 171 | -5 / -13 | 21.2 |
+| cidra_dmux16 | fast | 157 | 192 | -6 / -15 | 23.5 |
+| cidra_dmux32 | fast | 233 | 250 | -16 / -23 | 39.1 |
+| cidra_sspd_mux8_x1 | fast | 320 | 346 | -79 / -83 | 72.1 |
+| cidra_sspd_mux8_x2 | fast | 314 | 340 | -80 / -84 | 77.7 |
+| cidra_sspd_mux16_x1 | fast | 320 | 371 | -50 / -55 | 76.2 |
+| cidra_sspd_mux16_x2 | fast | 312 | 360 | -52 / -56 | 81.8 |
+| cidra_sspd_mux32_x1 | fast | 373 | 430 | -62 / -66 | 87.3 |
+| cidra_sspd_mux32_x2 | fast | 343 | 419 | -60 / -65 | 93.6 |
+| cidra_dmux8 | typ_1p50 | 137 | 177 | -6 / -13 | 27.0 |
+| cidra_dmux16 | typ_1p50 | 156 | 200 | -10 / -15 | 30.0 |
+| cidra_dmux32 | typ_1p50 | 226 | 262 | -16 / -22 | 49.7 |
+| cidra_sspd_mux8_x1 | typ_1p50 | 314 | 353 | -83 / -87 | 92.8 |
+| cidra_sspd_mux8_x2 | typ_1p50 | 304 | 345 | -85 / -89 | 99.8 |
+| cidra_sspd_mux16_x1 | typ_1p50 | 314 | 382 | -55 / -57 | 98.7 |
+| cidra_sspd_mux16_x2 | typ_1p50 | 302 | 369 | -54 / -54 | 105.8 |
+| cidra_sspd_mux32_x1 | typ_1p50 | 364 | 451 | -67 / -71 | 112.4 |
+| cidra_sspd_mux32_x2 | typ_1p50 | 332 | 437 | -65 / -66 | 121.2 |
+
