@@ -89,14 +89,14 @@ def head_wires(drive: int, fingers: int = 1, split: bool = False) -> list:
     return wires
 
 
-def dyn2b_jumper(c: CellLayout, x_col: float, lev: float, x_via: float, strip: tuple):
+def dyn2b_jumper(c: CellLayout, x_col: float, x_via: float, strip: tuple):
     """DYN2B from its head column (level-1 stub at x_col) to the far half's strip at
     x_via: Via1 on a vertical Metal1 pad over levels 0-1, a Metal2 jog up to the strip
     height, then along the near half (whose Metal1 has no free track) to a Via1 on the
     far strip.  The Metal2 stays below the pin-bar rows, so pin access is untouched."""
     r = c.t.rules
     v, e, e1 = r["V1_a"], r["V1_c"], r["V1_c1"]
-    me, me1, mw = r["Vn_c"], r["Vn_c1"], max(r["Mn_a"], r["V1_a"] + 2 * r["Vn_c"])
+    me1, mw = r["Vn_c1"], max(r["Mn_a"], r["V1_a"] + 2 * r["Vn_c"])
     ys = levels(c)
     y_h = c.t.snap((ys[0] + ys[1] + r["Cnt_a"]) / 2)           # via centre on the pad
     y_s = c.t.snap((strip[0] + strip[1]) / 2)                  # via centre on the strip
@@ -147,7 +147,7 @@ def sspd_mux(n: int, drive: int, cut_feedback: bool = False, sizes: dict | None 
         far = draw_legs(c, xb, half, s["wleg"], "DYN2B", first=half)
         assert xb + far["width"] <= c.width - tie_w + 1e-6
         stub = rects["DYN2B"][0]
-        dyn2b_jumper(c, (stub[0] + stub[2]) / 2, stub[1], xb + 2 * c.t.rules["V1_a"], far["strip"])
+        dyn2b_jumper(c, (stub[0] + stub[2]) / 2, xb + 2 * c.t.rules["V1_a"], far["strip"])
         nets.append("DYN2B")
         c.ties = [insert_tie(c, x) for x in (0.0, xm, round(c.width - tie_w, 4))]
     # net names (no pins) so that an extraction can be probed at the dynamic nodes
