@@ -8,7 +8,7 @@ The sign-off corners typ and slow are characterised by `make lib` and checked in
 | slow | cidra_slow_1p08V_125C.lib | silent | 0.761 (3.986 MET) | 4.838 MET | -0.229 VIOLATED |
 | fast | cidra_fast_1p32V_m40C.lib | silent | 0.306 (4.608 MET) | 4.923 MET | -0.087 VIOLATED |
 | typ_1p50 | cidra_typ_1p50V_25C.lib | silent | 0.319 (4.593 MET) | 4.928 MET | -0.085 VIOLATED |
-| slow_1p35 | cidra_slow_1p35V_125C.lib | MISSING | - | - | - |
+| slow_1p35 | cidra_slow_1p35V_125C.lib | silent | 0.490 (4.370 MET) | 4.894 MET | -0.133 VIOLATED |
 | fast_1p65 | cidra_fast_1p65V_m40C.lib | MISSING | - | - | - |
 
 ## Characterisation runs
@@ -21,6 +21,11 @@ The sign-off corners typ and slow are characterised by `make lib` and checked in
 
 - extraction of 3 cells: 0.7 s
 - fast: 3 cells, 4299 simulations in 2172.0 s wall (2.0 sims/s, 8 workers)
+
+`python -m cidra.flow.charlib` on 8 cores (8 ngspice workers), Magic-extracted netlists (C parasitics, cell in its tap row):
+
+- extraction of 16 cells: 1.4 s
+- slow_1p35: 19 cells, 13251 simulations in 1612.7 s wall (8.2 sims/s, 8 workers)
 
 `python -m cidra.flow.charlib` on 8 cores (4 ngspice workers), Magic-extracted netlists (C parasitics, cell in its tap row):
 
@@ -69,4 +74,13 @@ CLK->Z at CLK slew index 1 (0.0966 ns) and load index 1 (0.0234 pF); setup of D0
 | cidra_sspd_mux16_x2 | typ_1p50 | 302 | 369 | -54 / -54 | 105.8 |
 | cidra_sspd_mux32_x1 | typ_1p50 | 364 | 451 | -67 / -71 | 112.4 |
 | cidra_sspd_mux32_x2 | typ_1p50 | 332 | 437 | -65 / -66 | 121.2 |
+| cidra_dmux8 | slow_1p35 | 206 | 257 | -10 / -20 | 21.5 |
+| cidra_dmux16 | slow_1p35 | 239 | 292 | -13 / -23 | 24.2 |
+| cidra_dmux32 | slow_1p35 | 354 | 388 | -25 / -35 | 40.3 |
+| cidra_sspd_mux8_x1 | slow_1p35 | 464 | 530 | -131 / -134 | 71.3 |
+| cidra_sspd_mux8_x2 | slow_1p35 | 449 | 515 | -132 / -137 | 76.6 |
+| cidra_sspd_mux16_x1 | slow_1p35 | 464 | 572 | -85 / -91 | 75.9 |
+| cidra_sspd_mux16_x2 | slow_1p35 | 447 | 549 | -86 / -92 | 81.3 |
+| cidra_sspd_mux32_x1 | slow_1p35 | 542 | 674 | -103 / -109 | 87.5 |
+| cidra_sspd_mux32_x2 | slow_1p35 | 493 | 650 | -99 / -105 | 93.7 |
 
