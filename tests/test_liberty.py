@@ -32,10 +32,8 @@ from cidra.views import verilog
 
 ROOT = Path(__file__).resolve().parents[1]
 LIB_DIR = Path(os.environ.get("CIDRA_LIB_DIR", ROOT / "lib"))     # another folder: for development
-# the sign-off corners always (a missing file fails); the other four as `make corners`
-# has committed them (reports/corners.md lists any that is missing)
-CORNERS = charlib.SIGNOFF_CORNERS + [c for c in charlib.EXTRA_CORNERS
-                                     if (LIB_DIR / f"{charlib.LIB_NAMES[c]}.lib").is_file()]
+# all six kit corners: a missing file fails (typ and slow from `make lib`, the rest from `make corners`)
+CORNERS = list(charlib.CORNERS)
 LIBS = {c: LIB_DIR / f"{charlib.LIB_NAMES[c]}.lib" for c in CORNERS}
 TOLERANCE = 0.10
 

@@ -124,9 +124,10 @@ the sign-off pair `all` = typ (mos_tt 1.20 V 25 C) and slow (mos_ss 1.08 V 125 C
 (mos_ff) 1.32 V and 1.65 V at -40 C, which `make corners` writes
 (`cidra/flow/corners.py`; it also has OpenSTA read all six files and time a kit
 flip-flop -> cidra_sspd_mux16_x1 -> flip-flop path against the kit Liberty of the same
-corner: `reports/corners.md`). Committed so far: typ, slow, fast 1.32 V, typ
-1.50 V and slow 1.35 V; fast 1.65 V is not characterised yet (about 27 minutes of an
-idle 8-core machine: `python -m cidra.flow.charlib --corner fast_1p65`, or `make corners`). `--from-results` rebuilds the Liberty from the JSON without simulating. Conventions (repeated in each file's header):
+corner: `reports/corners.md`). All six are committed, and CI fails if one is missing;
+one corner alone: `python -m cidra.flow.charlib --corner fast_1p65` (about 19 minutes
+on 8 idle cores). `--from-results` rebuilds the Liberty from the JSON without
+simulating. Conventions (repeated in each file's header):
 
 * table grids read from the kit's own Liberty of the same corner: 7x7 input slew x
   load for delay, transition and internal power, 4x4 for constraints, 4 for

@@ -9,28 +9,14 @@ The sign-off corners typ and slow are characterised by `make lib` and checked in
 | fast | cidra_fast_1p32V_m40C.lib | silent | 0.306 (4.608 MET) | 4.923 MET | -0.087 VIOLATED |
 | typ_1p50 | cidra_typ_1p50V_25C.lib | silent | 0.319 (4.593 MET) | 4.928 MET | -0.085 VIOLATED |
 | slow_1p35 | cidra_slow_1p35V_125C.lib | silent | 0.490 (4.370 MET) | 4.894 MET | -0.133 VIOLATED |
-| fast_1p65 | cidra_fast_1p65V_m40C.lib | MISSING | - | - | - |
+| fast_1p65 | cidra_fast_1p65V_m40C.lib | silent | 0.217 (4.728 MET) | 4.944 MET | -0.058 VIOLATED |
 
 ## Characterisation runs
 
-`python -m cidra.flow.charlib --corner extra` (first corner of `make corners`) on 8 cores (8 ngspice workers), Magic-extracted netlists (C parasitics, cell in its tap row):
-
-- fast: 19 cells, 12959 simulations in 1412.2 s wall (9.2 sims/s, 8 workers)
-
 `python -m cidra.flow.charlib` on 8 cores (8 ngspice workers), Magic-extracted netlists (C parasitics, cell in its tap row):
 
-- extraction of 3 cells: 0.7 s
-- fast: 3 cells, 4299 simulations in 2172.0 s wall (2.0 sims/s, 8 workers)
-
-`python -m cidra.flow.charlib` on 8 cores (8 ngspice workers), Magic-extracted netlists (C parasitics, cell in its tap row):
-
-- extraction of 16 cells: 1.4 s
-- slow_1p35: 19 cells, 13251 simulations in 1612.7 s wall (8.2 sims/s, 8 workers)
-
-`python -m cidra.flow.charlib` on 8 cores (4 ngspice workers), Magic-extracted netlists (C parasitics, cell in its tap row):
-
-- extraction of 16 cells: 6.4 s
-- typ_1p50: 19 cells, 13035 simulations in 4444.4 s wall (2.9 sims/s, 4 workers)
+- extraction of 16 cells: 1.3 s
+- fast_1p65: 19 cells, 12890 simulations in 1131.9 s wall (11.4 sims/s, 8 workers)
 
 ## The muxes
 
@@ -83,4 +69,13 @@ CLK->Z at CLK slew index 1 (0.0966 ns) and load index 1 (0.0234 pF); setup of D0
 | cidra_sspd_mux16_x2 | slow_1p35 | 447 | 549 | -86 / -92 | 81.3 |
 | cidra_sspd_mux32_x1 | slow_1p35 | 542 | 674 | -103 / -109 | 87.5 |
 | cidra_sspd_mux32_x2 | slow_1p35 | 493 | 650 | -99 / -105 | 93.7 |
+| cidra_dmux8 | fast_1p65 | 98 | 129 | -6 / -10 | 34.0 |
+| cidra_dmux16 | fast_1p65 | 110 | 143 | -7 / -11 | 36.9 |
+| cidra_dmux32 | fast_1p65 | 159 | 183 | -12 / -16 | 60.8 |
+| cidra_sspd_mux8_x1 | fast_1p65 | 228 | 246 | -58 / -60 | 120.9 |
+| cidra_sspd_mux8_x2 | fast_1p65 | 222 | 240 | -58 / -61 | 131.3 |
+| cidra_sspd_mux16_x1 | fast_1p65 | 227 | 265 | -33 / -38 | 128.1 |
+| cidra_sspd_mux16_x2 | fast_1p65 | 220 | 256 | -36 / -38 | 138.9 |
+| cidra_sspd_mux32_x1 | fast_1p65 | 264 | 311 | -43 / -45 | 144.0 |
+| cidra_sspd_mux32_x2 | fast_1p65 | 243 | 301 | -40 / -42 | 158.5 |
 
