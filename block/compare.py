@@ -33,8 +33,8 @@ ACTIVITY = 0.2   # set_power_activity -input; the clock (5 ns, from the SDC) tog
 OUT = ROOT / "reports" / "block.md"
 
 # Tcl run inside OpenROAD.  Read path = the 8-bit read port's instances by name (u_rmux*,
-# u_rinv*, u_rdec* but not the rd32 port's u_rdec32_*, u_ant*) plus every cell the flow inserted (not named u_*, not fill/tap/clock
-# tree) that touches a read-path net.  Read-path nets: raddr/rdata ports and the nets on
+# u_rinv*, u_rdec*, u_ant*; the rd32 port's are u_rd32*) plus every cell the flow inserted
+# (not named u_*, not fill/tap/clock tree) that touches a read-path net.  Read-path nets: raddr/rdata ports and the nets on
 # the read cells' pins except the stored-data inputs (SSPD D*, first-level mux4 A*) and CLK;
 # grown through the inserted cells until nothing changes.
 TCL = r"""
@@ -47,7 +47,7 @@ set block [ord::get_db_block]
 set_input_delay 0 -clock core_clock [get_ports raddr*]
 set_output_delay 0 -clock core_clock [get_ports rdata*]
 
-proc is_orig_read {{n}} {{ return [expr {{[regexp {{^u_(rmux|rinv|rdec|ant)}} $n] && ![string match u_rdec32_* $n]}}] }}
+proc is_orig_read {{n}} {{ return [regexp {{^u_(rmux|rinv|rdec|ant)}} $n] }}
 proc skip_pin {{inst mterm}} {{
   set n [$inst getName]; set p [$mterm getName]; set m [[$inst getMaster] getName]
   if {{$p eq "CLK"}} {{ return 1 }}

@@ -95,7 +95,7 @@ def netlist():
     I("sg13g2_inv_1", "u_rbit_inv", {"A": "rbit", "Y": "rbit_n"})
     pins = {}
     for r in range(N_WORDS):
-        I("sg13g2_and4_1", f"u_rdec32_{r}", {"A": lit("raddr", r, 0), "B": lit("raddr", r, 1),
+        I("sg13g2_and4_1", f"u_rd32dec{r}", {"A": lit("raddr", r, 0), "B": lit("raddr", r, 1),
                                             "C": lit("raddr", r, 2), "D": lit("raddr", r, 3),
                                             "X": f"rdec32[{r}]"})
         for k, bit in ((0, "rbit_n"), (1, "rbit")):
