@@ -1,6 +1,7 @@
 """Datasheets: one Markdown page per cell (function, pins, size, layout picture, key
-numbers at the typ and slow corners, the kit cells it replaces) and an index, read
-from the Liberty files in lib/, the cell list and the layouts.  Deterministic output.
+numbers at the typ and slow corners, delays and leakage at all six kit corners, the kit
+cells it replaces) and an index, read from the Liberty files in lib/, the cell list and
+the layouts.  Deterministic output.
 
     python -m cidra.views.datasheet [--lib-dir lib] [--out lib/datasheets]
 """
@@ -23,8 +24,10 @@ from PIL import Image  # noqa: E402
 from . import liberty as lv  # noqa: E402
 from .area import tree as kit_tree, tree_levels  # noqa: E402
 from ..cells import CELLS  # noqa: E402
+from ..flow.spice import CORNERS as SPICE_CORNERS, SIGNOFF_CORNERS, corner_stem  # noqa: E402
 
-CORNERS = {"typ": "cidra_typ_1p20V_25C", "slow": "cidra_slow_1p08V_125C"}
+CORNERS = {c: f"cidra_{corner_stem(c)}" for c in SPICE_CORNERS}
+LABELS = {c: f"{c.split('_')[0]} {vdd:.2f} V {temp} C" for c, (_, vdd, temp) in SPICE_CORNERS.items()}
 DELAY_I, CONS_I = 3, 1          # grid points used: delay slew/load 3 of 0..6; constraint slew 1 of 0..3
 LAYERS = {"NWell": "#b6e3a8", "pSD": "#f3e38c", "Activ": "#2ca02c", "GatPoly": "#d62728",
           "Metal1": "#1f5fd0", "Cont": "#111111", "Via1": "#7a3fbf", "Metal2": "#e377c2"}
@@ -243,6 +246,18 @@ def key_rows(name: str, libs: dict) -> list:
     return rows
 
 
+def corners_section(rows: list) -> list:
+    """The delays (at 2 x FO4 for a mux) and the leakage of the key table at all six corners."""
+    fo4 = any("2 x FO4" in c for _, c, _ in rows)
+    keep = [r for r in rows if r[0] == "leakage" or (r[0].startswith(("CLK->", "kit tree"))
+                                                      and (not fo4 or "2 x FO4" in r[1]))]
+    if not keep:
+        return []
+    return ["", "## All six kit corners", "", "| quantity | condition | " + " | ".join(
+        LABELS[c] for c in CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)] + [
+        f"| {q} | {c} | " + " | ".join(v[k] for k in CORNERS) + " |" for q, c, v in keep]
+
+
 def sizing_section(name: str) -> list:
     """What the sizing loop chose and measured (lib/sizing.json), for the muxes."""
     import json
@@ -299,8 +314,9 @@ def page(name: str, libs: dict, out: Path) -> tuple:
           + "; pin names on their Metal1 shapes.", ""]
     layout_png(lay, out / "img" / f"{name}.png")
     rows = key_rows(name, libs)
-    L += ["## Key numbers", "", "| quantity | condition | typ 1.20 V 25 C | slow 1.08 V 125 C |",
-          "|---|---|---|---|"] + [f"| {q} | {c} | {v['typ']} | {v['slow']} |" for q, c, v in rows]
+    L += ["## Key numbers", "", "| quantity | condition | "
+          + " | ".join(LABELS[c] for c in SIGNOFF_CORNERS) + " |", "|---|---|---|---|"]
+    L += [f"| {q} | {c} | " + " | ".join(v[k] for k in SIGNOFF_CORNERS) + " |" for q, c, v in rows]
     if "mux" in name and typ is not None:
         n = int(re.search(r"mux(\d+)", name).group(1))
         slews, _ = delay_grid(typ)
@@ -315,6 +331,7 @@ def page(name: str, libs: dict, out: Path) -> tuple:
               f"plotted load, all at input slew {slews[DELAY_I]} ns, from the "
               "kit's Liberty of the same corner. It assumes the selects arrive together and "
               "ignores the first level's output slew."]
+    L += corners_section(rows)
     L += sizing_section(name)
     L += ["", "## Replaces", ""] + replaces(name, area)
     (out / f"{name}.md").write_text("\n".join(L) + "\n")

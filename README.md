@@ -162,8 +162,9 @@ delay after CLK).
 ## Datasheets (`lib/datasheets/`, `cidra/views/datasheet.py`)
 
 One Markdown page per cell: function, pins with their capacitance, size, a layout
-picture, key delays, constraints, energies and leakage at both corners side by side,
-and the kit cell or mux4/mux2 tree it replaces with its area and (for the muxes) its
+picture, key delays, constraints, energies and leakage at typ and slow side by side,
+the delays (at 2 x FO4 for a mux, against the kit tree) and leakage at all six kit
+corners, and the kit cell or mux4/mux2 tree it replaces with its area and (for the muxes) its
 delay; a CLK->Z delay-versus-load plot for each mux. `lib/datasheets/README.md` is the
 index a designer picks a cell from.
 

@@ -1,6 +1,6 @@
 # CIDRA datasheets
 
-Read from cidra_typ_1p20V_25C.lib, cidra_slow_1p08V_125C.lib; key number at typ (1.20 V, 25 C).
+Read from cidra_typ_1p20V_25C.lib, cidra_slow_1p08V_125C.lib, cidra_fast_1p32V_m40C.lib, cidra_typ_1p50V_25C.lib, cidra_slow_1p35V_125C.lib, cidra_fast_1p65V_m40C.lib; key number at typ (1.20 V, 25 C).
 
 | cell | sites | area um2 | key number (typ) | page |
 |---|---|---|---|---|

@@ -28,6 +28,12 @@ Drawn: NWell, pSD, Activ, Metal1, Cont; pin names on their Metal1 shapes.
 |---|---|---|---|
 | leakage | mean of the leakage states | 0.05099 nW | 0.3657 nW |
 
+## All six kit corners
+
+| quantity | condition | typ 1.20 V 25 C | slow 1.08 V 125 C | fast 1.32 V -40 C | typ 1.50 V 25 C | slow 1.35 V 125 C | fast 1.65 V -40 C |
+|---|---|---|---|---|---|---|---|
+| leakage | mean of the leakage states | 0.05099 nW | 0.3657 nW | 0.005848 nW | 0.08092 nW | 0.5369 nW | 0.01023 nW |
+
 ## Replaces
 
 | | cells | area um2 |

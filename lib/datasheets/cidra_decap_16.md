@@ -27,6 +27,12 @@ Drawn: NWell, pSD, Activ, GatPoly, Metal1, Cont; pin names on their Metal1 shape
 |---|---|---|---|
 | leakage | mean of the leakage states | 3.037 nW | 0.7562 nW |
 
+## All six kit corners
+
+| quantity | condition | typ 1.20 V 25 C | slow 1.08 V 125 C | fast 1.32 V -40 C | typ 1.50 V 25 C | slow 1.35 V 125 C | fast 1.65 V -40 C |
+|---|---|---|---|---|---|---|---|
+| leakage | mean of the leakage states | 3.037 nW | 0.7562 nW | 11.38 nW | 13.04 nW | 3.317 nW | 47.11 nW |
+
 ## Replaces
 
 | | cells | area um2 |

@@ -85,6 +85,16 @@ Slews and loads are grid points of the Liberty tables (delay: middle point, inde
 
 Kit reference: the tree 5 x sg13g2_mux4_1 (2 levels), delay = the worst S->X arc of each level, loaded by the next level's A0 capacitance, the last level by the plotted load, all at input slew 0.3294 ns, from the kit's Liberty of the same corner. It assumes the selects arrive together and ignores the first level's output slew.
 
+## All six kit corners
+
+| quantity | condition | typ 1.20 V 25 C | slow 1.08 V 125 C | fast 1.32 V -40 C | typ 1.50 V 25 C | slow 1.35 V 125 C | fast 1.65 V -40 C |
+|---|---|---|---|---|---|---|---|
+| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 231.5 ps | 375 ps | 156.9 ps | 156.5 ps | 237.6 ps | 114.1 ps |
+| CLK->Z precharge fall (falling_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 379 ps | 535 ps | 273.6 ps | 274.6 ps | 381.4 ps | 196.2 ps |
+| kit tree S->X rise (reference) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 637 ps | 955.9 ps | 438.5 ps | 428 ps | 619.1 ps | 308.7 ps |
+| kit tree S->X fall (reference) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 679 ps | 1017 ps | 466.6 ps | 444.5 ps | 655.4 ps | 323.4 ps |
+| leakage | mean of the leakage states | 0.1508 nW | 0.8327 nW | 0.2462 nW | 0.3831 nW | 1.236 nW | 1.045 nW |
+
 ## Sizing (typ, extracted; `lib/sizing.json`)
 
 Keeper ratio 7.03 %, unity noise gain 0.456 V, CLK->Z rise 234 ps / fall 281 ps at 0.0966 ns, 0.0234 pF; energy 19.3 fJ per cycle (alternating data).

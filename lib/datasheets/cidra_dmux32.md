@@ -117,6 +117,16 @@ Slews and loads are grid points of the Liberty tables (delay: middle point, inde
 
 Kit reference: the tree 10 x sg13g2_mux4_1 + 1 x sg13g2_mux2_1 (3 levels), delay = the worst S->X arc of each level, loaded by the next level's A0 capacitance, the last level by the plotted load, all at input slew 0.3294 ns, from the kit's Liberty of the same corner. It assumes the selects arrive together and ignores the first level's output slew.
 
+## All six kit corners
+
+| quantity | condition | typ 1.20 V 25 C | slow 1.08 V 125 C | fast 1.32 V -40 C | typ 1.50 V 25 C | slow 1.35 V 125 C | fast 1.65 V -40 C |
+|---|---|---|---|---|---|---|---|
+| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 346.7 ps | 572.8 ps | 231.9 ps | 225.9 ps | 352 ps | 162.3 ps |
+| CLK->Z precharge fall (falling_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 476.5 ps | 690 ps | 342.1 ps | 346.6 ps | 480.2 ps | 252.5 ps |
+| kit tree S->X rise (reference) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 831.4 ps | 1242 ps | 571.2 ps | 557.3 ps | 803.9 ps | 401.3 ps |
+| kit tree S->X fall (reference) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 894.9 ps | 1335 ps | 616.6 ps | 583.2 ps | 858.7 ps | 425.7 ps |
+| leakage | mean of the leakage states | 0.2017 nW | 1.172 nW | 0.2853 nW | 0.4711 nW | 1.686 nW | 1.199 nW |
+
 ## Sizing (typ, extracted; `lib/sizing.json`)
 
 Keeper ratio 18.12 %, unity noise gain 0.454 V, CLK->Z rise 350 ps / fall 377 ps at 0.0966 ns, 0.0234 pF; energy 32.1 fJ per cycle (alternating data).

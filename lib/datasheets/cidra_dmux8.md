@@ -69,6 +69,16 @@ Slews and loads are grid points of the Liberty tables (delay: middle point, inde
 
 Kit reference: the tree 2 x sg13g2_mux4_1 + 1 x sg13g2_mux2_1 (2 levels), delay = the worst S->X arc of each level, loaded by the next level's A0 capacitance, the last level by the plotted load, all at input slew 0.3294 ns, from the kit's Liberty of the same corner. It assumes the selects arrive together and ignores the first level's output slew.
 
+## All six kit corners
+
+| quantity | condition | typ 1.20 V 25 C | slow 1.08 V 125 C | fast 1.32 V -40 C | typ 1.50 V 25 C | slow 1.35 V 125 C | fast 1.65 V -40 C |
+|---|---|---|---|---|---|---|---|
+| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 198.8 ps | 314.8 ps | 137 ps | 138.9 ps | 205.7 ps | 101.6 ps |
+| CLK->Z precharge fall (falling_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 336 ps | 474.2 ps | 239.8 ps | 239.2 ps | 338.5 ps | 169.4 ps |
+| kit tree S->X rise (reference) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 549.1 ps | 821.6 ps | 376 ps | 368.8 ps | 532.7 ps | 264.6 ps |
+| kit tree S->X fall (reference) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 591.7 ps | 884.8 ps | 407.1 ps | 386.7 ps | 571.1 ps | 281.5 ps |
+| leakage | mean of the leakage states | 0.1426 nW | 0.6657 nW | 0.2619 nW | 0.3935 nW | 1.026 nW | 1.079 nW |
+
 ## Sizing (typ, extracted; `lib/sizing.json`)
 
 Keeper ratio 1.01 %, unity noise gain 0.465 V, CLK->Z rise 200 ps / fall 244 ps at 0.0966 ns, 0.0234 pF; energy 17.0 fJ per cycle (alternating data).

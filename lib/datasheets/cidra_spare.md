@@ -32,6 +32,12 @@ Drawn: NWell, pSD, Activ, GatPoly, Metal1, Cont; pin names on their Metal1 shape
 |---|---|---|---|
 | leakage | mean of the leakage states | 0.2979 nW | 1.45 nW |
 
+## All six kit corners
+
+| quantity | condition | typ 1.20 V 25 C | slow 1.08 V 125 C | fast 1.32 V -40 C | typ 1.50 V 25 C | slow 1.35 V 125 C | fast 1.65 V -40 C |
+|---|---|---|---|---|---|---|---|
+| leakage | mean of the leakage states | 0.2979 nW | 1.45 nW | 0.5636 nW | 0.7804 nW | 2.281 nW | 2.132 nW |
+
 ## Replaces
 
 | | cells | area um2 |

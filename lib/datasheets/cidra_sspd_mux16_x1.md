@@ -93,6 +93,16 @@ Slews and loads are grid points of the Liberty tables (delay: middle point, inde
 
 Kit reference: the tree 5 x sg13g2_mux4_1 (2 levels), delay = the worst S->X arc of each level, loaded by the next level's A0 capacitance, the last level by the plotted load, all at input slew 0.3294 ns, from the kit's Liberty of the same corner. It assumes the selects arrive together and ignores the first level's output slew.
 
+## All six kit corners
+
+| quantity | condition | typ 1.20 V 25 C | slow 1.08 V 125 C | fast 1.32 V -40 C | typ 1.50 V 25 C | slow 1.35 V 125 C | fast 1.65 V -40 C |
+|---|---|---|---|---|---|---|---|
+| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 559.4 ps | 830.8 ps | 391.3 ps | 376.2 ps | 546.3 ps | 272.6 ps |
+| CLK->Z fall (rising_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 646.8 ps | 976.5 ps | 440.1 ps | 442.3 ps | 650.2 ps | 311.4 ps |
+| kit tree S->X rise (reference) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 637 ps | 955.9 ps | 438.5 ps | 428 ps | 619.1 ps | 308.7 ps |
+| kit tree S->X fall (reference) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 679 ps | 1017 ps | 466.6 ps | 444.5 ps | 655.4 ps | 323.4 ps |
+| leakage | mean of the leakage states | 0.3044 nW | 1.494 nW | 0.5478 nW | 0.8152 nW | 2.259 nW | 2.195 nW |
+
 ## Sizing (typ, extracted; `lib/sizing.json`)
 
 Keeper ratio 1.01 %, unity noise gain 0.483 V, CLK->Z rise 465 ps / fall 555 ps at 0.0966 ns, 0.0234 pF; energy 58.7 fJ per cycle (alternating data); DYN1 with a held 1: 0.38 VDD.

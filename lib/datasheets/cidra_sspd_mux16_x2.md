@@ -93,6 +93,16 @@ Slews and loads are grid points of the Liberty tables (delay: middle point, inde
 
 Kit reference: the tree 5 x sg13g2_mux4_1 (2 levels), delay = the worst S->X arc of each level, loaded by the next level's A0 capacitance, the last level by the plotted load, all at input slew 0.3294 ns, from the kit's Liberty of the same corner. It assumes the selects arrive together and ignores the first level's output slew.
 
+## All six kit corners
+
+| quantity | condition | typ 1.20 V 25 C | slow 1.08 V 125 C | fast 1.32 V -40 C | typ 1.50 V 25 C | slow 1.35 V 125 C | fast 1.65 V -40 C |
+|---|---|---|---|---|---|---|---|
+| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 547 ps | 812.6 ps | 383.6 ps | 364.6 ps | 529.6 ps | 265.4 ps |
+| CLK->Z fall (rising_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 631.9 ps | 949.8 ps | 429.1 ps | 428.9 ps | 627.7 ps | 301.8 ps |
+| kit tree S->X rise (reference) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 637 ps | 955.9 ps | 438.5 ps | 428 ps | 619.1 ps | 308.7 ps |
+| kit tree S->X fall (reference) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 679 ps | 1017 ps | 466.6 ps | 444.5 ps | 655.4 ps | 323.4 ps |
+| leakage | mean of the leakage states | 0.384 nW | 1.97 nW | 0.7022 nW | 1.053 nW | 3.016 nW | 2.918 nW |
+
 ## Sizing (typ, extracted; `lib/sizing.json`)
 
 Keeper ratio 1.01 %, unity noise gain 0.485 V, CLK->Z rise 452 ps / fall 540 ps at 0.0966 ns, 0.0234 pF; energy 63.3 fJ per cycle (alternating data); DYN1 with a held 1: 0.40 VDD.

@@ -125,6 +125,16 @@ Slews and loads are grid points of the Liberty tables (delay: middle point, inde
 
 Kit reference: the tree 10 x sg13g2_mux4_1 + 1 x sg13g2_mux2_1 (3 levels), delay = the worst S->X arc of each level, loaded by the next level's A0 capacitance, the last level by the plotted load, all at input slew 0.3294 ns, from the kit's Liberty of the same corner. It assumes the selects arrive together and ignores the first level's output slew.
 
+## All six kit corners
+
+| quantity | condition | typ 1.20 V 25 C | slow 1.08 V 125 C | fast 1.32 V -40 C | typ 1.50 V 25 C | slow 1.35 V 125 C | fast 1.65 V -40 C |
+|---|---|---|---|---|---|---|---|
+| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 594.4 ps | 888.5 ps | 416 ps | 395.7 ps | 577 ps | 290 ps |
+| CLK->Z fall (rising_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 723.5 ps | 1091 ps | 488.5 ps | 496.9 ps | 728.6 ps | 348 ps |
+| kit tree S->X rise (reference) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 831.4 ps | 1242 ps | 571.2 ps | 557.3 ps | 803.9 ps | 401.3 ps |
+| kit tree S->X fall (reference) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 894.9 ps | 1335 ps | 616.6 ps | 583.2 ps | 858.7 ps | 425.7 ps |
+| leakage | mean of the leakage states | 0.4343 nW | 2.438 nW | 0.7077 nW | 1.105 nW | 3.628 nW | 2.918 nW |
+
 ## Sizing (typ, extracted; `lib/sizing.json`)
 
 Keeper ratio 2.03 %, unity noise gain 0.458 V, CLK->Z rise 497 ps / fall 631 ps at 0.0966 ns, 0.0234 pF; energy 71.9 fJ per cycle (alternating data); DYN1 with a held 1: 0.40 VDD.

@@ -30,6 +30,12 @@ Drawn: NWell, pSD, Activ, GatPoly, Metal1, Cont; pin names on their Metal1 shape
 |---|---|---|---|
 | leakage | mean of the leakage states | 0.05387 nW | 0.01259 nW |
 
+## All six kit corners
+
+| quantity | condition | typ 1.20 V 25 C | slow 1.08 V 125 C | fast 1.32 V -40 C | typ 1.50 V 25 C | slow 1.35 V 125 C | fast 1.65 V -40 C |
+|---|---|---|---|---|---|---|---|
+| leakage | mean of the leakage states | 0.05387 nW | 0.01259 nW | 0.2261 nW | 0.2448 nW | 0.05356 nW | 1.055 nW |
+
 ## Replaces
 
 | | cells | area um2 |
