@@ -131,15 +131,15 @@ number counts. Headline numbers (2026-12-16, CIDRA | kit):
 * Read-path cell area (the 8-bit port): 1371.7 | 1698.3 um^2. The CIDRA block also
   carries 128 (2090.2 um^2) hold-repair delay cells for the SSPD mux's D hold time
   (kit block: 0). Mostly because of these, plus the CIDRA spare cells and decaps, all
-  std cells together take 17574.3 | 13007.4 um^2.
+  std cells together take 17577.9 | 13007.4 um^2.
 * Core area: 33443.0 | 30630.7 um^2.
-* Routed wirelength: 28322 | 20122 um. Metal2: 13331 | 9329 um.
-  Global-route Metal2 usage: 15.00 % | 11.42 %.
-* Read delay (address to data, 8-bit port): typ 1.250 | 1.418 ns, slow 1.983 | 2.236 ns.
+* Routed wirelength: 28013 | 20122 um. Metal2: 13048 | 9329 um.
+  Global-route Metal2 usage: 14.68 % | 11.42 %.
+* Read delay (address to data, 8-bit port): typ 1.262 | 1.418 ns, slow 2.003 | 2.236 ns.
   For CIDRA this is raddr->S + setup + CLK->rdata. The kit path also includes the
   `output*` port buffer that ORFS inserted. The CIDRA `rdata` has no such buffer.
-* Power (typ, input activity 0.2, 5 ns clock): 4.6137 | 4.1568 mW.
-* Detailed-route violations: 434 -> 247 -> 134 -> 30 -> 0 | 346 -> 67 -> 67 -> 0.
+* Power (typ, input activity 0.2, 5 ns clock): 4.6074 | 4.1568 mW.
+* Detailed-route violations: 379 -> 154 -> 116 -> 38 -> 0 | 346 -> 67 -> 67 -> 0.
   (Both blocks with the rd32 port, 2026-12-16; numbers from `reports/block.md`.)
 
 ## LVS
