@@ -16,7 +16,7 @@ Python, KLayout, Magic, ngspice, Icarus, OpenSTA, Yosys):
     make         # venv from PyPI; every cell, view and datasheet; DRC + LVS; pin access, XOR
     make test    # the tests (pytest, on all cores), planted faults included
 
-`.ci/run` runs `make test` (about 32 minutes on 2 cores). Everything is written to `build/` (git-ignored) except the
+`.ci/run` runs `make test` (about 30 minutes on 2 cores). Everything is written to `build/` (git-ignored) except the
 committed views in `lib/` and the short reports in `reports/`.
 
 Longer jobs, each on every core:
@@ -323,24 +323,23 @@ per mux family); `make lib` does it, and CI spot-checks one entry per cell.
 
 `.ci/run` = `make test` on a clean clone: the venv, then pytest over all cores
 (`--dist loadfile`, one test file per worker at a time). A run ends with the wall time
-of each stage (test file) and the planted-fault table. Measured on a clean clone with
-`taskset -c 0,1 bash .ci/run` (2 cores): 31 min 44 s in all, 163 tests, before the
-32-input muxes, the other corners and the Monte Carlo test were added; not yet measured
-again on 2 cores. With them, on the 8-core machine shared with characterisation runs
-(load about 25): test_postlayout 1121 s and test_dynamic 1042 s (4 workers), the block
-stage 1155 s wall for four files on 3 workers, test_liberty 29 s on 8 workers.
+of each stage (test file) and the planted-fault table. Measured on a clean clone
+(2026-12-16, all six corners, the 32-input muxes, the Monte Carlo test) with
+`taskset -c 0,1 bash .ci/run`, i.e. 2 cores, while the other six cores ran `make
+corners`: 29 min 25 s in all (venv included), 221 tests, 18/18 fault checks caught. The
+block stage is the critical path; the other files run beside it on the second worker.
 
 | stage (test file) | what it checks | wall s on 2 cores |
 |---|---|---|
-| test_signoff.py | every cell rebuilt, kit DRC alone and in the abutment array, LVS, LEF/Verilog regenerated | 262 |
-| test_liberty.py | Liberty read by OpenSTA/Yosys, rebuilt equal, one arc a cell within 10 %, halved delay caught, STA path | 205 |
-| test_postlayout.py | extracted muxes and CPG against Verilog at typ and slow; inner node cut, CPG feedback cut | 203 |
-| test_dynamic.py | hand schematics against Verilog at typ and slow | 253 |
-| test_faults.py | DRC, LVS, LEF and XOR faults | 188 |
-| test_sizing.py | the loop re-run from the seed, bad input | 157 |
-| test_block.py | the read-port block through ORFS: 0 route violations, kit DRC, LVS; moved LEF pin caught | 1282 |
-| test_router_access.py, test_pin_access.py | router and track-file pin access, moved pin caught | 351, 39 |
-| test_toggles.py, test_dc.py, test_tech.py | toggle counts, DC tests, the rule table | 28, 5, 0 |
+| test_signoff.py | every cell rebuilt, kit DRC alone and in the abutment array, LVS, LEF/Verilog regenerated | 139 |
+| test_liberty.py | all six Liberty files read by OpenSTA/Yosys, rebuilt equal, one arc a cell within 10 %, halved delay caught, STA path | 166 |
+| test_postlayout.py | extracted muxes and CPG against Verilog at typ and slow; inner node cut, CPG feedback cut, DYN2B jumper cut | 336 |
+| test_dynamic.py | hand schematics against Verilog at typ and slow | 100 |
+| test_faults.py | DRC, LVS, LEF and XOR faults | 112 |
+| test_sizing.py | the loop re-run from the seed, bad input | 160 |
+| test_block.py | the read-port block through ORFS: 0 route violations, kit DRC, LVS; moved LEF pin caught | 1285 |
+| test_router_access.py, test_pin_access.py | router and track-file pin access, moved pin caught | 493, 82 |
+| test_toggles.py, test_mc.py, test_dc.py, test_tech.py | toggle counts, Monte Carlo seeding, DC tests, the rule table | 40, 24, 4, 0 |
 
 Run one stage alone: `.venv/bin/python -m pytest tests/test_block.py` (any file).
 
