@@ -1,11 +1,10 @@
 """LVS of the routed rf16x8 block with the kit's KLayout deck (run_lvs.py --run_mode=deep).
 
-1. build/<work>/lvs/cidra.cdl: the CIDRA masters from the HAND schematics
-   (cidra.schematic.netlist of every cell in cidra.cells.CELLS, passed through
-   cidra.flow.signoff.for_klayout; shared sub-circuits such as cidra_rfleg are written once).
+1. lib/cidra.cdl: the library's CDL view, the CIDRA masters from the HAND schematics
+   (cidra.views.cdl; tests/test_signoff.py checks that it equals its regeneration).
 2. OpenROAD (batch Tcl): read 6_final.odb, write_cdl -include_fillers -masters
-   {kit sg13g2_stdcell.cdl, cidra.cdl} -> rf16x8.cdl (the top only); the LVS netlist is
-   kit CDL + cidra.cdl + that top.
+   {kit sg13g2_stdcell.cdl, lib/cidra.cdl} -> rf16x8.cdl (the top only); the LVS netlist
+   is kit CDL + cidra.cdl + that top.
 3. build/<work>/lvs/6_final_lvs.gds: 6_final.gds with the instances of CIDRA cells flattened
    into the top (geometry unchanged; kit cells stay hierarchical).  CIDRA logic cells are
    tapless: their NMOS/PMOS bulks join VSS/VDD only through the cidra_tap cells in the
@@ -33,44 +32,18 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from cidra import schematic  # noqa: E402
-from cidra.cells import CELLS  # noqa: E402
 from cidra.flow.kit import FlowError, kit_python, run_lvs  # noqa: E402
-from cidra.flow.signoff import for_klayout  # noqa: E402
 
 DESIGN = "rf16x8"
 KIT_CDL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl"
-_SUBCKT = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*$", re.S | re.M | re.I)
-
-
-def cidra_cdl(path: Path) -> Path:
-    """All CIDRA cells from the hand schematics; each .subckt written once."""
-    seen: dict[str, str] = {}
-    out = ["* CIDRA masters from the hand schematics (cidra.schematic), for KLayout LVS"]
-    for name in CELLS:
-        text = for_klayout(schematic.netlist(name))
-        for m in _SUBCKT.finditer(text):
-            sub, body = m.group(1), m.group(0)
-            if sub in seen:
-                if seen[sub].split() != body.split():
-                    raise FlowError(f"two different definitions of subckt {sub}")
-                continue
-            seen[sub] = body
-            out.append(body)
-    missing = [n for n in CELLS if n not in seen]
-    if missing:
-        raise FlowError(f"no subckt for {missing}")
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n\n".join(out) + "\n")
-    return path
+CIDRA_CDL = ROOT / "lib" / "cidra.cdl"
 
 
 def write_netlist(odb: Path, out_dir: Path) -> Path:
     kit = sorted(KIT_CDL.glob("*.cdl"))
     if not kit:
         raise FlowError(f"no kit CDL in {KIT_CDL}")
-    cid = cidra_cdl(out_dir / "cidra.cdl")
-    masters = [*kit, cid]
+    masters = [*kit, CIDRA_CDL]
     top = out_dir / f"{DESIGN}_top.cdl"
     tcl = out_dir / "write_cdl.tcl"
     tcl.write_text(f"read_db {odb}\n"

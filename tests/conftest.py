@@ -54,6 +54,8 @@ FAULTS = [
     (8, "spare NAND2 and NOR2 inputs exchanged", "LVS", _T + "test_faults.py::test_lvs_catches[spare_swap]"),
     (9, "a pin moved onto a spot with < 2 tracks", "pin access", _T + "test_pin_access.py::test_moved_pin_fails"),
     (10, "a renamed copy of a kit cell", "XOR", _T + "test_faults.py::test_xor_finds_no_copy_and_catches_one"),
+    (11, "a committed CDL width edited by hand", "views regenerated",
+     _T + "test_signoff.py::test_stale_view_is_caught"),
 ]
 _outcomes = {}
 _stages = {}          # test file -> [first start, last stop, tests]

@@ -1,14 +1,14 @@
 """Every cell is DRC clean (alone between taps and in the abutment array), matches
-its hand schematic in LVS, and the committed LEF/Verilog equal regenerated ones."""
+its hand schematic in LVS, and the committed LEF/Verilog/CDL equal regenerated ones."""
+import re
 from pathlib import Path
 
 import pytest
 
-from cidra.build import build, typ_liberty
+from cidra.build import build, stale_views, views
 from cidra.cells import CELLS
 from cidra.flow.signoff import signoff
 from cidra.views.lef import lef_vs_layout, write_lef
-from cidra.views.verilog import write_verilog
 
 LIB = Path(__file__).resolve().parents[1] / "lib"
 
@@ -39,9 +39,20 @@ def test_lvs_match(built, name):
 
 
 def test_committed_views_are_regenerated(built):
-    layouts, _, tmp = built
-    assert (LIB / "cidra.lef").read_text() == write_lef(layouts), "lib/cidra.lef is stale: run make"
-    assert (LIB / "cidra.v").read_text() == write_verilog(layouts, typ_liberty()), "lib/cidra.v is stale: run make"
+    layouts, _, _ = built
+    assert stale_views(layouts, LIB) == [], "stale in lib/: run make"
+
+
+def test_stale_view_is_caught(built, tmp_path):
+    """Planted fault: a committed CDL whose first transistor width was edited by hand."""
+    layouts, _, _ = built
+    for f, text in views(layouts).items():
+        (tmp_path / f).write_text(text)
+    assert stale_views(layouts, tmp_path) == []
+    cdl = tmp_path / "cidra.cdl"
+    cdl.write_text(re.sub(r"\bw=([0-9.]+)u", lambda m: f"w={float(m.group(1)) + 0.01:g}u",
+                          cdl.read_text(), count=1))
+    assert stale_views(layouts, tmp_path) == ["cidra.cdl"]
 
 
 def test_lef_matches_layout(built):

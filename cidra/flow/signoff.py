@@ -17,29 +17,12 @@ import gdstk
 
 from .. import schematic
 from ..cells import CELLS
+from ..views.cdl import for_klayout
 from .benches import drc_bench
 from .kit import run_drc, run_lvs
 
 PROBE = "cidra_decap_4"      # the devices whose bulks prove a tap cell's ties
 ROOT = Path(__file__).resolve().parents[2]
-
-
-# Kit devices that ngspice instantiates as subcircuits (X cards) but KLayout's LVS
-# reader knows only as primitive devices: prefix letter for each.
-KIT_DEVICES = {"sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "dantenna": "D", "dpantenna": "D"}
-
-
-def for_klayout(spice: str) -> str:
-    """Rewrite X cards of kit devices as M/D cards; everything else is unchanged."""
-    out = []
-    for line in spice.splitlines():
-        f = line.split()
-        if f and f[0][0] in "xX":
-            model = next((w for w in f[1:] if "=" not in w and w.lower() in KIT_DEVICES), None)
-            if model:
-                line = KIT_DEVICES[model.lower()] + line.strip()[1:]
-        out.append(line)
-    return "\n".join(out) + "\n"
 
 
 def lvs_wrapper(lay, layouts: dict, out_dir: Path):

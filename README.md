@@ -92,15 +92,17 @@ NMOS band starts where a gate keeps pSD.j from a neighbour's substrate-tie pSD).
   `Congratulations! Netlists match.` and has no `ERROR :`, `Port mismatch` or
   `Netlists don't match` line; the run folder is emptied first, as run_lvs.py reports
   the errors of every old log in it.
-* **Views**: `lib/cidra.lef` (pins from Metal1 connected to each pin, the rest OBS)
-  and `lib/cidra.v`; tests regenerate both and compare.
+* **Views**: `lib/cidra.lef` (pins from Metal1 connected to each pin, the rest OBS),
+  `lib/cidra.v` and `lib/cidra.cdl` (the hand schematics as CDL, kit devices as M/D
+  cards and a `*.PININFO` line per cell, as in the kit's own CDL; the block's LVS reads
+  it); tests regenerate all three and compare, and catch a hand-edited CDL width.
 
 ## Schematics
 
 `schematics/<cell>.sp`, written by hand with X-cards (`XMN0 d g s b sg13_lv_nmos
 w= l=`, `XD0 a c dantenna w= l=`) so ngspice runs them. KLayout's LVS reader does not
 take X-cards for kit devices (it treats them as calls to missing subcircuits), so
-`signoff.for_klayout` rewrites those cards as M/D cards; nothing else changes.
+`cidra.views.cdl.for_klayout` rewrites those cards as M/D cards; nothing else changes.
 
 ## Extraction (`cidra/flow/extract.py`)
 
@@ -266,7 +268,7 @@ CIDRA cell, placed and
 routed by ORFS on ihp-sg13g2 from a hand netlist: CIDRA taps placed at the latch-up
 pitch by `block/tapcell.tcl`, the hand cells kept (`dont_touch`, lifted for CTS), then
 the kit's DRC (`--no_density`, main and extra decks) and LVS (`--run_mode=deep`,
-against a CDL written with the CIDRA hand schematics; the tapless CIDRA cells are
+against `lib/cidra.cdl`, the CIDRA hand schematics; the tapless CIDRA cells are
 flattened in the LVS copy of the GDS so their bulks meet the taps, as in the cell
 sign-off). `make block` also routes the same block with 5 x sg13g2_mux4_1 per bit and
 writes `reports/block.md` side by side (cell area, core area, wirelength, Metal2 use,
@@ -305,8 +307,8 @@ caught by the block's LVS and DRC. Details and measurements: `block/README.md`.
   is the footless reference's UNG; bad input (zero tolerance, a target outside
   (0, VDD), an unreachable target, a non-mux) stops with a message and leaves the
   table as it was.
-* `test_tech.py`, `test_signoff.py` (DRC, abutment, LVS, LEF/Verilog regenerated, LEF
-  vs layout), `test_pin_access.py`, `test_router_access.py`, and `test_faults.py`: a
+* `test_tech.py`, `test_signoff.py` (DRC, abutment, LVS, LEF/Verilog/CDL regenerated
+  and a hand-edited CDL caught, LEF vs layout), `test_pin_access.py`, `test_router_access.py`, and `test_faults.py`: a
   spacing cut below M1.b (DRC), the only contact of a gate node removed (LVS), tie
   HI/LO swapped (LVS), spare NAND2 and NOR2 inputs exchanged (LVS), an inner node cut
   (LVS), the split mux's DYN2B jumper removed (LVS), a LEF pin moved
@@ -331,7 +333,7 @@ block stage is the critical path; the other files run beside it on the second wo
 
 | stage (test file) | what it checks | wall s on 2 cores |
 |---|---|---|
-| test_signoff.py | every cell rebuilt, kit DRC alone and in the abutment array, LVS, LEF/Verilog regenerated | 139 |
+| test_signoff.py | every cell rebuilt, kit DRC alone and in the abutment array, LVS, LEF/Verilog/CDL regenerated | 139 |
 | test_liberty.py | all six Liberty files read by OpenSTA/Yosys, rebuilt equal, one arc a cell within 10 %, halved delay caught, STA path | 166 |
 | test_postlayout.py | extracted muxes and CPG against Verilog at typ and slow; inner node cut, CPG feedback cut, DYN2B jumper cut | 336 |
 | test_dynamic.py | hand schematics against Verilog at typ and slow | 100 |

@@ -155,12 +155,12 @@ number counts. Headline numbers (2026-12-16, CIDRA | kit):
     PYTHONPATH=. .venv/bin/python block/lvs_fault.py --skip-flow    # LVS only, on the existing faulty GDS
 
 What `run_lvs.py` does (all outputs are in `build/block/lvs/`):
-1. `cidra.cdl`: every cell in `cidra.cells.CELLS`, taken from the hand schematics
-   (`cidra.schematic.netlist` through `cidra.flow.signoff.for_klayout`). Shared sub-circuits
-   (`cidra_rfleg`, `cidra_cpg`) are written once; the script stops if two copies differ.
-   The tap and tapfill cells are empty subcircuits, and so are the kit fillers.
+1. `lib/cidra.cdl` (the library's CDL view, `cidra.views.cdl`): every cell in
+   `cidra.cells.CELLS`, taken from the hand schematics. Shared sub-circuits (`cidra_rfleg`,
+   `cidra_cpg`) are written once; the writer stops if two copies differ. The tap and
+   tapfill cells are empty subcircuits, and so are the kit fillers.
 2. OpenROAD in batch (`write_cdl.tcl`): `read_db 6_final.odb`, then
-   `write_cdl -include_fillers -masters {kit sg13g2_stdcell.cdl, cidra.cdl}`. This writes only
+   `write_cdl -include_fillers -masters {kit sg13g2_stdcell.cdl, lib/cidra.cdl}`. This writes only
    the top subcircuit, so `rf16x8.cdl` = the kit CDL + `cidra.cdl` + the top.
 3. `6_final_lvs.gds`: a copy of `6_final.gds` in which the 317 CIDRA instances are flattened
    into the top. The geometry does not change, the kit cells stay hierarchical, and the texts
