@@ -33,6 +33,37 @@ Longer jobs, each on every core:
 `make` does not re-simulate the Liberty: it rebuilds it from the committed measurements
 (`lib/char/*.json`), which `make lib` writes. After `make size`, run `make lib`.
 
+## Using CIDRA in a design (ORFS on ihp-sg13g2)
+
+`make` writes the GDS to `build/gds/cidra.gds` (GDS is never committed); the other views
+are in `lib/`. In the design's `config.mk` (as `block/config.mk` does):
+
+    export ADDITIONAL_LEFS      = $(CIDRA)/lib/cidra.lef
+    export ADDITIONAL_GDS       = $(CIDRA)/build/gds/cidra.gds
+    export ADDITIONAL_TYP_LIBS  = $(CIDRA)/lib/cidra_typ_1p20V_25C.lib
+    export ADDITIONAL_SLOW_LIBS = $(CIDRA)/lib/cidra_slow_1p08V_125C.lib
+    export ADDITIONAL_FAST_LIBS = $(CIDRA)/lib/cidra_fast_1p32V_m40C.lib
+
+(`ADDITIONAL_LIBS` is silently ignored on this platform.) Then:
+
+* **Instantiate by hand**: every CIDRA cell but `cidra_tiehilo` is `dont_use`. Keep the instances with
+  `set_dont_touch` after `global_connect` (`PRE_FLOORPLAN_TCL`) and lift it on the SSPD
+  muxes before CTS so the clock tree reaches CLK (`PRE_CTS_TCL`): `block/pre_floorplan.tcl`,
+  `block/pre_cts.tcl`.
+* **Taps**: logic cells are tapless. Replace the platform's tap step with
+  `block/tapcell.tcl` (`TAPCELL_TCL`, with `CIDRA_TAP_PITCH` and `CIDRA_SELF_TAPPED` set
+  as in `block/config.mk`); it stops the flow if a row is left with a gap over the pitch.
+* **Decaps and fill**: place the decaps each mux's datasheet asks for (its Sizing section)
+  in the netlist, before routing; keep `FILL_CELLS` to the kit's fill cells.
+* **Hold**: the SSPD muxes' D and S inputs must hold for a while after CLK rises
+  (`hold_rising` in the Liberty). From kit flip-flops on the same clock edge that is
+  violated, and ORFS repairs it with delay cells (128 `sg13g2_dlygate` in the block:
+  `reports/block.md`).
+* **LVS**: `lib/cidra.cdl` beside the kit CDL as `write_cdl -masters`, with the CIDRA
+  instances flattened in the LVS copy of the GDS so the tapless cells' bulks meet the
+  taps (`block/run_lvs.py`). **Simulation**: `lib/cidra.v` (`iverilog -gspecify` for the
+  Liberty delays).
+
 ## Cells
 
 | cell | sites | what it is |
