@@ -24,7 +24,6 @@ export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/pre_floorplan.tcl
 export PRE_CTS_TCL       = $(BLOCK_DIR)/pre_cts.tcl
 export TAPCELL_TCL       = $(BLOCK_DIR)/tapcell.tcl
 export CIDRA_TAP_PITCH  := $(shell cd $(CIDRA_ROOT) && PYTHONPATH=. .venv/bin/python -c "from cidra.tech import tech; print(tech().tap_pitch)")
-export CIDRA_SELF_TAPPED := $(shell cd $(CIDRA_ROOT) && PYTHONPATH=. .venv/bin/python -c "from cidra.cells import self_tapped; print(self_tapped())")
 
 # post-route fillers: the kit's fill cells only (no decaps with inner Metal1)
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

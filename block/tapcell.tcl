@@ -3,9 +3,9 @@
 # every row and in between at a centre-to-centre pitch of at most CIDRA_TAP_PITCH (um,
 # from cidra/tech.py, 2*min(LU.a, LU.b) in whole sites), then check the result and stop
 # if any row breaks it.
-# Cells wider than a tap gap (the split 32-input SSPD muxes) carry their own ties:
-# CIDRA_SELF_TAPPED lists "master:x,x,..." (tie centres from the cell's left edge, from
-# cidra.cells.self_tapped).  Their instances are placed first (LOCKED, middle rows, one
+# Cells wider than a tap gap (the split 32-input SSPD muxes) carry their own ties: their
+# LEF gives the tie centres (um from the cell's left edge) as PROPERTY CIDRA_TIES.  Their
+# instances are placed first (LOCKED, middle rows, one
 # row apart, right of the row's first tap), taps then fill the stretches between, and
 # the check counts their ties as taps.
 cut_rows
@@ -19,9 +19,11 @@ set pitch  [expr {round($::env(CIDRA_TAP_PITCH) * $dbu)}]
 set tapw   [$master getWidth]
 
 set ties [dict create]
-foreach item [split [string trim [expr {[info exists ::env(CIDRA_SELF_TAPPED)] ? $::env(CIDRA_SELF_TAPPED) : ""}]]] {
-  lassign [split $item :] m xs
-  dict set ties $m [lmap x [split $xs ,] {expr {round($x * $dbu)}}]
+foreach lib [$db getLibs] {
+  foreach m [$lib getMasters] {
+    set p [odb::dbStringProperty_find $m CIDRA_TIES]
+    if { $p != "NULL" } { dict set ties [$m getName] [lmap x [$p getValue] {expr {round($x * $dbu)}}] }
+  }
 }
 
 # 1. self-tapped cells: LOCKED in the middle rows, every second row

@@ -60,13 +60,3 @@ def _specs():
 
 CELLS = {s.name: s for s in _specs()}
 
-
-def self_tapped() -> str:
-    """Cells that carry their own ties (wider than a tap gap), for the block's tap step:
-    "name:x,x,..." per cell, the tie centres (um) from the cell's left edge."""
-    out = []
-    for name, spec in CELLS.items():
-        ties = getattr(spec.build(), "ties", [])
-        if ties:
-            out.append(f"{name}:{','.join(f'{x:g}' for x in ties)}")
-    return " ".join(out)

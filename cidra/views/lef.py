@@ -13,7 +13,10 @@ import gdstk
 
 from ..cells import CELLS
 
-HEADER = 'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
+# CIDRA_TIES: on a cell wider than a tap gap, which carries its own ties, the tie centres
+# (um from the left edge) for a block's tap step (block/tapcell.tcl reads it).
+HEADER = ('VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n\n'
+          'PROPERTYDEFINITIONS\n  MACRO CIDRA_TIES STRING ;\nEND PROPERTYDEFINITIONS\n')
 
 
 def _f(v: float) -> str:
@@ -59,6 +62,8 @@ def macro(lay) -> str:
     out = [f"MACRO {lay.name}", f"  CLASS {spec.lef_class} ;", "  ORIGIN 0 0 ;",
            f"  FOREIGN {lay.name} 0 0 ;", f"  SIZE {_f(lay.width)} BY {_f(lay.height)} ;",
            "  SYMMETRY X Y ;", "  SITE CoreSite ;"]
+    if getattr(lay, "ties", None):
+        out.append(f'  PROPERTY CIDRA_TIES "{" ".join(_f(x) for x in lay.ties)}" ;')
     for name, pin in lay.pins.items():
         out += [f"  PIN {name}", f"    DIRECTION {pin['direction']} ;", f"    USE {pin['use']} ;"]
         if pin["use"] in ("POWER", "GROUND"):

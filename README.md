@@ -51,8 +51,9 @@ are in `lib/`. In the design's `config.mk` (as `block/config.mk` does):
   muxes before CTS so the clock tree reaches CLK (`PRE_CTS_TCL`): `block/pre_floorplan.tcl`,
   `block/pre_cts.tcl`.
 * **Taps**: logic cells are tapless. Replace the platform's tap step with
-  `block/tapcell.tcl` (`TAPCELL_TCL`, with `CIDRA_TAP_PITCH` and `CIDRA_SELF_TAPPED` set
-  as in `block/config.mk`); it stops the flow if a row is left with a gap over the pitch.
+  `block/tapcell.tcl` (`TAPCELL_TCL`, with `CIDRA_TAP_PITCH` set as in `block/config.mk`);
+  it reads the split muxes' own tie positions from their LEF (`PROPERTY CIDRA_TIES`) and
+  stops the flow if a row is left with a gap over the pitch.
 * **Decaps and fill**: place the decaps each mux's datasheet asks for (its Sizing section)
   in the netlist, before routing; keep `FILL_CELLS` to the kit's fill cells.
 * **Hold**: the SSPD muxes' D and S inputs must hold for a while after CLK rises
@@ -83,7 +84,7 @@ Logic cells are tapless: place a `cidra_tap` at least every `tap_pitch` (39.84 u
 from LU.a/LU.b) along each row. The two split 32-input SSPD muxes are the exception:
 at 51 um they cannot sit between two taps, so they carry a tap's ties inside (tie
 centres at most 32 um apart); place them first and tap the stretches beside them
-(`block/tapcell.tcl` does, reading the tie positions from `cidra.cells.self_tapped`). Kit cells are self-tapped and abut CIDRA cells on
+(`block/tapcell.tcl` does, reading the tie centres from the LEF: `PROPERTY CIDRA_TIES`). Kit cells are self-tapped and abut CIDRA cells on
 both sides, in N and FS rows.
 
 The dynamic muxes, their transistors' roles and their timing contract are described in

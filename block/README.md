@@ -15,7 +15,7 @@ mux, self-tapped: `tapcell.tcl` locks it in a middle row first and taps around i
 | `constraint.sdc` | `clk`, 5.0 ns period, 20 % input and output delays |
 | `pre_floorplan.tcl` | `add_global_connection` VDD/VSS + `global_connect`, then `set_dont_touch` on every CIDRA instance |
 | `pre_cts.tcl` | `unset_dont_touch` on the SSPD muxes so that CTS can drive their CLK pins |
-| `tapcell.tcl` | replaces the platform's tap step (which only runs `cut_rows`). It first locks the self-tapped cells (`CIDRA_SELF_TAPPED`, from `cidra.cells.self_tapped`: the split 32-input muxes, 51 um wide, more than a tap gap) in the middle rows, then places `cidra_tap` at both ends of every free stretch of every row, with centres at most `CIDRA_TAP_PITCH` apart. The pitch comes from `cidra.tech.tech().tap_pitch` and is 39.84 um. The script then measures every row, counting the self-tapped cells' ties as taps, and stops the flow if any gap is larger than the pitch |
+| `tapcell.tcl` | replaces the platform's tap step (which only runs `cut_rows`). It first locks the self-tapped cells (the split 32-input muxes, 51 um wide, more than a tap gap, whose LEF gives their tie centres as `PROPERTY CIDRA_TIES`) in the middle rows, then places `cidra_tap` at both ends of every free stretch of every row, with centres at most `CIDRA_TAP_PITCH` apart. The pitch comes from `cidra.tech.tech().tap_pitch` and is 39.84 um. The script then measures every row, counting the self-tapped cells' ties as taps, and stops the flow if any gap is larger than the pitch |
 | `run_drc.py` | the kit's `run_drc.py` (main + extra decks, `--no_density`, `--mp=nproc`), called through `cidra.flow.kit.run_drc`. It prints the marker count for each rule |
 | `tb_rf16x8.v` | Icarus testbench on the hand netlist: writes 16 words, reads them back, then reads all 32 entries of `rd32` (run by `tests/test_block.py` on both netlists, and on a copy with two rd32 data inputs swapped, which it must catch) |
 
