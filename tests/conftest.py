@@ -14,7 +14,8 @@ os.environ.setdefault("PYTHONPATH", str(ROOT))
 @functools.lru_cache(None)
 def _extracted(name: str) -> tuple:
     from cidra.flow.charlib import extracted_duts
-    d = extracted_duts([name], Path(tempfile.mkdtemp(prefix=f"pex_{name}_")))[name]
+    with tempfile.TemporaryDirectory(prefix=f"pex_{name}_") as tmp:     # the text is kept
+        d = extracted_duts([name], Path(tmp))[name]
     return d.netlist, d.subckt, d.ports
 
 
