@@ -25,6 +25,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "block"))
+from cidra import cores  # noqa: E402
 from cidra.checks.faults import lef_pin_moved  # noqa: E402
 from cidra.flow.kit import FlowError, run_drc  # noqa: E402
 import run_lvs  # noqa: E402
@@ -66,7 +67,7 @@ def flow(lef: Path) -> float:
         shutil.rmtree(WORK / d, ignore_errors=True)
     cmd = ["make", "-f", f"{FLOW_HOME}/Makefile",
            f"DESIGN_CONFIG={ROOT}/block/config.mk", f"WORK_HOME={WORK}",
-           f"ADDITIONAL_LEFS={lef}", f"NUM_CORES={len(os.sched_getaffinity(0))}"]
+           f"ADDITIONAL_LEFS={lef}", f"NUM_CORES={cores()}"]
     print(" ".join(cmd))
     t0 = time.time()
     with open(WORK / "flow.log", "w") as log:

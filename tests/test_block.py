@@ -2,7 +2,7 @@
 hand netlist, ORFS from floorplan to the merged GDS (CIDRA taps at the latch-up
 pitch, the hand cells kept), then the checks on the routed block: detailed router
 with 0 violations, the kit's DRC (--no_density, main and extra decks) with 0 markers,
-and the kit's LVS (deep) matching a CDL written with the CIDRA hand schematics; a
+and the kit's LVS (deep) matching lib/cidra.cdl (the CIDRA hand schematics); a
 planted LEF pin moved off its shape must make the block's LVS fail.
 (The same block from kit muxes and the side-by-side report: `make block`.)"""
 import json
@@ -13,6 +13,8 @@ import sys
 from pathlib import Path
 
 import pytest
+
+from cidra import cores
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "build" / "block"
@@ -35,7 +37,7 @@ def routed():
     gen = _run([sys.executable, "block/gen_netlist.py"], "gen_netlist.out")
     assert gen.returncode == 0, gen.stdout + gen.stderr
     flow = _run(["make", "-f", f"{FLOW_HOME}/Makefile", f"DESIGN_CONFIG={ROOT}/block/config.mk",
-                 f"WORK_HOME={RUN}", f"NUM_CORES={len(os.sched_getaffinity(0))}"], "flow.out")
+                 f"WORK_HOME={RUN}", f"NUM_CORES={cores()}"], "flow.out")
     assert flow.returncode == 0, (flow.stdout + flow.stderr)[-3000:]
     return RUN / "results/ihp-sg13g2/rf16x8/base"
 

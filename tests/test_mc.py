@@ -1,10 +1,10 @@
 """Monte Carlo (cidra.study.mc): the seed makes a sample, the same seed repeats it, the
 variation section makes the spread (3 samples of the extracted footless 16-input mux)."""
 import math
-import os
 
 import pytest
 
+from cidra import cores
 from cidra.flow.charlib import Dut
 from cidra.study import mc
 
@@ -21,7 +21,7 @@ def _numbers(res):
 def runs(extracted):
     text, sub, ports = extracted(CELL)
     duts = {CELL: Dut(CELL, text, sub, ports)}
-    go = lambda seed, pop: mc.run(duts, N, seed, [pop], jobs=len(os.sched_getaffinity(0)), quiet=True)[(CELL, pop)]
+    go = lambda seed, pop: mc.run(duts, N, seed, [pop], jobs=cores(), quiet=True)[(CELL, pop)]
     return {"a": go(7, "local"), "a2": go(7, "local"), "b": go(8, "local"), "nom": go(7, "nominal")}
 
 

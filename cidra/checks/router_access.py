@@ -18,6 +18,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from .. import cores
+
 ROOT = Path(__file__).resolve().parents[2]
 CIDRA_LEF = ROOT / "lib" / "cidra.lef"
 # mux4_1 alone costs drt ~3 min CPU at 28 placements (7 pins): mux2_1 is the multi-pin sample
@@ -123,7 +125,7 @@ def run(lef=CIDRA_LEF, kit_cells=KIT_CELLS, workdir=None, threads=None) -> tuple
         where = write_def(cells, wd / "ra.def")
         (wd / "ra.tcl").write_text(TCL.format(
             tech=kit_lef("sg13g2_tech.lef"), kit=kit_lef("sg13g2_stdcell.lef"),
-            lef=Path(lef).resolve(), deff=wd / "ra.def", threads=threads or os.cpu_count() or 1,
+            lef=Path(lef).resolve(), deff=wd / "ra.def", threads=threads or cores(),
             tracks=_env("FLOW_HOME", "platforms", "ihp-sg13g2", "make_tracks.tcl")))
         try:
             p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(wd / "ra.tcl")],

@@ -48,7 +48,7 @@ import numpy as np
 
 _trapz = getattr(np, "trapezoid", None) or np.trapz
 
-from .. import schematic
+from .. import cores, schematic
 from ..tech import pdk_dir
 from ..views import liberty as lv
 from .spice import CORNERS, EXTRA_CORNERS, OMP_ENV, SIGNOFF_CORNERS, corner_stem, SpiceError, header, instance, run
@@ -1283,7 +1283,7 @@ def measure(corner: str, names: list, duts: dict | None = None, workers: int | N
         for j in plan(n, dut, corner, g):
             j.tag = tag
             jobs.append(j)
-    return execute(jobs, workers or os.cpu_count() or 1, cache)
+    return execute(jobs, workers or cores(), cache)
 
 
 def assemble(corner: str, names: list, res: dict, pins: dict, source: str) -> lv.Library:
@@ -1357,7 +1357,7 @@ def extracted_duts(names: list, work: Path) -> dict:
     need = [n for n in names if n in CELLS and CELLS[n].kind == "logic"]    # cells with devices
     layouts = {n: CELLS[n].build() for n in set(need) | {"cidra_tap", "cidra_decap_4"} if n in CELLS}
     out = {}
-    with ThreadPoolExecutor(max_workers=os.cpu_count()) as pool:
+    with ThreadPoolExecutor(max_workers=cores()) as pool:
         jobs = {n: pool.submit(extract_cell, layouts[n], layouts, work / n) for n in need}
         for n, j in jobs.items():
             text, top, ports = j.result()
@@ -1423,7 +1423,7 @@ def main(argv=None):
     ap.add_argument("--from-results", action="store_true",
                     help="no simulation: rebuild the Liberty from <out>/char/*.json")
     ap.add_argument("--out", default=str(ROOT / "lib"))
-    ap.add_argument("--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("--jobs", type=int, default=cores())
     ap.add_argument("--report", default=None, help="write the wall times and simulation rates here")
     ap.add_argument("--cache", default=None, help="development only: reuse results kept in this folder")
     a = ap.parse_args(argv)
@@ -1467,7 +1467,7 @@ def main(argv=None):
     if a.report:
         Path(a.report).write_text(
             "# Characterisation benchmark\n\n"
-            f"`python -m cidra.flow.charlib` on {os.cpu_count()} cores ({a.jobs} ngspice workers), "
+            f"`python -m cidra.flow.charlib` on {cores()} cores ({a.jobs} ngspice workers), "
             f"{source}{'' if not a.cache else ', with a results cache (not a clean run)'}:\n\n"
             + "".join(f"- {r}\n" for r in rows) + "\n" + mux_summary(out, corners))
 

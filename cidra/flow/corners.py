@@ -10,13 +10,13 @@ against the kit Liberty of the same corner, and the muxes' key numbers."""
 from __future__ import annotations
 
 import argparse
-import os
 import re
 import shutil
 import sys
 import time
 from pathlib import Path
 
+from .. import cores
 from . import charlib, sta
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -61,7 +61,7 @@ def check(lib_dir: Path) -> tuple[str, bool]:
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--check-only", action="store_true", help="no characterisation: check the files")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("--jobs", type=int, default=cores())
     ap.add_argument("--out", default=str(ROOT / "lib"))
     ap.add_argument("--report", default=str(ROOT / "reports" / "corners.md"))
     a = ap.parse_args(argv)
@@ -88,7 +88,7 @@ def main(argv=None):
     have = [c for c in charlib.CORNERS if (out / f"{charlib.LIB_NAMES[c]}.lib").is_file()]
     lines += [charlib.mux_summary(out, have)]
     if not a.check_only:
-        lines.append(f"Wall time of `make corners`: {time.time() - t0:.0f} s on {os.cpu_count()} cores.")
+        lines.append(f"Wall time of `make corners`: {time.time() - t0:.0f} s on {cores()} cores.")
     Path(a.report).write_text("\n".join(lines) + "\n")
     print(f"[corners] wrote {a.report}: {'all corners clean' if ok else 'PROBLEMS: see the table'}",
           file=sys.stderr)

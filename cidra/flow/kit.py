@@ -13,6 +13,7 @@ import xml.etree.ElementTree as ET
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import cores
 from ..tech import TechError, pdk_dir
 
 
@@ -85,7 +86,7 @@ def run_drc(gds: Path, topcell: str, run_dir: Path) -> DrcResult:
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     cmd = [kit_python(), str(_script("drc")), f"--path={gds}", f"--topcell={topcell}",
-           "--no_density", f"--run_dir={run_dir}", f"--mp={os.cpu_count() or 1}"]
+           "--no_density", f"--run_dir={run_dir}", f"--mp={cores()}"]
     p = subprocess.run(cmd, capture_output=True, text=True)
     log = p.stdout + p.stderr
     (run_dir / "drc.log").write_text(log)

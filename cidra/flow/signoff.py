@@ -7,7 +7,6 @@ schematics of both (KLayout's align flattens the schematic to match).
 """
 from __future__ import annotations
 
-import os
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -15,7 +14,7 @@ from pathlib import Path
 
 import gdstk
 
-from .. import schematic
+from .. import cores, schematic
 from ..cells import CELLS
 from ..views.cdl import for_klayout
 from .benches import drc_bench
@@ -70,7 +69,7 @@ def lvs_all(layouts: dict, work: Path) -> dict:
     helpers = {n: layouts.get(n) or CELLS[n].build() for n in ("cidra_tap", PROBE)}
     jobs = {n: lvs_wrapper(lay, {**helpers, **layouts}, work / n)
             for n, lay in layouts.items()}
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(max_workers=cores()) as pool:
         futures = {n: pool.submit(run_lvs, g, net, top, work / n / "run") for n, (g, net, top) in jobs.items()}
         return {n: f.result() for n, f in futures.items()}
 

@@ -33,7 +33,6 @@ from __future__ import annotations
 import argparse
 import json
 import math
-import os
 import re
 import sys
 import tempfile
@@ -42,6 +41,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import cores
 from ..cells import CELLS
 from ..cells.sspd import WM1_FINGER
 from ..flow.charlib import CORNERS, Dut
@@ -373,7 +373,7 @@ def summary(table: dict, seconds: float) -> str:
     L = ["# Sizing loop result (`make size`)", "",
          f"Target UNG {table['loop']['target_ung_V']:.4f} V ({table['loop']['corner']}), tolerances "
          f"{table['loop']['tol_ung_V']} V and {100 * table['loop']['tol_delay']:g} %; wall time "
-         f"{seconds:.0f} s on {os.cpu_count()} cores (the muxes in parallel). Logs: `<cell>.tsv`.", "",
+         f"{seconds:.0f} s on {cores()} cores (the muxes in parallel). Logs: `<cell>.tsv`.", "",
          "| cell | keeper ratio | M1 um | rise ps | fall ps | UNG V | energy fJ/cycle | decap (droop mV) "
          "| step 1 | step 2 | iterations | s/iteration |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     rows = [(c, table["cells"][c], m) for c, m in table["measured"].items()]
@@ -410,7 +410,7 @@ def main(argv=None):
     t0 = time.time()
     try:
         result = run(cells, Path(a.seed), a.target_ung, a.corner, a.tol_ung, a.tol_delay, a.max_iter,
-                     Path(a.logs) if a.logs else None, a.jobs or os.cpu_count() or 1)
+                     Path(a.logs) if a.logs else None, a.jobs or cores())
     except SizingError as e:
         print(f"[size] stopped: {e}\n[size] the sizing table {a.out} is unchanged", file=sys.stderr)
         return 2

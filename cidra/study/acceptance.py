@@ -28,7 +28,6 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
 import re
 import sys
 import tempfile
@@ -38,6 +37,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import cores
 from ..flow.charlib import CORNERS, Dut, _trapz
 from ..flow.dynsim import EDGE, Bench, _pwl, clock, simulate
 from ..flow.spice import header, instance, run
@@ -373,7 +373,7 @@ def write_report(res: dict, corners: list, out: Path) -> Path:
         pulses = f"{t['after_a_one']} / {t['pulses']}" if "pulses" in t else "-"
         L.append(f"| {n} | {label} | {t['node']} | {t['ones']} | {t['z_changes']} | {want} | "
                  f"{t['node_crossings']} | {pulses} |")
-    L += ["", f"Wall time: {res['seconds']:.0f} s on {os.cpu_count()} cores."]
+    L += ["", f"Wall time: {res['seconds']:.0f} s on {cores()} cores."]
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(L) + "\n")
     return out
@@ -383,7 +383,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description="CIDRA acceptance study: power against Pout(1), toggles")
     ap.add_argument("--corner", default="typ,slow")
     ap.add_argument("--out", default=str(ROOT / "reports" / "acceptance.md"))
-    ap.add_argument("--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("--jobs", type=int, default=cores())
     a = ap.parse_args(argv)
     corners = a.corner.split(",")
     bad = [c for c in corners if c not in CORNERS]

@@ -41,7 +41,6 @@ from __future__ import annotations
 import argparse
 import json
 import math
-import os
 import re
 import sys
 import tempfile
@@ -52,6 +51,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import cores
 from ..flow import dynsim
 from ..flow.charlib import CORNERS, Bench, Dut, Wave
 from ..flow.spice import model_override, run as spice_run
@@ -198,7 +198,7 @@ def run(duts: dict, samples: int = SAMPLES, seed: int = SEED, populations=POPULA
         tasks = [(c, p, k, seeds[k]) for p in populations for c in duts for k in range(samples)]
         out = {(c, p): [None] * samples for p in populations for c in duts}
         prog = None if quiet else _Progress(len(tasks))
-        with ProcessPoolExecutor(max_workers=jobs or os.cpu_count() or 1, initializer=_init,
+        with ProcessPoolExecutor(max_workers=jobs or cores(), initializer=_init,
                                  initargs=(duts, vn, combined)) as pool:
             futs = [pool.submit(_task, t) for t in tasks]
             for f in as_completed(futs):
@@ -348,7 +348,7 @@ def report(res: dict, nominal: dict, cells: list, populations: list, samples: in
               f"draw the same value: {yes(same)}.", "",
               "| population | bench | seed | delvto mV |", "|---|---|---|---|"]
         L += [f"| {p} | {b} | {s} | {1e3 * v:+.4f} |" for p, b, s, v in checks]
-    L += ["", f"Wall time {seconds:.0f} s on {os.cpu_count()} cores ({jobs} ngspice worker processes)."]
+    L += ["", f"Wall time {seconds:.0f} s on {cores()} cores ({jobs} ngspice worker processes)."]
     return "\n".join(L) + "\n"
 
 
@@ -358,7 +358,7 @@ def study(duts: dict, samples: int = SAMPLES, seed: int = SEED, populations=POPU
     """The whole study on `duts` ({cell: Dut}): runs, writes the report (and PNG, data).
     vn: the UNG target (default: lib/sizing.json loop.target_ung_V)."""
     t0 = time.time()
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or cores()
     vn = target_ung() if vn is None else vn
     cells = list(duts)
     nominal = {c: stats([r]) for (c, _), [r] in run(duts, 1, seed, ["nominal"], jobs, vn, quiet=True).items()}
@@ -385,7 +385,7 @@ def main(argv=None):
     ap.add_argument("--cells", default=",".join(CELLS))
     ap.add_argument("--populations", default=",".join(POPULATIONS),
                     help="comma list of nominal, local, global, combined")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("--jobs", type=int, default=cores())
     ap.add_argument("--out", default=str(ROOT / "reports" / "mc.md"))
     ap.add_argument("--png", default=str(ROOT / "reports" / "mc.png"))
     ap.add_argument("--data", default=str(ROOT / "build" / "mc" / "samples.json"))

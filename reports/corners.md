@@ -13,10 +13,13 @@ The sign-off corners typ and slow are characterised by `make lib` and checked in
 
 ## Characterisation runs
 
-`python -m cidra.flow.charlib` on 8 cores (8 ngspice workers), Magic-extracted netlists (C parasitics, cell in its tap row):
+`python -m cidra.flow.charlib` on 6 cores (`taskset -c 2-7 make corners` on the 8-core machine, 8 ngspice workers; the other 2 cores ran tests), Magic-extracted netlists (C parasitics, cell in its tap row):
 
-- extraction of 16 cells: 1.3 s
-- fast_1p65: 19 cells, 12890 simulations in 1131.9 s wall (11.4 sims/s, 8 workers)
+- extraction of 16 cells: 1.1 s
+- fast: 19 cells, 12950 simulations in 1192.4 s wall (10.9 sims/s, 8 workers)
+- typ_1p50: 19 cells, 13035 simulations in 1243.7 s wall (10.5 sims/s, 8 workers)
+- slow_1p35: 19 cells, 13251 simulations in 1458.8 s wall (9.1 sims/s, 8 workers)
+- fast_1p65: 19 cells, 12890 simulations in 1477.3 s wall (8.7 sims/s, 8 workers)
 
 ## The muxes
 
@@ -79,3 +82,4 @@ CLK->Z at CLK slew index 1 (0.0966 ns) and load index 1 (0.0234 pF); setup of D0
 | cidra_sspd_mux32_x1 | fast_1p65 | 264 | 311 | -43 / -45 | 144.0 |
 | cidra_sspd_mux32_x2 | fast_1p65 | 243 | 301 | -40 / -42 | 158.5 |
 
+Wall time of `make corners`: 5376 s on 6 cores (see above). The typ 1.50 V, slow 1.35 V and fast 1.32 V files it wrote equal the committed ones byte for byte; fast 1.65 V differs from the earlier run by at most 5e-4 relative (run-to-run numerical noise).
