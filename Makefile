@@ -56,7 +56,7 @@ lib: $(VENV)/.done
 	$(PY) -m cidra.views.datasheet
 
 # The kit's four other corners (typ 1.50 V, slow 1.35 V, fast 1.32 / 1.65 V): Liberty
-# for each (lib/), all six checked with OpenSTA (reports/corners.md); about an hour on 8 cores.
+# for each (lib/), all six checked with OpenSTA (reports/corners.md); 90 minutes on 6 cores.
 corners: $(VENV)/.done
 	$(PY) -m cidra.flow.corners
 

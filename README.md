@@ -14,6 +14,7 @@ On a chip machine (kit in `$PDK_ROOT/ihp-sg13g2`, `$PYTHON_EXE` = the kit tools'
 Python, KLayout, Magic, ngspice, Icarus, OpenSTA, Yosys):
 
     make         # venv from PyPI; every cell, view and datasheet; DRC + LVS; pin access, XOR
+                 # (4 minutes on 2 cores; on a clean clone it leaves every committed file as it is)
     make test    # the tests (pytest, on all cores), planted faults included
 
 `.ci/run` runs `make test` (about 30 minutes on 2 cores). Everything is written to `build/` (git-ignored) except the
@@ -25,7 +26,7 @@ Longer jobs, each on every core:
     make report  # the acceptance study: power against Pout(1), toggle counts (7 minutes)
     make lib     # characterise every cell at typ and slow (about 25 minutes on 8 cores)
     make corners # the kit's four other corners: Liberty, OpenSTA check, reports/corners.md
-                 # (about 25 minutes a corner on 8 idle cores)
+                 # (90 minutes on 6 cores, about 20 a corner on 8 idle cores)
     make mc      # Monte Carlo of the 16-input SSPD and footless muxes: reports/mc.md
     make block   # the read-port block with CIDRA and with kit muxes: DRC, LVS, reports/block.md
     make bench   # the same characterisation into build/bench: wall time, simulations/s
