@@ -34,9 +34,10 @@ OUT = ROOT / "reports" / "block.md"
 
 # Tcl run inside OpenROAD.  Read path = the 8-bit read port's instances by name (u_rmux*,
 # u_rinv*, u_rdec*, u_ant*; the rd32 port's are u_rd32*) plus every cell the flow inserted
-# (not named u_*, not fill/tap/clock tree) that touches a read-path net.  Read-path nets: raddr/rdata ports and the nets on
-# the read cells' pins except the stored-data inputs (SSPD D*, first-level mux4 A*) and CLK;
-# grown through the inserted cells until nothing changes.
+# (not named u_*, not fill/tap/clock tree) that touches a read-path net.  Read-path nets:
+# raddr/rdata ports and the nets on the read cells' pins except the stored-data inputs
+# (SSPD D*, first-level mux4 A*) and CLK; grown through the inserted cells until nothing
+# changes.
 TCL = r"""
 read_db {odb}
 foreach lib {{{libs}}} {{ read_liberty $lib }}
