@@ -359,22 +359,23 @@ per mux family); `make lib` does it, and CI spot-checks one entry per cell.
 `.ci/run` = `make test` on a clean clone: the venv, then pytest over all cores
 (`--dist loadfile`, one test file per worker at a time). A run ends with the wall time
 of each stage (test file) and the planted-fault table. Measured on a clean clone
-(2026-12-16, all six corners, the 32-input muxes, the Monte Carlo test) with
-`taskset -c 0,1 bash .ci/run`, i.e. 2 cores, while the other six cores ran `make
-corners`: 29 min 25 s in all (venv included), 221 tests, 18/18 fault checks caught. The
-block stage is the critical path; the other files run beside it on the second worker.
+(2026-12-16, all six corners, the 32-input muxes, the Monte Carlo test, the CDL view) with
+`taskset -c 2,3 bash .ci/run`, i.e. 2 cores, while other cores ran `make` on another
+clone: 29 min 0 s in all (venv included), 222 tests, 19/19 fault checks caught (an
+earlier run the same day, beside `make corners`: 29 min 25 s). The block stage is the
+critical path; the other files run beside it on the second worker.
 
 | stage (test file) | what it checks | wall s on 2 cores |
 |---|---|---|
-| test_signoff.py | every cell rebuilt, kit DRC alone and in the abutment array, LVS, LEF/Verilog/CDL regenerated | 139 |
-| test_liberty.py | all six Liberty files read by OpenSTA/Yosys, rebuilt equal, one arc a cell within 10 %, halved delay caught, STA path | 166 |
-| test_postlayout.py | extracted muxes and CPG against Verilog at typ and slow; inner node cut, CPG feedback cut, DYN2B jumper cut | 336 |
-| test_dynamic.py | hand schematics against Verilog at typ and slow | 100 |
-| test_faults.py | DRC, LVS, LEF and XOR faults | 112 |
-| test_sizing.py | the loop re-run from the seed, bad input | 160 |
-| test_block.py | the read-port block through ORFS: 0 route violations, kit DRC, LVS; moved LEF pin caught | 1285 |
-| test_router_access.py, test_pin_access.py | router and track-file pin access, moved pin caught | 493, 82 |
-| test_toggles.py, test_mc.py, test_dc.py, test_tech.py | toggle counts, Monte Carlo seeding, DC tests, the rule table | 40, 24, 4, 0 |
+| test_signoff.py | every cell rebuilt, kit DRC alone and in the abutment array, LVS, LEF/Verilog/CDL regenerated, a hand-edited CDL caught | 151 |
+| test_liberty.py | all six Liberty files read by OpenSTA/Yosys, rebuilt equal, one arc a cell within 10 %, halved delay caught, STA path | 86 |
+| test_postlayout.py | extracted muxes and CPG against Verilog at typ and slow; inner node cut, CPG feedback cut, DYN2B jumper cut | 287 |
+| test_dynamic.py | hand schematics against Verilog at typ and slow | 99 |
+| test_faults.py | DRC, LVS, LEF and XOR faults | 134 |
+| test_sizing.py | the loop re-run from the seed, bad input | 167 |
+| test_block.py | the read-port block through ORFS: 0 route violations, kit DRC, LVS; moved LEF pin caught | 1347 |
+| test_router_access.py, test_pin_access.py | router and track-file pin access, moved pin caught | 734, 81 |
+| test_toggles.py, test_mc.py, test_dc.py, test_tech.py | toggle counts, Monte Carlo seeding, DC tests, the rule table | 32, 38, 6, 0 |
 
 Run one stage alone: `.venv/bin/python -m pytest tests/test_block.py` (any file).
 
