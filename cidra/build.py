@@ -23,9 +23,9 @@ def views(layouts: dict) -> dict:
             "cidra.cdl": write_cdl(layouts)}
 
 
-def stale_views(layouts: dict, lib_dir: Path = ROOT / "lib") -> list[str]:
-    """The views in lib_dir that differ from their regeneration (or are missing)."""
-    return [n for n, text in views(layouts).items()
+def stale_views(texts: dict, lib_dir: Path = ROOT / "lib") -> list[str]:
+    """The views in lib_dir that differ from their regeneration `texts` (views()) or are missing."""
+    return [n for n, text in texts.items()
             if not (lib_dir / n).is_file() or (lib_dir / n).read_text() != text]
 
 

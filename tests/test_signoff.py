@@ -40,19 +40,19 @@ def test_lvs_match(built, name):
 
 def test_committed_views_are_regenerated(built):
     layouts, _, _ = built
-    assert stale_views(layouts, LIB) == [], "stale in lib/: run make"
+    assert stale_views(views(layouts), LIB) == [], "stale in lib/: run make"
 
 
 def test_stale_view_is_caught(built, tmp_path):
     """Planted fault: a committed CDL whose first transistor width was edited by hand."""
-    layouts, _, _ = built
-    for f, text in views(layouts).items():
+    texts = views(built[0])
+    for f, text in texts.items():
         (tmp_path / f).write_text(text)
-    assert stale_views(layouts, tmp_path) == []
+    assert stale_views(texts, tmp_path) == []
     cdl = tmp_path / "cidra.cdl"
     cdl.write_text(re.sub(r"\bw=([0-9.]+)u", lambda m: f"w={float(m.group(1)) + 0.01:g}u",
                           cdl.read_text(), count=1))
-    assert stale_views(layouts, tmp_path) == ["cidra.cdl"]
+    assert stale_views(texts, tmp_path) == ["cidra.cdl"]
 
 
 def test_lef_matches_layout(built):

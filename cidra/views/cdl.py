@@ -50,11 +50,11 @@ def write_cdl(layouts: dict) -> str:
                 continue
             seen[sub] = body
             if sub in layouts:
-                pins = layouts[sub].pins
-                absent = [p for p in m.group(2).split() if p not in pins]
+                pins, ports = layouts[sub].pins, m.group(2).split()
+                absent = [p for p in ports if p not in pins]
                 if absent:
                     raise CdlError(f"{sub}: schematic ports {absent} are not pins of the layout")
-                info = " ".join(f"{p}:{PININFO[pins[p]['direction']]}" for p in m.group(2).split())
+                info = " ".join(f"{p}:{PININFO[pins[p]['direction']]}" for p in ports)
                 head, rest = body.split("\n", 1)
                 body = f"{head}\n*.PININFO {info}\n{rest}"
             out.append(body)
