@@ -8,6 +8,8 @@ Sources (all under $PDK_ROOT/ihp-sg13g2):
   * rule values by name     libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json
   * GDS layer numbers       libs.tech/klayout/tech/sg13g2.lyp
   * tap pitch               derived from LU.a / LU.b
+  * Metal1 edge keep-outs   M1.b and M1.e less the kit's nearest Metal1 to a cell
+                            edge (measured on every macro of the stdcell LEF)
 
 Nothing here is a typed-in figure of the process: a missing file or key stops
 with a TechError naming both.
@@ -155,6 +157,30 @@ def measure_edges(gds: Path, layers: dict) -> dict[str, float]:
     return ref
 
 
+def measure_m1_clearance(gds: Path, lef: Path, layers: dict, rail_w: float) -> float:
+    """The kit's nearest Metal1 to a cell's left or right edge (rails excluded), over
+    every macro of the stdcell LEF: what a neighbour of a CIDRA cell may bring to the seam."""
+    import gdstk
+
+    names = re.findall(r"^MACRO (\S+)", _need(lef).read_text(), re.M)
+    cells = {c.name: c for c in gdstk.read_gds(str(_need(gds))).cells}
+    m1, bound = layers["Metal1"], layers["prBoundary"]
+    nearest = math.inf
+    for name in names:
+        if name not in cells:
+            raise TechError(f"macro {name} of {lef} not found in {gds}")
+        c = cells[name]
+        w = max(p.bounding_box()[1][0] for p in c.get_polygons(layer=bound[0], datatype=bound[1]))
+        h = max(p.bounding_box()[1][1] for p in c.get_polygons(layer=bound[0], datatype=bound[1]))
+        band = gdstk.rectangle((-1, rail_w / 2), (w + 1, h - rail_w / 2))
+        for p in gdstk.boolean(c.get_polygons(layer=m1[0], datatype=m1[1]), band, "and"):
+            (x0, _), (x1, _) = p.bounding_box()
+            nearest = min(nearest, x0, w - x1)
+    if nearest == math.inf:
+        raise TechError(f"{gds}: no Metal1 found in the macros of {lef}")
+    return round(nearest, 4)
+
+
 @dataclass(frozen=True)
 class Tech:
     rules: Rules
@@ -164,11 +190,26 @@ class Tech:
     rail_w: float        # Metal1 rail width, centred on each row edge
     edges: dict          # measured NWell/pSD edges (see measure_edges)
     tap_pitch: float     # max centre-to-centre distance of two tap cells (site multiple)
+    kit_m1_edge: float   # the kit's nearest Metal1 (rails excluded) to a cell edge
     sources: dict = field(default_factory=dict)
 
     @property
     def grid(self) -> float:
         return self.rules["grid"]
+
+    @property
+    def m1_edge(self) -> float:
+        """M1.b keep-out of Metal1 from a cell's left and right edges: a kit neighbour's
+        nearest Metal1 or a CIDRA neighbour's keep-out stays M1.b away."""
+        r = self.rules
+        return self.snap(max(r["M1_b"] / 2, r["M1_b"] - self.kit_m1_edge))
+
+    @property
+    def m1_edge_long(self) -> float:
+        """M1.e keep-out, for Metal1 running more than M1_e_cr along the edge (it may be,
+        or face, a line wider than M1_e_w)."""
+        r = self.rules
+        return self.snap(max(r["M1_e"] / 2, r["M1_e"] - self.kit_m1_edge))
 
     def snap(self, v: float, up: bool = True) -> float:
         """Round v onto the manufacturing grid (outwards when up)."""
@@ -198,6 +239,7 @@ def load(rules_json: Path | None = None) -> Tech:
     lu = min(rules["LU_a"], rules["LU_b"])
     tap_pitch = round(math.floor(2 * lu / site) * site, 4)
     return Tech(rules, layers, site, height, rail_w, edges, tap_pitch,
+                measure_m1_clearance(gds, lef, layers, rail_w),
                 dict(lef=lef, gds=gds, lyp=lyp, rules=rules_json))
 
 

@@ -57,6 +57,14 @@ FAULTS = [
     (10, "a renamed copy of a kit cell", "XOR", _T + "test_faults.py::test_xor_finds_no_copy_and_catches_one"),
     (11, "a committed CDL width edited by hand", "views regenerated",
      _T + "test_signoff.py::test_stale_view_is_caught"),
+    (12, "a Metal1 stub 0.05 um from a cell's edge", "abutment benches (DRC)",
+     _T + "test_abutment.py::test_stub_past_the_keepout_is_caught"),
+    (12, "a Metal1 stub 0.05 um from a cell's edge", "layout edge check",
+     _T + "test_abutment.py::test_layout_check_flags_the_stub"),
+    (13, "a cell's pSD along VSS removed", "abutment benches (DRC)",
+     _T + "test_abutment.py::test_rail_psd_removed_is_caught"),
+    (14, "a marker outside every bench", "sign-off verdict",
+     _T + "test_abutment.py::test_marker_outside_every_bench_fails"),
 ]
 _outcomes = {}
 _stages = {}          # test file -> [first start, last stop, tests]

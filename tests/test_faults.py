@@ -3,17 +3,16 @@ import pytest
 
 from cidra.cells import CELLS
 from cidra.checks import faults
-from cidra.flow.benches import build_cells, drc_bench
-from cidra.flow.kit import run_drc
-from cidra.flow.signoff import lvs_all
+from cidra.flow.abutment import build_groups
+from cidra.flow.benches import build_cells
+from cidra.flow.signoff import lvs_all, run_benches
 from cidra.views.lef import lef_vs_layout, write_lef
 
 
 def test_drc_catches_spacing_cut(tmp_path):
     bad = faults.drc_spacing()
-    gds, top, regions = drc_bench({bad.name: bad}, tmp_path / "bench.gds")
-    result = run_drc(gds, top, tmp_path / "run")
-    assert "M1.b" in result.categories_in(regions[bad.name])
+    found, _ = run_benches(build_groups({bad.name: bad}, ("cell",)), tmp_path)
+    assert "M1.b" in {f.category for f in found if f.group and f.group.title == bad.name}
 
 
 LVS_FAULTS = {"cut_contact": faults.cut_contact, "leg_cut": faults.leg_cut, "jumper_cut": faults.jumper_cut}

@@ -1,5 +1,7 @@
-"""Every cell is DRC clean (alone between taps and in the abutment array), matches
-its hand schematic in LVS, and the committed LEF/Verilog/CDL equal regenerated ones."""
+"""Every cell is DRC clean alone between taps and in the abutment benches (beside and
+across the rail from every kit macro and CIDRA cell), with every marker counted; matches
+its hand schematic in LVS; and the committed LEF/Verilog/CDL and reports/abutment.md
+equal regenerated ones."""
 import re
 from pathlib import Path
 
@@ -7,10 +9,12 @@ import pytest
 
 from cidra.build import build, stale_views, views
 from cidra.cells import CELLS
-from cidra.flow.signoff import signoff
+from cidra.flow.signoff import passed, signoff
+from cidra.views.abutment import TIME_LINE, report
 from cidra.views.lef import lef_vs_layout, write_lef
 
-LIB = Path(__file__).resolve().parents[1] / "lib"
+ROOT = Path(__file__).resolve().parents[1]
+LIB = ROOT / "lib"
 
 
 @pytest.fixture(scope="module")
@@ -23,13 +27,22 @@ def built(tmp_path_factory):
 @pytest.mark.parametrize("name", list(CELLS))
 def test_drc_clean(built, name):
     _, s, _ = built
-    assert s.drc[name] == 0, s.drc_categories[name]
-    assert s.drc[f"abut:{name}"] == 0, s.drc_categories[f"abut:{name}"]
+    assert s.own(name) == [], [f.category for f in s.own(name)]
+    assert s.beside(name) == [], [(f.category, f.cells) for f in s.beside(name)][:20]
 
 
-def test_abutment_array_clean(built):
+def test_no_marker_anywhere(built):
+    """Every marker counts: none outside the benches, as many read as KLayout counts."""
     _, s, _ = built
-    assert s.drc["abutment"] == 0, s.drc_categories["abutment"]
+    assert s.unattributed == [] and s.found == [] and s.tool_items == 0
+    assert passed(s)
+
+
+def test_abutment_report_is_current(built):
+    """reports/abutment.md (make) equals the one this run writes, but for the wall time."""
+    _, s, _ = built
+    keep = lambda text: [ln for ln in text.splitlines() if not ln.startswith(TIME_LINE)]
+    assert keep((ROOT / "reports" / "abutment.md").read_text()) == keep(report(s)), "stale: run make"
 
 
 @pytest.mark.parametrize("name", list(CELLS))

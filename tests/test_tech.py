@@ -19,12 +19,15 @@ def test_table_from_kit():
     assert t.layers["Activ"] == (1, 0) and t.layers["Metal1_text"] == (8, 25)
     # two taps at most 2 * min(LU.a, LU.b) apart, whole sites
     assert t.tap_pitch == pytest.approx(39.84)
+    # Metal1 edge keep-outs: M1.b and M1.e less the kit's nearest Metal1 (sg13g2_and2_1)
+    assert (t.kit_m1_edge, t.m1_edge, t.m1_edge_long) == (0.105, 0.09, 0.115)
 
 
 def test_modified_json_changes_table():
     t = techmod.load(FIXTURES / "sg13g2_tech_mod_modified.json")
     assert t.rules["M1_b"] == 0.2 and t.rules["M1.b"] == 0.2
     assert t.tap_pitch == pytest.approx(19.68)          # from LU_a = LU_b = 10
+    assert t.m1_edge == 0.1                              # M1.b / 2 now above M1.b - 0.105
     # and the drawing follows the table: the NMOS band keeps pSD.j to a tie's pSD
     assert CellLayout("x", 2, t=techmod.load()).rows.n_y0 == 0.48
     assert CellLayout("x", 2, t=t).rows.n_y0 == 0.58

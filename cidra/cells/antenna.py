@@ -41,7 +41,8 @@ def antenna():
     xm = c.width / 2
     for xc in (xm - (a + b) / 2, xm + (a + b) / 2):   # two columns at contact pitch
         c.cont_column(xc, y0 + cc, y1 - cc, metal=False)
-    c.pin("A", m1b / 2, t.rail_w / 2 + m1b, c.width - m1b / 2, c.height - t.rail_w / 2 - m1b)
+    keep = t.m1_edge_long                             # a wide bar running tall beside both seams
+    c.pin("A", keep, t.rail_w / 2 + m1b, c.width - keep, c.height - t.rail_w / 2 - m1b)
     c.devices = dict(w=w, l=l)
     c.antenna = {"A": {"DIFF": round(w * l, 4)}}   # what the router's antenna repair counts
     return c

@@ -361,11 +361,11 @@ def draw_cpg(c: CellLayout, x0: float, sizes: dict, pins: bool, cut_feedback: bo
 
 
 def cpg(cut_feedback: bool = False):
-    """The standalone cell: the block with its exits pulled M1.b/2 inside the edge."""
+    """The standalone cell: the block with its exits the edge keep-out (m1_edge) inside."""
     s = table_sizes(NAME)
     probe = CellLayout(NAME, 1)
     _, x_end = place(probe, 0, cpg_objects(s))
-    sites = math.ceil(round((x_end + probe.t.rules["M1_b"] / 2) / probe.t.site, 6))
+    sites = math.ceil(round((x_end + probe.t.m1_edge) / probe.t.site, 6))
     c = CellLayout(NAME, sites)
     draw_cpg(c, 0, s, pins=True, cut_feedback=cut_feedback)
     c.devices = dict(s)

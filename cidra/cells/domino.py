@@ -95,7 +95,7 @@ def _head(c: CellLayout, sz: dict, x_left: float, draw=True, seam=None) -> float
     xk = max(t.snap(gK + lk / 2 - a / 2), t.snap(cx + end + max(r["Cnt_e"], gd + cd))) + a / 2
     c.gate(gK, lk, yk - cd, p0 + wk + gc)
     c.poly_contact(xk, yk)
-    z_x0 = t.snap(x_left + m1b / 2)
+    z_x0 = t.snap(x_left + t.m1_edge)                            # x_left: the cell edge
     z_x1 = max(xk + a / 2 + c1, z_x0 + bar_len)
     c.pin("Z", z_x0, zw0, z_x1, zw0 + bar_h, direction="OUTPUT")
     c.rect("Metal1", d - a / 2, zw0, d + a / 2, p_z_lo)          # Z up to the PMOS drain

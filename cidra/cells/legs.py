@@ -2,18 +2,19 @@
 
 Interface used by the mux heads (cidra/cells/sspd.py, domino.py): the legs block
 draws a horizontal Metal1 strip for its dynamic node at y = dyn_strip_y(c) that
-runs from the block's left edge x0 to its right end, so a head placed to the left
-joins it by a Metal1 rectangle in the same y range reaching the seam x0.
+runs from the block's left edge x0 to its right end (or the keep-out m1_edge short of
+the cell edge, where the block ends there), so a head placed to the left joins it by
+a Metal1 rectangle in the same y range reaching the seam x0.
 
 Block layout (x grows right; the seam x0 is the block's left edge):
   NMOS band  VSS | D0 m S0 | DYN | S1 m D1 | VSS | D2 m S2 | DYN ...   (m: uncontacted)
              every leg a two-high stack (cidra_rfleg), pairs share DYN and VSS columns.
   n_y0..     VSS columns drop to the rail, DYN columns rise to the strip.
-  strip      dyn_strip_y(c), x0 .. block end.
+  strip      dyn_strip_y(c), x0 .. block end (at most the cell edge less m1_edge).
   pin rows   PIN_ROWS rows of horizontal Metal1 bars above the strip, one per input,
              each on a poly contact of its gate; the gates run up under the strip.
-All block Metal1 other than the strip and rails keeps M1.b/2 from x0 and the block end,
-so the neighbour (a head, or another cell) needs only its own M1.b/2.
+All block Metal1 other than the strip and rails keeps M1.b/2 from x0 (the head's
+seam) and m1_edge from the block end (which may be a cell edge).
 """
 import functools
 
@@ -116,11 +117,11 @@ def draw_legs(c: CellLayout, x0: float, n: int, wleg: float, node: str, first: i
     # Pin bars: gate k goes to row k mod PIN_ROWS (neighbours never share a row, so
     # pads only meet lines, m_gap apart); each row packs its bars left to right.
     ys = bar_rows(c)
-    row_end = [x0 + m1b / 2 - m1b] * PIN_ROWS      # so the first bar starts at x0 + M1.b/2
+    row_end = [x0 + m1b / 2 - m1b] * PIN_ROWS      # so the first bar starts at x0 + M1.b/2 (head seam)
     for k, (name, gx) in enumerate(gates):
         row = k % PIN_ROWS
         row_end[row], pad = bar_pin(c, name, gx + L / 2, ys[row], row_end[row] + m1b)
         c.gate(gx, L, rows.n_y0 - r["Gat_c"], pad[1])
-    width = t.snap(max(cols[-1] + end + rows.margin, max(row_end) + m1b / 2) - x0)
-    c.rect("Metal1", x0, strip[0], x0 + width, strip[1])
+    width = t.snap(max(cols[-1] + end + rows.margin, max(row_end) + t.m1_edge) - x0)
+    c.rect("Metal1", x0, strip[0], min(x0 + width, c.width - t.m1_edge), strip[1])
     return dict(width=width, columns=cols, node=node, gates=dict(gates), strip=strip)

@@ -27,7 +27,7 @@ def tiehilo():
     x2 = gb + L + sp
     m1_lo = t.rail_w / 2 + m1b                   # lowest/highest Metal1 clear of the rails
     m1_hi = c.height - t.rail_w / 2 - m1b
-    m1_right = c.width - m1b / 2                 # half a spacing from the seam
+    m1_right = c.width - t.m1_edge_long          # HI and LO run tall beside the seam
     n_pad_top = rows.lo_cont_y + a               # top of n1's gate-contact Metal1
 
     # NMOS: n1 | gA | VSS | gB | LO

@@ -15,6 +15,10 @@ check must fail.  The tests run every fault and expect it caught.
   cpg_feedback_cut / sspd_feedback_cut
                    the DYN1 feedback into the pulse generator cut (LVS; the extracted
                    CPG is also simulated, tests/test_postlayout.py)
+  edge_stub        a Metal1 stub nearer the right edge than the keep-out (the
+                   abutment benches; at the keep-out it must pass)
+  rail_psd_removed the pSD along VSS left out (the abutment benches)
+  stray_shapes     a marker outside every bench (the sign-off must fail)
 """
 from __future__ import annotations
 
@@ -117,3 +121,32 @@ def jumper_cut(name="cidra_sspd_mux32_x1"):
     for p in jumper:
         lay.cell.remove(p)
     return lay
+
+
+def edge_stub(gap: float, name="cidra_tapfill_4"):
+    """A tall Metal1 stub (M1.a wide, M1.b clear of both rails) whose right side is `gap`
+    from the cell's right edge; at gap = tech().m1_edge_long it keeps the keep-out."""
+    lay = CELLS[name].build()
+    t, r = lay.t, lay.t.rules
+    x1 = round(lay.width - gap, 4)
+    lay.rect("Metal1", x1 - r["M1_a"], t.rail_w / 2 + r["M1_b"], x1, lay.height - t.rail_w / 2 - r["M1_b"])
+    return lay
+
+
+def rail_psd_removed(name="cidra_decap_4"):
+    """The cell without the pSD its template draws along VSS."""
+    lay = CELLS[name].build()
+    half = lay.t.edges["tie_psd_half"]
+    band = [p for p in _layer_polys(lay, "pSD")
+            if abs(p.bounding_box()[0][1] + half) < 1e-6 and abs(p.bounding_box()[1][1] - half) < 1e-6]
+    if len(band) != 1:
+        raise ValueError(f"{name}: {len(band)} pSD shapes along VSS, expected 1")
+    lay.cell.remove(band[0])
+    return lay
+
+
+def stray_shapes():
+    """A Metal1 square under M1.a below every bench: a marker that no bench holds."""
+    from ..tech import tech
+    lay, dt = tech().layers["Metal1"]
+    return [gdstk.rectangle((0, -50), (0.1, -49.9), layer=lay, datatype=dt)]

@@ -1,4 +1,5 @@
-"""Sign-off of the whole library: one batched DRC run and parallel LVS runs.
+"""Sign-off of the whole library: the DRC benches (cidra/flow/abutment.py) in one
+batch of kit DRC runs on every core, and parallel LVS runs.
 
 LVS of a tapless cell: its NMOS and PMOS bulks are only joined to VSS/VDD by the
 ties of a tap cell, so the cell is compared inside a flat wrapper
@@ -17,8 +18,9 @@ import gdstk
 from .. import cores, schematic
 from ..cells import CELLS
 from ..views.cdl import for_klayout
-from .benches import drc_bench
+from .abutment import attribute, build_groups, chunks, place
 from .kit import run_drc, run_lvs
+from ..views.abutment import report as abutment_report
 
 PROBE = "cidra_decap_4"      # the devices whose bulks prove a tap cell's ties
 ROOT = Path(__file__).resolve().parents[2]
@@ -58,11 +60,50 @@ def lvs_wrapper(lay, layouts: dict, out_dir: Path):
 
 @dataclass
 class Signoff:
-    drc: dict          # bench name -> error count
-    drc_categories: dict
-    lvs: dict          # cell -> LvsResult
+    groups: list          # the DRC benches (cidra.flow.abutment)
+    found: list           # every marker, with its bench and the cells it touches
+    tool_items: int       # items KLayout counts in the result databases
+    lvs: dict             # cell -> LvsResult
     drc_seconds: float
     lvs_seconds: float
+
+    def own(self, cell: str) -> list:
+        """Markers in the cell's own bench (between two taps)."""
+        return [f for f in self.found if f.group is not None and f.group.section == "cell"
+                and f.group.title == cell]
+
+    def beside(self, cell: str) -> list:
+        """Markers of the abutment benches that touch a copy of the cell or lie in its benches."""
+        return [f for f in self.found if f.group is not None and f.group.section != "cell"
+                and (f.group.title.split(" ")[0] == cell or any(c.split(" ")[0] == cell for c in f.cells))]
+
+    @property
+    def unattributed(self) -> list:
+        return [f for f in self.found if f.group is None]
+
+
+def run_benches(groups: list, work: Path, stray=()) -> tuple[list, int]:
+    """The benches in as many parts as this job has cores, one kit DRC run each, all at
+    once; returns (every marker attributed, KLayout's item count).  stray: shapes added
+    to the first part outside every bench (a planted fault)."""
+    parts = chunks(groups, cores())
+    jobs = []
+    for i, part in enumerate(parts):
+        top = gdstk.Cell(f"CIDRA_DRC_{i}")
+        place(part, top)
+        top.flatten()
+        if i == 0:
+            top.add(*stray)
+        lib = gdstk.Library("CIDRA_DRC", unit=1e-6, precision=1e-9)
+        lib.add(top)
+        path = work / f"bench_{i}.oas"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        lib.write_oas(str(path))
+        jobs.append((path, top.name, work / f"run_{i}"))
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        results = list(pool.map(lambda job: run_drc(*job, processes=1), jobs))
+    found = [f for part, r in zip(parts, results) for f in attribute(r.markers, part)]
+    return found, sum(r.tool_items for r in results)
 
 
 def lvs_all(layouts: dict, work: Path) -> dict:
@@ -76,14 +117,17 @@ def lvs_all(layouts: dict, work: Path) -> dict:
 
 def signoff(layouts: dict, build: Path) -> Signoff:
     t0 = time.time()
-    gds, top, regions = drc_bench(layouts, build / "drc" / "bench.gds")
-    result = run_drc(gds, top, build / "drc" / "run")
+    groups = build_groups(layouts)
+    found, items = run_benches(groups, build / "drc")
     t1 = time.time()
     lvs = lvs_all(layouts, build / "lvs")
     t2 = time.time()
-    return Signoff({n: result.count_in(b) for n, b in regions.items()},
-                   {n: result.categories_in(b) for n, b in regions.items()},
-                   lvs, t1 - t0, t2 - t1)
+    return Signoff(groups, found, items, lvs, t1 - t0, t2 - t1)
+
+
+def passed(s: Signoff) -> bool:
+    """No marker anywhere, as many as KLayout counts, and every cell matches in LVS."""
+    return not s.found and s.tool_items == len(s.found) and all(r.match for r in s.lvs.values())
 
 
 def main(build_dir: Path = ROOT / "build"):
@@ -92,16 +136,14 @@ def main(build_dir: Path = ROOT / "build"):
     s = signoff(layouts, build_dir)
     t = layouts[next(iter(layouts))].t
     print(f"{'cell':24} {'sites':>5} {'area um2':>9} {'DRC':>4} {'abut':>5}  LVS")
-    ok = True
     for n, lay in layouts.items():
-        lvs = s.lvs[n]
-        ok &= s.drc[n] == 0 and s.drc[f"abut:{n}"] == 0 and lvs.match
-        print(f"{n:24} {lay.sites:5d} {lay.width * t.height:9.3f} {s.drc[n]:4d} {s.drc[f'abut:{n}']:5d}"
-              f"  {'match' if lvs.match else 'MISMATCH'}")
-    print(f"abutment array: {s.drc['abutment']} DRC errors")
-    print(f"DRC {s.drc_seconds:.1f} s (one run), LVS {s.lvs_seconds:.1f} s ({len(layouts)} cells)")
-    ok &= s.drc["abutment"] == 0
-    return 0 if ok else 1
+        print(f"{n:24} {lay.sites:5d} {lay.width * t.height:9.3f} {len(s.own(n)):4d} {len(s.beside(n)):5d}"
+              f"  {'match' if s.lvs[n].match else 'MISMATCH'}")
+    report = abutment_report(s)
+    (ROOT / "reports" / "abutment.md").write_text(report)
+    print("\n".join([ln for ln in report.splitlines() if ln.startswith(("|", "DRC", "Markers"))][:12]))
+    print(f"LVS {s.lvs_seconds:.1f} s ({len(layouts)} cells)")
+    return 0 if passed(s) else 1
 
 
 if __name__ == "__main__":

@@ -101,6 +101,9 @@ class CellLayout:
             self.rect("NWell", -e["nwell_ext_x"], e["nwell_y0"], w + e["nwell_ext_x"], e["nwell_y1"])
         if pmos_psd:
             self.rect("pSD", -e["psd_ext_x"], e["psd_y0"], w + e["psd_ext_x"], e["psd_y1"])
+        # pSD along VSS as every kit cell draws it (its substrate tie's implant), tie or
+        # not: the implant then runs unbroken along and across rows, whatever abuts
+        self.rect("pSD", -e["psd_ext_x"], -e["tie_psd_half"], w + e["psd_ext_x"], e["tie_psd_half"])
 
     # ---- pins ---------------------------------------------------------
     def pin(self, name: str, x0, y0, x1, y1, *, direction="INPUT", use="SIGNAL", label=True):
@@ -167,11 +170,9 @@ class CellLayout:
 
         The strips run edge to edge so that they merge with a neighbour's; one
         contact per site centre unless cont_x lists the contact centres."""
-        t, r, e = self.t, self.t.rules, self.t.edges
+        t, r = self.t, self.t.rules
         half = r["Cnt_a"] / 2 + r["Cnt_c"]
-        self.rect("Activ", 0, -half, self.width, half)
-        self.rect("pSD", -e["psd_ext_x"], -e["tie_psd_half"], self.width + e["psd_ext_x"],
-                  e["tie_psd_half"])
+        self.rect("Activ", 0, -half, self.width, half)          # P+ in the template's pSD
         self.rect("Activ", 0, self.height - half, self.width, self.height + half)
         if cont_x is None:
             cont_x = [(k + 0.5) * t.site for k in range(self.sites)]
@@ -179,6 +180,28 @@ class CellLayout:
         for yc in (0, self.height):
             for xc in cont_x:
                 self.rect("Cont", xc - a / 2, yc - a / 2, xc + a / 2, yc + a / 2)
+
+    # ---- checks -------------------------------------------------------
+    def edge_problems(self) -> list[str]:
+        """Metal1 (rails aside) nearer the left or right edge than the rule table lets
+        it: m1_edge (M1.b), or m1_edge_long (M1.e) where it runs over M1_e_cr along it."""
+        t = self.t
+        half = t.rail_w / 2
+        m1 = gdstk.boolean(self.polygons("Metal1"),
+                           gdstk.rectangle((-1, half), (self.width + 1, self.height - half)), "and")
+        out = []
+        for p in m1:
+            (x0, _), (x1, _) = p.bounding_box()
+            for side, d, lo, hi in (("left", x0, -1, t.m1_edge_long),
+                                    ("right", self.width - x1, self.width - t.m1_edge_long, self.width + 1)):
+                near = gdstk.boolean(p, gdstk.rectangle((lo, -1), (hi, self.height + 1)), "and")
+                run = max((q.bounding_box()[1][1] - q.bounding_box()[0][1] for q in near), default=0.0)
+                long = run > t.rules["M1_e_cr"] + 1e-6
+                keep = t.m1_edge_long if long else t.m1_edge
+                if d < keep - 1e-6:
+                    out.append(f"{self.name}: Metal1 {d:.3f} um from the {side} edge, under the "
+                               f"{'M1.e' if long else 'M1.b'} keep-out {keep} um")
+        return out
 
     # ---- output -------------------------------------------------------
     def polygons(self, layer: str):

@@ -85,8 +85,15 @@ Logic cells are tapless: place a `cidra_tap` at least every `tap_pitch` (39.84 u
 from LU.a/LU.b) along each row. The two split 32-input SSPD muxes are the exception:
 at 51 um they cannot sit between two taps, so they carry a tap's ties inside (tie
 centres at most 32 um apart); place them first and tap the stretches beside them
-(`block/tapcell.tcl` does, reading the tie centres from the LEF: `PROPERTY CIDRA_TIES`). Kit cells are self-tapped and abut CIDRA cells on
-both sides, in N and FS rows.
+(`block/tapcell.tcl` does, reading the tie centres from the LEF: `PROPERTY CIDRA_TIES`).
+
+Every CIDRA cell abuts every macro of the kit's stdcell LEF and every CIDRA cell on
+both sides, unmirrored and mirrored, in N and FS rows, and sits clean across the rail
+from all of them: the abutment benches prove it in every sign-off
+(`reports/abutment.md`). What makes it so, in every cell: Metal1 keeps the rule
+table's edge keep-outs from the left and right edges, and pSD runs along VSS across
+the whole cell as in the kit's cells, so the implant is unbroken along and across rows
+whatever sits there.
 
 The dynamic muxes, their transistors' roles and their timing contract are described in
 `schematics/README.md`; device sizes live in `lib/sizing.json`, written by the sizing
@@ -106,7 +113,13 @@ Read at run time, never retyped:
 * rule values by name (`M1_b`, `LU_a`, ...) from
   `libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json`;
 * GDS layer numbers from `libs.tech/klayout/tech/sg13g2.lyp`;
-* tap pitch = 2 * min(LU.a, LU.b), rounded down to whole sites.
+* tap pitch = 2 * min(LU.a, LU.b), rounded down to whole sites;
+* Metal1 edge keep-outs, from the kit's nearest Metal1 to a cell edge (rails aside;
+  0.105 um, `sg13g2_and2_1`, measured over every macro of the stdcell LEF):
+  `m1_edge` = max(M1.b/2, M1.b - that) = 0.09 um for any Metal1, and `m1_edge_long` =
+  max(M1.e/2, M1.e - that) = 0.115 um for Metal1 running more than M1_e_cr (1 um) along
+  the edge (M1.e: it may be, or face, a line wider than M1_e_w). `CellLayout.edge_problems()`
+  lists any shape that breaks them (a test runs it on every cell).
 
 A missing `PDK_ROOT`, file or key stops with a `TechError` naming the file and key.
 `cidra/layout/cell.py` derives the device bands from rule names (for example the
@@ -114,11 +127,34 @@ NMOS band starts where a gate keeps pSD.j from a neighbour's substrate-tie pSD).
 
 ## Sign-off (`cidra/flow/`)
 
-* **DRC**: one run of the kit's `run_drc.py --no_density` (main and extra decks; never
-  `--disable_extra_rules`), `--mp=$(nproc)`, on a flat bench holding every cell
-  (tapless cells between two `cidra_tap`) and the abutment array: for every cell a row
-  `tap | sg13g2_inv_1 | X | X | sg13g2_nand2_1 | tap`, rows stacked N/FS/N... Markers
-  from the `.lyrdb` are attributed to the bench they touch.
+* **DRC**: the kit's `run_drc.py --no_density` (main and extra decks; never
+  `--disable_extra_rules`; LU on) on the benches of `cidra/flow/abutment.py`, split in as
+  many parts as the job has cores, one run each with `--mp=1 --density_thr=1`, all at once.
+  The benches, each a row or a stack of rows sharing rails, far apart:
+  * *cell*: each cell between two `cidra_tap` (tap cells alone);
+  * *side*: for each cell X, rows `tap | X K X K ... X | tap` over every macro K of
+    the kit's stdcell LEF (read from the LEF), unmirrored and mirrored, in rows stacked
+    N / FS: 6384 seams. These are the four placements of a pair that differ; the other
+    twelve the issue lists (X mirrored, FS rows) are the same four seen in a mirror,
+    which no rule tells apart: a test runs all sixteen beside a planted fault and finds
+    the markers equal in fours;
+  * *pair*: CIDRA beside CIDRA, one walk through A|B for every ordered pair and
+    A|B-mirrored for every unordered pair (741 seams), a tap put in wherever a tapless
+    run would pass a tap gap (the last cell repeated after it); a pair wider than a tap
+    gap, which no legal row holds, gets taps over and under its seam;
+  * *rail*: stacks FS / N / FS with copies of X in the middle row, the kit's 1- and
+    2-site spacers between them, and every kit macro and CIDRA cell above (across VDD)
+    and below (across VSS) it; the first over each copy starts 0, 1, 2 or 3 sites into it;
+  * *fill*: `sg13g2_fill_1` and `sg13g2_fill_2` between two X with X across the rail.
+
+  Tapless runs never pass a tap gap between cells with ties, so LU stays clean. Every
+  marker of the result databases counts: it is put to the bench it touches and to the
+  cells it touches there (a seam marker names both neighbours); one outside every bench
+  fails the sign-off, and the item count read must equal KLayout's own reader's.
+  `reports/abutment.md` lists what was checked and every marker by rule, cell and place.
+  One process per rule table (the kit's default) repeats the derivations in each table
+  and took twice the CPU; KLayout 0.30.8's threaded deep mode crashed (signal 11) in one
+  of three runs, hence one thread per run and parallel runs.
 * **LVS**: the kit's `run_lvs.py`, one process per cell in parallel, each on a flat row
   `tap | cell | tap` (tap cells: `cell | cidra_decap_4 | cell`, whose bulks prove the
   ties) against a wrapper of the hand schematics. Pass only when the log says
@@ -340,7 +376,15 @@ caught by the block's LVS and DRC. Details and measurements: `block/README.md`.
   is the footless reference's UNG; bad input (zero tolerance, a target outside
   (0, VDD), an unreachable target, a non-mux) stops with a message and leaves the
   table as it was.
-* `test_tech.py`, `test_signoff.py` (DRC, abutment, LVS, LEF/Verilog/CDL regenerated
+* `test_abutment.py`: the benches hold every LEF macro on both sides of every cell in
+  both relative orientations, every macro and CIDRA cell over and under it, the 1- and
+  2-site spacers between two copies, every CIDRA pair; every cell keeps the edge
+  keep-outs; a Metal1 stub 0.05 um from a cell's edge is caught (M1.b) and the same
+  stub at the keep-out passes; the sixteen placements beside `sg13g2_and2_1` give equal
+  markers in their four mirror classes; a cell's pSD along VSS removed is caught
+  (pSD.k); a marker outside every bench fails the sign-off.
+* `test_tech.py`, `test_signoff.py` (DRC of every cell alone and in the abutment
+  benches with no marker anywhere, reports/abutment.md current, LVS, LEF/Verilog/CDL regenerated
   and a hand-edited CDL caught, LEF vs layout), `test_pin_access.py`, `test_router_access.py`, and `test_faults.py`: a
   spacing cut below M1.b (DRC), the only contact of a gate node removed (LVS), tie
   HI/LO swapped (LVS), spare NAND2 and NOR2 inputs exchanged (LVS), an inner node cut
@@ -381,6 +425,9 @@ Run one stage alone: `.venv/bin/python -m pytest tests/test_block.py` (any file)
 
 ## Reports (written by `make`, committed)
 
+* `reports/abutment.md`: what the DRC benches check (seams beside every kit macro and
+  CIDRA cell, stacks across the rail, spacers between two CIDRA cells) and every marker
+  they found, by rule, by cell and by place; a test compares it with its own run.
 * `reports/pin_access.md`: for every input pin of CIDRA and (for comparison only) of
   sg13g2_stdcell, the vertical Metal2 tracks from which a legal Via1 lands, min and
   mean over all site placements and both orientations, on the platform track file

@@ -13,7 +13,7 @@ CLK->Z at CLK slew index 1 (0.0966 ns) and load index 1 (0.0234 pF); setup of D0
 | cell | corner | CLK->Z rise ps | CLK->Z fall ps | setup D0 / S0 ps | energy fJ/cycle |
 |---|---|---|---|---|---|
 | cidra_dmux8 | typ | 200 | 244 | -10 / -19 | 17.0 |
-| cidra_dmux16 | typ | 234 | 281 | -13 / -23 | 19.3 |
+| cidra_dmux16 | typ | 234 | 281 | -13 / -23 | 19.2 |
 | cidra_sspd_mux8_x1 | typ | 464 | 517 | -127 / -132 | 56.2 |
 | cidra_sspd_mux8_x2 | typ | 453 | 509 | -126 / -134 | 60.4 |
 | cidra_sspd_mux16_x1 | typ | 465 | 555 | -83 / -89 | 59.5 |

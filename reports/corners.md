@@ -28,7 +28,7 @@ CLK->Z at CLK slew index 1 (0.0966 ns) and load index 1 (0.0234 pF); setup of D0
 | cell | corner | CLK->Z rise ps | CLK->Z fall ps | setup D0 / S0 ps | energy fJ/cycle |
 |---|---|---|---|---|---|
 | cidra_dmux8 | typ | 200 | 244 | -10 / -19 | 17.0 |
-| cidra_dmux16 | typ | 234 | 281 | -13 / -23 | 19.3 |
+| cidra_dmux16 | typ | 234 | 281 | -13 / -23 | 19.2 |
 | cidra_dmux32 | typ | 350 | 377 | -25 / -35 | 32.1 |
 | cidra_sspd_mux8_x1 | typ | 464 | 517 | -127 / -132 | 56.2 |
 | cidra_sspd_mux8_x2 | typ | 453 | 509 | -126 / -134 | 60.4 |
@@ -55,7 +55,7 @@ CLK->Z at CLK slew index 1 (0.0966 ns) and load index 1 (0.0234 pF); setup of D0
 | cidra_sspd_mux32_x1 | fast | 373 | 430 | -62 / -66 | 87.3 |
 | cidra_sspd_mux32_x2 | fast | 343 | 419 | -60 / -65 | 93.6 |
 | cidra_dmux8 | typ_1p50 | 137 | 177 | -6 / -13 | 27.0 |
-| cidra_dmux16 | typ_1p50 | 156 | 200 | -10 / -15 | 30.0 |
+| cidra_dmux16 | typ_1p50 | 155 | 200 | -10 / -15 | 30.0 |
 | cidra_dmux32 | typ_1p50 | 226 | 262 | -16 / -22 | 49.7 |
 | cidra_sspd_mux8_x1 | typ_1p50 | 314 | 353 | -83 / -87 | 92.8 |
 | cidra_sspd_mux8_x2 | typ_1p50 | 304 | 345 | -85 / -89 | 99.8 |
@@ -63,7 +63,7 @@ CLK->Z at CLK slew index 1 (0.0966 ns) and load index 1 (0.0234 pF); setup of D0
 | cidra_sspd_mux16_x2 | typ_1p50 | 302 | 369 | -54 / -54 | 105.8 |
 | cidra_sspd_mux32_x1 | typ_1p50 | 364 | 451 | -67 / -71 | 112.4 |
 | cidra_sspd_mux32_x2 | typ_1p50 | 332 | 437 | -65 / -66 | 121.2 |
-| cidra_dmux8 | slow_1p35 | 206 | 257 | -10 / -20 | 21.5 |
+| cidra_dmux8 | slow_1p35 | 206 | 257 | -10 / -20 | 21.4 |
 | cidra_dmux16 | slow_1p35 | 239 | 292 | -13 / -23 | 24.2 |
 | cidra_dmux32 | slow_1p35 | 354 | 388 | -25 / -35 | 40.3 |
 | cidra_sspd_mux8_x1 | slow_1p35 | 464 | 530 | -131 / -134 | 71.3 |

@@ -6,12 +6,12 @@
 | cidra_decap_4 | sg13g2_decap_4 | FN | 5.313 |
 | cidra_decap_8 | sg13g2_decap_8 | N | 14.155 |
 | cidra_decap_16 | sg13g2_ebufn_4 | FN | 34.400 |
-| cidra_tiehilo | sg13g2_antennanp | FN | 6.670 |
-| cidra_antenna | sg13g2_inv_1 | N | 5.487 |
+| cidra_tiehilo | sg13g2_antennanp | FN | 6.604 |
+| cidra_antenna | sg13g2_inv_1 | N | 5.338 |
 | cidra_spare | sg13g2_xor2_1 | N | 12.155 |
-| cidra_dmux8 | sg13g2_antennanp | FN | 41.014 |
-| cidra_dmux16 | sg13g2_antennanp | FN | 59.683 |
-| cidra_dmux32 | sg13g2_nor3_1 | FN | 111.257 |
+| cidra_dmux8 | sg13g2_antennanp | FN | 40.991 |
+| cidra_dmux16 | sg13g2_antennanp | FN | 59.660 |
+| cidra_dmux32 | sg13g2_nor3_1 | FN | 111.234 |
 | cidra_cpg | sg13g2_o21ai_1 | N | 22.614 |
 | cidra_sspd_mux8_x1 | sg13g2_o21ai_1 | N | 67.804 |
 | cidra_sspd_mux8_x2 | sg13g2_o21ai_1 | N | 70.064 |

@@ -13,9 +13,9 @@ Read from cidra_typ_1p20V_25C.lib, cidra_slow_1p08V_125C.lib, cidra_fast_1p32V_m
 | cidra_tiehilo | 4 | 7.26 | leakage: 0.05387 nW | [cidra_tiehilo.md](cidra_tiehilo.md) |
 | cidra_antenna | 3 | 5.44 | leakage: 0.05099 nW | [cidra_antenna.md](cidra_antenna.md) |
 | cidra_spare | 8 | 14.52 | leakage: 0.2979 nW | [cidra_spare.md](cidra_spare.md) |
-| cidra_dmux8 | 28 | 50.80 | CLK->Z rise (rising_edge): 316.8 ps | [cidra_dmux8.md](cidra_dmux8.md) |
-| cidra_dmux16 | 38 | 68.95 | CLK->Z rise (rising_edge): 355.5 ps | [cidra_dmux16.md](cidra_dmux16.md) |
-| cidra_dmux32 | 71 | 128.82 | CLK->Z rise (rising_edge): 489.9 ps | [cidra_dmux32.md](cidra_dmux32.md) |
+| cidra_dmux8 | 28 | 50.80 | CLK->Z rise (rising_edge): 316.7 ps | [cidra_dmux8.md](cidra_dmux8.md) |
+| cidra_dmux16 | 38 | 68.95 | CLK->Z rise (rising_edge): 355.4 ps | [cidra_dmux16.md](cidra_dmux16.md) |
+| cidra_dmux32 | 71 | 128.82 | CLK->Z rise (rising_edge): 489.8 ps | [cidra_dmux32.md](cidra_dmux32.md) |
 | cidra_cpg | 16 | 29.03 | CLK->PUb fall (rising_edge): 700.6 ps | [cidra_cpg.md](cidra_cpg.md) |
 | cidra_sspd_mux8_x1 | 49 | 88.91 | CLK->Z rise (rising_edge): 680.3 ps | [cidra_sspd_mux8_x1.md](cidra_sspd_mux8_x1.md) |
 | cidra_sspd_mux8_x2 | 50 | 90.72 | CLK->Z rise (rising_edge): 617.7 ps | [cidra_sspd_mux8_x2.md](cidra_sspd_mux8_x2.md) |

@@ -12,7 +12,7 @@ no logic
 |---|---|---|
 | VSS | inout | - |
 | VDD | inout | - |
-| A | input | 1.988 |
+| A | input | 1.956 |
 
 ## Size
 

@@ -59,19 +59,19 @@ Drawn: NWell, pSD, Activ, GatPoly, Metal1, Cont; pin names on their Metal1 shape
 
 | quantity | condition | typ 1.20 V 25 C | slow 1.08 V 125 C |
 |---|---|---|---|
-| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0648 pF | 355.5 ps | 568.4 ps |
-| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 231.5 ps | 375 ps |
-| CLK->Z precharge fall (falling_edge) | slew 0.3294 ns, load 0.0648 pF | 522.7 ps | 775.4 ps |
-| CLK->Z precharge fall (falling_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 379 ps | 535 ps |
+| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0648 pF | 355.4 ps | 568.3 ps |
+| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 231.5 ps | 374.9 ps |
+| CLK->Z precharge fall (falling_edge) | slew 0.3294 ns, load 0.0648 pF | 522.6 ps | 775.3 ps |
+| CLK->Z precharge fall (falling_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 379 ps | 534.9 ps |
 | kit tree S->X rise (reference) | slew 0.3294 ns, load 0.0648 pF | 755.9 ps | 1142 ps |
 | kit tree S->X rise (reference) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 637 ps | 955.9 ps |
 | kit tree S->X fall (reference) | slew 0.3294 ns, load 0.0648 pF | 781 ps | 1185 ps |
 | kit tree S->X fall (reference) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 679 ps | 1017 ps |
 | D0 setup_rising rise | D0 slew 0.51636 ns, CLK slew 0.51636 ns | 256.4 ps | 238.3 ps |
 | D0 setup_rising fall | D0 slew 0.51636 ns, CLK slew 0.51636 ns | -289.8 ps | -380.4 ps |
-| D0 hold_rising fall | D0 slew 0.51636 ns, CLK slew 0.51636 ns | 430.4 ps | 512.2 ps |
+| D0 hold_rising fall | D0 slew 0.51636 ns, CLK slew 0.51636 ns | 430.4 ps | 512.1 ps |
 | D0 hold_falling rise | D0 slew 0.51636 ns, CLK slew 0.51636 ns | -336.3 ps | -460 ps |
-| S0 setup_rising rise | S0 slew 0.51636 ns, CLK slew 0.51636 ns | -43.47 ps | -59.24 ps |
+| S0 setup_rising rise | S0 slew 0.51636 ns, CLK slew 0.51636 ns | -43.46 ps | -59.23 ps |
 | S0 hold_rising fall | S0 slew 0.51636 ns, CLK slew 0.51636 ns | 457 ps | 539.6 ps |
 | CLK min_pulse_width high | CLK slew 0.51636 ns | 860.6 ps | 860.6 ps |
 | CLK min_pulse_width low | CLK slew 0.51636 ns | 860.6 ps | 860.6 ps |
@@ -89,8 +89,8 @@ Kit reference: the tree 5 x sg13g2_mux4_1 (2 levels), delay = the worst S->X arc
 
 | quantity | condition | typ 1.20 V 25 C | slow 1.08 V 125 C | fast 1.32 V -40 C | typ 1.50 V 25 C | slow 1.35 V 125 C | fast 1.65 V -40 C |
 |---|---|---|---|---|---|---|---|
-| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 231.5 ps | 375 ps | 156.9 ps | 156.5 ps | 237.6 ps | 114.1 ps |
-| CLK->Z precharge fall (falling_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 379 ps | 535 ps | 273.6 ps | 274.6 ps | 381.4 ps | 196.2 ps |
+| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 231.5 ps | 374.9 ps | 156.8 ps | 156.5 ps | 237.5 ps | 114.1 ps |
+| CLK->Z precharge fall (falling_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 379 ps | 534.9 ps | 273.5 ps | 274.5 ps | 381.4 ps | 196.2 ps |
 | kit tree S->X rise (reference) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 637 ps | 955.9 ps | 438.5 ps | 428 ps | 619.1 ps | 308.7 ps |
 | kit tree S->X fall (reference) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 679 ps | 1017 ps | 466.6 ps | 444.5 ps | 655.4 ps | 323.4 ps |
 | leakage | mean of the leakage states | 0.1508 nW | 0.8327 nW | 0.2462 nW | 0.3831 nW | 1.236 nW | 1.045 nW |

@@ -91,20 +91,20 @@ Drawn: NWell, pSD, Activ, GatPoly, Metal1, Cont; pin names on their Metal1 shape
 
 | quantity | condition | typ 1.20 V 25 C | slow 1.08 V 125 C |
 |---|---|---|---|
-| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0648 pF | 489.9 ps | 796.8 ps |
-| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 346.7 ps | 572.8 ps |
+| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0648 pF | 489.8 ps | 796.7 ps |
+| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 346.6 ps | 572.7 ps |
 | CLK->Z precharge fall (falling_edge) | slew 0.3294 ns, load 0.0648 pF | 629.4 ps | 943.2 ps |
-| CLK->Z precharge fall (falling_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 476.5 ps | 690 ps |
+| CLK->Z precharge fall (falling_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 476.5 ps | 689.9 ps |
 | kit tree S->X rise (reference) | slew 0.3294 ns, load 0.0648 pF | 948.3 ps | 1425 ps |
 | kit tree S->X rise (reference) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 831.4 ps | 1242 ps |
 | kit tree S->X fall (reference) | slew 0.3294 ns, load 0.0648 pF | 990.9 ps | 1494 ps |
 | kit tree S->X fall (reference) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 894.9 ps | 1335 ps |
 | D0 setup_rising rise | D0 slew 0.51636 ns, CLK slew 0.51636 ns | 236.8 ps | 199.1 ps |
 | D0 setup_rising fall | D0 slew 0.51636 ns, CLK slew 0.51636 ns | -412.8 ps | -554.5 ps |
-| D0 hold_rising fall | D0 slew 0.51636 ns, CLK slew 0.51636 ns | 518 ps | 679.5 ps |
+| D0 hold_rising fall | D0 slew 0.51636 ns, CLK slew 0.51636 ns | 517.9 ps | 679.4 ps |
 | D0 hold_falling rise | D0 slew 0.51636 ns, CLK slew 0.51636 ns | -457.8 ps | -646.5 ps |
-| S0 setup_rising rise | S0 slew 0.51636 ns, CLK slew 0.51636 ns | -57.1 ps | -79.82 ps |
-| S0 hold_rising fall | S0 slew 0.51636 ns, CLK slew 0.51636 ns | 552.9 ps | 710.9 ps |
+| S0 setup_rising rise | S0 slew 0.51636 ns, CLK slew 0.51636 ns | -57.09 ps | -79.81 ps |
+| S0 hold_rising fall | S0 slew 0.51636 ns, CLK slew 0.51636 ns | 552.9 ps | 710.8 ps |
 | CLK min_pulse_width high | CLK slew 0.51636 ns | 860.6 ps | 860.6 ps |
 | CLK min_pulse_width low | CLK slew 0.51636 ns | 860.6 ps | 860.6 ps |
 | CLK pin energy (rise) | CLK slew 0.3294 ns | -1.806 fJ | -1.356 fJ |
@@ -121,8 +121,8 @@ Kit reference: the tree 10 x sg13g2_mux4_1 + 1 x sg13g2_mux2_1 (3 levels), delay
 
 | quantity | condition | typ 1.20 V 25 C | slow 1.08 V 125 C | fast 1.32 V -40 C | typ 1.50 V 25 C | slow 1.35 V 125 C | fast 1.65 V -40 C |
 |---|---|---|---|---|---|---|---|
-| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 346.7 ps | 572.8 ps | 231.9 ps | 225.9 ps | 352 ps | 162.3 ps |
-| CLK->Z precharge fall (falling_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 476.5 ps | 690 ps | 342.1 ps | 346.6 ps | 480.2 ps | 252.5 ps |
+| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 346.6 ps | 572.7 ps | 231.8 ps | 225.9 ps | 351.9 ps | 162.2 ps |
+| CLK->Z precharge fall (falling_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 476.5 ps | 689.9 ps | 342.1 ps | 346.6 ps | 480.2 ps | 252.5 ps |
 | kit tree S->X rise (reference) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 831.4 ps | 1242 ps | 571.2 ps | 557.3 ps | 803.9 ps | 401.3 ps |
 | kit tree S->X fall (reference) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 894.9 ps | 1335 ps | 616.6 ps | 583.2 ps | 858.7 ps | 425.7 ps |
 | leakage | mean of the leakage states | 0.2017 nW | 1.172 nW | 0.2853 nW | 0.4711 nW | 1.686 nW | 1.199 nW |

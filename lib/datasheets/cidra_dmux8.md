@@ -43,20 +43,20 @@ Drawn: NWell, pSD, Activ, GatPoly, Metal1, Cont; pin names on their Metal1 shape
 
 | quantity | condition | typ 1.20 V 25 C | slow 1.08 V 125 C |
 |---|---|---|---|
-| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0648 pF | 316.8 ps | 499.5 ps |
-| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 198.8 ps | 314.8 ps |
-| CLK->Z precharge fall (falling_edge) | slew 0.3294 ns, load 0.0648 pF | 478.1 ps | 712.9 ps |
-| CLK->Z precharge fall (falling_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 336 ps | 474.2 ps |
+| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0648 pF | 316.7 ps | 499.4 ps |
+| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 198.8 ps | 314.7 ps |
+| CLK->Z precharge fall (falling_edge) | slew 0.3294 ns, load 0.0648 pF | 478 ps | 712.8 ps |
+| CLK->Z precharge fall (falling_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 335.9 ps | 474.1 ps |
 | kit tree S->X rise (reference) | slew 0.3294 ns, load 0.0648 pF | 666 ps | 1004 ps |
 | kit tree S->X rise (reference) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 549.1 ps | 821.6 ps |
 | kit tree S->X fall (reference) | slew 0.3294 ns, load 0.0648 pF | 687.6 ps | 1044 ps |
 | kit tree S->X fall (reference) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 591.7 ps | 884.8 ps |
-| D0 setup_rising rise | D0 slew 0.51636 ns, CLK slew 0.51636 ns | 266.1 ps | 245.1 ps |
+| D0 setup_rising rise | D0 slew 0.51636 ns, CLK slew 0.51636 ns | 265.9 ps | 245.1 ps |
 | D0 setup_rising fall | D0 slew 0.51636 ns, CLK slew 0.51636 ns | -218.8 ps | -291.9 ps |
-| D0 hold_rising fall | D0 slew 0.51636 ns, CLK slew 0.51636 ns | 384.3 ps | 444.5 ps |
+| D0 hold_rising fall | D0 slew 0.51636 ns, CLK slew 0.51636 ns | 384.2 ps | 444.4 ps |
 | D0 hold_falling rise | D0 slew 0.51636 ns, CLK slew 0.51636 ns | -282.1 ps | -392.7 ps |
-| S0 setup_rising rise | S0 slew 0.51636 ns, CLK slew 0.51636 ns | -37.24 ps | -51.49 ps |
-| S0 hold_rising fall | S0 slew 0.51636 ns, CLK slew 0.51636 ns | 446.8 ps | 466.9 ps |
+| S0 setup_rising rise | S0 slew 0.51636 ns, CLK slew 0.51636 ns | -37.23 ps | -51.48 ps |
+| S0 hold_rising fall | S0 slew 0.51636 ns, CLK slew 0.51636 ns | 446.8 ps | 466.8 ps |
 | CLK min_pulse_width high | CLK slew 0.51636 ns | 860.6 ps | 860.6 ps |
 | CLK min_pulse_width low | CLK slew 0.51636 ns | 860.6 ps | 860.6 ps |
 | CLK pin energy (rise) | CLK slew 0.3294 ns | -1.676 fJ | -1.242 fJ |
@@ -73,8 +73,8 @@ Kit reference: the tree 2 x sg13g2_mux4_1 + 1 x sg13g2_mux2_1 (2 levels), delay 
 
 | quantity | condition | typ 1.20 V 25 C | slow 1.08 V 125 C | fast 1.32 V -40 C | typ 1.50 V 25 C | slow 1.35 V 125 C | fast 1.65 V -40 C |
 |---|---|---|---|---|---|---|---|
-| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 198.8 ps | 314.8 ps | 137 ps | 138.9 ps | 205.7 ps | 101.6 ps |
-| CLK->Z precharge fall (falling_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 336 ps | 474.2 ps | 239.8 ps | 239.2 ps | 338.5 ps | 169.4 ps |
+| CLK->Z rise (rising_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 198.8 ps | 314.7 ps | 137 ps | 138.8 ps | 205.7 ps | 101.6 ps |
+| CLK->Z precharge fall (falling_edge) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 335.9 ps | 474.1 ps | 239.7 ps | 239.2 ps | 338.4 ps | 169.3 ps |
 | kit tree S->X rise (reference) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 549.1 ps | 821.6 ps | 376 ps | 368.8 ps | 532.7 ps | 264.6 ps |
 | kit tree S->X fall (reference) | slew 0.3294 ns, load 0.0229 pF (2 x FO4) | 591.7 ps | 884.8 ps | 407.1 ps | 386.7 ps | 571.1 ps | 281.5 ps |
 | leakage | mean of the leakage states | 0.1426 nW | 0.6657 nW | 0.2619 nW | 0.3935 nW | 1.026 nW | 1.079 nW |
