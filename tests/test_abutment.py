@@ -67,7 +67,7 @@ def test_sixteen_placements_agree_in_fours(stub_near):
 def test_marker_outside_every_bench_fails(stub_near):
     stray = stub_near.unattributed
     assert stray and all(f.box[1] < -40 for f in stray), stray
-    assert stub_near.tool_items == len(stub_near.found)
+    assert stub_near.tool_items == len(stub_near.found)          # counted, as KLayout counts
     assert not passed(stub_near)
 
 

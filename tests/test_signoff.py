@@ -10,7 +10,7 @@ import pytest
 from cidra.build import build, stale_views, views
 from cidra.cells import CELLS
 from cidra.flow.signoff import passed, signoff
-from cidra.views.abutment import TIME_LINE, report
+from cidra.views.abutment import report
 from cidra.views.lef import lef_vs_layout, write_lef
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -39,10 +39,9 @@ def test_no_marker_anywhere(built):
 
 
 def test_abutment_report_is_current(built):
-    """reports/abutment.md (make) equals the one this run writes, but for the wall time."""
+    """reports/abutment.md (make) equals the one this run writes."""
     _, s, _ = built
-    keep = lambda text: [ln for ln in text.splitlines() if not ln.startswith(TIME_LINE)]
-    assert keep((ROOT / "reports" / "abutment.md").read_text()) == keep(report(s)), "stale: run make"
+    assert (ROOT / "reports" / "abutment.md").read_text() == report(s), "stale: run make"
 
 
 @pytest.mark.parametrize("name", list(CELLS))

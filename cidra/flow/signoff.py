@@ -17,10 +17,10 @@ import gdstk
 
 from .. import cores, schematic
 from ..cells import CELLS
+from ..views.abutment import report as abutment_report
 from ..views.cdl import for_klayout
 from .abutment import attribute, build_groups, chunks, place
 from .kit import run_drc, run_lvs
-from ..views.abutment import report as abutment_report
 
 PROBE = "cidra_decap_4"      # the devices whose bulks prove a tap cell's ties
 ROOT = Path(__file__).resolve().parents[2]
@@ -126,8 +126,9 @@ def signoff(layouts: dict, build: Path) -> Signoff:
 
 
 def passed(s: Signoff) -> bool:
-    """No marker anywhere, as many as KLayout counts, and every cell matches in LVS."""
-    return not s.found and s.tool_items == len(s.found) and all(r.match for r in s.lvs.values())
+    """No marker anywhere (run_drc has checked the count against KLayout's own) and
+    every cell matches in LVS."""
+    return not s.found and all(r.match for r in s.lvs.values())
 
 
 def main(build_dir: Path = ROOT / "build"):
@@ -141,8 +142,8 @@ def main(build_dir: Path = ROOT / "build"):
               f"  {'match' if s.lvs[n].match else 'MISMATCH'}")
     report = abutment_report(s)
     (ROOT / "reports" / "abutment.md").write_text(report)
-    print("\n".join([ln for ln in report.splitlines() if ln.startswith(("|", "DRC", "Markers"))][:12]))
-    print(f"LVS {s.lvs_seconds:.1f} s ({len(layouts)} cells)")
+    print("\n".join([ln for ln in report.splitlines() if ln.startswith(("|", "Markers"))][:8]))
+    print(f"DRC {s.drc_seconds:.0f} s ({cores()} runs at once), LVS {s.lvs_seconds:.1f} s ({len(layouts)} cells)")
     return 0 if passed(s) else 1
 
 

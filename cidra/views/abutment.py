@@ -7,7 +7,6 @@ from collections import Counter
 from ..flow.abutment import checked
 from ..tech import tech
 
-TIME_LINE = "DRC wall time:"     # the one line that differs from run to run
 PLACES = 40                      # places with markers listed at most
 
 
@@ -35,11 +34,10 @@ def report(s) -> str:
         f"{n.get('rail', 0)} |",
         f"| rail, offset | of them, the first over a copy of X, starting 0, 1, 2 or 3 sites into it | {offsets} |",
         f"| fill | the kit's 1- and 2-site spacers between two X, X across the rail | {n.get('fill', 0)} |",
-        f"| cell | each cell between two taps (tap cells alone) | {n.get('cell', 0)} |",
+        f"| cell | each cell between two taps (cells with their own ties alone) | {n.get('cell', 0)} |",
         "",
         f"{len(s.groups)} benches, {rows} rows, {length:.1f} mm of row ({length * tech().height / 1000:.3f} mm2), "
         f"{len(cells)} CIDRA cells.",
-        f"{TIME_LINE} {s.drc_seconds:.0f} s.",
         f"Markers: {len(s.found)} (KLayout counts {s.tool_items}); outside every bench: {len(s.unattributed)}.",
         "",
         "## Markers by rule",
