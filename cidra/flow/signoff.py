@@ -8,8 +8,9 @@ schematics of both (KLayout's align flattens the schematic to match).
 """
 from __future__ import annotations
 
+import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -100,8 +101,15 @@ def run_benches(groups: list, work: Path, stray=()) -> tuple[list, int]:
         path.parent.mkdir(parents=True, exist_ok=True)
         lib.write_oas(str(path))
         jobs.append((path, top.name, work / f"run_{i}"))
+    t0 = time.time()
+    length = sum(r.end for g in groups for r in g.rows) / 1000
+    print(f"[drc] {len(groups)} benches, {length:.1f} mm of row, in {len(jobs)} runs at once", file=sys.stderr)
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        results = list(pool.map(lambda job: run_drc(*job, processes=1), jobs))
+        futures = {pool.submit(run_drc, *job, processes=1): i for i, job in enumerate(jobs)}
+        results = [None] * len(jobs)
+        for n, f in enumerate(as_completed(futures), 1):
+            results[futures[f]] = r = f.result()
+            print(f"[drc] run {n}/{len(jobs)} done: {r.items} markers, {time.time() - t0:.0f} s", file=sys.stderr)
     found = [f for part, r in zip(parts, results) for f in attribute(r.markers, part)]
     return found, sum(r.tool_items for r in results)
 
