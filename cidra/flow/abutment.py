@@ -11,10 +11,9 @@ Sections, each made of groups (a row, or a stack of rows sharing rails) far apar
          (tests/test_abutment.py runs all sixteen on a planted fault to show it).
   pair   CIDRA beside CIDRA: one walk through A|B for every ordered pair and A|B-mirrored
          for every unordered pair (the others are these in a mirror), in rows stacked
-         N / FS ...  Where a tapless run would pass a tap
-         gap the row ends with a tap and the next starts with a tap and the last cell again;
-         a pair wider than a tap gap, which no legal row holds, gets taps in the rows above
-         and below its seam.
+         N / FS ...  Where a tapless run would pass a tap gap the row ends with a tap and
+         the next starts with a tap and the last cell again; a pair wider than a tap gap,
+         which no legal row holds, gets taps in the rows above and below its seam.
   rail   stacks FS / N / FS, X in the middle row with the kit's one- and two-site spacers
          between its copies; every kit macro and CIDRA cell Y above it (across VDD) and
          below it (across VSS), one site apart; the first Y over each copy of X starts
@@ -305,9 +304,9 @@ def fill_groups(x: Master, tap: Master, fill: list) -> list:
 
 
 def sixteen(x: Master, k: Master, tap: Master) -> list:
-    """Every placement of the pair the issue lists: K|X and X|K, each cell unmirrored and
-    mirrored, in N and FS rows; one row each, titled with its congruence class (the
-    placement seen, through mirrors, as K on the left in an N row: X's and K's orientation)."""
+    """The sixteen placements of a pair: K|X and X|K, each cell unmirrored and mirrored,
+    in N and FS rows; one row each, titled with its mirror class (the placement seen,
+    through mirrors, as K on the left in an N row: K's and X's orientation)."""
     groups = []
     for kind in ORIENTS:
         for x_m in (False, True):

@@ -13,11 +13,12 @@ study, and strict sign-off.
 On a chip machine (kit in `$PDK_ROOT/ihp-sg13g2`, `$PYTHON_EXE` = the kit tools'
 Python, KLayout, Magic, ngspice, Icarus, OpenSTA, Yosys):
 
-    make         # venv from PyPI; every cell, view and datasheet; DRC + LVS; pin access, XOR
-                 # (4 minutes on 2 cores; on a clean clone it leaves every committed file as it is)
+    make         # venv from PyPI; every cell, view and datasheet; DRC (the abutment benches)
+                 # + LVS; pin access, XOR (12 minutes on 2 cores, 5 on 8; on a clean clone it
+                 # leaves every committed file as it is)
     make test    # the tests (pytest, on all cores), planted faults included
 
-`.ci/run` runs `make test` (about 30 minutes on 2 cores). Everything is written to `build/` (git-ignored) except the
+`.ci/run` runs `make test` (about 35 minutes on 2 cores). Everything is written to `build/` (git-ignored) except the
 committed views in `lib/` and the short reports in `reports/`.
 
 Longer jobs, each on every core:
@@ -403,23 +404,24 @@ per mux family); `make lib` does it, and CI spot-checks one entry per cell.
 `.ci/run` = `make test` on a clean clone: the venv, then pytest over all cores
 (`--dist loadfile`, one test file per worker at a time). A run ends with the wall time
 of each stage (test file) and the planted-fault table. Measured on a clean clone
-(2026-12-16, all six corners, the 32-input muxes, the Monte Carlo test, the CDL view) with
-`taskset -c 2,3 bash .ci/run`, i.e. 2 cores, while other cores ran `make` on another
-clone: 29 min 0 s in all (venv included), 222 tests, 19/19 fault checks caught (an
-earlier run the same day, beside `make corners`: 29 min 25 s). The block stage is the
-critical path; the other files run beside it on the second worker.
+(2026-12-16, with the abutment benches) with `taskset -c 0,1 bash .ci/run` and an empty
+HOME, i.e. 2 cores, while other cores ran `make` on another clone: 34 min 50 s in all
+(venv included, 66 CPU-minutes), 249 tests, 23/23 fault checks caught. The block stage
+is the critical path; the other files run beside it on the second worker (the
+sign-off's DRC benches take 25 CPU-minutes of it: 613 s wall on 2 cores, 200 s on 8).
 
 | stage (test file) | what it checks | wall s on 2 cores |
 |---|---|---|
-| test_signoff.py | every cell rebuilt, kit DRC alone and in the abutment array, LVS, LEF/Verilog/CDL regenerated, a hand-edited CDL caught | 151 |
-| test_liberty.py | all six Liberty files read by OpenSTA/Yosys, rebuilt equal, one arc a cell within 10 %, halved delay caught, STA path | 86 |
-| test_postlayout.py | extracted muxes and CPG against Verilog at typ and slow; inner node cut, CPG feedback cut, DYN2B jumper cut | 287 |
-| test_dynamic.py | hand schematics against Verilog at typ and slow | 99 |
-| test_faults.py | DRC, LVS, LEF and XOR faults | 134 |
-| test_sizing.py | the loop re-run from the seed, bad input | 167 |
-| test_block.py | the read-port block through ORFS: 0 route violations, kit DRC, LVS; moved LEF pin caught | 1347 |
-| test_router_access.py, test_pin_access.py | router and track-file pin access, moved pin caught | 734, 81 |
-| test_toggles.py, test_mc.py, test_dc.py, test_tech.py | toggle counts, Monte Carlo seeding, DC tests, the rule table | 32, 38, 6, 0 |
+| test_signoff.py | every cell rebuilt, kit DRC alone and in the abutment benches (no marker anywhere), reports/abutment.md current, LVS, LEF/Verilog/CDL regenerated, a hand-edited CDL caught | 1076 |
+| test_abutment.py | what the benches hold, edge keep-outs, the stub / pSD / stray-marker faults and the stub at the keep-out, the sixteen placements | 128 |
+| test_liberty.py | all six Liberty files read by OpenSTA/Yosys, rebuilt equal, one arc a cell within 10 %, halved delay caught, STA path | 80 |
+| test_postlayout.py | extracted muxes and CPG against Verilog at typ and slow; inner node cut, CPG feedback cut, DYN2B jumper cut | 298 |
+| test_dynamic.py | hand schematics against Verilog at typ and slow | 121 |
+| test_faults.py | DRC, LVS, LEF and XOR faults | 50 |
+| test_sizing.py | the loop re-run from the seed, bad input | 91 |
+| test_block.py | the read-port block through ORFS: 0 route violations, kit DRC, LVS; moved LEF pin caught | 1298 |
+| test_router_access.py, test_pin_access.py | router and track-file pin access, moved pin caught | 721, 99 |
+| test_toggles.py, test_mc.py, test_dc.py, test_tech.py | toggle counts, Monte Carlo seeding, DC tests, the rule table | 21, 27, 4, 0 |
 
 Run one stage alone: `.venv/bin/python -m pytest tests/test_block.py` (any file).
 
