@@ -119,12 +119,28 @@ def read_site_and_rails(path: Path) -> tuple[float, float, float, float]:
     return float(m.group(1)), float(m.group(2)), vss[1], vdd[3]
 
 
-def measure_edges(gds: Path, layers: dict) -> dict[str, float]:
-    """NWell and pSD edges of EDGE_CELLS, relative to each cell's prBoundary."""
+def read_macros(path: Path) -> dict:
+    """{macro: (width, CLASS)} of every MACRO in a stdcell LEF."""
+    found = {m.group(1): (float(m.group(3)), m.group(2).strip())
+             for m in re.finditer(r"^MACRO (\S+)\n(?:.*\n)*?\s*CLASS ([^;]+);(?:.*\n)*?\s*SIZE ([\d.]+) BY",
+                                  _need(path).read_text(), re.M)}
+    if not found:
+        raise TechError(f"no MACRO with CLASS and SIZE found in {path}")
+    return found
+
+
+def read_cells(gds: Path) -> dict:
+    """{cell name: gdstk.Cell} of a GDS library."""
     import gdstk
 
-    lib = gdstk.read_gds(str(_need(gds)))
-    cells = {c.name: c for c in lib.cells}
+    return {c.name: c for c in gdstk.read_gds(str(_need(gds))).cells}
+
+
+def measure_edges(gds: Path, cells: dict, layers: dict) -> dict[str, float]:
+    """NWell and pSD edges of EDGE_CELLS (cells: read from gds), relative to each cell's
+    prBoundary."""
+    import gdstk
+
     results = []
     for name in EDGE_CELLS:
         if name not in cells:
@@ -157,13 +173,13 @@ def measure_edges(gds: Path, layers: dict) -> dict[str, float]:
     return ref
 
 
-def measure_m1_clearance(gds: Path, lef: Path, layers: dict, rail_w: float) -> float:
+def measure_m1_clearance(gds: Path, cells: dict, lef: Path, layers: dict, rail_w: float) -> float:
     """The kit's nearest Metal1 to a cell's left or right edge (rails excluded), over
-    every macro of the stdcell LEF: what a neighbour of a CIDRA cell may bring to the seam."""
+    every macro of the stdcell LEF (cells: read from gds): what a neighbour of a CIDRA
+    cell may bring to the seam."""
     import gdstk
 
-    names = re.findall(r"^MACRO (\S+)", _need(lef).read_text(), re.M)
-    cells = {c.name: c for c in gdstk.read_gds(str(_need(gds))).cells}
+    names = read_macros(lef)
     m1, bound = layers["Metal1"], layers["prBoundary"]
     nearest = math.inf
     for name in names:
@@ -232,14 +248,15 @@ def load(rules_json: Path | None = None) -> Tech:
     rail_w = round(-2 * vss_y0, 4)
     if abs((vdd_y1 - height) * 2 - rail_w) > 1e-6:
         raise TechError(f"{lef}: VDD and VSS rails of {RAIL_CELL} differ in width")
-    edges = measure_edges(gds, layers)
+    cells = read_cells(gds)
+    edges = measure_edges(gds, cells, layers)
     # A tap serves both sides: any Activ must lie within LU.a (P+ in NWell to NWell
     # tie) and LU.b (N+ in PWell to substrate tie) of a tie, so two taps may stand
     # at most 2*min(LU.a, LU.b) apart, counted in whole sites.
     lu = min(rules["LU_a"], rules["LU_b"])
     tap_pitch = round(math.floor(2 * lu / site) * site, 4)
     return Tech(rules, layers, site, height, rail_w, edges, tap_pitch,
-                measure_m1_clearance(gds, lef, layers, rail_w),
+                measure_m1_clearance(gds, cells, lef, layers, rail_w),
                 dict(lef=lef, gds=gds, lyp=lyp, rules=rules_json))
 
 

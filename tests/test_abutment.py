@@ -105,13 +105,13 @@ def test_benches_hold_every_kit_macro_and_cidra_cell():
                     pair.add((a.name, b.name))
         if g.section == "rail":
             bottom, mid, top = g.rows
-            xs = [(x0, x0 + m.width) for m, _, x0 in mid if m.name == g.title]
+            xs = [(x0, x0 + m.width) for m, _, x0 in mid if m.name == g.cell]
             for r in (bottom, top):
                 for m, _, y0 in r:
                     if any(a < y0 + m.width and y0 < b for a, b in xs):
-                        over[g.title, r is top].add(m.name)
+                        over[g.cell, r is top].add(m.name)
         if g.section == "fill":
-            fills[g.title.split(" ")[0]].add(g.rows[1][2][0].name)
+            fills[g.cell].add(g.rows[1][2][0].name)
     n_kit = len(kit)
     for x in ours:
         assert len(side[x]) == 4 * n_kit, (x, len(side[x]))

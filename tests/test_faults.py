@@ -12,7 +12,7 @@ from cidra.views.lef import lef_vs_layout, write_lef
 def test_drc_catches_spacing_cut(tmp_path):
     bad = faults.drc_spacing()
     found, _ = run_benches(build_groups({bad.name: bad}, ("cell",)), tmp_path)
-    assert "M1.b" in {f.category for f in found if f.group and f.group.title == bad.name}
+    assert "M1.b" in {f.category for f in found if f.group and f.group.cell == bad.name}
 
 
 LVS_FAULTS = {"cut_contact": faults.cut_contact, "leg_cut": faults.leg_cut, "jumper_cut": faults.jumper_cut}

@@ -30,15 +30,16 @@ outside every group is kept as unattributed, and fails the sign-off.
 """
 from __future__ import annotations
 
+import functools
 import math
-import re
 from collections import defaultdict
 from dataclasses import dataclass, field
 
 import gdstk
 
 from ..cells import CELLS
-from ..tech import TechError, tech
+from ..tech import read_macros, tech
+from .benches import kit_cells
 
 ORIENTS = {"N": ("N", "FN"), "FS": ("FS", "S")}     # row kind -> (unmirrored, mirrored)
 OFFSETS = (0, 1, 2, 3)                              # rail section, in sites
@@ -97,6 +98,7 @@ class Group:
     section: str
     title: str
     rows: list          # [Row], bottom first, x local to the group
+    cell: str = ""      # the CIDRA cell it is built around ("": the pair benches)
     checks: int = 1     # seams or stacks it holds (see checked)
     box: tuple = ()
     placed: list = field(default_factory=list)
@@ -107,28 +109,24 @@ class Group:
 
 
 # ---- the kit's macros and ours ------------------------------------------------
+@functools.lru_cache(maxsize=None)
 def kit_macros() -> dict:
     """{macro: (width, CLASS)} of every MACRO in the kit's stdcell LEF."""
-    path = tech().sources["lef"]
-    found = {m.group(1): (float(m.group(3)), m.group(2).strip())
-             for m in re.finditer(r"^MACRO (\S+)\n(?:.*\n)*?\s*CLASS ([^;]+);(?:.*\n)*?\s*SIZE ([\d.]+) BY",
-                                  path.read_text(), re.M)}
-    if not found:
-        raise TechError(f"no MACRO with CLASS and SIZE found in {path}")
-    return found
+    return read_macros(tech().sources["lef"])
+
+
+def cidra_master(lay) -> Master:
+    """A CIDRA cell as a bench master (ties: a tap cell, or self-tapped)."""
+    return Master(lay.name, lay.cell, lay.width, CELLS[lay.name].kind == "tap" or bool(getattr(lay, "ties", None)),
+                  False)
 
 
 def masters(layouts: dict) -> tuple[dict, dict]:
     """(kit masters, CIDRA masters) by name: kit geometry from its GDS, widths from its LEF."""
     macros = kit_macros()
-    gds = {c.name: c for c in gdstk.read_gds(str(tech().sources["gds"])).cells}
-    missing = sorted(set(macros) - set(gds))
-    if missing:
-        raise TechError(f"kit LEF macros missing from {tech().sources['gds']}: {missing}")
+    gds = kit_cells(macros)
     kit = {n: Master(n, gds[n], w, True, True) for n, (w, _) in macros.items()}
-    ours = {n: Master(n, lay.cell, lay.width, CELLS[n].kind == "tap" or bool(getattr(lay, "ties", None)),
-                      False) for n, lay in layouts.items()}
-    return kit, ours
+    return kit, {n: cidra_master(lay) for n, lay in layouts.items()}
 
 
 def spacers(kit: dict) -> list:
@@ -155,7 +153,7 @@ def cell_groups(ours: dict, tap: Master) -> list:
         row = Row("N")
         for member in ([m] if m.ties else [tap, m, tap]):
             row.add(member)
-        groups.append(Group("cell", m.name, [row]))
+        groups.append(Group("cell", m.name, [row], cell=m.name))
     return groups
 
 
@@ -175,7 +173,7 @@ def side_groups(x: Master, kit: dict, tap: Master) -> list:
     if row is not None:
         row.add(tap)
         rows.append(row)
-    return [Group("side", x.name, rows, checks=sum(len(r) - 3 for r in rows))]
+    return [Group("side", x.name, rows, cell=x.name, checks=sum(len(r) - 3 for r in rows))]
 
 
 def euler_walk(edges: dict) -> list:
@@ -279,7 +277,7 @@ def rail_groups(x: Master, ys: list, fill: list) -> list:
     end = round(max(r.end for r in (bottom, mid, top)) + site, 4)
     for r in (bottom, mid, top):
         r.fill(end, fill)
-    return [Group("rail", x.name, [bottom, mid, top], checks=len(ys))]
+    return [Group("rail", x.name, [bottom, mid, top], cell=x.name, checks=len(ys))]
 
 
 def fill_groups(x: Master, tap: Master, fill: list) -> list:
@@ -299,7 +297,8 @@ def fill_groups(x: Master, tap: Master, fill: list) -> list:
             r.fill(round(mid.end - tap.width, 4), fill)
             r.add(tap)
             rows.append(r)
-        groups.append(Group("fill", f"{x.name} | {spacer.name} | {x.name}", [rows[0], mid, rows[1]]))
+        groups.append(Group("fill", f"{x.name} | {spacer.name} | {x.name}", [rows[0], mid, rows[1]],
+                            cell=x.name))
     return groups
 
 
@@ -319,7 +318,7 @@ def sixteen(x: Master, k: Master, tap: Master) -> list:
                     cls = (x_m, k_m) if k_left else (not x_m, not k_m)
                     name = " | ".join(f"{m.name} {ORIENTS[kind][mm]}" for m, mm in pair)
                     groups.append(Group("sixteen", f"{name} = class {ORIENTS['N'][cls[1]]}|{ORIENTS['N'][cls[0]]}",
-                                        [row]))
+                                        [row], cell=x.name))
     return groups
 
 
@@ -328,13 +327,12 @@ SECTIONS = ("cell", "side", "pair", "rail", "fill")
 
 def build_groups(layouts: dict, sections=SECTIONS) -> list:
     """The groups of the given sections for every cell of `layouts` (pair: among them)."""
-    kit, ours = masters(layouts)
-    tap = ours["cidra_tap"] if "cidra_tap" in ours else \
-        masters({"cidra_tap": CELLS["cidra_tap"].build()})[1]["cidra_tap"]
+    kit, cidra = masters(layouts)
+    tap = cidra.get("cidra_tap") or cidra_master(CELLS["cidra_tap"].build())
     fill = spacers(kit)
-    ys = list(kit.values()) + list(ours.values())
-    groups = cell_groups(ours, tap) if "cell" in sections else []
-    for x in ours.values():
+    ys = list(kit.values()) + list(cidra.values())
+    groups = cell_groups(cidra, tap) if "cell" in sections else []
+    for x in cidra.values():
         if "side" in sections:
             groups += side_groups(x, kit, tap)
         if "rail" in sections:
@@ -342,7 +340,7 @@ def build_groups(layouts: dict, sections=SECTIONS) -> list:
         if "fill" in sections:
             groups += fill_groups(x, tap, fill)
     if "pair" in sections:
-        groups += pair_groups(ours, tap)
+        groups += pair_groups(cidra, tap)
     return groups
 
 

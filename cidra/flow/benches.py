@@ -7,7 +7,7 @@ from pathlib import Path
 import gdstk
 
 from ..cells import CELLS
-from ..tech import tech
+from ..tech import TechError, read_cells, tech
 
 
 def build_cells(names=None) -> dict:
@@ -26,6 +26,10 @@ def write_library(layouts: dict, path: Path) -> Path:
 
 
 def kit_cells(names) -> dict:
-    lib = gdstk.read_gds(str(tech().sources["gds"]))
-    found = {c.name: c for c in lib.cells}
+    """{name: gdstk.Cell} of the named kit cells, from the kit's stdcell GDS."""
+    gds = tech().sources["gds"]
+    found = read_cells(gds)
+    missing = sorted(set(names) - set(found))
+    if missing:
+        raise TechError(f"kit cells not in {gds}: {missing}")
     return {n: found[n] for n in names}

@@ -71,12 +71,12 @@ class Signoff:
     def own(self, cell: str) -> list:
         """Markers in the cell's own bench (between two taps)."""
         return [f for f in self.found if f.group is not None and f.group.section == "cell"
-                and f.group.title == cell]
+                and f.group.cell == cell]
 
     def beside(self, cell: str) -> list:
         """Markers of the abutment benches that touch a copy of the cell or lie in its benches."""
         return [f for f in self.found if f.group is not None and f.group.section != "cell"
-                and (f.group.title.split(" ")[0] == cell or any(c.split(" ")[0] == cell for c in f.cells))]
+                and (f.group.cell == cell or any(c.split(" ")[0] == cell for c in f.cells))]
 
     @property
     def unattributed(self) -> list:

@@ -14,10 +14,10 @@ def report(s) -> str:
     """s: a cidra.flow.signoff.Signoff."""
     n = checked(s.groups)
     rail = [g for g in s.groups if g.section == "rail"]
-    offsets = sum(1 for g in rail for m, _, _ in g.rows[1] if m.name == g.title)
+    offsets = sum(1 for g in rail for m, _, _ in g.rows[1] if m.name == g.cell)
     rows = sum(len(g.rows) for g in s.groups)
     length = sum(r.end for g in s.groups for r in g.rows) / 1000
-    cells = sorted({g.title.split(" ")[0] for g in s.groups if g.section == "cell"})
+    cells = sorted({g.cell for g in s.groups if g.section == "cell"})
     lines = [
         "# Abutment: every CIDRA cell beside and across the rail from every kit macro and CIDRA cell",
         "",
