@@ -1,20 +1,36 @@
 # CIDRA: `make` builds every cell and view and signs them off; `make test` runs the tests.
-# Needs PDK_ROOT (with ihp-sg13g2) and PYTHON_EXE (the kit tools' Python) as on the chip machines.
+# Needs PDK_ROOT (with ihp-sg13g2), PYTHON_EXE (the kit tools' Python), FLOW_HOME (ORFS's
+# flow/) and the tools on PATH: `python3 cidra/prereq.py` checks them first and names
+# what is missing.  Every recipe runs under pipefail, so a failing check fails make even
+# when its output is piped.
+SHELL       := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
 PYTHON  ?= python3
 VENV    := .venv
 PY      := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all test venv clean lib bench size report mc block
-all: $(VENV)/.done
+.PHONY: all test venv clean lib bench size report mc block prereq release
+all: prereq $(VENV)/.done
 	$(PY) -m cidra.flow.charlib --from-results
 	$(PY) -m cidra.flow.signoff
 	$(PY) -m cidra.views.datasheet
 	$(PY) -m cidra.checks.pin_access --lef lib/cidra.lef --kit --report reports/pin_access.md | tail -4
 	$(PY) -m cidra.checks.xor | tee reports/xor.md
 
-test: $(VENV)/.done
+test: prereq $(VENV)/.done
 	$(PY) -m pytest -q -n $(shell nproc) --dist loadfile tests
+
+prereq:
+	$(PYTHON) cidra/prereq.py
+
+# A release: refused while reports/not_met.md lists a figure not yet met; then `make`,
+# and the views, reports and GDS packed into build/release/cidra-<commit>.tar.gz.
+release: $(VENV)/.done
+	$(PY) -m cidra.checks.not_met --release
+	$(MAKE) all
+	mkdir -p build/release
+	tar -czf build/release/cidra-$$(git describe --always --dirty).tar.gz lib reports README.md build/gds/cidra.gds
 
 # The sizing loop on every mux from lib/sizing_seed.json: rewrites lib/sizing.json and
 # reports/sizing/*.tsv (a few minutes on 8 cores); run `make lib` after it.
@@ -34,9 +50,8 @@ mc: $(VENV)/.done
 
 # The 16x8 read-port block through ORFS, with CIDRA muxes (its DRC and LVS) and with
 # kit mux4 trees, and the side-by-side report reports/block.md (block/README.md).
-FLOW_HOME ?= /opt/orfs/flow
 ORFS = $(MAKE) -f $(FLOW_HOME)/Makefile NUM_CORES=$(shell nproc)
-block: $(VENV)/.done
+block: prereq $(VENV)/.done
 	$(PY) -m cidra.build >/dev/null
 	$(PY) block/gen_netlist.py
 	$(PY) block/gen_netlist.py --kit-mux

@@ -3,11 +3,16 @@
   CIDRA: build/block      (block/config.mk,     8 cidra_sspd_mux16_x1 + read decoder)
   kit:   build/block_kit  (block/config_kit.mk, 40 sg13g2_mux4_1, no decoder)
 
-Everything is read from the two ORFS runs (logs, reports, 6_final.{odb,def,spef,sdc});
+Everything is read from the two ORFS runs (logs, reports, 6_final.{odb,def,sdc});
 the timing, power and read-path area come from OpenROAD on 6_final.odb (one
-`openroad -exit` per design and corner).
+`openroad -exit` per design and corner).  The corners (which Liberty on which RC) come
+from block/spec.json: for each corner the script extracts 6_final.odb with OpenRCX and
+the corner's rules (compare_<corner>.spef in the run folder) and times the corner's
+Liberty on that SPEF; tests/test_block_spec.py reads the scripts it writes
+(corner_tcl) and holds them to the spec.
 
-Run: cd /work/main && PYTHONPATH=. .venv/bin/python block/compare.py
+Run from the repository root (FLOW_HOME and PDK_ROOT set):
+    PYTHONPATH=. .venv/bin/python block/compare.py
 """
 import json
 import os
@@ -18,19 +23,30 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-FLOW = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-PLAT_LIB = FLOW / "platforms" / "ihp-sg13g2" / "lib"
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blockspec  # noqa: E402
+import metrics  # noqa: E402
+import run_drc as block_drc  # noqa: E402
+
 SUB = Path("ihp-sg13g2") / "rf16x8" / "base"
 DESIGNS = {
     "CIDRA (8 x cidra_sspd_mux16_x1)": dict(work=ROOT / "build" / "block", kind="cidra"),
     "kit (40 x sg13g2_mux4_1)": dict(work=ROOT / "build" / "block_kit", kind="kit"),
 }
-LIBS = {
-    "typ": [PLAT_LIB / "sg13g2_stdcell_typ_1p20V_25C.lib", ROOT / "lib" / "cidra_typ_1p20V_25C.lib"],
-    "slow": [PLAT_LIB / "sg13g2_stdcell_slow_1p08V_125C.lib", ROOT / "lib" / "cidra_slow_1p08V_125C.lib"],
-}
 ACTIVITY = 0.2   # set_power_activity -input; the clock (5 ns, from the SDC) toggles as a clock
 OUT = ROOT / "reports" / "block.md"
+DENSITY_ROW = "kit density DRC (density deck; the flow inserts no metal fill): rules below their minimum"
+
+
+def pairing(spec=None) -> dict:
+    """{corner: (Liberty files, OpenRCX rules file)} from block/spec.json."""
+    spec = spec or blockspec.load()
+    out = {}
+    for corner, c in spec["corners"].items():
+        libs = [blockspec.resolve(f) for f in spec["liberty"][c["liberty"]]["files"]]
+        out[corner] = (libs, blockspec.resolve(spec["rc"][c["rc"]]["rules"]))
+    return out
+
 
 # Tcl run inside OpenROAD.  Read path = the 8-bit read port's instances by name (u_rmux*,
 # u_rinv*, u_rdec*, u_ant*; the rd32 port's are u_rd32*) plus every cell the flow inserted
@@ -39,11 +55,17 @@ OUT = ROOT / "reports" / "block.md"
 # (SSPD D*, first-level mux4 A*) and CLK; grown through the inserted cells until nothing
 # changes.
 TCL = r"""
-read_db {odb}
-foreach lib {{{libs}}} {{ read_liberty $lib }}
-read_sdc {sdc}
-read_spef {spef}
+read_db {{{odb}}}
+{read_libs}
+read_sdc {{{sdc}}}
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file {{{rules}}}
+write_spef {{{spef}}}
+read_spef {{{spef}}}
 set block [ord::get_db_block]
+# the whole block, the SDC as the flow wrote it
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4
 # address-to-data: inputs and outputs with zero external delay
 set_input_delay 0 -clock core_clock [get_ports raddr*]
 set_output_delay 0 -clock core_clock [get_ports rdata*]
@@ -130,21 +152,46 @@ puts "END_P"
 """
 
 
-def run_openroad(work, kind, corner):
+def corner_tcl(work, kind, corner, pair=None) -> str:
+    """The OpenROAD script for one design and corner: the corner's Liberty (block/spec.json),
+    an OpenRCX extraction of 6_final.odb with the corner's rules into compare_<corner>.spef,
+    then the whole block's worst slacks, the read path and (typ) power."""
+    libs, rules = (pair or pairing())[corner]
     res = work / "results" / SUB
-    tcl = TCL.format(odb=res / "6_final.odb", libs=" ".join(str(p) for p in LIBS[corner]),
-                     sdc=res / "6_final.sdc", spef=res / "6_final.spef",
-                     timing=TIMING_CIDRA if kind == "cidra" else TIMING_KIT,
-                     power=POWER.format(act=ACTIVITY) if corner == "typ" else "")
+    return TCL.format(odb=res / "6_final.odb", read_libs="\n".join(f"read_liberty {{{p}}}" for p in libs),
+                      sdc=res / "6_final.sdc", rules=rules, spef=work / f"compare_{corner}.spef",
+                      timing=TIMING_CIDRA if kind == "cidra" else TIMING_KIT,
+                      power=POWER.format(act=ACTIVITY) if corner == "typ" else "")
+
+
+def run_openroad(work, kind, corner):
+    tcl = corner_tcl(work, kind, corner)
     with tempfile.NamedTemporaryFile("w", suffix=".tcl", delete=False) as f:
         f.write(tcl)
     p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", f.name],
                        capture_output=True, text=True)
     os.unlink(f.name)
-    if p.returncode:
+    (work / f"compare_{corner}.log").write_text(p.stdout + p.stderr)
+    if p.returncode or re.search(r"^\[ERROR|^Error", p.stdout + p.stderr, re.M):
         sys.exit(f"openroad failed ({work}, {corner}):\n{p.stdout[-3000:]}\n{p.stderr[-3000:]}")
-    (work / f"compare_{corner}.log").write_text(p.stdout)
     return p.stdout
+
+
+def extract_totals(work, rules_by_name) -> dict:
+    """{name: total net capacitance (pF)} of 6_final.odb extracted with each rules file."""
+    res = work / "results" / SUB
+    lines = [f"read_db {{{res / '6_final.odb'}}}", "define_process_corner -ext_model_index 0 X"]
+    for name, rules in rules_by_name.items():
+        lines += [f"extract_parasitics -ext_model_file {{{rules}}}",
+                  f"write_spef {{{work / f'rcx_{name}.spef'}}}"]
+    with tempfile.NamedTemporaryFile("w", suffix=".tcl", delete=False) as f:
+        f.write("\n".join(lines) + "\n")
+    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", f.name],
+                       capture_output=True, text=True)
+    os.unlink(f.name)
+    if p.returncode or re.search(r"^\[ERROR|^Error", p.stdout + p.stderr, re.M):
+        sys.exit(f"openroad extraction failed ({work}):\n{p.stdout[-3000:]}\n{p.stderr[-3000:]}")
+    return {name: metrics.spef_total_cap(work / f"rcx_{name}.spef") for name in rules_by_name}
 
 
 def section(text, tag):
@@ -245,9 +292,15 @@ def collect(work, kind):
     d["wl"], d["wl_m2"] = sum(wl.values()), wl.get("Metal2", 0.0)
     m = re.findall(r"Total wire length on LAYER Metal2 = (\d+) um", (logs / "5_2_route.log").read_text())
     d["wl_m2_drt"] = int(m[-1]) if m else None
-    for corner in ("typ", "slow"):
+    d["finish"] = metrics.block_metrics(work)
+    _, _, db = block_drc.run_density_drc(res / "6_final.gds", work / "drc_density_only", only=True)
+    d["density"] = {r: v for r, v in block_drc.density_results(db.parent).items()
+                    if r in block_drc.density_failures(db.parent)}
+    spec = blockspec.load()
+    for corner in spec["corners"]:
         out = run_openroad(work, kind, corner)
         d[f"delay_{corner}"] = read_delay(out, kind)
+        d[f"ws_{corner}"] = worst_slacks(out)
         if corner == "typ":
             d["power"] = power(out)
             rp = [l.split() for l in out.splitlines() if l.startswith("RP ")]
@@ -259,7 +312,23 @@ def collect(work, kind):
             d["rp_cells"] = cnt
             hold = [l.split() for l in out.splitlines() if l.startswith("HOLD ")]
             d["hold"] = (len(hold), sum(float(h[2]) for h in hold))
+    rules = {name: blockspec.resolve(r["rules"]) for name, r in spec["rc"].items()}
+    rules.update({name: blockspec.resolve(r["rules"]) for name, r in spec.get("rejected_rc", {}).items()})
+    d["rc_totals"] = extract_totals(work, rules)
     return d
+
+
+def worst_slacks(out):
+    """(setup, hold) worst slack of the whole block from report_worst_slack."""
+    got = dict(re.findall(r"^worst slack (max|min) (-?[\d.]+)", out, re.M))
+    if set(got) != {"max", "min"}:
+        sys.exit("no worst slack in the OpenROAD output")
+    return float(got["max"]), float(got["min"])
+
+
+def lib_name(spec, corner):
+    lib = spec["liberty"][spec["corners"][corner]["liberty"]]
+    return f"{lib['voltage']:.2f} V {lib['temperature']} C"
 
 
 def main():
@@ -269,9 +338,15 @@ def main():
             sys.exit(f"{cfg['work']}: no 6_final.odb; run the flow first")
         data[name] = collect(cfg["work"], cfg["kind"])
     names = list(data)
+    spec = blockspec.load()
 
     def row(label, f):
         return f"| {label} | " + " | ".join(f(data[n]) for n in names) + " |"
+
+    def fmt_density(d):
+        return f"{len(d['density'])}: " + ", ".join(
+            f"{r} {float(v['ratio_percent']):.2f} % (min {float(v['limit_percent'].split()[0]):g})"
+            for r, v in sorted(d["density"].items()))
 
     def fmt_cells(d):
         return ", ".join(f"{c} {m}" + ("" if how == "orig" else " (inserted)")
@@ -296,8 +371,15 @@ def main():
          row("routed Metal2 wirelength (um)", lambda d: f"{d['wl_m2']:.0f} (DRT log: {d['wl_m2_drt']})"),
          row("Metal2 global-route usage (demand / resource)",
              lambda d: f"{d['m2_grt'][2]:.2f} % ({d['m2_grt'][1]} / {d['m2_grt'][0]})"),
-         row("read delay typ 1.20 V 25 C (ns)", lambda d: f"**{d['delay_typ'][0]:.3f}** ({d['delay_typ'][1]})"),
-         row("read delay slow 1.08 V 125 C (ns)", lambda d: f"**{d['delay_slow'][0]:.3f}** ({d['delay_slow'][1]})"),
+         *[row(f"read delay {c} {lib_name(spec, c)}, {spec['corners'][c]['rc']} RC (ns)",
+               lambda d, c=c: f"**{d['delay_' + c][0]:.3f}** ({d['delay_' + c][1]})") for c in spec["corners"]],
+         *[row(f"worst setup / hold slack, whole block, {c} Liberty, {spec['corners'][c]['rc']} RC (ns)",
+               lambda d, c=c: f"{d['ws_' + c][0]:.3f} / {d['ws_' + c][1]:.3f}") for c in spec["corners"]],
+         row("flow's own worst setup / hold slack (6_report.json, typ, nom RC; ns)",
+             lambda d: f"{d['finish']['setup_ws']:.3f} / {d['finish']['hold_ws']:.3f}"),
+         row("max slew / cap / fanout violations (6_report.json)",
+             lambda d: f"{d['finish']['max_slew']} / {d['finish']['max_cap']} / {d['finish']['max_fanout']}"),
+         row(DENSITY_ROW, fmt_density),
          row("total power typ (mW): internal / switching / leakage / total",
              lambda d: " / ".join(f"{x*1e3:.4f}" for x in d["power"])),
          row("detailed-route violations per iteration", lambda d: " -> ".join(map(str, d["drt"]))),
@@ -314,13 +396,30 @@ def main():
          "* Wirelength: sum of the routed segments of the regular NETS in `6_final.def` "
          "(power grid excluded), checked against DRT's per-layer total.",
          "* Metal2 usage: last `Final congestion report` in `5_1_grt.log`.",
-         "* Read delay: OpenROAD on `6_final.odb` + `6_final.spef` + `6_final.sdc`, kit and "
-         "CIDRA Liberty of the corner, raddr input and rdata output delays set to 0. Kit: the "
+         "* Density: the kit's `run_drc.py --density_only` on `6_final.gds` (`block/run_drc.py`); "
+         "each failing rule with the block's density and the rule's minimum.",
+         "* Corners (`block/spec.json`): " + "; ".join(
+             f"{c}: {', '.join(Path(f).name for f in spec['liberty'][v['liberty']]['files'])} on the "
+             f"`{v['rc']}` RC (`{Path(spec['rc'][v['rc']]['rules']).name}`)" for c, v in spec["corners"].items())
+         + ". For each, OpenROAD extracts `6_final.odb` with OpenRCX and the corner's rules "
+         "(`compare_<corner>.spef` in the run folder) and reads `6_final.sdc` (the clock "
+         "propagated). Why no min/max RC: `block/spec.json` (pairing_note) and the table below.",
+         "* Worst slack rows: `report_worst_slack -max` / `-min` over the whole block with the "
+         "SDC as the flow wrote it. The flow's own row is ORFS's finish stage (typ Liberty, "
+         "platform RCX rules), which `tests/test_block.py` holds to >= 0.",
+         "* Read delay: OpenROAD as above, raddr input and rdata output delays set to 0. Kit: the "
          "worst `raddr -> rdata` arrival. CIDRA (a clocked mux, no combinational S->Z arc): "
          "worst `raddr -> S` arrival + the S setup time + `CLK -> rdata` (from the mux CLK pin "
          "to the port), i.e. the shortest time from an address change to valid data.",
          f"* Power: `set_power_activity -input -activity {ACTIVITY}`, clock 5 ns from the SDC, "
-         "typ corner, `report_power` with the final SPEF.",
+         "typ corner, `report_power` with the typ corner's SPEF.",
+         "", "OpenRCX rules on the routed blocks: total net capacitance (sum of the SPEF's "
+         "`*D_NET` totals, pF), every rules file of `block/spec.json` (`rc` used, "
+         "`rejected_rc` not used):", "",
+         "| rules | used | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(names),
+         *[f"| `{Path(blockspec.resolve(r['rules'])).name}` | {'yes' if k in spec['rc'] else 'no'} | "
+           + " | ".join(f"{data[n]['rc_totals'][k]:.3f}" for n in names) + " |"
+           for k, r in list(spec["rc"].items()) + list(spec.get("rejected_rc", {}).items())],
          ]
     OUT.parent.mkdir(parents=True, exist_ok=True)
     OUT.write_text("\n".join(L) + "\n")
@@ -329,4 +428,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (blockspec.SpecError, metrics.MetricsError) as e:
+        sys.exit(f"compare.py: {e}")

@@ -15,6 +15,7 @@ export ADDITIONAL_LEFS      = $(CIDRA_ROOT)/lib/cidra.lef
 export ADDITIONAL_GDS       = $(CIDRA_ROOT)/build/gds/cidra.gds
 export ADDITIONAL_TYP_LIBS  = $(CIDRA_ROOT)/lib/cidra_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(CIDRA_ROOT)/lib/cidra_slow_1p08V_125C.lib
+export ADDITIONAL_FAST_LIBS = $(CIDRA_ROOT)/lib/cidra_fast_1p32V_m40C.lib
 
 # core >= 100 um for the PDN
 export CORE_UTILIZATION = 35

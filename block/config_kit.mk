@@ -1,7 +1,8 @@
 # ORFS config for rf16x8 with the read port in kit cells only (comparison with config.mk).
 # Netlist: PYTHONPATH=. .venv/bin/python block/gen_netlist.py --kit-mux
-# Run:     make -f $FLOW_HOME/Makefile DESIGN_CONFIG=/work/main/block/config_kit.mk \
-#              WORK_HOME=/work/main/build/block_kit NUM_CORES=$(nproc)
+# Run (from the repository root):
+#          make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/block/config_kit.mk \
+#              WORK_HOME=$PWD/build/block_kit NUM_CORES=$(nproc)
 CIDRA_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 BLOCK_DIR  := $(CIDRA_ROOT)/block
 

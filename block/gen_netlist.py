@@ -14,7 +14,7 @@ cidra_antenna on each rdata bit, cidra_tiehilo driving the inputs of the spare
 (unused-output) instances of the other muxes and the CPG, cidra_spare, the decaps and
 the tapfills.  cidra_tap is placed by the tap step (block/tapcell.tcl), not here.
 
-Run: cd /work/main && PYTHONPATH=. .venv/bin/python block/gen_netlist.py
+Run from the repository root: PYTHONPATH=. .venv/bin/python block/gen_netlist.py
      (--kit-mux: build/block_kit/rf16x8_kit.v, the read port as kit mux4 trees)
 """
 import sys

@@ -8,7 +8,7 @@ Steps (all outputs under build/):
    into WORK_HOME=build/block_fault;
 3. run block/run_lvs.py's LVS on build/block_fault's 6_final.gds (and optionally the kit DRC).
 
-Run: cd /work/main && PYTHONPATH=. .venv/bin/python block/lvs_fault.py [--skip-flow] [--drc]
+Run from the repository root: PYTHONPATH=. .venv/bin/python block/lvs_fault.py [--skip-flow] [--drc]
 Exit 0 when the fault IS caught (LVS mismatch), 1 when it escapes.
 """
 from __future__ import annotations
@@ -33,7 +33,13 @@ import run_lvs  # noqa: E402
 MACRO, PIN = "cidra_sspd_mux16_x1", "D0"
 DX, DY = -7.22, -1.44          # D0 (14.67..15.92, 2.04..2.25) -> (7.45..8.70, 0.60..0.81): no Metal1 there
 WORK = ROOT / "build/block_fault"
-FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+
+
+def flow_home() -> str:
+    v = os.environ.get("FLOW_HOME")
+    if not v:
+        raise FlowError("FLOW_HOME is not set (OpenROAD-flow-scripts' flow folder)")
+    return v
 
 
 def faulty_lef(dst: Path) -> Path:
@@ -65,13 +71,13 @@ def faulty_lef(dst: Path) -> Path:
 def flow(lef: Path) -> float:
     for d in ("results", "logs", "objects", "reports"):
         shutil.rmtree(WORK / d, ignore_errors=True)
-    cmd = ["make", "-f", f"{FLOW_HOME}/Makefile",
+    cmd = ["make", "-f", f"{flow_home()}/Makefile",
            f"DESIGN_CONFIG={ROOT}/block/config.mk", f"WORK_HOME={WORK}",
            f"ADDITIONAL_LEFS={lef}", f"NUM_CORES={cores()}"]
     print(" ".join(cmd))
     t0 = time.time()
     with open(WORK / "flow.log", "w") as log:
-        p = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, cwd=FLOW_HOME)
+        p = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, cwd=flow_home())
     dt = time.time() - t0
     print(f"ORFS flow exit {p.returncode}, {dt:.0f} s wall (log {WORK / 'flow.log'})")
     if p.returncode != 0:

@@ -17,13 +17,12 @@
    strictly by cidra.flow.kit.run_lvs (match needs "Congratulations! Netlists match." and no
    "ERROR :", "Port mismatch" or "Netlists don't match").
 
-Run: cd /work/main && PYTHONPATH=. .venv/bin/python block/run_lvs.py [--work build/block]
+Run from the repository root: PYTHONPATH=. .venv/bin/python block/run_lvs.py [--work build/block]
 Prints MATCH or MISMATCH (with reasons); exit 0 only on MATCH.
 """
 from __future__ import annotations
 
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -33,16 +32,20 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from cidra.flow.kit import FlowError, kit_python, run_lvs  # noqa: E402
+from cidra.tech import pdk_dir  # noqa: E402
 
 DESIGN = "rf16x8"
-KIT_CDL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl"
 CIDRA_CDL = ROOT / "lib" / "cidra.cdl"
 
 
+def kit_cdl_dir() -> Path:
+    return pdk_dir() / "libs.ref/sg13g2_stdcell/cdl"     # PDK_ROOT unset: TechError naming it
+
+
 def write_netlist(odb: Path, out_dir: Path) -> Path:
-    kit = sorted(KIT_CDL.glob("*.cdl"))
+    kit = sorted(kit_cdl_dir().glob("*.cdl"))
     if not kit:
-        raise FlowError(f"no kit CDL in {KIT_CDL}")
+        raise FlowError(f"no kit CDL in {kit_cdl_dir()}")
     masters = [*kit, CIDRA_CDL]
     top = out_dir / f"{DESIGN}_top.cdl"
     tcl = out_dir / "write_cdl.tcl"

@@ -10,6 +10,11 @@
 # the check counts their ties as taps.
 cut_rows
 
+if { ![info exists ::env(CIDRA_TAP_PITCH)] || $::env(CIDRA_TAP_PITCH) eq "" } {
+  error "cidra tapcell: CIDRA_TAP_PITCH is not set (block/config.mk sets it)"
+}
+source [file join [file dirname [file normalize [info script]]] tapcheck.tcl]
+
 set block  [ord::get_db_block]
 set db     [ord::get_db]
 set master [$db findMaster cidra_tap]
@@ -18,13 +23,7 @@ set dbu    [$block getDefUnits]
 set pitch  [expr {round($::env(CIDRA_TAP_PITCH) * $dbu)}]
 set tapw   [$master getWidth]
 
-set ties [dict create]
-foreach lib [$db getLibs] {
-  foreach m [$lib getMasters] {
-    set p [odb::dbStringProperty_find $m CIDRA_TIES]
-    if { $p != "NULL" } { dict set ties [$m getName] [lmap x [$p getValue] {expr {round($x * $dbu)}}] }
-  }
-}
+set ties   [cidra_ties $db $dbu]
 
 # 1. self-tapped cells: LOCKED in the middle rows, every second row
 set rows [$block getRows]
@@ -92,31 +91,6 @@ foreach row $rows {
 }
 puts "cidra tapcell: $n_taps cidra_tap in $ridx rows, pitch [expr {double($pitch)/$dbu}] um"
 
-# 3. check: per row, tie centres (taps and self-tapped cells) within pitch of each
-#    other and the row ends covered
-set worst 0
-foreach row $rows {
-  set bbox [$row getBBox]
-  set y [$bbox yMin]
-  set cs {}
-  foreach inst [$block getInsts] {
-    set m [[$inst getMaster] getName]
-    set ib [$inst getBBox]
-    if { [$ib yMin] != $y || [$ib xMax] <= [$bbox xMin] || [$ib xMin] >= [$bbox xMax] } continue
-    if { $m == "cidra_tap" } {
-      lappend cs [expr {([$ib xMin] + [$ib xMax]) / 2}]
-    } elseif { [dict exists $ties $m] } {
-      foreach x [dict get $ties $m] { lappend cs [expr {[$ib xMin] + $x}] }
-    }
-  }
-  set cs [lsort -integer $cs]
-  if { [llength $cs] == 0 } { error "cidra tapcell: row at y=$y has no tap" }
-  set prev [expr {[$bbox xMin] - ([lindex $cs 0] - [$bbox xMin])}]
-  foreach c [concat $cs [list [expr {2 * [$bbox xMax] - [lindex $cs end]}]]] {
-    set g [expr {$c - $prev}]
-    if { $g > $worst } { set worst $g }
-    set prev $c
-  }
-}
-puts "cidra tapcell: worst tap centre gap (row ends mirrored) [expr {double($worst)/$dbu}] um"
-if { $worst > $pitch } { error "cidra tapcell: tap gap [expr {double($worst)/$dbu}] um > pitch" }
+# 3. check (block/tapcheck.tcl): per row, tie centres (taps and self-tapped cells) within
+#    the pitch of each other and of the row ends (mirrored); stops the flow otherwise
+cidra_tap_check $block $ties $pitch

@@ -56,7 +56,9 @@ def pdk_dir() -> Path:
         raise TechError("PDK_ROOT is not set (it must point at the folder holding ihp-sg13g2)")
     d = Path(root) / "ihp-sg13g2"
     if not d.is_dir():
-        raise TechError(f"kit folder not found: {d} (from PDK_ROOT)")
+        there = sorted(p.name for p in Path(root).iterdir()) if Path(root).is_dir() else []
+        raise TechError(f"kit folder not found: {d} (from PDK_ROOT, which holds: "
+                        f"{', '.join(there) or 'nothing'})")
     return d
 
 

@@ -11,11 +11,13 @@ from them.  typ and slow are the sign-off corners; the other four come from `mak
   strictly: any line that is not OpenSTA's start-up banner fails the test);
 * the table grids are the kit's own, and every registered cell is in each file;
 * one entry per cell is simulated again on its extraction (the mid-grid point of its first delay table,
-  else an input capacitance, else the leakage) and lands within 10 % of the table (at
-  the four other corners two cells each, in turn);
-* planted fault: a copy with that delay halved is caught by the same re-simulation;
-* OpenSTA times a register -> dynamic mux -> register path (kit flip-flops around a
-  CIDRA mux) with setup checks on the mux's data pins, at every corner.
+  else an input capacitance, else the leakage) and agrees with the table within 10 %
+  (charlib.agrees: the difference at most 10 % of the smaller value; at the four other
+  corners two cells each, in turn);
+* the gate at its limit, on a real SSPD mux (cidra_sspd_mux8_x1, typ, CLK->Z arc
+  simulated once): the mid-grid cell_rise and cell_fall entries set 9 % above and below
+  the simulation pass, 11 % above and below fail;
+* planted fault: a copy with that delay halved is caught by the same re-simulation.
 """
 import os
 import re
@@ -35,7 +37,9 @@ LIB_DIR = Path(os.environ.get("CIDRA_LIB_DIR", ROOT / "lib"))     # another fold
 # all six kit corners: a missing file fails (typ and slow from `make lib`, the rest from `make corners`)
 CORNERS = list(charlib.CORNERS)
 LIBS = {c: LIB_DIR / f"{charlib.LIB_NAMES[c]}.lib" for c in CORNERS}
-TOLERANCE = 0.10
+TOLERANCE = charlib.RECHECK_TOL
+# re-simulated arcs, kept for the module: each (netlist, corner, arc, grid point) runs once
+SIMS = {}
 
 
 def _text(corner):
@@ -54,9 +58,9 @@ def test_opensta_reads_without_warnings(corner):
     assert out == [], "OpenSTA said:\n" + "\n".join(out)
 
 
-@pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys not installed")
 @pytest.mark.parametrize("corner", CORNERS)
 def test_yosys_reads_without_warnings(corner):
+    assert shutil.which("yosys"), "yosys not found on PATH: the tests need Yosys (install it)"
     p = subprocess.run(["yosys", "-p", f"read_liberty -lib {LIBS[corner]}"], capture_output=True,
                        text=True, timeout=300)
     out = p.stdout + p.stderr
@@ -112,9 +116,8 @@ def _dut(cell, extracted):
 
 @pytest.mark.parametrize("corner,cell", _params())
 def test_one_entry_per_cell_resimulates_within_10_percent(corner, cell, extracted):
-    label, table, sim = charlib.recheck(_text(corner), cell, corner, _dut(cell, extracted))
-    assert abs(sim - table) <= TOLERANCE * abs(table) + 1e-9, \
-        f"{label}: table {table:.6g}, re-simulated {sim:.6g}"
+    label, table, sim = charlib.recheck(_text(corner), cell, corner, _dut(cell, extracted), cache=SIMS)
+    assert charlib.agrees(table, sim, TOLERANCE), f"{label}: table {table:.6g}, re-simulated {sim:.6g}"
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -133,34 +136,78 @@ def test_cheap_cells_recharacterised_give_the_committed_liberty(corner, extracte
     assert lv.write_liberty(fresh) == lv.write_liberty(committed)
 
 
-def _halve(text: str, cell: str, kind: str) -> tuple:
-    """A copy of a Liberty text with the mid-grid value of `cell`'s first `kind` table
-    halved; returns (new text, old value)."""
+def _mid(text: str, cell: str, kind: str) -> tuple:
+    """(start, end, rows, i, j) of the mid-grid entry of `cell`'s first `kind` table."""
     start = text.index(f"cell ({cell})")
     t = text.index(f"{kind} (", start)
     v0 = text.index("values (", t)
     v1 = text.index(");", v0)
     rows = re.findall(r'"([^"]*)"', text[v0:v1])
     i = len(rows) // 2
+    return v0, v1, rows, i, len(rows[i].split(", ")) // 2
+
+
+def _set(text: str, cell: str, kind: str, value=None, scale=None) -> tuple:
+    """A copy of a Liberty text with the mid-grid value of `cell`'s first `kind` table set
+    to `value` (or multiplied by `scale`); returns (new text, old value)."""
+    v0, v1, rows, i, j = _mid(text, cell, kind)
     vals = rows[i].split(", ")
-    j = len(vals) // 2
     old = float(vals[j])
-    vals[j] = f"{old / 2:.6g}"
+    vals[j] = f"{(old * scale if value is None else value):.6g}"
     block = text[v0:v1].replace(f'"{rows[i]}"', f'"{", ".join(vals)}"', 1)
     return text[:v0] + block + text[v1:], old
 
 
+def _halve(text: str, cell: str, kind: str) -> tuple:
+    return _set(text, cell, kind, scale=0.5)
+
+
+BOUNDARY_CELL = "cidra_sspd_mux8_x1"
+
+
 def test_planted_fault_halved_delay_is_caught(extracted):
-    text, cell = _text("typ"), "cidra_sspd_mux8_x1"
+    text, cell = _text("typ"), BOUNDARY_CELL
     dut = _dut(cell, extracted)
-    label, table, sim = charlib.recheck(text, cell, "typ", dut)
-    assert abs(sim - table) <= TOLERANCE * abs(table), f"{label}: unmodified table already off"
+    label, table, sim = charlib.recheck(text, cell, "typ", dut, cache=SIMS)
+    assert charlib.agrees(table, sim, TOLERANCE), f"{label}: unmodified table already off"
     bad, old = _halve(text, cell, "cell_rise")
     assert old == pytest.approx(table)
-    label2, table2, sim2 = charlib.recheck(bad, cell, "typ", dut)
+    label2, table2, sim2 = charlib.recheck(bad, cell, "typ", dut, cache=SIMS)
+    assert label2 == label and sim2 == sim
     assert table2 == pytest.approx(old / 2, rel=1e-5)
-    assert abs(sim2 - table2) > TOLERANCE * abs(table2), \
+    assert not charlib.agrees(table2, sim2, TOLERANCE), \
         f"halved {label2} ({table2}) not caught: re-simulated {sim2}"
+
+
+@pytest.mark.parametrize("kind", ["cell_rise", "cell_fall"])
+@pytest.mark.parametrize("off,passes", [(+0.09, True), (-0.09, True), (+0.11, False), (-0.11, False)])
+def test_resimulation_gate_at_its_limit(extracted, kind, off, passes):
+    """The mid-grid entry of the SSPD mux's CLK->Z cell_rise / cell_fall table set 9 % /
+    11 % above or below the re-simulated value, judged by the same recheck and gate as
+    the real test (the arc is simulated once for all eight cases)."""
+    text, cell = _text("typ"), BOUNDARY_CELL
+    dut = _dut(cell, extracted)
+    label, table, sim = charlib.recheck(text, cell, "typ", dut, kind=kind, cache=SIMS)
+    assert f" Z rising_edge {kind} " in label, label          # both kinds of the same CLK->Z arc
+    assert charlib.agrees(table, sim, TOLERANCE), f"{label}: committed table already off"
+    edited, old = _set(text, cell, kind, value=sim * (1 + off))
+    assert old == pytest.approx(table)
+    label2, table2, sim2 = charlib.recheck(edited, cell, "typ", dut, kind=kind, cache=SIMS)
+    assert label2 == label and sim2 == sim
+    assert table2 == pytest.approx(sim * (1 + off), rel=1e-5)
+    assert charlib.agrees(table2, sim2, TOLERANCE) is passes, \
+        f"{label2}: table {table2:.6g} ({100 * off:+.0f} %) against re-simulated {sim2:.6g}"
+
+
+def test_gate_is_relative_to_the_smaller_value():
+    """agrees() alone, on both sides of each limit and with a sign or a NaN wrong."""
+    for sim in (0.4, 1.3e-3, 2.5e4):
+        for f, ok in [(1.0, True), (1.0999, True), (1.1001, False), (1 / 1.0999, True),
+                      (1 / 1.1001, False), (0.91, True), (0.89, False)]:
+            assert charlib.agrees(sim * f, sim, 0.10) is ok, (sim, f)
+            assert charlib.agrees(sim, sim * f, 0.10) is ok, (sim, f)    # symmetric
+    assert not charlib.agrees(-0.4, 0.4) and not charlib.agrees(float("nan"), 0.4)
+    assert not charlib.agrees(0.0, 1e-12) and charlib.agrees(0.0, 0.0)
 
 
 def test_verilog_specify_delay_is_the_liberty_delay(tmp_path):
@@ -187,20 +234,11 @@ def test_verilog_specify_delay_is_the_liberty_delay(tmp_path):
     assert float(m.group(1)) == pytest.approx(want, abs=1e-3)
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_opensta_times_a_path_through_a_dynamic_mux(corner, tmp_path):
-    muxes = [n for n in CELLS if "mux" in n]
-    mux = min(muxes, key=lambda n: (int(re.search(r"mux(\d+)", n).group(1)), n))
-    n = int(re.search(r"mux(\d+)", mux).group(1))
-    out = "\n".join(sta.mux_path(charlib.kit_liberty(corner), LIBS[corner], mux, n, tmp_path))
-    assert not re.search(r"warning|error", out, re.I), out
-    reports = out.split("Startpoint:")[1:]
-    assert len(reports) == 3, out
-    through, setup, hold = reports
-    assert "u_mux/Z" in through and "r_out/D" in through, through
-    assert re.search(r"u_mux/Z \(" + mux + r"\)", through), through
-    assert "library setup time" in setup and "u_mux/D0" in setup, setup
-    assert "library hold time" in hold, hold
-    for r in reports:
-        m = re.search(r"(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)", r)
-        assert m, r
+def test_characterization_report_holds_every_mux_of_the_committed_results():
+    """reports/characterization.md (written by `make lib`) ends with the mux table of the
+    committed results at the sign-off corners: every mux, the numbers of lib/char."""
+    text = (ROOT / "reports" / "characterization.md").read_text()
+    table = charlib.mux_summary(LIB_DIR, list(charlib.SIGNOFF_CORNERS))
+    assert text.endswith(table), "reports/characterization.md is stale: run make lib (or make bench)"
+    n = len(lv.parse(_text("typ")).find("cell"))
+    assert f": {n} cells, " in text, f"the run it reports did not cover all {n} cells"

@@ -9,6 +9,8 @@ from cidra.checks import pin_access as pa
 
 CASES = Path(__file__).parent / "cases" / "pin_access"
 GOOD, MOVED = CASES / "good.lef", CASES / "pin_moved.lef"
+# the gate at its limit: input A reaches exactly 2 / exactly 1 track at its worst placement
+TWO, ONE = CASES / "pin_two_tracks.lef", CASES / "pin_one_track.lef"
 
 
 @pytest.fixture(scope="module")
@@ -64,11 +66,45 @@ def test_good_cell_passes():
 def test_moved_pin_fails(tmp_path):
     fails = pa.check([MOVED], 2, grid="both")
     assert {(c, p) for c, p, _, _ in fails} == {("cidra_test_wide", "A")}
-    assert all(low < 2 for *_, low in fails)
+    assert [low for *_, low in fails] == [0, 0]       # both grids
     report = tmp_path / "r.md"
     assert pa.main(["--lef", str(MOVED), "--report", str(report)]) == 1
     assert "FAIL" in report.read_text()
     assert pa.main(["--lef", str(MOVED), "--compare-only"]) == 0
+
+
+def _min_tracks(lef, via):
+    m = pa.read_lef(lef)[0]
+    return {g.name: pa.count_access(m, g, via)["A"] for g in pa.grids("both")}
+
+
+def test_pin_at_exactly_two_tracks_passes(via):
+    """A bar whose worst placement reaches exactly 2 tracks on both grids passes at min 2,
+    and fails at min 3 (the same count on the other side of the limit)."""
+    for grid, r in _min_tracks(TWO, via).items():
+        assert r["min"] == 2, (grid, r["per_placement"])
+    assert pa.check([TWO], 2, grid="both") == []
+    assert pa.main(["--lef", str(TWO), "--min", "2"]) == 0
+    assert sorted(pa.check([TWO], 3, grid="both")) == \
+        [("cidra_test_wide", "A", "techlef", 2), ("cidra_test_wide", "A", "tracks", 2)]
+
+
+def test_pin_at_exactly_one_track_fails(tmp_path, via):
+    """The same bar one grid step (5 nm) shorter: exactly 1 track at its worst placement,
+    on both grids: fails at min 2 (and passes at min 1)."""
+    for grid, r in _min_tracks(ONE, via).items():
+        assert r["min"] == 1, (grid, r["per_placement"])
+    assert sorted(pa.check([ONE], 2, grid="both")) == \
+        [("cidra_test_wide", "A", "techlef", 1), ("cidra_test_wide", "A", "tracks", 1)]
+    report = tmp_path / "r.md"
+    assert pa.main(["--lef", str(ONE), "--min", "2", "--report", str(report)]) == 1
+    assert "| cidra_test_wide | A | INPUT | 1 |" in report.read_text()
+    assert pa.check([ONE], 1, grid="both") == []
+    assert pa.main(["--lef", str(ONE), "--min", "1"]) == 0
+
+
+def test_gate_predicate():
+    assert not pa.too_few(2, 2) and pa.too_few(1, 2) and pa.too_few(0, 2) and not pa.too_few(3, 2)
 
 
 def test_polygon_pin_equals_rects(tmp_path, via):

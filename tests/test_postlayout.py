@@ -3,9 +3,6 @@ against their Verilog models in Icarus: the muxes on the cycle benches (every se
 with data 0 and 1), the CPG on a DYN1 sequence sampled at the end of every CLK phase.
 Planted faults caught by the same comparison: an inner node cut (legs 0 and 1 off the
 dynamic node; the split mux's DYN2B jumper without its vias) and the CPG's DYN1 feedback cut."""
-import tempfile
-from pathlib import Path
-
 import pytest
 
 from cidra.cells import CELLS
@@ -45,22 +42,22 @@ def _helpers():
 
 
 @pytest.mark.parametrize("name", ["cidra_dmux8", "cidra_sspd_mux8_x1"])
-def test_planted_leg_cut_caught(name):
+def test_planted_leg_cut_caught(name, tmp_path):
     """Inner node cut: the extracted mux with legs 0 and 1 off its dynamic node."""
-    ext = extract_cell(leg_cut(name), _helpers(), Path(tempfile.mkdtemp(prefix="leg_cut_")))
+    ext = extract_cell(leg_cut(name), _helpers(), tmp_path / "leg_cut")
     assert not _mux_matches(name, "typ", ext, exhaustive_cycles(_inputs(name))[:8])
 
 
-def test_planted_jumper_cut_caught():
+def test_planted_jumper_cut_caught(tmp_path):
     """The split mux with its far half (DYN2B, S16-S31) cut off DYN1: reads there fail."""
     name = "cidra_sspd_mux32_x1"
-    ext = extract_cell(jumper_cut(name), _helpers(), Path(tempfile.mkdtemp(prefix="jumper_cut_")))
+    ext = extract_cell(jumper_cut(name), _helpers(), tmp_path / "jumper_cut")
     far = [c for c in exhaustive_cycles(32) if c[0] >= 16][:8]
     assert far and not _mux_matches(name, "typ", ext, far)
 
 
-def test_planted_cpg_feedback_cut_caught():
+def test_planted_cpg_feedback_cut_caught(tmp_path):
     """The DYN1 feedback into the CPG cut: the extracted cell no longer follows its model."""
     from cidra.cells.cpg import cpg
-    ext = extract_cell(cpg(cut_feedback=True), _helpers(), Path(tempfile.mkdtemp(prefix="cpg_cut_")))
+    ext = extract_cell(cpg(cut_feedback=True), _helpers(), tmp_path / "cpg_cut")
     assert cpg_samples(DYN1_SEQUENCE, "typ", *ext) != cpg_verilog_samples(DYN1_SEQUENCE)

@@ -51,3 +51,14 @@ def test_missing_key(tmp_path):
     p.write_text(json.dumps(d))
     with pytest.raises(techmod.TechError, match=rf"rule LU_a not found in {p}"):
         techmod.load(p)
+
+
+def test_wrong_kit_names_the_missing_kit(tmp_path, monkeypatch):
+    """PDK_ROOT holding only a made-up kit: the error names the kit CIDRA needs and what is there."""
+    (tmp_path / "nokit" / "libs.tech").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(techmod.TechError, match=r"ihp-sg13g2.*holds: nokit"):
+        techmod.load()
+    from cidra import prereq
+    said = prereq.problems({**__import__("os").environ, "PDK_ROOT": str(tmp_path)})
+    assert said == [f"PDK_ROOT={tmp_path} holds no ihp-sg13g2 kit (it holds: nokit)"]

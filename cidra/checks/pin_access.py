@@ -337,13 +337,19 @@ def grids(which: str = "both") -> list:
         ([read_tech()[0]] if which in ("techlef", "both") else [])
 
 
+def too_few(low: int, min_tracks: int) -> bool:
+    """The gate: a pin whose minimum over placements is below min_tracks fails (exactly
+    min_tracks passes)."""
+    return low < min_tracks
+
+
 def check(lef_paths, min_tracks=2, grid="tracks", cells=None) -> list:
     """(cell, pin, grid, min) for each INPUT pin below min_tracks on a selected grid."""
     via, gs = read_tech()[1], grids(grid)
     return [(m.name, pin, g.name, r["min"]) for path in lef_paths for m in read_lef(path)
             if not cells or re.search(cells, m.name) for g in gs
             for pin, r in count_access(m, g, via).items()
-            if m.pins[pin].direction == "INPUT" and r["min"] < min_tracks]
+            if m.pins[pin].direction == "INPUT" and too_few(r["min"], min_tracks)]
 
 
 def main(argv=None) -> int:
@@ -372,7 +378,7 @@ def main(argv=None) -> int:
                 res = [count_access(m, g, via) for g in gs]
                 for pin in res[0]:
                     d, lows = m.pins[pin].direction, [r[pin]["min"] for r in res]
-                    bad = d == "INPUT" and min(lows) < a.min
+                    bad = d == "INPUT" and too_few(min(lows), a.min)
                     fail += bad and enforce
                     for g, low in zip(gs, lows if d == "INPUT" else []):
                         mins.setdefault((lef, g), []).append(low)

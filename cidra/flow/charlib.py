@@ -1365,39 +1365,75 @@ def extracted_duts(names: list, work: Path) -> dict:
     return out
 
 # ------------------------------------------------------------------ re-check of a table entry
+RECHECK_TOL = 0.10        # a re-simulated entry and its table value agree within 10 %
 
 
-def recheck(lib_text: str, cell: str, corner: str, dut: Dut | None = None) -> tuple:
+def agrees(table: float, sim: float, tol: float = RECHECK_TOL) -> bool:
+    """The gate of the re-check: the table value and the re-simulated value differ by at
+    most `tol` of the smaller of the two (a factor 1 + tol either way), so a table 11 %
+    above or below the simulation fails whichever side it errs on."""
+    if table == sim:
+        return True
+    if (table > 0) != (sim > 0) or not (math.isfinite(table) and math.isfinite(sim)):
+        return False
+    return abs(table - sim) <= tol * min(abs(table), abs(sim))
+
+
+def _delay_arc(c, kind: str | None):
+    """(pin, timing group, kind, table) of the first delay table of a cell: of `kind`
+    (cell_rise / cell_fall) if given, else its first arc's cell_rise (cell_fall if the
+    arc has none)."""
+    for pin in c.find("pin"):
+        for tm in pin.find("timing"):
+            for k in ([kind] if kind else ["cell_rise", "cell_fall"]):
+                tabs = tm.find(k)
+                if tabs:
+                    return pin, tm, k, tabs[0]
+    return None
+
+
+def recheck(lib_text: str, cell: str, corner: str, dut: Dut | None = None, kind: str | None = None,
+            cache: dict | None = None) -> tuple:
     """Re-simulate one entry of `cell` in a Liberty text: the mid-grid point of its first
-    delay table if it has one, else an input pin capacitance, else the leakage.
-    Returns (label, table value, simulated value)."""
+    delay table if it has one (of `kind`, cell_rise or cell_fall, if given), else an
+    input pin capacitance, else the leakage.  Returns (label, table value, simulated
+    value); judge them with agrees().  cache: a dict kept by the caller; an arc already
+    simulated there (same netlist, corner, pin, arc and grid point) is not simulated
+    again (one mux transient gives both the rise and the fall of its CLK->Z arc)."""
     lib = lv.parse(lib_text)
     c = lib.one("cell", cell)
     g = grids(corner)
     dut = dut or Dut(cell)
-    for pin in c.find("pin"):
-        for tm in pin.find("timing"):
-            for kind in ("cell_rise", "cell_fall"):
-                tabs = tm.find(kind)
-                if not tabs:
-                    continue
-                tab = tabs[0]
-                i1, i2 = lv.floats(tab.attrs["index_1"]), lv.floats(tab.attrs["index_2"])
-                i, j = len(i1) // 2, len(i2) // 2
-                table = lv.table_values(tab)[i][j]
-                ttype = tm.attrs.get("timing_type")
-                label = f"{cell} {pin.args[0]} {ttype} {kind} [{i}][{j}]"
-                if cell_kind(cell) == "mux":
-                    r = Mux(dut, corner, g).arc(i1[i], i2[j])
-                    key = "prech" if ttype == "falling_edge" else ("rise" if kind == "cell_rise" else "fall")
-                    return label, table, r[key][0]
-                o = pin.args[0]
-                loaded = ("CLKi",) if o == "CLKi" else ("CLKd", "PUb")
-                r = Cpg(dut, corner, g).arc(i1[i], i2[j], loaded)[o]
-                edge = "fclk" if ttype == "falling_edge" else "rclk"
-                if ttype == "combinational":
-                    edge = "rclk" if kind == "cell_rise" else "fclk"
-                return label, table, r[edge][0]
+    if kind not in (None, "cell_rise", "cell_fall"):
+        raise CharError(f"recheck: kind must be cell_rise or cell_fall, not {kind!r}")
+    found = _delay_arc(c, kind)
+    if found is None and kind:
+        raise CharError(f"recheck: {cell} has no {kind} table")
+    if found:
+        pin, tm, kind, tab = found
+        i1, i2 = lv.floats(tab.attrs["index_1"]), lv.floats(tab.attrs["index_2"])
+        i, j = len(i1) // 2, len(i2) // 2
+        table = lv.table_values(tab)[i][j]
+        ttype = tm.attrs.get("timing_type")
+        o = pin.args[0]
+        label = f"{cell} {o} {ttype} {kind} [{i}][{j}]"
+        key = (cell, corner, hash((dut.text(), dut.subckt, tuple(dut.port_list()))), o, ttype,
+               tm.attrs.get("related_pin"), i1[i], i2[j])
+        cache = {} if cache is None else cache
+        if cell_kind(cell) == "mux":
+            if key not in cache:
+                cache[key] = Mux(dut, corner, g).arc(i1[i], i2[j])
+            r = cache[key]
+            k = "prech" if ttype == "falling_edge" else ("rise" if kind == "cell_rise" else "fall")
+            return label, table, r[k][0]
+        loaded = ("CLKi",) if o == "CLKi" else ("CLKd", "PUb")
+        if key not in cache:
+            cache[key] = Cpg(dut, corner, g).arc(i1[i], i2[j], loaded)[o]
+        r = cache[key]
+        edge = "fclk" if ttype == "falling_edge" else "rclk"
+        if ttype == "combinational":
+            edge = "rclk" if kind == "cell_rise" else "fclk"
+        return label, table, r[edge][0]
     for pin in c.find("pin"):
         if pin.attrs.get("direction") == "input" and "rise_capacitance" in pin.attrs:
             if cell_kind(cell) == "row":
@@ -1446,7 +1482,8 @@ def main(argv=None):
     duts, source = {}, "hand schematics (pre-layout)"
     t0 = time.time()
     if not a.schematic:
-        duts = extracted_duts(names, Path(tempfile.mkdtemp(prefix="charlib_pex_")))
+        with tempfile.TemporaryDirectory(prefix="charlib_pex_") as tmp:    # the netlist texts are kept
+            duts = extracted_duts(names, Path(tmp))
         source = "Magic-extracted netlists (C parasitics, cell in its tap row)"
     rows = [f"extraction of {len(duts)} cells: {time.time() - t0:.1f} s"] if duts else []
     for corner in corners:

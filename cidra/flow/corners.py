@@ -5,8 +5,9 @@
 
 Writes lib/cidra_<corner>.lib and lib/char/*.json for the four corners (cidra.flow.charlib
 --corner extra) and reports/corners.md: per corner whether OpenSTA reads the file
-silently, the timing of a kit flip-flop -> cidra_sspd_mux16_x1 -> flip-flop path
-against the kit Liberty of the same corner, and the muxes' key numbers."""
+silently, the timing of kit flip-flops -> cidra_sspd_mux16_x1 -> flip-flop against the
+kit Liberty of the same corner, and the muxes' key numbers.  --check-only rewrites only
+the OpenSTA table of an existing report."""
 from __future__ import annotations
 
 import argparse
@@ -23,18 +24,12 @@ ROOT = Path(__file__).resolve().parents[2]
 PATH_MUX = "cidra_sspd_mux16_x1"
 
 
-def _slack(report: str) -> tuple:
-    arr = re.search(r"(-?\d+\.\d+)\s+data arrival time", report)
-    sl = re.search(r"(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)", report)
-    if not (arr and sl):
-        raise sta.StaError(f"no arrival/slack in OpenSTA report:\n{report}")
-    return float(arr.group(1)), float(sl.group(1)), sl.group(2)
-
-
 def check(lib_dir: Path) -> tuple[str, bool]:
-    """(Markdown table, all clean) of the OpenSTA checks over the six corners."""
+    """(Markdown table, every file read silently) of the OpenSTA checks over the six
+    corners: the path kit flip-flops -> PATH_MUX -> flip-flop (sta.mux_timing).  Slacks
+    are reported, not judged here: the hold that is not met is in reports/not_met.md."""
     rows = ["| corner | Liberty | OpenSTA read | max path through Z: arrival ns (slack) "
-            "| setup at D0: slack ns | hold at D0: slack ns |", "|---|---|---|---|---|---|"]
+            "| worst setup at S/D: slack ns | worst hold at S/D: slack ns |", "|---|---|---|---|---|---|"]
     ok = True
     n = int(re.search(r"mux(\d+)", PATH_MUX).group(1))
     for c in charlib.CORNERS:
@@ -44,18 +39,21 @@ def check(lib_dir: Path) -> tuple[str, bool]:
             ok = False
             continue
         said = sta.read_check(lib)
-        out = "\n".join(sta.mux_path(charlib.kit_liberty(c), lib, PATH_MUX, n))
-        warn = re.findall(r".*(?:warning|error).*", out, re.I)
-        reports = out.split("Startpoint:")[1:]
-        clean = not said and not warn and len(reports) == 3
-        ok &= clean
-        if len(reports) != 3:
-            rows.append(f"| {c} | {lib.name} | {'silent' if not said else said[0]} | no paths | - | - |")
-            continue
-        (a1, s1, m1), (_, s2, m2), (_, s3, m3) = (_slack(r) for r in reports)
+        ok &= not said
+        t = sta.mux_timing(charlib.kit_liberty(c), lib, PATH_MUX, n)
+        th, su, ho = t["through"], t["setup"], t["hold"]
         rows.append(f"| {c} | {lib.name} | {'silent' if not said else '; '.join(said[:2])} "
-                    f"| {a1:.3f} ({s1:.3f} {m1}) | {s2:.3f} {m2} | {s3:.3f} {m3} |")
+                    f"| {th.arrival:.3f} ({th.slack:.3f} {th.word}) | {su.slack:.3f} {su.word} ({su.endpoint}) "
+                    f"| {ho.slack:.3f} {ho.word} ({ho.endpoint}) |")
     return "\n".join(rows) + "\n", ok
+
+
+def report_table(text: str) -> str:
+    """The OpenSTA table of a corners report (its first Markdown table)."""
+    lines = text.splitlines()
+    k = next(i for i, l in enumerate(lines) if l.startswith("| corner | Liberty"))
+    end = next((i for i in range(k, len(lines)) if not lines[i].startswith("|")), len(lines))
+    return "\n".join(lines[k:end]) + "\n"
 
 
 def main(argv=None):
@@ -73,12 +71,21 @@ def main(argv=None):
         bench.parent.mkdir(parents=True, exist_ok=True)
         charlib.main(["--corner", "extra", "--out", str(out), "--jobs", str(a.jobs), "--report", str(bench)])
     table, ok = check(out)
+    report = Path(a.report)
+    if a.check_only and report.is_file():      # only the OpenSTA table changes
+        text = report.read_text()
+        report.write_text(text.replace(report_table(text), table))
+        print(f"[corners] table of {a.report} rewritten: {'all files read silently' if ok else 'PROBLEMS'}",
+              file=sys.stderr)
+        return 0 if ok else 1
     lines = ["# All six kit corners (`make corners`)", "",
              "The sign-off corners typ and slow are characterised by `make lib` and checked in CI; "
              "the other four by `make corners` (cidra.flow.charlib --corner extra), from the same "
              "Magic extractions and benches, table grids read from the kit Liberty of each corner. "
-             f"Each file is read by OpenSTA (any message fails) and times kit sg13g2_dfrbp_1 -> "
-             f"{PATH_MUX} -> sg13g2_dfrbp_1 at a 5 ns clock against the kit Liberty of the same corner.",
+             f"Each file is read by OpenSTA (any message fails) and times kit {sta.FLOP} flip-flops on every "
+             f"S and D pin of {PATH_MUX} and on its Z at a 5 ns clock against the kit Liberty of the "
+             "same corner (`cidra.flow.sta.mux_timing`); the hold that is not met is listed in "
+             "reports/not_met.md.",
              "", table]
     runs = sorted(bench.parent.glob("characterization*.md"))
     if runs:      # this machine's runs (`make corners`, or per corner / per cell set)

@@ -105,7 +105,8 @@ def compare_rc(name: str, corner: str = "typ") -> str:
     slew, load = g.slew[3], g.load[3]
     rows = {}
     for label, rc in (("C", False), ("R+C", True)):
-        text, top, ports = extract_cell(lays[name], lays, Path(tempfile.mkdtemp(prefix="rc_")), rc)
+        with tempfile.TemporaryDirectory(prefix="rc_") as tmp:
+            text, top, ports = extract_cell(lays[name], lays, Path(tmp), rc)
         n_r = len(re.findall(r"^R", text, re.M))
         arc = charlib.Mux(charlib.Dut(name, text, top, ports), corner, g).arc(slew, load)
         rows[label] = (n_r, arc["rise"][0], arc["fall"][0])

@@ -5,6 +5,8 @@ LVS of a tapless cell: its NMOS and PMOS bulks are only joined to VSS/VDD by the
 ties of a tap cell, so the cell is compared inside a flat wrapper
 tap | cell | tap against a wrapper subcircuit that instantiates the hand
 schematics of both (KLayout's align flattens the schematic to match).
+
+Why an LVS run did not match: lvs_detail(result) reads the run's lvsdb (cidra.flow.lvsdb).
 """
 from __future__ import annotations
 

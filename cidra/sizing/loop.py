@@ -284,7 +284,7 @@ def choose_decap(cell: str, sizes: dict, corner: str, work: Path, log: Log) -> d
     for name, count in options:
         v = measure.droop(dut, [(decaps[name], count)] if name else [], corner)
         log.note(f"droop with {count} x {name or 'no decap'}: {1000 * v:.1f} mV")
-        if v <= measure.DROOP_LIMIT * vdd:
+        if measure.droop_ok(v, vdd):
             return {"decap": name, "count": count, "droop_mV": round(1000 * v, 2)}
     raise SizingError(f"{cell}: droop above {100 * measure.DROOP_LIMIT:g} % of VDD even with "
                       f"{options[-1][1]} x {DECAPS[-1]}")
@@ -300,11 +300,12 @@ def reference_ung(seed: dict, corner: str, work: Path) -> float:
 
 def _job(args):
     cell, seed, target, corner, tol_ung, tol_delay, max_iter, log_dir, tag = args
-    work = Path(tempfile.mkdtemp(prefix=f"size_{cell}_"))
     log = Log(log_dir / f"{cell}{tag}.tsv" if log_dir else None, cell + tag)
-    entry = size_cell(cell, seed, target, corner, tol_ung, tol_delay, max_iter, log, work)
-    if not tag:
-        entry["measured"].update(choose_decap(cell, entry["sizes"], corner, work, log))
+    with tempfile.TemporaryDirectory(prefix=f"size_{cell}_") as tmp:
+        work = Path(tmp)
+        entry = size_cell(cell, seed, target, corner, tol_ung, tol_delay, max_iter, log, work)
+        if not tag:
+            entry["measured"].update(choose_decap(cell, entry["sizes"], corner, work, log))
     return cell, entry
 
 
@@ -326,7 +327,8 @@ def run(cells: list, seed_path: Path, target: float | None, corner: str, tol_ung
         raise SizingError(f"no mux to size ({', '.join(bad) or 'none selected'}); muxes: {', '.join(MUXES)}")
     vdd = CORNERS[corner][1]
     if target is None:
-        target = reference_ung(seed, corner, Path(tempfile.mkdtemp(prefix="size_ref_")))
+        with tempfile.TemporaryDirectory(prefix="size_ref_") as tmp:
+            target = reference_ung(seed, corner, Path(tmp))
         print(f"[size] target UNG = {target:.4f} V ({REFERENCE} at its seed keeper ratio "
               f"{100 * keeper_ratio(seed[REFERENCE], REFERENCE):.1f} %)", file=sys.stderr)
     if not 0 < target < vdd:
@@ -427,8 +429,8 @@ def main(argv=None):
     print(f"[size] wrote {a.out} in {time.time() - t0:.0f} s", file=sys.stderr)
     if a.mc > 0:
         from ..study import mc
-        work = Path(tempfile.mkdtemp(prefix="size_mc_"))
-        duts = {c: extracted(c, e["sizes"], work / c)[0] for c, e in result["cells"].items()}
+        with tempfile.TemporaryDirectory(prefix="size_mc_") as tmp:     # the netlist texts are kept
+            duts = {c: extracted(c, e["sizes"], Path(tmp) / c)[0] for c, e in result["cells"].items()}
         folder = Path(a.logs) if a.logs else ROOT / "build" / "mc"
         mc.study(duts, a.mc, jobs=a.jobs, out=folder / "mc.md", png=folder / "mc.png",
                  vn=result["target_ung_V"])

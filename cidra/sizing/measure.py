@@ -107,6 +107,11 @@ R_RAIL = 10.0
 DROOP_LIMIT = 0.05        # of VDD
 
 
+def droop_ok(v: float, vdd: float) -> bool:
+    """The droop gate: a rail collapse of v volts is accepted up to DROOP_LIMIT of VDD."""
+    return v <= DROOP_LIMIT * vdd
+
+
 def droop(dut: Dut, decaps: list, corner: str = CORNER) -> float:
     """Worst rail collapse (V) of a mux with `decaps` [(Dut, count)] beside it."""
     head, vdd = header(corner)

@@ -184,13 +184,39 @@ def energy_run(dev, n: int, bits: list, loads: int, corner: str) -> float:
 # ------------------------------------------------------------------ toggle counts
 
 
+def crossings(t, v, level: float, start: float, falling_only: bool = False) -> int:
+    """Crossings of `level` by a sampled waveform from time `start` on: changes between
+    strictly above the level and not above it (only those going down if falling_only)."""
+    hi = np.asarray(v)[np.asarray(t) >= start] > level
+    edges = hi[1:] != hi[:-1]
+    return int(np.count_nonzero(edges & hi[:-1] if falling_only else edges))
+
+
+def expected_toggles(t: dict) -> dict:
+    """What each toggle count of toggle_counts() must be, worked out by hand from the data
+    word: SSPD: Z and DYN1 cross VDD/2 once per output change and the pull-up pulses once
+    per vector after a 1; footless: DYN crosses twice per 1 read (discharge, precharge)."""
+    if t["kind"] == "sspd":
+        return {"z_crossings": t["z_changes"], "node_crossings": t["z_changes"],
+                "pulses": t["after_a_one"]}
+    if t["kind"] == "footless":
+        return {"node_crossings": 2 * t["ones"]}
+    raise ValueError(f"toggle counts of an unknown kind {t.get('kind')!r}")
+
+
+def toggle_mismatches(t: dict) -> dict:
+    """The gate: count name -> (counted, expected) for every count that is not exactly as
+    expected (one more or one fewer fails); empty when all match."""
+    return {k: (t[k], want) for k, want in expected_toggles(t).items() if t[k] != want}
+
+
 def toggle_counts(dut: Dut, corner: str = "typ", data: int = TOGGLE_DATA) -> dict:
     """Every one-hot select once (row k in cycle k) with a fixed data word, after one
     warm-up cycle reading a 0, counted from the first vector on: Z changes (from the
     data word) and Z's crossings of VDD/2; the dynamic node's crossings (DYN1 of an
     SSPD mux, DYN of a footless one); for an SSPD mux also its pull-up pulses (PUb
     falling below VDD/2) against the cycles that follow a 1 (the CPG fires only when
-    DYN1 was low at the edge)."""
+    DYN1 was low at the edge).  Judge them with toggle_mismatches()."""
     n = len([p for p in dut.pins() if re.fullmatch(r"S\d+", p)])
     data &= (1 << n) - 1
     sspd = "sspd" in dut.cell
@@ -201,16 +227,14 @@ def toggle_counts(dut: Dut, corner: str = "typ", data: int = TOGGLE_DATA) -> dic
     w = simulate(b)
     start = w.rises[1] - w.period / 2                  # the low phase before the first vector
     zs = [0] + [(data >> k) & 1 for k in range(n)]
-
-    def crossings(v, falling_only=False):
-        hi = v[w.t >= start] > w.vdd / 2
-        edges = hi[1:] != hi[:-1]
-        return int(np.count_nonzero(edges & hi[:-1] if falling_only else edges))
-    out = {"z_changes": sum(a != b for a, b in zip(zs, zs[1:])), "z_crossings": crossings(w.v["z"]),
-           "node_crossings": crossings(w.v[probes[2]]), "ones": bin(data).count("1"),
+    mid = w.vdd / 2
+    out = {"kind": "sspd" if sspd else "footless",
+           "z_changes": sum(a != b for a, b in zip(zs, zs[1:])),
+           "z_crossings": crossings(w.t, w.v["z"], mid, start),
+           "node_crossings": crossings(w.t, w.v[probes[2]], mid, start), "ones": bin(data).count("1"),
            "node": probes[2][5:].upper()}
     if sspd:
-        out["pulses"] = crossings(w.v["xdut.pub"], falling_only=True)
+        out["pulses"] = crossings(w.t, w.v["xdut.pub"], mid, start, falling_only=True)
         out["after_a_one"] = sum(zs[:-1])              # vectors whose previous read was a 1
     return out
 
@@ -220,8 +244,8 @@ def toggle_counts(dut: Dut, corner: str = "typ", data: int = TOGGLE_DATA) -> dic
 
 def study(corners: list, jobs: int) -> dict:
     table = json.loads(SIZING.read_text())
-    work = Path(tempfile.mkdtemp(prefix="acceptance_"))
-    devs = {n: devices(n, table, work) for n in WIDTHS}
+    with tempfile.TemporaryDirectory(prefix="acceptance_") as work:     # the netlist texts are kept
+        devs = {n: devices(n, table, Path(work)) for n in WIDTHS}
     tasks = [(c, n, label, load, p) for c in corners for n in WIDTHS for label in devs[n]
              for load in FO4 for p in POUT]
     out, t0 = {}, time.time()
@@ -369,7 +393,7 @@ def write_report(res: dict, corners: list, out: Path) -> Path:
           "| width | device | node | vectors with Z = 1 | Z changes | expected node crossings | "
           "simulated node crossings | pull-up pulses expected / simulated |", "|---|---|---|---|---|---|---|---|"]
     for (n, label), t in res["toggles"].items():
-        want = t["z_changes"] if label == "SSPD" else 2 * t["ones"]
+        want = expected_toggles(t)["node_crossings"]
         pulses = f"{t['after_a_one']} / {t['pulses']}" if "pulses" in t else "-"
         L.append(f"| {n} | {label} | {t['node']} | {t['ones']} | {t['z_changes']} | {want} | "
                  f"{t['node_crossings']} | {pulses} |")

@@ -396,7 +396,8 @@ def main(argv=None):
         ap.error(f"unknown population(s) {bad}" if bad else "--samples must be >= 1")
     from ..flow.charlib import extracted_duts
     cells = [c for c in a.cells.split(",") if c]
-    duts = extracted_duts(cells, Path(tempfile.mkdtemp(prefix="mc_pex_")))
+    with tempfile.TemporaryDirectory(prefix="mc_pex_") as tmp:          # the netlist texts are kept
+        duts = extracted_duts(cells, Path(tmp))
     missing = [c for c in cells if c not in duts]
     if missing:
         ap.error(f"no extraction for {missing} (not registered logic cells)")

@@ -10,8 +10,17 @@ study, and strict sign-off.
 
 ## Two commands
 
-On a chip machine (kit in `$PDK_ROOT/ihp-sg13g2`, `$PYTHON_EXE` = the kit tools'
-Python, KLayout, Magic, ngspice, Icarus, OpenSTA, Yosys):
+On a chip machine, with:
+
+* `PDK_ROOT`: the folder holding the kit `ihp-sg13g2`;
+* `PYTHON_EXE`: the kit tools' Python, with the `klayout` and `docopt` modules;
+* `FLOW_HOME`: OpenROAD-flow-scripts' `flow/` folder, with the `ihp-sg13g2` platform;
+* on `PATH`: `magic`, `ngspice`, `iverilog`/`vvp`, `sta` (OpenSTA), `yosys`, `openroad`,
+  `make`; `python3` (3.11) with `venv`, and PyPI reachable (`requirements.txt`, pinned).
+
+`python3 cidra/prereq.py` checks all of them and names each one missing; `make`,
+`make test` and `.ci/run` run it first (`.ci/run` also installs `make`, `git` and
+`python3-venv` with apt-get when they are missing). Then:
 
     make         # venv from PyPI; every cell, view and datasheet; DRC (the abutment benches)
                  # + LVS; pin access, XOR (12 minutes on 2 cores, 5 on 8; on a clean clone it
@@ -29,8 +38,11 @@ Longer jobs, each on every core:
     make corners # the kit's four other corners: Liberty, OpenSTA check, reports/corners.md
                  # (90 minutes on 6 cores, about 20 a corner on 8 idle cores)
     make mc      # Monte Carlo of the 16-input SSPD and footless muxes: reports/mc.md
-    make block   # the read-port block with CIDRA and with kit muxes: DRC, LVS, reports/block.md
+    make block   # the read-port block with CIDRA and with kit muxes: DRC, LVS, timing at the
+                 # corners of block/spec.json, reports/block.md
     make bench   # the same characterisation into build/bench: wall time, simulations/s
+    make release # refused while reports/not_met.md lists a row; else make, and the views,
+                 # reports and GDS in build/release/cidra-<commit>.tar.gz
 
 `make` does not re-simulate the Liberty: it rebuilds it from the committed measurements
 (`lib/char/*.json`), which `make lib` writes. After `make size`, run `make lib`.
@@ -53,15 +65,15 @@ are in `lib/`. In the design's `config.mk` (as `block/config.mk` does):
   muxes before CTS so the clock tree reaches CLK (`PRE_CTS_TCL`): `block/pre_floorplan.tcl`,
   `block/pre_cts.tcl`.
 * **Taps**: logic cells are tapless. Replace the platform's tap step with
-  `block/tapcell.tcl` (`TAPCELL_TCL`, with `CIDRA_TAP_PITCH` set as in `block/config.mk`);
-  it reads the split muxes' own tie positions from their LEF (`PROPERTY CIDRA_TIES`) and
+  `block/tapcell.tcl` (`TAPCELL_TCL`, with `CIDRA_TAP_PITCH` set as in `block/config.mk`;
+  it sources `block/tapcheck.tcl`: keep the two together); it reads the split muxes' own tie positions from their LEF (`PROPERTY CIDRA_TIES`) and
   stops the flow if a row is left with a gap over the pitch.
 * **Decaps and fill**: place the decaps each mux's datasheet asks for (its Sizing section)
   in the netlist, before routing; keep `FILL_CELLS` to the kit's fill cells.
 * **Hold**: the SSPD muxes' D and S inputs must hold for a while after CLK rises
   (`hold_rising` in the Liberty). From kit flip-flops on the same clock edge that is
-  violated, and ORFS repairs it with delay cells (128 `sg13g2_dlygate` in the block:
-  `reports/block.md`).
+  violated, and ORFS repairs it with delay cells (the count: `reports/block.md`; it is
+  in `reports/not_met.md`).
 * **LVS**: `lib/cidra.cdl` beside the kit CDL as `write_cdl -masters`, with the CIDRA
   instances flattened in the LVS copy of the GDS so the tapless cells' bulks meet the
   taps (`block/run_lvs.py`). **Simulation**: `lib/cidra.v` (`iverilog -gspecify` for the
@@ -75,11 +87,11 @@ are in `lib/`. In the design's `config.mk` (as `block/config.mk` does):
 | cidra_tapfill_2, _4 | 2, 4 | tap-fillers: spacers whose rail strips tie both wells (no GatPoly, unlike the kit's fill cells); `CORE SPACER` |
 | cidra_decap_4, _8, _16 | 4, 8, 16 | MOS decaps: NMOS gates on VDD, PMOS gates on VSS, long channel; `CORE SPACER` |
 | cidra_tiehilo | 4 | tie-high (HI) and tie-low (LO) in one cell, no gate on a rail |
-| cidra_antenna | 2 | antenna diode on the kit's `dantenna` (N+ to substrate), pin A; `CORE ANTENNACELL` |
+| cidra_antenna | 3 | antenna diode on the kit's `dantenna` (N+ to substrate), pin A; `CORE ANTENNACELL` |
 | cidra_spare | 8 | spare inverter, NAND2 and NOR2; INV and NOR2 inputs tied to VSS, NAND2 inputs to VDD, by Metal1 straps an ECO cuts |
 | cidra_dmux8, _16, _32 | 28, 38, 71 | conventional footless domino read muxes (reference), keepers sized by the loop |
 | cidra_cpg | 16 | conditional pulse generator (CLK, DYN1 in; CLKd, CLKi, PUb out) |
-| cidra_sspd_mux8_x1/_x2, cidra_sspd_mux16_x1/_x2 | 50-66 | SSPD read muxes: CPG, M1 (one or two fingers), keeper M2, isolation M4, DYN2 keeper MN2, output inverter (1 or 2 fingers), legs |
+| cidra_sspd_mux8_x1/_x2, cidra_sspd_mux16_x1/_x2 | 49, 50, 64, 65 | SSPD read muxes: CPG, M1 (one or two fingers), keeper M2, isolation M4, DYN2 keeper MN2, output inverter (1 or 2 fingers), legs |
 | cidra_sspd_mux32_x1/_x2 | 106, 107 | SSPD 32:1 on a split local bitline: two 16-leg halves (DYN2A, DYN2B), each with its own isolation M4 and keeper MN2, merged at one DYN1 (one CPG, M1, M2, inverter); DYN2B reaches the far half on a Metal2 jumper below the pin rows (LEF OBS). Wider than a tap gap, so self-tapped: a tap's ties at both ends and between the halves |
 
 Logic cells are tapless: place a `cidra_tap` at least every `tap_pitch` (39.84 um,
@@ -161,7 +173,9 @@ NMOS band starts where a gate keeps pSD.j from a neighbour's substrate-tie pSD).
   ties) against a wrapper of the hand schematics. Pass only when the log says
   `Congratulations! Netlists match.` and has no `ERROR :`, `Port mismatch` or
   `Netlists don't match` line; the run folder is emptied first, as run_lvs.py reports
-  the errors of every old log in it.
+  the errors of every old log in it. Why a cell failed: `lvsdb.lvs_detail` reads
+  the lvsdb (unmatched nets, devices and ports, the tool's messages), which names what
+  the log does not.
 * **Views**: `lib/cidra.lef` (pins from Metal1 connected to each pin, the rest OBS),
   `lib/cidra.v` and `lib/cidra.cdl` (the hand schematics as CDL, kit devices as M/D
   cards and a `*.PININFO` line per cell, as in the kit's own CDL; the block's LVS reads
@@ -243,7 +257,7 @@ index a designer picks a cell from.
 ## The sizing loop (`cidra/sizing/`)
 
 `make size`, or `python -m cidra.sizing [--cell REGEX] [--target-ung V] [--corner typ]
-[--seed lib/sizing_seed.json] [--tol-ung 0.005] [--tol-delay 0.02] [--max-iter 12]`.
+[--seed lib/sizing_seed.json] [--tol-ung 0.005] [--tol-delay 0.02] [--max-iter 16]`.
 Every iteration redraws the mux from the candidate sizes, extracts it with Magic, runs
 ngspice and appends a line to `reports/sizing/<cell>.tsv` (iteration, step, keeper
 ratio and size, M1 width, rise and fall delay, energy per cycle, area, UNG), also
@@ -337,14 +351,26 @@ of every word as 32 entries through a cidra_sspd_mux32_x1, and which instantiate
 CIDRA cell, placed and
 routed by ORFS on ihp-sg13g2 from a hand netlist: CIDRA taps placed at the latch-up
 pitch by `block/tapcell.tcl`, the hand cells kept (`dont_touch`, lifted for CTS), then
-the kit's DRC (`--no_density`, main and extra decks) and LVS (`--run_mode=deep`,
+the kit's DRC (`--no_density`, main and extra decks; the density deck alone is run
+too, and the rules it fails are listed in `reports/not_met.md`: the flow inserts no
+metal fill) and LVS (`--run_mode=deep`,
 against `lib/cidra.cdl`, the CIDRA hand schematics; the tapless CIDRA cells are
 flattened in the LVS copy of the GDS so their bulks meet the taps, as in the cell
 sign-off). `make block` also routes the same block with 5 x sg13g2_mux4_1 per bit and
 writes `reports/block.md` side by side (cell area, core area, wirelength, Metal2 use,
-read delay at typ and slow, power). CI runs the CIDRA block and its checks
-(`tests/test_block.py`); `block/lvs_fault.py` shows a LEF pin moved off its shape
-caught by the block's LVS and DRC. Details and measurements: `block/README.md`.
+read delay at typ, slow and fast, each Liberty on the nominal OpenRCX rules as
+`block/spec.json` pairs them, power). CI runs the CIDRA block and its checks
+(`tests/test_block.py`): the routed block's worst setup and hold slack >= 0 from
+OpenROAD's finish metrics (the gate at -0.001 / 0.000 ns on hand-made copies), its
+hold-repair cells, slew/cap/fanout violations and failing density rules equal to what
+`reports/block.md` and `reports/not_met.md` give, and the tap check of
+`block/tapcheck.tcl` one site either side of the pitch on a hand-made OpenROAD design;
+`tests/test_block_spec.py` holds `constraint.sdc`, the configs and `compare.py`'s
+Liberty/RC pairs to `block/spec.json` (clock, IO delays, no derates, the Liberty's
+slew/cap/fanout limits, the corner pairs) and catches mismatched copies (a period
+1 ps off, a derate, a slow Liberty on another RC, no fast Liberty).
+`block/lvs_fault.py` shows a LEF pin moved off its shape caught by the block's LVS
+and DRC. Details: `block/README.md`.
 
 ## Tests and planted faults
 
@@ -358,25 +384,42 @@ caught by the block's LVS and DRC. Details and measurements: `block/README.md`.
   mux; the split 32-input mux's DYN2B jumper removed) and the CPG's DYN1 feedback cut.
 * `test_dc.py` (cells without logic, extracted, typ and slow): decap capacitance and
   leakage per area; every tie and spare output at the level its Verilog model gives.
-* `test_liberty.py`: OpenSTA and Yosys read all six Liberty files without a warning;
-  the grids are the kit's and every cell is there with a unique footprint; each
-  Liberty equals the one rebuilt from `lib/char/*.json`; the row cells and the CPG,
-  characterised again from their extractions, give the committed text (typ, slow);
-  one entry per cell re-simulated on its extraction lands within 10 % (typ and slow:
-  every cell; each other corner: a mux and another cell, in turn); a copy with an SSPD
-  CLK->Z delay halved is caught by that re-simulation; OpenSTA times a flip-flop ->
-  mux -> flip-flop path with the mux's setup and hold at every corner; `iverilog
-  -gspecify` sees the Liberty delay.
+* `test_liberty.py`: OpenSTA and Yosys read all six Liberty files without a warning
+  (a missing Yosys fails); the grids are the kit's and every cell is there with a
+  unique footprint; each Liberty equals the one rebuilt from `lib/char/*.json`; the
+  row cells and the CPG, characterised again from their extractions, give the
+  committed text (typ, slow); one entry per cell re-simulated on its extraction agrees
+  within 10 % of the smaller of the table and re-simulated values (`charlib.agrees`;
+  typ and slow: every cell; each other corner: a mux and another cell, in turn); the
+  gate at its limit on cidra_sspd_mux8_x1 (typ, CLK->Z cell_rise and cell_fall, table
+  above and below the simulation): 9 % off passes, 11 % off fails; a copy with an SSPD
+  CLK->Z delay halved is caught; `iverilog -gspecify` sees the Liberty delay.
+* `test_timing.py`: OpenSTA times kit sg13g2_dfrbpq_1 flip-flops on every S and D pin
+  of cidra_sspd_mux16_x1 and of cidra_dmux16 and on their Z (5 ns clock, typ and
+  slow): the max path through Z, the worst setup at S/D and the min path from Z must
+  be met, and the worst S/D hold too unless `reports/not_met.md` lists it; the
+  verdict 1 ps either side of the limit (setup: the clock period; hold: the hold
+  uncertainty, on cidra_dmux8, whose hold is met); `reports/corners.md`'s OpenSTA
+  table is what these runs give at all six corners.
+* `test_not_met.py`: the list of figures not yet met is measured again and must equal
+  the committed `reports/not_met.md`; each measurement's limit just inside and just
+  outside; `make release`'s gate refuses while a row is listed and passes on none.
 * `test_mc.py`: the Monte Carlo repeats a sample for the same seed, changes it for
   another, spreads the samples, and gives no spread without a variation section.
 * `test_toggles.py` (extracted 16-input muxes and the split 32-input SSPD): SSPD DYN1
-  crosses VDD/2 exactly as often as Z changes and its pull-up pulse fires only after a 1; the footless DYN crosses
-  twice per 1 read, as counted by hand; the SSPD with its CPG feedback cut fails.
+  crosses VDD/2 exactly as often as Z changes and its pull-up pulse fires only after a
+  1; the footless DYN crosses twice per 1 read, as counted by hand; the SSPD with its
+  CPG feedback cut fails; the count gate (`acceptance.toggle_mismatches`): exact
+  passes, one more or one fewer fails; the crossing counter on synthetic waves (a peak
+  exactly at VDD/2 is no crossing).
 * `test_sizing.py`: re-running the loop on cidra_sspd_mux8_x1 from the seed gives the
   committed sizes (and delays, UNG within the loop's tolerances); the default target
   is the footless reference's UNG; bad input (zero tolerance, a target outside
   (0, VDD), an unreachable target, a non-mux) stops with a message and leaves the
-  table as it was.
+  table as it was; the tolerances at their limits on synthetic measurements (0.9 x
+  tol converges, 1.1 x does not; UNG in V, delay relative; through `solve` and the
+  real `size_cell` steps) and the droop limit (0.998 x 5 % of VDD taken, 1.002 x
+  rejected, `measure.droop_ok`).
 * `test_abutment.py`: the benches hold every LEF macro on both sides of every cell in
   both relative orientations, every macro and CIDRA cell over and under it, the 1- and
   2-site spacers between two copies, every CIDRA pair; every cell keeps the edge
@@ -386,18 +429,47 @@ caught by the block's LVS and DRC. Details and measurements: `block/README.md`.
   (pSD.k); a marker outside every bench fails the sign-off.
 * `test_tech.py`, `test_signoff.py` (DRC of every cell alone and in the abutment
   benches with no marker anywhere, reports/abutment.md current, LVS, LEF/Verilog/CDL regenerated
-  and a hand-edited CDL caught, LEF vs layout), `test_pin_access.py`, `test_router_access.py`, and `test_faults.py`: a
-  spacing cut below M1.b (DRC), the only contact of a gate node removed (LVS), tie
-  HI/LO swapped (LVS), spare NAND2 and NOR2 inputs exchanged (LVS), an inner node cut
-  (LVS), the split mux's DYN2B jumper removed (LVS), a LEF pin moved
-  off its shape (LEF-vs-layout), a renamed copy of a kit cell (XOR), the CPG's DYN1
-  feedback cut (LVS of the CPG and of an SSPD mux).
+  and a hand-edited CDL caught, LEF vs layout), `test_router_access.py`,
+  `test_pin_access.py` (hand-written LEF cases at the limit: a pin reaching exactly 2
+  tracks at its worst placement passes, the same bar 5 nm shorter, exactly 1, fails;
+  the moved pin reaches 0), and `test_faults.py`: a spacing cut below M1.b (DRC), the
+  only contact of a gate node removed (LVS), tie HI/LO swapped (LVS), spare NAND2 and
+  NOR2 inputs exchanged (LVS), an inner node cut (LVS), the split mux's DYN2B jumper
+  removed (LVS), a LEF pin moved off its shape (LEF-vs-layout), a renamed copy of a
+  kit cell (XOR), the CPG's DYN1 feedback cut (LVS of the CPG and of an SSPD mux).
+  Each LVS fault is caught for its reason, read from the lvsdb
+  (`cidra/flow/lvsdb.py`: the kit's log only says the netlists differ): the planted
+  pins (HI/LO swapped; DYN1), nets (DYN, DYN2B, Y_NAND/Y_NOR) or devices (the gate
+  whose contact went, legs 0 and 1, MN2B/M4B, the CPG's DYN1 feedback pair); a clean
+  cell reports nothing.
+* `test_setup.py`, `test_readme.py`: every prerequisite present and each missing one
+  named (`cidra/prereq.py`); a wrong kit (`PDK_ROOT` holding only a made-up `nokit`)
+  named in the error (`test_tech.py`); requirements pinned; `.gitignore` hides every
+  output kind; no machine path in a committed file; `make` fails when a check fails,
+  piped or not (a copy of the Makefile with stub steps); the README's cell widths and
+  sizing defaults equal the LEF's and the committed loop's.
 
-Every run ends with a table of the planted faults (`tests/conftest.py`): fault, the
-check that must catch it, caught or not.
+Every run ends with a table of the planted faults (`tests/conftest.py` FAULTS): fault,
+the check that must catch it, caught or not. It is a gate: every fault of a test file
+that the run selected any test from must have run and been caught, so a fault test
+that is deselected, renamed or failing fails the run (`test_fault_gate.py` proves it with a
+nested run); so does any skipped or xfailed test. Then the run prints the list of
+figures not yet met.
 
 The committed muxes are not re-characterised in CI (about 30 CPU-minutes per corner
 per mux family); `make lib` does it, and CI spot-checks one entry per cell.
+
+## Figures not yet met (`reports/not_met.md`)
+
+The one list of the targets the project states (`../shared/MISSION.md`, the open
+issues) that the committed results do not meet: target, measured value, where it is
+measured, and the issue whose work will meet it. `cidra/checks/not_met.py` holds one
+measurement per target, each from committed results (`lib/sizing.json`, the Liberty,
+`lib/cidra.lef`, `reports/acceptance.md`, `mc.md`, `block.md`) or OpenSTA on the
+committed Liberty (the S/D hold from same-edge kit flip-flops, at all six corners);
+`python -m cidra.checks.not_met --write` rewrites the list, a test fails when it
+differs from the measurement, CI prints it at the end of every run, and `make release`
+refuses while it holds a row. The targets checked and met are listed below it.
 
 ## What CI checks, and how long it takes
 

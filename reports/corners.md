@@ -1,15 +1,15 @@
 # All six kit corners (`make corners`)
 
-The sign-off corners typ and slow are characterised by `make lib` and checked in CI; the other four by `make corners` (cidra.flow.charlib --corner extra), from the same Magic extractions and benches, table grids read from the kit Liberty of each corner. Each file is read by OpenSTA (any message fails) and times kit sg13g2_dfrbp_1 -> cidra_sspd_mux16_x1 -> sg13g2_dfrbp_1 at a 5 ns clock against the kit Liberty of the same corner.
+The sign-off corners typ and slow are characterised by `make lib` and checked in CI; the other four by `make corners` (cidra.flow.charlib --corner extra), from the same Magic extractions and benches, table grids read from the kit Liberty of each corner. Each file is read by OpenSTA (any message fails) and times kit sg13g2_dfrbpq_1 flip-flops on every S and D pin of cidra_sspd_mux16_x1 and on its Z at a 5 ns clock against the kit Liberty of the same corner (`cidra.flow.sta.mux_timing`); the hold that is not met is listed in reports/not_met.md.
 
-| corner | Liberty | OpenSTA read | max path through Z: arrival ns (slack) | setup at D0: slack ns | hold at D0: slack ns |
+| corner | Liberty | OpenSTA read | max path through Z: arrival ns (slack) | worst setup at S/D: slack ns | worst hold at S/D: slack ns |
 |---|---|---|---|---|---|
-| typ | cidra_typ_1p20V_25C.lib | silent | 0.473 (4.377 MET) | 4.890 MET | -0.138 VIOLATED |
-| slow | cidra_slow_1p08V_125C.lib | silent | 0.761 (3.986 MET) | 4.838 MET | -0.229 VIOLATED |
-| fast | cidra_fast_1p32V_m40C.lib | silent | 0.306 (4.608 MET) | 4.923 MET | -0.087 VIOLATED |
-| typ_1p50 | cidra_typ_1p50V_25C.lib | silent | 0.319 (4.593 MET) | 4.928 MET | -0.085 VIOLATED |
-| slow_1p35 | cidra_slow_1p35V_125C.lib | silent | 0.490 (4.370 MET) | 4.894 MET | -0.133 VIOLATED |
-| fast_1p65 | cidra_fast_1p65V_m40C.lib | silent | 0.217 (4.728 MET) | 4.944 MET | -0.058 VIOLATED |
+| typ | cidra_typ_1p20V_25C.lib | silent | 0.470 (4.384 MET) | 4.924 MET (u_mux/D1) | -0.163 VIOLATED (u_mux/S0) |
+| slow | cidra_slow_1p08V_125C.lib | silent | 0.757 (3.997 MET) | 4.891 MET (u_mux/D1) | -0.268 VIOLATED (u_mux/S0) |
+| fast | cidra_fast_1p32V_m40C.lib | silent | 0.304 (4.611 MET) | 4.944 MET (u_mux/D1) | -0.103 VIOLATED (u_mux/S0) |
+| typ_1p50 | cidra_typ_1p50V_25C.lib | silent | 0.317 (4.598 MET) | 4.949 MET (u_mux/D1) | -0.098 VIOLATED (u_mux/S0) |
+| slow_1p35 | cidra_slow_1p35V_125C.lib | silent | 0.487 (4.377 MET) | 4.924 MET (u_mux/D1) | -0.156 VIOLATED (u_mux/S0) |
+| fast_1p65 | cidra_fast_1p65V_m40C.lib | silent | 0.215 (4.732 MET) | 4.958 MET (u_mux/D1) | -0.067 VIOLATED (u_mux/S0) |
 
 ## Characterisation runs
 
