@@ -63,8 +63,9 @@ block: prereq $(VENV)/.done
 	$(ORFS) DESIGN_CONFIG=$(CURDIR)/block/config_kit.mk WORK_HOME=$(CURDIR)/build/block_kit
 	$(PY) block/compare.py
 
-# Characterise every cell from its Magic extraction at both corners (about 40 minutes
-# on 8 cores); rewrites lib/char/*.json, the Liberty, the Verilog and the datasheets.
+# Characterise every cell from its Magic extraction at both corners (43 minutes on 6
+# cores, 2026-12-17: reports/characterization.md); rewrites lib/char/*.json, the
+# Liberty, the Verilog and the datasheets.
 lib: $(VENV)/.done
 	$(PY) -m cidra.flow.charlib --report reports/characterization.md
 	$(PY) -m cidra.build >/dev/null

@@ -34,7 +34,8 @@ Longer jobs, each on every core:
 
     make size    # the sizing loop on every mux (about 4.5 minutes on 8 cores): lib/sizing.json
     make report  # the acceptance study: power against Pout(1), toggle counts (7 minutes)
-    make lib     # characterise every cell at typ and slow (about 25 minutes on 8 cores)
+    make lib     # characterise every cell at typ and slow (43 minutes on 6 cores; the
+                 # wall times of the last run: reports/characterization.md)
     make corners # the kit's four other corners: Liberty, OpenSTA check, reports/corners.md
                  # (90 minutes on 6 cores, about 20 a corner on 8 idle cores)
     make mc      # Monte Carlo of the 16-input SSPD and footless muxes: reports/mc.md
@@ -213,7 +214,9 @@ flip-flop -> cidra_sspd_mux16_x1 -> flip-flop path against the kit Liberty of th
 corner: `reports/corners.md`). All six are committed, and CI fails if one is missing;
 one corner alone: `python -m cidra.flow.charlib --corner fast_1p65` (about 19 minutes
 on 8 idle cores). `--from-results` rebuilds the Liberty from the JSON without
-simulating. Conventions (repeated in each file's header):
+simulating. A full re-run from a clean state (`make bench`, 2026-12-17, 6 cores,
+26348 simulations in 43 minutes) gave typ and slow Liberty files byte-identical to the
+committed ones; `reports/characterization.md` is that run's report. Conventions (repeated in each file's header):
 
 * table grids read from the kit's own Liberty of the same corner: 7x7 input slew x
   load for delay, transition and internal power, 4x4 for constraints, 4 for

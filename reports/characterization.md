@@ -1,10 +1,10 @@
 # Characterisation benchmark
 
-`python -m cidra.flow.charlib` on 8 cores (8 ngspice workers), Magic-extracted netlists (C parasitics, cell in its tap row):
+`python -m cidra.flow.charlib` on 6 cores (6 ngspice workers), Magic-extracted netlists (C parasitics, cell in its tap row):
 
-- extraction of 13 cells: 1.5 s
-- typ: 16 cells, 8846 simulations in 741.5 s wall (11.9 sims/s, 8 workers)
-- slow: 16 cells, 8916 simulations in 722.5 s wall (12.3 sims/s, 8 workers)
+- extraction of 16 cells: 0.9 s
+- typ: 19 cells, 13140 simulations in 1145.9 s wall (11.5 sims/s, 6 workers)
+- slow: 19 cells, 13208 simulations in 1430.1 s wall (9.2 sims/s, 6 workers)
 
 ## The muxes
 
@@ -14,13 +14,19 @@ CLK->Z at CLK slew index 1 (0.0966 ns) and load index 1 (0.0234 pF); setup of D0
 |---|---|---|---|---|---|
 | cidra_dmux8 | typ | 200 | 244 | -10 / -19 | 17.0 |
 | cidra_dmux16 | typ | 234 | 281 | -13 / -23 | 19.2 |
+| cidra_dmux32 | typ | 350 | 377 | -25 / -35 | 32.1 |
 | cidra_sspd_mux8_x1 | typ | 464 | 517 | -127 / -132 | 56.2 |
 | cidra_sspd_mux8_x2 | typ | 453 | 509 | -126 / -134 | 60.4 |
 | cidra_sspd_mux16_x1 | typ | 465 | 555 | -83 / -89 | 59.5 |
 | cidra_sspd_mux16_x2 | typ | 452 | 540 | -85 / -91 | 63.6 |
+| cidra_sspd_mux32_x1 | typ | 545 | 648 | -102 / -107 | 68.5 |
+| cidra_sspd_mux32_x2 | typ | 497 | 632 | -99 / -104 | 72.7 |
 | cidra_dmux8 | slow | 318 | 371 | -15 / -31 | 13.6 |
 | cidra_dmux16 | slow | 379 | 431 | -24 / -38 | 15.6 |
+| cidra_dmux32 | slow | 578 | 587 | -43 / -58 | 26.1 |
 | cidra_sspd_mux8_x1 | slow | 721 | 812 | -207 / -215 | 43.5 |
 | cidra_sspd_mux8_x2 | slow | 706 | 795 | -210 / -219 | 46.7 |
 | cidra_sspd_mux16_x1 | slow | 723 | 870 | -142 / -150 | 46.2 |
 | cidra_sspd_mux16_x2 | slow | 704 | 842 | -144 / -152 | 49.4 |
+| cidra_sspd_mux32_x1 | slow | 853 | 1012 | -172 / -180 | 53.6 |
+| cidra_sspd_mux32_x2 | slow | 778 | 984 | -166 / -174 | 56.7 |
