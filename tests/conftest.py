@@ -118,7 +118,8 @@ def pytest_xdist_node_collection_finished(node, ids):
 
 
 def _verdict(node, outcomes=None):
-    return {"passed": "caught", None: "not run"}.get((outcomes or _outcomes).get(node), "NOT CAUGHT")
+    got = (_outcomes if outcomes is None else outcomes).get(node)
+    return {"passed": "caught", None: "not run"}.get(got, "NOT CAUGHT")
 
 
 def fault_gate(files: set, outcomes: dict) -> list:

@@ -23,11 +23,11 @@ On a chip machine, with:
 `python3-venv` with apt-get when they are missing). Then:
 
     make         # venv from PyPI; every cell, view and datasheet; DRC (the abutment benches)
-                 # + LVS; pin access, XOR (12 minutes on 2 cores, 5 on 8; on a clean clone it
-                 # leaves every committed file as it is)
+                 # + LVS; pin access, XOR (12 minutes on 2 cores, 5.6 on 6; on a clean clone it
+                 # leaves every committed file as it is); fails when any check fails
     make test    # the tests (pytest, on all cores), planted faults included
 
-`.ci/run` runs `make test` (about 35 minutes on 2 cores). Everything is written to `build/` (git-ignored) except the
+`.ci/run` runs `make test` (about 32 minutes on 2 cores). Everything is written to `build/` (git-ignored) except the
 committed views in `lib/` and the short reports in `reports/`.
 
 Longer jobs, each on every core:
@@ -476,27 +476,31 @@ refuses while it holds a row. The targets checked and met are listed below it.
 
 ## What CI checks, and how long it takes
 
-`.ci/run` = `make test` on a clean clone: the venv, then pytest over all cores
-(`--dist loadfile`, one test file per worker at a time). A run ends with the wall time
-of each stage (test file) and the planted-fault table. Measured on a clean clone
-(2026-12-16, with the abutment benches) with `taskset -c 0,1 bash .ci/run` and an empty
-HOME, i.e. 2 cores, while other cores ran `make` on another clone: 34 min 50 s in all
-(venv included, 66 CPU-minutes), 249 tests, 23/23 fault checks caught. The block stage
-is the critical path; the other files run beside it on the second worker (the
-sign-off's DRC benches take 25 CPU-minutes of it: 613 s wall on 2 cores, 200 s on 8).
+`.ci/run` checks the prerequisites (`cidra/prereq.py`; with apt-get it installs `make`,
+`git` and `python3-venv` when missing), then runs `make test` on a clean clone: the venv,
+then pytest over all cores (`--dist loadfile`, one test file per worker at a time). A
+run ends with the wall time of each stage (test file), the planted-fault table (a
+gate) and the list of figures not yet met. Measured on a clean clone (2026-12-17) with
+`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, i.e. 2 cores and an empty HOME, while
+other cores ran `make` on another clone: 32 min 4 s in all (venv included, 62
+CPU-minutes), 401 tests, 36/36 fault checks caught. The block stage is the critical
+path; the other files run beside it on the second worker.
 
 | stage (test file) | what it checks | wall s on 2 cores |
 |---|---|---|
-| test_signoff.py | every cell rebuilt, kit DRC alone and in the abutment benches (no marker anywhere), reports/abutment.md current, LVS, LEF/Verilog/CDL regenerated, a hand-edited CDL caught | 1076 |
-| test_abutment.py | what the benches hold, edge keep-outs, the stub / pSD / stray-marker faults and the stub at the keep-out, the sixteen placements | 128 |
-| test_liberty.py | all six Liberty files read by OpenSTA/Yosys, rebuilt equal, one arc a cell within 10 %, halved delay caught, STA path | 80 |
-| test_postlayout.py | extracted muxes and CPG against Verilog at typ and slow; inner node cut, CPG feedback cut, DYN2B jumper cut | 298 |
-| test_dynamic.py | hand schematics against Verilog at typ and slow | 121 |
-| test_faults.py | DRC, LVS, LEF and XOR faults | 50 |
-| test_sizing.py | the loop re-run from the seed, bad input | 91 |
-| test_block.py | the read-port block through ORFS: 0 route violations, kit DRC, LVS; moved LEF pin caught | 1298 |
-| test_router_access.py, test_pin_access.py | router and track-file pin access, moved pin caught | 721, 99 |
-| test_toggles.py, test_mc.py, test_dc.py, test_tech.py | toggle counts, Monte Carlo seeding, DC tests, the rule table | 21, 27, 4, 0 |
+| test_signoff.py | every cell rebuilt, kit DRC alone and in the abutment benches (no marker anywhere), reports/abutment.md current, LVS, LEF/Verilog/CDL regenerated, a hand-edited CDL caught | 1060 |
+| test_abutment.py | what the benches hold, edge keep-outs, the stub / pSD / stray-marker faults and the stub at the keep-out, the sixteen placements | 121 |
+| test_liberty.py | all six Liberty files read by OpenSTA/Yosys, rebuilt equal, one arc a cell within 10 % and the gate at 9 / 11 %, halved delay caught, characterisation report current | 85 |
+| test_postlayout.py | extracted muxes and CPG against Verilog at typ and slow; inner node cut, CPG feedback cut, DYN2B jumper cut | 287 |
+| test_dynamic.py | hand schematics against Verilog at typ and slow | 98 |
+| test_faults.py | DRC, LVS (each caught for its reason), LEF and XOR faults | 40 |
+| test_sizing.py | the loop re-run from the seed, bad input, tolerances and droop at their limits | 119 |
+| test_block.py | the read-port block through ORFS: 0 route violations, slack >= 0, SDC = spec, kit DRC, density and limits as listed, LVS; moved LEF pin caught; tap check and slack gate at their limits | 1202 |
+| test_block_spec.py | SDC, configs and compare.py's pairs against block/spec.json, mismatched copies caught | 11 |
+| test_router_access.py, test_pin_access.py | router and track-file pin access, 2 / 1 tracks, moved pin caught | 540, 110 |
+| test_timing.py, test_not_met.py | flop -> mux -> flop timing gate and its 1 ps cases, corners.md current; the not-met list measured again | 3, 7 |
+| test_toggles.py, test_mc.py, test_dc.py | toggle counts and their gate, Monte Carlo seeding, DC tests | 17, 29, 3 |
+| test_setup.py, test_fault_gate.py, test_readme.py, test_tech.py | prerequisites, hygiene, make's exit status; the fault gate in nested runs; README figures; the rule table and a wrong kit | 2, 4, 0, 0 |
 
 Run one stage alone: `.venv/bin/python -m pytest tests/test_block.py` (any file).
 
