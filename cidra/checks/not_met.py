@@ -225,12 +225,21 @@ def _first(s: str) -> float:
     return float(re.search(r"-?\d+(?:\.\d+)?", s.replace("*", "")).group(0))
 
 
-def _block(label: str, limit: float, what: str, text: str | None = None) -> tuple:
+def _block_row(label: str, text: str | None = None) -> list:
+    """The cells (CIDRA, kit, ...) of the reports/block.md row whose label starts with `label`."""
     rows = _block_rows(text)
     key = next((k for k in rows if k.startswith(label)), None)
     if key is None:
         raise NotMetError(f"reports/block.md has no row '{label}'")
-    cidra, kit = (_first(v) for v in rows[key][:2])
+    return rows[key]
+
+
+def _block_cell(label: str, text: str | None = None) -> str:
+    return _block_row(label, text)[0]
+
+
+def _block(label: str, limit: float, what: str, text: str | None = None) -> tuple:
+    cidra, kit = (_first(v) for v in _block_row(label, text)[:2])
     r = cidra / kit
     return r <= limit, f"{cidra:g} against {kit:g} ({r:.2f} x), limit {limit:g} x {what}"
 
@@ -248,20 +257,9 @@ def block_read_delay(text: str | None = None) -> tuple:
 
 
 def block_hold_cells(text: str | None = None) -> tuple:
-    rows = _block_rows(text)
-    key = next((k for k in rows if k.startswith("hold-repair")), None)
-    if key is None:
-        raise NotMetError("reports/block.md has no hold-repair row")
-    n = int(_first(rows[key][0]))
-    return n == 0, f"{rows[key][0]} in the CIDRA block"
-
-
-def _block_cell(label: str, text: str | None = None) -> str:
-    rows = _block_rows(text)
-    key = next((k for k in rows if k.startswith(label)), None)
-    if key is None:
-        raise NotMetError(f"reports/block.md has no row '{label}'")
-    return rows[key][0]
+    cell = _block_cell("hold-repair", text)
+    n = int(_first(cell))
+    return n == 0, f"{cell} in the CIDRA block"
 
 
 def block_density_rules(text: str | None = None) -> list:
