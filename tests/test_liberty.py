@@ -31,6 +31,7 @@ from cidra.cells import CELLS
 from cidra.flow import charlib, sta
 from cidra.views import liberty as lv
 from cidra.views import verilog
+from libtext import set_entry
 
 ROOT = Path(__file__).resolve().parents[1]
 LIB_DIR = Path(os.environ.get("CIDRA_LIB_DIR", ROOT / "lib"))     # another folder: for development
@@ -136,26 +137,10 @@ def test_cheap_cells_recharacterised_give_the_committed_liberty(corner, extracte
     assert lv.write_liberty(fresh) == lv.write_liberty(committed)
 
 
-def _mid(text: str, cell: str, kind: str) -> tuple:
-    """(start, end, rows, i, j) of the mid-grid entry of `cell`'s first `kind` table."""
-    start = text.index(f"cell ({cell})")
-    t = text.index(f"{kind} (", start)
-    v0 = text.index("values (", t)
-    v1 = text.index(");", v0)
-    rows = re.findall(r'"([^"]*)"', text[v0:v1])
-    i = len(rows) // 2
-    return v0, v1, rows, i, len(rows[i].split(", ")) // 2
-
-
 def _set(text: str, cell: str, kind: str, value=None, scale=None) -> tuple:
     """A copy of a Liberty text with the mid-grid value of `cell`'s first `kind` table set
     to `value` (or multiplied by `scale`); returns (new text, old value)."""
-    v0, v1, rows, i, j = _mid(text, cell, kind)
-    vals = rows[i].split(", ")
-    old = float(vals[j])
-    vals[j] = f"{(old * scale if value is None else value):.6g}"
-    block = text[v0:v1].replace(f'"{rows[i]}"', f'"{", ".join(vals)}"', 1)
-    return text[:v0] + block + text[v1:], old
+    return set_entry(text, text.index(f"cell ({cell})"), kind, value=value, scale=scale)
 
 
 def _halve(text: str, cell: str, kind: str) -> tuple:

@@ -12,6 +12,7 @@ import re
 import pytest
 
 from cidra.checks import not_met as nm
+from libtext import set_entry
 
 
 @pytest.fixture(scope="module")
@@ -70,19 +71,10 @@ def test_equal_delay_limit(diff, met):
 def _set_sspd_clk_to_z(text, value):
     """Every SSPD rising_edge cell_rise/cell_fall table entry [1][1] set to `value` ns."""
     from cidra.views import liberty as lv
-    out, pos = [], 0
     for m in re.finditer(r"cell \((cidra_sspd_\w+)\)", text):
-        pos_cell = m.start()
+        edge = text.index("timing_type : rising_edge", m.start())
         for kind in ("cell_rise", "cell_fall"):
-            edge = text.index("timing_type : rising_edge", pos_cell)
-            t = text.index(f"{kind} (", edge)
-            v0 = text.index("values (", t)
-            v1 = text.index(");", v0)
-            rows = re.findall(r'"([^"]*)"', text[v0:v1])
-            vals = rows[1].split(", ")
-            vals[1] = f"{value:g}"
-            block = text[v0:v1].replace(f'"{rows[1]}"', f'"{", ".join(vals)}"', 1)
-            text = text[:v0] + block + text[v1:]
+            text, _ = set_entry(text, edge, kind, 1, 1, value=value)
     lv.parse(text)
     return text
 
