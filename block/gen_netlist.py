@@ -112,8 +112,8 @@ def netlist():
         for k in range(n):
             pins[f"D{k}"] = "tie_lo"
             pins[f"S{k}"] = "tie_lo"
-        if clk_pin:
-            pins["CLK"] = "tie_lo"
+        if clk_pin:     # idle: outside the evaluate phase (CLK high for a falling-edge mux)
+            pins["CLK"] = "tie_hi" if CELLS[cell].eval_edge == "fall" else "tie_lo"
         pins["Z"] = f"{name}_z"
         w(f"  wire {name}_z;")
         I(cell, name, pins)
@@ -126,7 +126,8 @@ def netlist():
     spare_mux("cidra_sspd_mux32_x2", "u_spare_sspd32x2", 32)
     spare_mux("cidra_dmux32", "u_spare_dmux32", 32)
     w("  wire u_spare_cpg_clkd, u_spare_cpg_clki, u_spare_cpg_pub;")
-    I("cidra_cpg", "u_spare_cpg", {"CLK": "tie_lo", "DYN1": "tie_hi", "CLKd": "u_spare_cpg_clkd",
+    # CLK high: the pulse generator idles with its latch open (following DYN1, held high)
+    I("cidra_cpg", "u_spare_cpg", {"CLK": "tie_hi", "DYN1": "tie_hi", "CLKd": "u_spare_cpg_clkd",
                                    "CLKi": "u_spare_cpg_clki", "PUb": "u_spare_cpg_pub"})
     for k in range(2):
         w(f"  wire u_spare{k}_inv, u_spare{k}_nor, u_spare{k}_nand;")

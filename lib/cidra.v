@@ -333,22 +333,24 @@ module cidra_dmux32 (Z, CLK, D0, S0, S1, D1, D2, S2, S3, D3, D4, S4, S5, D5, D6,
   endspecify
 endmodule
 
-// cidra_cpg: Conditional pulse generator of the SSPD muxes: PUb pulses only if DYN1 was low
-module cidra_cpg (CLK, DYN1, CLKd, CLKi, PUb);
-  input CLK;
+// cidra_cpg: Conditional pulse generator of the SSPD muxes: PUb pulses after CLK falls only if DYN1 was low
+module cidra_cpg (DYN1, CLK, CLKd, PUb, CLKi);
   input DYN1;
+  input CLK;
   output CLKd;
-  output CLKi;
   output PUb;
-  reg L;
-  always @(CLK or DYN1) if (!CLK) L = DYN1;
-  assign CLKd = CLK;
-  assign CLKi = CLK & ~L;
-  assign PUb = ~(CLK & ~L);
+  output CLKi;
+  parameter TIMER = 0.394;
+  wire L, TMR;
+  assign L = CLK ? DYN1 : L;
+  assign CLKd = ~CLK;
+  assign CLKi = ~CLK & ~L;
+  assign #(0, TIMER) TMR = ~CLKi;
+  assign PUb = ~(CLKi & (TMR | DYN1));
   specify
-    (CLK => CLKd) = (0.2935, 0.2973);
-    (CLK => CLKi) = (0.4404, 0.2682);
-    (CLK => PUb) = (0.1935, 0.3967);
+    (CLK => CLKd) = (0.1193, 0.1261);
+    (CLK => CLKi) = (0.2437, 0.2231);
+    (CLK => PUb) = (0.3217, 0.2307);
   endspecify
 endmodule
 
@@ -487,44 +489,47 @@ module cidra_sspd_mux16_x1 (D0, S0, S1, D1, D2, S2, S3, D3, D4, S4, S5, D5, D6, 
   wire [15:0] D = {D15, D14, D13, D12, D11, D10, D9, D8, D7, D6, D5, D4, D3, D2, D1, D0};
   wire [15:0] S = {S15, S14, S13, S12, S11, S10, S9, S8, S7, S6, S5, S4, S3, S2, S1, S0};
   reg Z_q;
-  always @(posedge CLK) Z_q <= |(S & D);
+  wire Z_d = |(S & D);
+  always @(negedge CLK) Z_q <= Z_d;
+  // open one way while CLK is low: a rise sets 1, a fall leaves it unknown
+  always @(Z_d) if (CLK === 1'b0) Z_q <= (Z_d === 1'b1) ? 1'b1 : 1'bx;
   assign Z = Z_q;
   specify
-    (CLK => Z) = (0.4649, 0.5553);
-    $width(posedge CLK, 0.5011);
-    $width(negedge CLK, 0.0310);
-    $setuphold(posedge CLK, S0, 0.0000, 0.3174);
-    $setuphold(posedge CLK, D0, 0.0000, 0.3105);
-    $setuphold(posedge CLK, S1, 0.0000, 0.3174);
-    $setuphold(posedge CLK, D1, 0.0000, 0.3105);
-    $setuphold(posedge CLK, S2, 0.0000, 0.3174);
-    $setuphold(posedge CLK, D2, 0.0000, 0.3105);
-    $setuphold(posedge CLK, S3, 0.0000, 0.3174);
-    $setuphold(posedge CLK, D3, 0.0000, 0.3105);
-    $setuphold(posedge CLK, S4, 0.0000, 0.3174);
-    $setuphold(posedge CLK, D4, 0.0000, 0.3105);
-    $setuphold(posedge CLK, S5, 0.0000, 0.3174);
-    $setuphold(posedge CLK, D5, 0.0000, 0.3105);
-    $setuphold(posedge CLK, S6, 0.0000, 0.3174);
-    $setuphold(posedge CLK, D6, 0.0000, 0.3105);
-    $setuphold(posedge CLK, S7, 0.0000, 0.3174);
-    $setuphold(posedge CLK, D7, 0.0000, 0.3105);
-    $setuphold(posedge CLK, S8, 0.0000, 0.3174);
-    $setuphold(posedge CLK, D8, 0.0000, 0.3105);
-    $setuphold(posedge CLK, S9, 0.0000, 0.3174);
-    $setuphold(posedge CLK, D9, 0.0000, 0.3105);
-    $setuphold(posedge CLK, S10, 0.0000, 0.3174);
-    $setuphold(posedge CLK, D10, 0.0000, 0.3105);
-    $setuphold(posedge CLK, S11, 0.0000, 0.3174);
-    $setuphold(posedge CLK, D11, 0.0000, 0.3105);
-    $setuphold(posedge CLK, S12, 0.0000, 0.3174);
-    $setuphold(posedge CLK, D12, 0.0000, 0.3105);
-    $setuphold(posedge CLK, S13, 0.0000, 0.3174);
-    $setuphold(posedge CLK, D13, 0.0000, 0.3105);
-    $setuphold(posedge CLK, S14, 0.0000, 0.3174);
-    $setuphold(posedge CLK, D14, 0.0000, 0.3105);
-    $setuphold(posedge CLK, S15, 0.0000, 0.3174);
-    $setuphold(posedge CLK, D15, 0.0000, 0.3105);
+    (CLK => Z) = (0.3589, 0.4315);
+    $width(posedge CLK, 0.2426);
+    $width(negedge CLK, 0.1913);
+    $setuphold(negedge CLK, S0, 0.0603, 0.2718);
+    $setuphold(negedge CLK, D0, 0.0670, 0.2646);
+    $setuphold(negedge CLK, S1, 0.0603, 0.2718);
+    $setuphold(negedge CLK, D1, 0.0670, 0.2646);
+    $setuphold(negedge CLK, S2, 0.0603, 0.2718);
+    $setuphold(negedge CLK, D2, 0.0670, 0.2646);
+    $setuphold(negedge CLK, S3, 0.0603, 0.2718);
+    $setuphold(negedge CLK, D3, 0.0670, 0.2646);
+    $setuphold(negedge CLK, S4, 0.0603, 0.2718);
+    $setuphold(negedge CLK, D4, 0.0670, 0.2646);
+    $setuphold(negedge CLK, S5, 0.0603, 0.2718);
+    $setuphold(negedge CLK, D5, 0.0670, 0.2646);
+    $setuphold(negedge CLK, S6, 0.0603, 0.2718);
+    $setuphold(negedge CLK, D6, 0.0670, 0.2646);
+    $setuphold(negedge CLK, S7, 0.0603, 0.2718);
+    $setuphold(negedge CLK, D7, 0.0670, 0.2646);
+    $setuphold(negedge CLK, S8, 0.0603, 0.2718);
+    $setuphold(negedge CLK, D8, 0.0670, 0.2646);
+    $setuphold(negedge CLK, S9, 0.0603, 0.2718);
+    $setuphold(negedge CLK, D9, 0.0670, 0.2646);
+    $setuphold(negedge CLK, S10, 0.0603, 0.2718);
+    $setuphold(negedge CLK, D10, 0.0670, 0.2646);
+    $setuphold(negedge CLK, S11, 0.0603, 0.2718);
+    $setuphold(negedge CLK, D11, 0.0670, 0.2646);
+    $setuphold(negedge CLK, S12, 0.0603, 0.2718);
+    $setuphold(negedge CLK, D12, 0.0670, 0.2646);
+    $setuphold(negedge CLK, S13, 0.0603, 0.2718);
+    $setuphold(negedge CLK, D13, 0.0670, 0.2646);
+    $setuphold(negedge CLK, S14, 0.0603, 0.2718);
+    $setuphold(negedge CLK, D14, 0.0670, 0.2646);
+    $setuphold(negedge CLK, S15, 0.0603, 0.2718);
+    $setuphold(negedge CLK, D15, 0.0670, 0.2646);
   endspecify
 endmodule
 
@@ -567,44 +572,47 @@ module cidra_sspd_mux16_x2 (D0, S0, S1, D1, D2, S2, S3, D3, D4, S4, S5, D5, D6, 
   wire [15:0] D = {D15, D14, D13, D12, D11, D10, D9, D8, D7, D6, D5, D4, D3, D2, D1, D0};
   wire [15:0] S = {S15, S14, S13, S12, S11, S10, S9, S8, S7, S6, S5, S4, S3, S2, S1, S0};
   reg Z_q;
-  always @(posedge CLK) Z_q <= |(S & D);
+  wire Z_d = |(S & D);
+  always @(negedge CLK) Z_q <= Z_d;
+  // open one way while CLK is low: a rise sets 1, a fall leaves it unknown
+  always @(Z_d) if (CLK === 1'b0) Z_q <= (Z_d === 1'b1) ? 1'b1 : 1'bx;
   assign Z = Z_q;
   specify
-    (CLK => Z) = (0.4522, 0.5402);
-    $width(posedge CLK, 0.4976);
-    $width(negedge CLK, 0.0310);
-    $setuphold(posedge CLK, S0, 0.0000, 0.3239);
-    $setuphold(posedge CLK, D0, 0.0000, 0.3178);
-    $setuphold(posedge CLK, S1, 0.0000, 0.3239);
-    $setuphold(posedge CLK, D1, 0.0000, 0.3178);
-    $setuphold(posedge CLK, S2, 0.0000, 0.3239);
-    $setuphold(posedge CLK, D2, 0.0000, 0.3178);
-    $setuphold(posedge CLK, S3, 0.0000, 0.3239);
-    $setuphold(posedge CLK, D3, 0.0000, 0.3178);
-    $setuphold(posedge CLK, S4, 0.0000, 0.3239);
-    $setuphold(posedge CLK, D4, 0.0000, 0.3178);
-    $setuphold(posedge CLK, S5, 0.0000, 0.3239);
-    $setuphold(posedge CLK, D5, 0.0000, 0.3178);
-    $setuphold(posedge CLK, S6, 0.0000, 0.3239);
-    $setuphold(posedge CLK, D6, 0.0000, 0.3178);
-    $setuphold(posedge CLK, S7, 0.0000, 0.3239);
-    $setuphold(posedge CLK, D7, 0.0000, 0.3178);
-    $setuphold(posedge CLK, S8, 0.0000, 0.3239);
-    $setuphold(posedge CLK, D8, 0.0000, 0.3178);
-    $setuphold(posedge CLK, S9, 0.0000, 0.3239);
-    $setuphold(posedge CLK, D9, 0.0000, 0.3178);
-    $setuphold(posedge CLK, S10, 0.0000, 0.3239);
-    $setuphold(posedge CLK, D10, 0.0000, 0.3178);
-    $setuphold(posedge CLK, S11, 0.0000, 0.3239);
-    $setuphold(posedge CLK, D11, 0.0000, 0.3178);
-    $setuphold(posedge CLK, S12, 0.0000, 0.3239);
-    $setuphold(posedge CLK, D12, 0.0000, 0.3178);
-    $setuphold(posedge CLK, S13, 0.0000, 0.3239);
-    $setuphold(posedge CLK, D13, 0.0000, 0.3178);
-    $setuphold(posedge CLK, S14, 0.0000, 0.3239);
-    $setuphold(posedge CLK, D14, 0.0000, 0.3178);
-    $setuphold(posedge CLK, S15, 0.0000, 0.3239);
-    $setuphold(posedge CLK, D15, 0.0000, 0.3178);
+    (CLK => Z) = (0.3274, 0.4087);
+    $width(posedge CLK, 0.2546);
+    $width(negedge CLK, 0.1948);
+    $setuphold(negedge CLK, S0, 0.0244, 0.2718);
+    $setuphold(negedge CLK, D0, 0.0716, 0.2646);
+    $setuphold(negedge CLK, S1, 0.0244, 0.2718);
+    $setuphold(negedge CLK, D1, 0.0716, 0.2646);
+    $setuphold(negedge CLK, S2, 0.0244, 0.2718);
+    $setuphold(negedge CLK, D2, 0.0716, 0.2646);
+    $setuphold(negedge CLK, S3, 0.0244, 0.2718);
+    $setuphold(negedge CLK, D3, 0.0716, 0.2646);
+    $setuphold(negedge CLK, S4, 0.0244, 0.2718);
+    $setuphold(negedge CLK, D4, 0.0716, 0.2646);
+    $setuphold(negedge CLK, S5, 0.0244, 0.2718);
+    $setuphold(negedge CLK, D5, 0.0716, 0.2646);
+    $setuphold(negedge CLK, S6, 0.0244, 0.2718);
+    $setuphold(negedge CLK, D6, 0.0716, 0.2646);
+    $setuphold(negedge CLK, S7, 0.0244, 0.2718);
+    $setuphold(negedge CLK, D7, 0.0716, 0.2646);
+    $setuphold(negedge CLK, S8, 0.0244, 0.2718);
+    $setuphold(negedge CLK, D8, 0.0716, 0.2646);
+    $setuphold(negedge CLK, S9, 0.0244, 0.2718);
+    $setuphold(negedge CLK, D9, 0.0716, 0.2646);
+    $setuphold(negedge CLK, S10, 0.0244, 0.2718);
+    $setuphold(negedge CLK, D10, 0.0716, 0.2646);
+    $setuphold(negedge CLK, S11, 0.0244, 0.2718);
+    $setuphold(negedge CLK, D11, 0.0716, 0.2646);
+    $setuphold(negedge CLK, S12, 0.0244, 0.2718);
+    $setuphold(negedge CLK, D12, 0.0716, 0.2646);
+    $setuphold(negedge CLK, S13, 0.0244, 0.2718);
+    $setuphold(negedge CLK, D13, 0.0716, 0.2646);
+    $setuphold(negedge CLK, S14, 0.0244, 0.2718);
+    $setuphold(negedge CLK, D14, 0.0716, 0.2646);
+    $setuphold(negedge CLK, S15, 0.0244, 0.2718);
+    $setuphold(negedge CLK, D15, 0.0716, 0.2646);
   endspecify
 endmodule
 

@@ -1,23 +1,29 @@
-* cidra_sspd_mux16_x2: static-switching pulse domino (SSPD) 16:1 read mux, drive x2.
-*   XCPG conditional pulse generator (cidra_cpg): PUb pulses low after CLK rises only if
-*        DYN1 was low, i.e. only when the output may have to fall
+* cidra_sspd_mux16_x2: static-switching pulse domino (SSPD) 16:1 read mux, drive x2, evaluating
+* while CLK is low (from the falling edge; see README.md, timing contract).
+*   XCPG conditional pulse generator (cidra_cpg): CLKd = NOT CLK; PUb pulses low after CLK
+*        falls only if DYN1 was low, i.e. only when the output may have to fall
 *   XM1  pull-up PMOS on DYN1, gate PUb (sized in step two: fall delay = rise delay)
-*   XM2  keeper PMOS, gate Z: half latch with the output inverter (sized in step one, UNG)
-*   XM4  isolation NMOS, gate CLKd (the CPG's delayed clock): joins DYN1 (small, drives
-*        Z) to DYN2 (wide, the legs) while the clock is high, and opens only after
-*        the pull-up pulse has ended
-*   XMN2 minimum NMOS keeper of DYN2 (drain VDD, gate DYN1): holds DYN2 near VDD-Vtn
-*        while DYN1 is high and CLK is low
+*   XM2  keeper PMOS, gate Z (sized in step one, UNG): holds DYN1 high while Z = 0
+*   XK1/XK2 keeper NMOS stack on DYN1, gates Z and PUb: holds DYN1 low while Z = 1, off
+*        during the pull-up pulse; with XM2 a weak inverter back from Z, so DYN1 and Z
+*        form a latch that keeps the output while CLK is high
+*   XM4  isolation NMOS, gate CLKd: joins DYN1 (small, drives Z) to DYN2 (wide, the legs)
+*        while CLK is low (the evaluate phase) and opens one inverter delay after CLK rises
+*   XMN2 minimum-width, long-channel NMOS keeper of DYN2 (drain VDD, gate DYN1): holds
+*        DYN2 near VDD-Vtn while DYN1 is high and M4 is open; weak so that it wastes
+*        little current against a leg that turns on while CLK is high
 *   XL*  16 legs (cidra_rfleg) on DYN2
-*   XINV* output inverter, 2 finger(s): Z = NOT DYN1, held between evaluations
+*   XINV* output inverter, 2 finger(s): Z = NOT DYN1
 .include cidra_rfleg.sp
 .include cidra_cpg.sp
 .subckt cidra_sspd_mux16_x2 CLK S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Z VDD VSS
 XCPG CLK DYN1 CLKd CLKi PUb VDD VSS cidra_cpg
 XM1 DYN1 PUb VDD VDD sg13_lv_pmos w={wm1} l=0.13u
 XM2 DYN1 Z VDD VDD sg13_lv_pmos w={wm2} l={lm2}
+XK1 DYN1 Z K VSS sg13_lv_nmos w={wk} l={lm2}
+XK2 K PUb VSS VSS sg13_lv_nmos w={wk} l=0.13u
 XM4 DYN1 CLKd DYN2 VSS sg13_lv_nmos w={wiso} l=0.13u
-XMN2 VDD DYN1 DYN2 VSS sg13_lv_nmos w={wmn2} l=0.13u
+XMN2 VDD DYN1 DYN2 VSS sg13_lv_nmos w={wmn2} l={lmn2}
 XL0 DYN2 S0 D0 VSS cidra_rfleg
 XL1 DYN2 S1 D1 VSS cidra_rfleg
 XL2 DYN2 S2 D2 VSS cidra_rfleg

@@ -3,7 +3,7 @@
 * each behind its own isolation transistor, merged at DYN1.  Only the selected half
 * discharges DYN1 through its isolation device, and M1 charges DYN1 through both:
 * each dynamic node carries 16 legs, not 32 (the paper's split bitline).
-*   XCPG  conditional pulse generator (cidra_cpg): PUb pulses low after CLK rises only if
+*   XCPG  conditional pulse generator (cidra_cpg_phase): PUb pulses low after CLK rises only if
 *         DYN1 was low, i.e. only when the output may have to fall
 *   XM1   pull-up PMOS on DYN1, gate PUb (sized in step two: fall delay = rise delay)
 *   XM2   keeper PMOS, gate Z: half latch with the output inverter (sized in step one, UNG)
@@ -14,9 +14,9 @@
 *   XL*   32 legs (cidra_rfleg): XL0-XL15 on DYN2A, XL16-XL31 on DYN2B
 *   XINV* output inverter, 2 finger(s): Z = NOT DYN1, held between evaluations
 .include cidra_rfleg.sp
-.include cidra_cpg.sp
+.include cidra_cpg_phase.sp
 .subckt cidra_sspd_mux32_x2 CLK S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 S16 S17 S18 S19 S20 S21 S22 S23 S24 S25 S26 S27 S28 S29 S30 S31 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18 D19 D20 D21 D22 D23 D24 D25 D26 D27 D28 D29 D30 D31 Z VDD VSS
-XCPG CLK DYN1 CLKd CLKi PUb VDD VSS cidra_cpg
+XCPG CLK DYN1 CLKd CLKi PUb VDD VSS cidra_cpg_phase
 XM1 DYN1 PUb VDD VDD sg13_lv_pmos w={wm1} l=0.13u
 XM2 DYN1 Z VDD VDD sg13_lv_pmos w={wm2} l={lm2}
 XM4A DYN1 CLKd DYN2A VSS sg13_lv_nmos w={wiso} l=0.13u

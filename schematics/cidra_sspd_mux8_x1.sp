@@ -1,5 +1,5 @@
 * cidra_sspd_mux8_x1: static-switching pulse domino (SSPD) 8:1 read mux, drive x1.
-*   XCPG conditional pulse generator (cidra_cpg): PUb pulses low after CLK rises only if
+*   XCPG conditional pulse generator (cidra_cpg_phase): PUb pulses low after CLK rises only if
 *        DYN1 was low, i.e. only when the output may have to fall
 *   XM1  pull-up PMOS on DYN1, gate PUb (sized in step two: fall delay = rise delay)
 *   XM2  keeper PMOS, gate Z: half latch with the output inverter (sized in step one, UNG)
@@ -11,9 +11,9 @@
 *   XL*  8 legs (cidra_rfleg) on DYN2
 *   XINV* output inverter, 1 finger(s): Z = NOT DYN1, held between evaluations
 .include cidra_rfleg.sp
-.include cidra_cpg.sp
+.include cidra_cpg_phase.sp
 .subckt cidra_sspd_mux8_x1 CLK S0 S1 S2 S3 S4 S5 S6 S7 D0 D1 D2 D3 D4 D5 D6 D7 Z VDD VSS
-XCPG CLK DYN1 CLKd CLKi PUb VDD VSS cidra_cpg
+XCPG CLK DYN1 CLKd CLKi PUb VDD VSS cidra_cpg_phase
 XM1 DYN1 PUb VDD VDD sg13_lv_pmos w={wm1} l=0.13u
 XM2 DYN1 Z VDD VDD sg13_lv_pmos w={wm2} l={lm2}
 XM4 DYN1 CLKd DYN2 VSS sg13_lv_nmos w={wiso} l=0.13u

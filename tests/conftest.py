@@ -47,10 +47,13 @@ FAULTS = [
      _T + "test_liberty.py::test_planted_fault_halved_delay_is_caught"),
     (6, "CPG feedback from DYN1 cut (CPG)", "LVS", _T + "test_faults.py::test_lvs_catches[cpg_feedback_cut]"),
     (6, "CPG feedback from DYN1 cut (SSPD)", "LVS", _T + "test_faults.py::test_lvs_catches[sspd_feedback_cut]"),
+    (6, "CPG feedback from DYN1 cut (16:1 SSPD)", "LVS", _T + "test_faults.py::test_lvs_catches[sspd16_feedback_cut]"),
     (6, "CPG feedback from DYN1 cut (CPG)", "simulation vs Verilog",
      _T + "test_postlayout.py::test_planted_cpg_feedback_cut_caught"),
     (6, "CPG feedback from DYN1 cut (SSPD)", "toggle counts",
-     _T + "test_toggles.py::test_planted_cpg_feedback_cut_breaks_the_toggle_count"),
+     _T + "test_toggles.py::test_planted_cpg_feedback_cut_breaks_the_toggle_count[8]"),
+    (6, "CPG feedback from DYN1 cut (16:1 SSPD)", "toggle counts",
+     _T + "test_toggles.py::test_planted_cpg_feedback_cut_breaks_the_toggle_count[16]"),
     (7, "tie-high and tie-low outputs swapped", "LVS", _T + "test_faults.py::test_lvs_catches[tie_swap]"),
     (8, "spare NAND2 and NOR2 inputs exchanged", "LVS", _T + "test_faults.py::test_lvs_catches[spare_swap]"),
     (9, "a pin moved onto a spot with < 2 tracks", "pin access", _T + "test_pin_access.py::test_moved_pin_fails"),
@@ -87,6 +90,9 @@ FAULTS = [
     (22, "a planted-fault test deselected", "fault gate",
      _T + "test_fault_gate.py::test_a_deselected_fault_fails_the_run_and_a_caught_one_passes"),
     (22, "a test skipped", "fault gate", _T + "test_fault_gate.py::test_a_skipped_test_fails_the_run"),
+    (23, "the 16:1 SSPD evaluating on the flop's own edge", "hold against the kit flop",
+     _T + "test_hold.py::test_flop_edge_evaluation_misses_the_margin"),
+    (23, "a hold 1 ps past the 50 ps margin", "hold against the kit flop", _T + "test_hold.py::test_margin_gate[0.105-False]"),
 ]
 _outcomes = {}
 _stages = {}          # test file -> [first start, last stop, tests]

@@ -28,6 +28,7 @@ if "cidra_spare" in CELLS:
 if "cidra_cpg" in CELLS:
     LVS_FAULTS["cpg_feedback_cut"] = faults.cpg_feedback_cut
     LVS_FAULTS["sspd_feedback_cut"] = faults.sspd_feedback_cut
+    LVS_FAULTS["sspd16_feedback_cut"] = faults.sspd16_feedback_cut
 
 
 RAILS = {"VDD", "VSS"}
@@ -112,6 +113,15 @@ def _reason_sspd_feedback_cut(d):
     assert _names(d.ref_devices) == {"1.CPG.TN", "1.CPG.TP"}, d.ref_devices
     assert all(x.terminals["S"] == "1.DYN1" for x in d.ref_devices)
     assert all("DYN1" not in x.terminals.values() for x in d.devices), d.devices
+
+
+def _reason_sspd16_feedback_cut(d):
+    # the 16:1: the cut leaves the CPG's latch and sense gates on a net of their own, so
+    # the head's devices on DYN1 (its label) no longer match the schematic's DYN1
+    assert "DYN1" in d.nets and "1.DYN1" in d.ref_nets, (d.nets, d.ref_nets)
+    assert _names(d.ref_devices) == {"1.INVN1", "1.INVP1", "1.K1", "1.M1", "1.M2", "1.M4", "1.MN2"}, \
+        d.ref_devices
+    assert all("DYN1" in x.terminals.values() for x in d.devices), d.devices
 
 
 REASONS = {f: globals()[f"_reason_{f}"] for f in LVS_FAULTS}

@@ -195,19 +195,24 @@ def test_gate_is_relative_to_the_smaller_value():
     assert not charlib.agrees(0.0, 1e-12) and charlib.agrees(0.0, 0.0)
 
 
-def test_verilog_specify_delay_is_the_liberty_delay(tmp_path):
-    """iverilog -gspecify: an SSPD mux's Z rises the Liberty's CLK->Z delay after CLK."""
-    cell = "cidra_sspd_mux8_x1"
+@pytest.mark.parametrize("cell,edge", [("cidra_sspd_mux8_x1", "rising"), ("cidra_sspd_mux16_x1", "falling")])
+def test_verilog_specify_delay_is_the_liberty_delay(tmp_path, cell, edge):
+    """iverilog -gspecify: an SSPD mux's Z rises the Liberty's CLK->Z delay after its
+    evaluating CLK edge (the 8:1 rising, the 16:1 falling)."""
+    n = int(re.search(r"mux(\d+)", cell).group(1))
     c = lv.parse(_text("typ")).one("cell", cell)
-    t = [t for t in c.one("pin", "Z").find("timing") if t.attrs["timing_type"] == "rising_edge"][0]
+    t = lv.eval_arc(c)
+    assert t.attrs["timing_type"] == f"{edge}_edge"
     i, j = verilog.DELAY_POINT
     want = lv.table_values(t.find("cell_rise")[0])[i][j]
-    ports = ", ".join([".CLK(clk)", ".Z(z)"] + [f".S{k}(s[{k}])" for k in range(8)]
-                      + [f".D{k}(d[{k}])" for k in range(8)])
+    ports = ", ".join([".CLK(clk)", ".Z(z)"] + [f".S{k}(s[{k}])" for k in range(n)]
+                      + [f".D{k}(d[{k}])" for k in range(n)])
+    on, off = (1, 0) if edge == "rising" else (0, 1)
     (tmp_path / "tb.v").write_text(
-        "`timescale 1ns/1ps\nmodule tb;\n  reg clk = 0; reg [7:0] s = 1, d = 0; wire z;\n"
+        f"`timescale 1ns/1ps\nmodule tb;\n  reg clk = {off}; reg [{n - 1}:0] s = 1, d = 0; wire z;\n"
         f"  {cell} dut ({ports});\n"
-        "  initial begin #5 clk = 1; #3 d = 1; #2 clk = 0; #5 clk = 1; end\n"   # Z: 0, then 0 -> 1
+        # Z: 0 at 5, then 0 -> 1 at 15 (D changes while the cell is not evaluating)
+        f"  initial begin #5 clk = {on}; #2 clk = {off}; #3 d = 1; #5 clk = {on}; end\n"
         "  always @(posedge z) if (z === 1'b1 && $realtime > 15) begin\n"
         "    $display(\"ZRISE %0.4f\", $realtime - 15.0); $finish; end\n"
         "  initial #30 $finish;\nendmodule\n")
@@ -227,3 +232,13 @@ def test_characterization_report_holds_every_mux_of_the_committed_results():
     assert text.endswith(table), "reports/characterization.md is stale: run make lib (or make bench)"
     n = len(lv.parse(_text("typ")).find("cell"))
     assert f": {n} cells, " in text, f"the run it reports did not cover all {n} cells"
+
+
+def test_cpg_model_timer_is_the_measured_pulse():
+    """lib/cidra.v's cidra_cpg ends its pull-up pulse when the typical
+    Liberty reports from the characterisation, not the no-Liberty default."""
+    from cidra.views import verilog
+    text = (charlib.ROOT / "lib" / f"{charlib.LIB_NAMES['typ']}.lib").read_text()
+    width = verilog.pulse_width(text)
+    assert width is not None and width != verilog.TIMER_DEFAULT
+    assert f"parameter TIMER = {width:.3f};" in (charlib.ROOT / "lib" / "cidra.v").read_text()

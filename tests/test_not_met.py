@@ -69,10 +69,11 @@ def test_equal_delay_limit(diff, met):
 
 
 def _set_sspd_clk_to_z(text, value):
-    """Every SSPD rising_edge cell_rise/cell_fall table entry [1][1] set to `value` ns."""
+    """Every SSPD CLK->Z cell_rise/cell_fall table entry [1][1] set to `value` ns (its
+    one edge arc, rising_edge or falling_edge: the cell's evaluating edge)."""
     from cidra.views import liberty as lv
     for m in re.finditer(r"cell \((cidra_sspd_\w+)\)", text):
-        edge = text.index("timing_type : rising_edge", m.start())
+        edge = re.compile(r"timing_type : (rising|falling)_edge").search(text, m.start()).start()
         for kind in ("cell_rise", "cell_fall"):
             text, _ = set_entry(text, edge, kind, 1, 1, value=value)
     lv.parse(text)
@@ -124,6 +125,39 @@ def test_break_even_limit(cross, met):
     # or shifted so that the first point where SSPD <= footless is `cross`
     text = _energy(lambda p: 50.0, lambda p: 50.0 if p >= cross - 1e-9 else 40.0)
     assert nm.energy_break_even(text)[0] is met
+
+
+def _energy_first(first):
+    """A typ energy table with the 16:1 SSPD at 50 fJ and the first circuit at `first`(p)."""
+    pts = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
+    head = ("## Energy per cycle (fJ) and average power (uW), typ (1.2 V, 25 C)\n\n"
+            "| width | load | device | " + " | ".join(f"{p:g}" for p in pts) + " |\n" + "|---" * 12 + "|\n")
+    rows = []
+    for load in ("2FO4", "3FO4"):
+        rows.append(f"| 16 | {load} | SSPD | " + " | ".join("50.0 / 1.0" for p in pts) + " |")
+        rows.append(f"| 16 | {load} | {nm.FIRST} | " + " | ".join(f"{first(p):.1f} / 1.0" for p in pts) + " |")
+    return head + "\n".join(rows) + "\n\nSaving of SSPD (typ)\n"
+
+
+@pytest.mark.parametrize("first,met", [(50.0, True), (49.9, False)])
+def test_energy_vs_first_circuit_limit(first, met):
+    # equal at every point passes; the first circuit 0.1 fJ cheaper at Pout 0.9 alone fails
+    text = _energy_first(lambda p: first if p == 0.9 else 60.0)
+    assert nm.energy_vs_first(text)[0] is met
+
+
+def _holds(worst_ps, clkq_ps=154.0):
+    from cidra.study import hold
+    st = " | ".join("-100 / -100" for _ in hold.STATES)
+    rows = [f"| cidra_sspd_mux16_x1 | {c} | {st} | {worst_ps:.0f} (held0 D0) | {clkq_ps:.0f} | "
+            f"{clkq_ps - worst_ps:.0f} | - |" for c in ("typ", "slow")]
+    return "\n".join([hold.HEADER, "", "| head |", "|---|", *rows]) + "\n"
+
+
+@pytest.mark.parametrize("worst,met", [(104.0, True), (105.0, False)])
+def test_hold_margin_limit(worst, met):
+    # 50 ps below a 154 ps CLK->Q: 104 ps passes, 105 ps fails
+    assert nm.hold_margin(_holds(worst))[0] is met
 
 
 def _mc(ung_fails, fun_fails=0):

@@ -1,6 +1,7 @@
 """The dynamic cells after Magic extraction (C), in their tap row, at typ and slow,
 against their Verilog models in Icarus: the muxes on the cycle benches (every select
-with data 0 and 1), the CPG on a DYN1 sequence sampled at the end of every CLK phase.
+with data 0 and 1), the CPG on a DYN1 sequence sampled inside its pull-up pulse and at the
+end of every CLK phase (cidra.flow.dynsim.cpg_samples).
 Planted faults caught by the same comparison: an inner node cut (legs 0 and 1 off the
 dynamic node; the split mux's DYN2B jumper without its vias) and the CPG's DYN1 feedback cut."""
 import pytest

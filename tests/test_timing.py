@@ -44,9 +44,13 @@ def test_flop_mux_flop_path(mux, corner):
 def test_setup_verdict_one_ps_either_side(corner):
     mux = "cidra_sspd_mux16_x1"
     s = _timing(mux, corner)["setup"]
-    edge = 5.0 - s.slack                    # the period at which the worst setup slack is 0
-    inside = _timing(mux, corner, period=round(edge + 0.001, 4))["setup"]
-    outside = _timing(mux, corner, period=round(edge - 0.001, 4))["setup"]
+    # the slack moves with the period at the rate of the capture edge: 1 for a full-cycle
+    # path, 1/2 for this falling-edge mux's half-cycle path from flops on CLK rising
+    rate = round((_timing(mux, corner, period=5.1)["setup"].slack - s.slack) / 0.1, 3)
+    assert rate in (0.5, 1.0), rate
+    edge = 5.0 - s.slack / rate             # the period at which the worst setup slack is 0
+    inside = _timing(mux, corner, period=round(edge + 0.001 / rate, 4))["setup"]
+    outside = _timing(mux, corner, period=round(edge - 0.001 / rate, 4))["setup"]
     assert inside.slack == pytest.approx(0.001, abs=1e-4) and inside.met
     assert outside.slack == pytest.approx(-0.001, abs=1e-4) and not outside.met
 

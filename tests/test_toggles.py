@@ -37,9 +37,10 @@ def test_footless_dyn_toggles_as_counted_by_hand(extracted):
     assert toggle_mismatches(t) == {}, t
 
 
-def test_planted_cpg_feedback_cut_breaks_the_toggle_count(tmp_path):
-    helpers = {n: CELLS[n].build() for n in ("cidra_tap", "cidra_decap_4")}
-    lay = sspd_feedback_cut()
+@pytest.mark.parametrize("n", [8, 16])
+def test_planted_cpg_feedback_cut_breaks_the_toggle_count(tmp_path, n):
+    helpers = {c: CELLS[c].build() for c in ("cidra_tap", "cidra_decap_4")}
+    lay = sspd_feedback_cut(n)
     text, top, ports = extract_cell(lay, helpers, tmp_path / "cut")
     t = toggle_counts(Dut(lay.name, text, top, ports))
     assert toggle_mismatches(t), t

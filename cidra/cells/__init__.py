@@ -19,8 +19,9 @@ class CellSpec:
     function: dict           # output pin -> Verilog expression of the inputs ({} = no logic);
                              # S and D name the buses {S<n-1>..S0}, {D<n-1>..D0}
     description: str
-    clock: str = ""          # outputs are stored on this clock's rising edge (SSPD)
+    clock: str = ""          # outputs are stored on this clock's evaluating edge (SSPD)
     behaviour: str = ""      # Verilog body used instead of `function` (state beyond a flop)
+    eval_edge: str = "rise"  # the CLK edge the cell evaluates on: rise | fall (CLK low evaluates)
 
 
 def _specs():
@@ -44,18 +45,22 @@ def _specs():
                        {"Z": "CLK & |(S & D)"},
                        f"Footless domino {n}:1 read mux (reference); Z = 0 while CLK is low")
     yield CellSpec("cidra_cpg", cpg.cpg, "CORE", "logic",
-                   {"CLKd": "CLK", "CLKi": "CLK & ~L", "PUb": "~(CLK & ~L)"},
-                   "Conditional pulse generator of the SSPD muxes: PUb pulses only if DYN1 was low",
-                   # L: the transmission-gate latch, transparent while CLK is low
-                   behaviour="  reg L;\n  always @(CLK or DYN1) if (!CLK) L = DYN1;\n"
-                             "  assign CLKd = CLK;\n  assign CLKi = CLK & ~L;\n  assign PUb = ~(CLK & ~L);")
+                   {"CLKd": "~CLK", "CLKi": "~CLK & ~L", "PUb": "~(CLKi & (TMR | DYN1))"},
+                   "Conditional pulse generator of the SSPD muxes: PUb pulses after CLK falls "
+                   "only if DYN1 was low",
+                   # L: the transmission-gate latch, transparent while CLK is high; TMR: the
+                   # pulse timer, falling TIMER ns (cidra.views.verilog fills it) after CLKi rises
+                   behaviour="  wire L, TMR;\n  assign L = CLK ? DYN1 : L;\n  assign CLKd = ~CLK;\n"
+                             "  assign CLKi = ~CLK & ~L;\n  assign #(0, TIMER) TMR = ~CLKi;\n"
+                             "  assign PUb = ~(CLKi & (TMR | DYN1));",
+                   eval_edge="fall")
     for n in (8, 16, 32):
         for d in (1, 2):
             yield CellSpec(f"cidra_sspd_mux{n}_x{d}", lambda n=n, d=d: sspd.sspd_mux(n, d),
                            "CORE", "logic", {"Z": "|(S & D)"},
                            f"SSPD {n}:1 read mux, drive x{d}; Z held between clock edges"
                            + ("; split bitline: two 16-leg halves merged at DYN1" if n == 32 else ""),
-                           clock="CLK")
+                           clock="CLK", eval_edge="fall" if n == 16 else "rise")
 
 
 CELLS = {s.name: s for s in _specs()}

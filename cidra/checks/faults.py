@@ -81,9 +81,15 @@ def cpg_feedback_cut():
     return cpg(cut_feedback=True)
 
 
-def sspd_feedback_cut():
+def sspd_feedback_cut(n: int = 8):
+    """The mux's DYN1 cut off its pulse generator's feedback: the first circuit (8:1) or
+    the self-timed one (16:1, n=16)."""
     from ..cells.sspd import sspd_mux
-    return sspd_mux(8, 1, cut_feedback=True)
+    return sspd_mux(n, 1, cut_feedback=True)
+
+
+def sspd16_feedback_cut():
+    return sspd_feedback_cut(16)
 
 
 def lef_pin_moved(lef: str, macro: str, pin: str, dx: float = 0.0, dy: float = -1.0) -> str:

@@ -78,7 +78,10 @@ def clk_to_z(text: str | None = None) -> tuple:
         if "sspd" not in name:
             continue
         limit = 0.380 if "mux32" in name else 0.300
-        t = [t for t in c.one("pin", "Z").find("timing") if t.attrs.get("timing_type") == "rising_edge"][0]
+        # the one CLK->Z arc, on the cell's evaluating edge (rising, or falling for a cell
+        # that evaluates while CLK is low)
+        t = [t for t in c.one("pin", "Z").find("timing")
+             if t.attrs.get("timing_type") in ("rising_edge", "falling_edge")][0]
         for kind in ("cell_rise", "cell_fall"):
             tab = t.find(kind)[0]
             i1, i2 = lv.floats(tab.attrs["index_1"]), lv.floats(tab.attrs["index_2"])
@@ -181,6 +184,41 @@ def energy_break_even(text: str | None = None) -> tuple:
     return False, (f"no break-even up to Pout(1) 0.9 in {len(never)} of {len(worst)} width/load pairs"
                    if len(never) == len(bad) else
                    f"break-even above 0.75 in {len(bad)} of {len(worst)} width/load pairs")
+
+
+FIRST = "SSPD, first circuit"         # cidra.study.acceptance.FIRST (checked by a test)
+
+
+def energy_vs_first(text: str | None = None) -> tuple:
+    """The 16:1 SSPD's energy per cycle at or below the first circuit's at every Pout(1),
+    2 and 3 FO4, typ (the acceptance study's energy table)."""
+    text = text or _acceptance()
+    sec = text.split("Energy per cycle (fJ) and average power (uW), typ")[1].split("Saving of SSPD")[0]
+    rows = {(r[1], r[2]): [float(v.split("/")[0]) for v in r[3:]]
+            for r in ([c.strip() for c in l.strip("|").split("|")] for l in sec.splitlines() if l.startswith("| 16 |"))}
+    pairs = [(load, rows[(load, "SSPD")], rows.get((load, FIRST))) for load in ("2FO4", "3FO4")]
+    if any(o is None for _, _, o in pairs):
+        raise NotMetError(f"reports/acceptance.md: no '{FIRST}' rows at 16:1")
+    over = [(load, (n - o) / o) for load, new, old in pairs for n, o in zip(new, old) if n > o]
+    if not over:
+        worst = max((n - o) / o for _, new, old in pairs for n, o in zip(new, old))
+        return True, f"every Pout(1) at 2 and 3 FO4, at most {_pct(worst)} against the first circuit"
+    load, w = max(over, key=lambda x: x[1])
+    return False, f"{len(over)} of 18 points above the first circuit, up to {_pct(w)} ({load})"
+
+
+def hold_margin(text: str | None = None) -> tuple:
+    """Worst-state S/D hold of the falling-edge 16:1 SSPD muxes at least 50 ps below the
+    minimum CLK->Q of sg13g2_dfrbpq_1, typ and slow (the acceptance study's hold table)."""
+    from ..study import hold
+    rows = hold.read_section(text or _acceptance())
+    if {k for _, k in rows} != set(SIGNOFF):
+        raise NotMetError(f"reports/acceptance.md: hold table corners {sorted(rows)}, not typ and slow")
+    bad = {k: v for k, v in rows.items() if not hold.margin_ok(*v)}
+    worst = min(rows.items(), key=lambda kv: kv[1][1] - kv[1][0])
+    (c, k), (h, q) = worst if not bad else min(bad.items(), key=lambda kv: kv[1][1] - kv[1][0])
+    msg = f"worst {1e3 * h:.0f} ps against {1e3 * q:.0f} ps ({c}, {k}): margin {1e3 * (q - h):.0f} ps"
+    return not bad, (msg if not bad else f"{len(bad)} of {len(rows)} cell-corners short; " + msg)
 
 
 def random_read_energy(text: str | None = None) -> tuple:
@@ -306,24 +344,30 @@ TARGETS = [
            "(lib/sizing.json loop.tol_delay) in every SSPD cell", "lib/sizing.json (make size)", "20",
            sizing_equal_delay),
     Target("sspd_clk_to_z", "SSPD CLK->Z rise and fall <= 300 ps (8:1, 16:1), <= 380 ps (32:1), typ, "
-           "CLK slew 0.0966 ns, 0.0234 pF", "lib/cidra_typ_1p20V_25C.lib (make lib)", "18, 20",
+           "CLK slew 0.0966 ns, 0.0234 pF", "lib/cidra_typ_1p20V_25C.lib (make lib)", "20",
            clk_to_z),
     Target("sspd_hold", "SSPD S/D hold met from same-edge sg13g2_dfrbpq_1 flip-flops with no repair: "
            "slack >= 0.050 ns at typ and slow, >= 0 at the other four corners",
-           "OpenSTA on lib/*.lib (cidra.flow.sta.mux_timing)", "18, 20", hold_sspd),
+           "OpenSTA on lib/*.lib (cidra.flow.sta.mux_timing)", "20", hold_sspd),
     Target("footless_hold", "footless S/D hold met from same-edge sg13g2_dfrbpq_1 flip-flops: slack >= 0 "
            "at all six corners", "OpenSTA on lib/*.lib (cidra.flow.sta.mux_timing)",
            "none open (reference cells)", hold_footless),
     Target("sspd16_area", "cidra_sspd_mux16_x1 area <= 0.61 x the kit mux4 tree", "lib/cidra.lef, kit LEF",
-           "18", sspd16_area),
+           "20", sspd16_area),
     Target("energy_vs_footless", "SSPD energy >= 15 % below the footless mux at equal UNG at Pout(1) 0.9, "
-           "8/16/32 inputs, 2 and 3 FO4, typ", "reports/acceptance.md (make report)", "18, 21", energy_saving),
+           "8/16/32 inputs, 2 and 3 FO4, typ", "reports/acceptance.md (make report)", "20, 21", energy_saving),
+    Target("energy_vs_first_circuit", "16:1 SSPD energy per cycle <= the first circuit's at every Pout(1), "
+           "2 and 3 FO4, typ", "reports/acceptance.md (make report)", "20", energy_vs_first),
+    Target("sspd16_hold_margin", "16:1 SSPD worst-state S/D hold (after Z held 0, held 1, rose, fell) at "
+           "least 50 ps below the minimum CLK->Q of sg13g2_dfrbpq_1, typ and slow",
+           "reports/acceptance.md (make report; cidra/study/hold.py)", "18", hold_margin),
     Target("energy_break_even", "SSPD break-even with the footless mux at equal UNG at Pout(1) <= 0.75, typ",
            "reports/acceptance.md (make report)", "21", energy_break_even),
     Target("random_read_energy", "SSPD energy per read in a random-read workload <= 0.7 x the kit tree's, "
            "input drivers counted", "reports/acceptance.md (make report)", "21", random_read_energy),
     Target("mc_ung", "Monte Carlo, cidra_sspd_mux16_x1, 500 local and 500 global samples: 0 function "
-           "failures, UNG failure rate below 144/500 (28.8 %)", "reports/mc.md (make mc)", "21", mc_ung),
+           "failures, UNG failure rate below 144/500 (28.8 %)", "reports/mc.md (make mc; measured on the "
+           "first 16:1 circuit, the self-timed one not yet)", "21", mc_ung),
     Target("block_area", "CIDRA block std-cell area (excl. fill) <= the kit-mux block's",
            "reports/block.md (make block)", "22", block_area),
     Target("block_metal2", "CIDRA block routed Metal2 wirelength <= 0.85 x the kit-mux block's",
@@ -331,7 +375,7 @@ TARGETS = [
     Target("block_read_delay", "CIDRA block read delay (typ) <= 0.8 x the kit-mux block's",
            "reports/block.md (make block)", "22", block_read_delay),
     Target("block_hold_cells", "0 hold-repair cells in the CIDRA block", "reports/block.md (make block); "
-           "CI's routed block (tests/test_block.py)", "18, 22", block_hold_cells),
+           "CI's routed block (tests/test_block.py)", "20, 22", block_hold_cells),
     Target("block_limits", "0 max slew / cap / fanout violations in the routed CIDRA block (the Liberty "
            "limits, block/spec.json)", "reports/block.md (make block); CI's routed block (tests/test_block.py)",
            "22", block_limits),

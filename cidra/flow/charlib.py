@@ -15,6 +15,9 @@ Conventions (all stated again in the Liberty header comment):
   * loads are ideal capacitors on the output;
   * pin capacitance: charge delivered by the pin's source over a ramp (and 150 ps
     after it) divided by VDD, other inputs low, CLK low;
+  * the benches are written for a cell that evaluates on CLK rising; a falling-edge
+    cell (CellSpec.eval_edge "fall") gets their clock inverted on its CLK pin
+    (cidra.flow.edge), and its tables are named by the pin's own edges;
   * leakage: DC operating point, total power drawn from the supply (VDD x I(VDD));
     inputs at 1 are tied to VDD, so their gate/junction current is included;
   * internal power (pJ): supply energy of the window after a CLK edge, minus the same
@@ -51,6 +54,7 @@ _trapz = getattr(np, "trapezoid", None) or np.trapz
 from .. import cores, schematic
 from ..tech import pdk_dir
 from ..views import liberty as lv
+from . import edge as ed
 from .spice import CORNERS, EXTRA_CORNERS, OMP_ENV, SIGNOFF_CORNERS, corner_stem, SpiceError, header, instance, run
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -127,6 +131,10 @@ class Dut:
     netlist: str | None = None
     subckt: str | None = None
     ports: list | None = None
+    edge: str | None = None       # evaluating CLK edge; default: the registered cell's
+
+    def eval_edge(self) -> str:
+        return ed.eval_edge(self.cell, self.edge)
 
     def text(self) -> str:
         return self.netlist or schematic.netlist(self.cell)
@@ -194,6 +202,12 @@ class Wave:
 
     def pwl(self) -> str:
         return f"PWL({self.pwl_values()})"
+
+    def inverted(self, vdd: float) -> "Wave":
+        w = Wave(vdd - self.pts[0][1])
+        w.pts = [(t, vdd - v) for t, v in self.pts]
+        w.level = vdd - self.level
+        return w
 
 
 DIODE_LIBS = {c: lib.replace("mos_", "dio_") for c, (lib, _, _) in CORNERS.items()}
@@ -267,12 +281,15 @@ class Session:
 class Bench:
     """Transients of one DUT wiring (static ties, driven pins, loaded pins, probes).
     The first run starts a Session; later runs with the same wiring alter the sources
-    and loads; another wiring restarts it.  Use as a context manager."""
+    and loads; another wiring restarts it.  Use as a context manager.
+    A CLK wave or tie is the bench clock (high = evaluate): inverted on the pin of a
+    falling-edge cell, unless bench_clock is False (the pin's own levels)."""
 
-    def __init__(self, dut: Dut, corner: str):
+    def __init__(self, dut: Dut, corner: str, bench_clock: bool = True):
         self.dut, self.corner = dut, corner
         self.session = None
         self.key = None
+        self.flip = bench_clock and ed.inverted(dut.eval_edge())
 
     def __enter__(self):
         return self
@@ -285,7 +302,16 @@ class Bench:
             self.session.close()
         self.session = None
 
+    def _pin(self, waves: dict, static: dict, vdd: float) -> tuple:
+        """The bench clock as driven on the CLK pin."""
+        if not self.flip:
+            return waves, static
+        waves = {p: (w.inverted(vdd) if p == "CLK" else w) for p, w in waves.items()}
+        static = {p: (1 - v if p == "CLK" else v) for p, v in static.items()}
+        return waves, static
+
     def _deck(self, waves, static, loads, vdd, head):
+        waves, static = self._pin(waves, static, vdd)
         nets = {p: ("vdd" if static[p] else "0") if p in static else _net(p) for p in self.dut.port_list()}
         lines = [f"* charlib {self.dut.cell}", head, self.dut.text(), f"VDD vdd 0 DC {vdd}"]
         for p, w in waves.items():
@@ -310,7 +336,7 @@ class Bench:
             self.session = Session(self._deck(waves, static, loads, vdd, head))
             self.key = key
         else:
-            for p, w in waves.items():
+            for p, w in self._pin(waves, static, vdd)[0].items():
                 cmds.append(f"alter @v{_net(p)}[pwl] = [ {w.pwl_values()} ]")
             for p, c in loads.items():
                 cmds.append(f"alter cl{_net(p)} = {max(c, 1e-9) * 1e-12:.6e}")
@@ -343,15 +369,18 @@ class Bench:
 
 
 def tran(dut: Dut, corner: str, waves: dict, static: dict, loads: dict, stop: float,
-         tstep: float, probes: list, currents: list = ()) -> dict:
+         tstep: float, probes: list, currents: list = (), bench_clock: bool = True) -> dict:
     """One transient in a fresh ngspice."""
-    with Bench(dut, corner) as b:
+    with Bench(dut, corner, bench_clock) as b:
         return b.run(waves, static, loads, stop, tstep, probes, currents)
 
 
 def op_power(dut: Dut, corner: str, static: dict, nodeset: dict | None = None) -> float:
-    """Leakage (pW) at a DC state: inputs tied, outputs open; nodeset picks a latch state."""
+    """Leakage (pW) at a DC state: inputs tied, outputs open; nodeset picks a latch state.
+    A CLK tie is the bench clock's level (inverted on a falling-edge cell's pin)."""
     head, vdd = _head(corner, dut.text())
+    if "CLK" in static:
+        static = {**static, "CLK": ed.pin_level(dut.eval_edge(), static["CLK"])}
     nets = {p: ("vdd" if static[p] else "0") if p in static else _net(p) for p in dut.port_list()}
     lines = [f"* charlib leakage {dut.cell}", head, dut.text(), f"VDD vdd 0 DC {vdd}",
              dut.line(nets).strip()]
@@ -460,7 +489,9 @@ def search(test, s_lo: float, s_hi: float, tol: float = TOL, metric_tol: float =
 
 class Mux:
     """Characterisation benches of one dynamic mux (SSPD or footless) at one corner.
-    Leg 0 (S0, D0) is the tested leg; the other legs are off (S=0, D=0)."""
+    Leg 0 (S0, D0) is the tested leg; the other legs are off (S=0, D=0).  Times and
+    names are the bench clock's: it rises to evaluate (CLK falling on the pin of a
+    falling-edge cell, see Bench)."""
 
     def __init__(self, dut: Dut, corner: str, g: Grids):
         self.dut, self.corner, self.g = dut, corner, g
@@ -612,7 +643,13 @@ class Mux:
 
     def constraint(self, kind: str, pin: str, dslew_ns: float, cslew_ns: float) -> float:
         """Constraint value (ns) at one (data slew, CLK slew) point.
-        kind: setup_rise | setup_fall | hold_rising_fall | hold_falling_rise."""
+        kind: setup_rise | setup_fall | hold_rising_fall | hold_falling_rise | hold_falling_fall |
+        hold_rising_held, named by the bench clock's edges (hold_rising_*: data changing
+        after the evaluating edge; hold_falling_*: after the phase ends); the Liberty names
+        them by the pin's.  hold_rising_held: the selected data falls after the edge with
+        Z = 1 held, so the pull-up pulse fights the leg; only for the falling-edge SSPD,
+        whose self-timed pulse ends within the phase (the first CPG's lasts all of it, so
+        no fall inside the phase passes there: hold_falling_fall bounds that)."""
         vdd, fast = self.vdd, self.fast
         load = self.g.load[1]
         fr = self._frame(dslew_ns * 1e-9, cslew_ns * 1e-9, load)
@@ -647,6 +684,8 @@ class Mux:
             expect, init = 0, 0
         elif kind == "hold_falling_fall" and self.sspd:
             expect, init = 0, 1          # Z = 1 held; the pull-up pulse fights the leg until CLK falls
+        elif kind == "hold_rising_held" and self.sspd:
+            expect, init = 0, 1          # Z = 1 held: a fall while the self-timed pulse is on lets Z fall
         else:
             raise ValueError(kind)
         if foot_s and kind in ("setup_fall", "hold_falling_rise"):
@@ -666,6 +705,8 @@ class Mux:
                 pw.edge(r1 - s, (1 - init) * vdd, ds)
             elif kind == "hold_rising_fall":
                 pw.edge(fr["f0"] + fast + 0.1e-9 + rd / 2, vdd, ds).edge(r1 + s, 0.0, ds)
+            elif kind == "hold_rising_held":
+                pw.edge(r1 + s, 0.0, ds)
             else:
                 pw.edge(f1 + s, (1 - init) * vdd, ds)
             return pw
@@ -697,7 +738,7 @@ class Mux:
             dref = ref.get("d", settle)
             s_lo = -(dref + rd / 2 + 0.05e-9)
             s_lo = max(s_lo, -(H - rc / 2 - rd / 2 - 0.02e-9))
-        elif kind == "hold_rising_fall":
+        elif kind in ("hold_rising_fall", "hold_rising_held"):
             s_hi = H - rc / 2 - rd / 2 - 0.02e-9
             first = test(s_hi)
             s_lo = fast / (HI - LO) / 2 + rd / 2 + 1e-12 if foot_s else -(rc / 2 + rd / 2)
@@ -777,17 +818,17 @@ class Mux:
                                                                        if p not in ("CLK", "Z")])
 
     def leakage(self) -> list:
+        """[(when, pW or None)], `when` in the pin's CLK levels; c is the bench clock."""
         out = []
-        if self.sspd:
-            states = [("!CLK&!Z", 0, 0), ("!CLK&Z", 0, 1), ("CLK&!Z", 1, 0), ("CLK&Z", 1, 1)]
-        else:
-            states = [("!CLK&!Z", 0, 0), ("CLK&!Z", 1, 0), ("CLK&Z", 1, 1)]
-        for when, c, zv in states:
+        edge = self.dut.eval_edge()
+        states = [(0, 0), (0, 1), (1, 0), (1, 1)] if self.sspd else [(0, 0), (1, 0), (1, 1)]
+        for c, zv in states:
+            when = ed.when(edge, c, "Z" if zv else "!Z")
             st = self._statics()
             st["CLK"] = c
             if self.sspd or c:
                 st["S0"], st["D0"] = 1, zv
-            if self.sspd and c:                # the CPG's latch node floats while CLK is high
+            if self.sspd and c:                # the CPG's latch node floats while evaluating
                 out.append((when, None))
                 continue
             try:
@@ -827,7 +868,7 @@ def pin_caps(dut: Dut, corner: str, g: Grids, order: list, static: dict | None =
     stop = t + gap
     outs = [p for p in dut.pins() if p not in waves and p not in (static or {})]
     w = tran(dut, corner, waves, dict(static or {}), {p: 0.0 for p in outs}, stop,
-             min(5e-12, full / 20), [], currents=order)
+             min(5e-12, full / 20), [], currents=order, bench_clock=False)
     res = {}
     tt = w["time"]
     for p in order:
@@ -872,7 +913,18 @@ def ac_caps(dut: Dut, corner: str, pins: list, points: int = 13) -> dict:
 
 
 class Cpg:
+    """Arcs of the conditional pulse generator, in the bench clock's terms (it rises to
+    evaluate: CLK falling on the pin of the falling-edge cidra_cpg).  Each output is
+    measured in a run of its own, that output loaded and the others at the smallest grid
+    load, with DYN1 low at the evaluating edge (the case that pulses): CLKd and CLKi with
+    DYN1 held low; PUb with DYN1 rising once the CLK ramp has passed 80 % (the latch
+    has closed on the low), so that the pulse is held until the phase ends as in a mux
+    whose output falls (M1 charges DYN1 during the pulse).  With DYN1 held low the
+    pulse ends by itself (the timer) too soon to swing a loaded PUb: that width is
+    recorded at the smallest load ("pulse")."""
     OUTS = ("CLKd", "CLKi", "PUb")
+    ROWS = {"CLKd": "A", "CLKi": "B", "PUb": "C"}     # the result key arc<row> of each output
+    SENSE = {"CLKd": (+1, -1), "CLKi": (+1, -1), "PUb": (-1, +1)}   # at the bench rise, fall
 
     def __init__(self, dut: Dut, corner: str, g: Grids):
         self.dut, self.corner, self.g = dut, corner, g
@@ -880,24 +932,22 @@ class Cpg:
         self.f = SLOWDOWN[corner]
         self.fast = g.slew[0] * 1e-9
 
-    def arc_row(self, slew_ns: float, loads: list, loaded: tuple) -> list:
+    def arc_row(self, slew_ns: float, loads: list, out: str) -> list:
         with Bench(self.dut, self.corner) as b:
-            return [self.arc(slew_ns, l, loaded, bench=b) for l in loads]
+            return [self.arc(slew_ns, l, out, bench=b) for l in loads]
 
-    def arc(self, slew_ns: float, load_pf: float, loaded: tuple, tries: int = 3, bench=None) -> dict:
+    def arc(self, slew_ns: float, load_pf: float, out: str, tries: int = 3, bench=None) -> dict:
         if bench is None:
             with Bench(self.dut, self.corner) as b:
-                return self.arc(slew_ns, load_pf, loaded, tries, b)
+                return self.arc(slew_ns, load_pf, out, tries, b)
         for k in range(tries):
             try:
-                return self._arc(bench, slew_ns, load_pf, loaded, 2 ** k)
+                return self._arc(bench, slew_ns, load_pf, out, 2 ** k)
             except _Unsettled:
                 continue
-        raise CharError(f"cidra_cpg: outputs did not settle at {slew_ns} ns, {load_pf} pF")
+        raise CharError(f"cidra_cpg: {out} did not settle at {slew_ns} ns, {load_pf} pF")
 
-    def _arc(self, bench, slew_ns, load_pf, loaded, scale):
-        """DYN1 held low (the case that pulses).  Outputs in `loaded` get load_pf, the
-        others the smallest grid load."""
+    def _arc(self, bench, slew_ns, load_pf, out, scale):
         vdd = self.vdd
         s = slew_ns * 1e-9
         rc = s / (HI - LO)
@@ -907,36 +957,47 @@ class Cpg:
         stop = f1 + rc / 2 + settle
         clk = Wave(0.0).edge(r1, vdd, s).edge(f1, 0.0, s)
         cmin = self.g.load[0]
-        loads = {o: (load_pf if o in loaded else cmin) for o in self.OUTS}
-        w = bench.run({"CLK": clk}, {"DYN1": 0}, loads, stop,
-                 min(max(max(rc, out_scale(load_pf)) / 20, 5e-12), 40e-12), [o for o in self.OUTS])
+        loads = {o: (load_pf if o == out else cmin) for o in self.OUTS}
+        waves, static = {"CLK": clk}, {"DYN1": 0}
+        if out == "PUb":
+            full = self.fast / (HI - LO)
+            waves["DYN1"] = Wave(0.0).edge(r1 + (HI - MID) * rc + full / 2, vdd, self.fast)
+            static = {}
+        w = bench.run(waves, static, loads, stop,
+                      min(max(max(rc, out_scale(load_pf)) / 20, 5e-12), 40e-12), [o for o in self.OUTS])
         t = w["time"]
-        out = {}
-        spec = {"CLKd": (+1, -1), "CLKi": (+1, -1), "PUb": (-1, +1)}
-        for o in loaded:
-            a, b = spec[o]
-            e1 = edge_after(t, w[o.lower()], vdd, r1 - rc / 2, f1 - rc / 2, a)
-            e2 = edge_after(t, w[o.lower()], vdd, f1 - rc / 2, stop, b)
-            if e1 is None or e2 is None:
-                raise _Unsettled()
-            out[o] = {"rclk": ((e1[0] - r1) * 1e9, e1[1] * 1e9, a),
-                      "fclk": ((e2[0] - f1) * 1e9, e2[1] * 1e9, b)}
-        # the CLK pin's energy per edge, minus the loads that rise on that edge
-        rising = [o for o in self.OUTS if spec[o][0] > 0]
-        out["clk_rise_power"] = energy(w, vdd, r1 - rc / 2, f1 - rc / 2) - sum(loads[o] for o in rising) * vdd ** 2
-        out["clk_fall_power"] = energy(w, vdd, f1 - rc / 2, stop) - sum(
-            loads[o] for o in self.OUTS if spec[o][1] > 0) * vdd ** 2
-        return out
+        a, b = self.SENSE[out]
+        e1 = edge_after(t, w[out.lower()], vdd, r1 - rc / 2, f1 - rc / 2, a)
+        e2 = edge_after(t, w[out.lower()], vdd, f1 - rc / 2, stop, b)
+        if e1 is None or e2 is None:
+            raise _Unsettled()
+        res = {out: {"rclk": ((e1[0] - r1) * 1e9, e1[1] * 1e9, a),
+                     "fclk": ((e2[0] - f1) * 1e9, e2[1] * 1e9, b)}}
+        if out == "CLKd":
+            # the CLK pin's energy per bench edge (DYN1 held low: the cycle pulses), minus
+            # the charge of every load that rises in that window
+            def rises(t0, t1):
+                return sum(loads[o] * sum(1 for _, sg in crossings(t, w[o.lower()], MID * vdd, t0, t1)
+                                          if sg > 0) for o in self.OUTS) * vdd ** 2
+            res["clk_rise_power"] = energy(w, vdd, r1 - rc / 2, f1 - rc / 2) - rises(r1 - rc / 2, f1 - rc / 2)
+            res["clk_fall_power"] = energy(w, vdd, f1 - rc / 2, stop) - rises(f1 - rc / 2, stop)
+            # the self-timed pulse (DYN1 held low): when PUb returns, from the evaluating edge
+            p = [x for x, _ in crossings(t, w["pub"], MID * vdd, r1 - rc / 2, f1 - rc / 2)]
+            res["pulse_end"] = (p[1] - r1) * 1e9 if len(p) == 2 else None
+        return res
 
     def caps(self) -> dict:
         return pin_caps(self.dut, self.corner, self.g, order=["DYN1", "CLK"])
 
     def leakage(self) -> list:
-        """CLK low only: with CLK high the latch node holds DYN1's old value by charge
-        (its transmission gate is off), a state with no DC operating point (the solver
-        left it mid-rail, and the NOR gate drew a crowbar current)."""
-        return [(f"!CLK&{'' if d else '!'}DYN1", op_power(self.dut, self.corner, {"CLK": 0, "DYN1": d}))
-                for d in (0, 1)] + [(f"CLK&{'' if d else '!'}DYN1", None) for d in (0, 1)]
+        """Bench clock low only (the pin's CLK high on the falling-edge CPG): while it is
+        high the latch node holds DYN1's old value by charge (its transmission gate is
+        off), a state with no DC operating point (the solver left it mid-rail, and the
+        NOR gate drew a crowbar current)."""
+        edge = self.dut.eval_edge()
+        return [(ed.when(edge, 0, f"{'' if d else '!'}DYN1"),
+                 op_power(self.dut, self.corner, {"CLK": 0, "DYN1": d})) for d in (0, 1)] + \
+            [(ed.when(edge, 1, f"{'' if d else '!'}DYN1"), None) for d in (0, 1)]
 
 # ------------------------------------------------------------------ cells without arcs
 
@@ -984,7 +1045,7 @@ class Job:
 
     def __init__(self, key, fn, weight=1.0):
         self.key, self.fn, self.weight = key, fn, weight
-        self.tag = None                      # (corner, netlist hash) for the cache
+        self.tag = None                      # (corner, netlist hash, templates, CLK edge) for the cache
 
 
 def plan(name: str, dut: Dut, corner: str, g: Grids) -> list:
@@ -997,8 +1058,8 @@ def plan(name: str, dut: Dut, corner: str, g: Grids) -> list:
         c = Cpg(dut, corner, g)
         for i, s in enumerate(g.slew):
             w = 7 * (1 + s / 0.6)
-            jobs.append(Job((name, "rowA", i), lambda s=s: c.arc_row(s, g.load, ("CLKd", "PUb")), w))
-            jobs.append(Job((name, "rowB", i), lambda s=s: c.arc_row(s, g.load, ("CLKi",)), w))
+            for o, row in Cpg.ROWS.items():
+                jobs.append(Job((name, f"row{row}", i), lambda s=s, o=o: c.arc_row(s, g.load, o), w))
         jobs.append(Job((name, "caps"), c.caps, 1))
         jobs.append(Job((name, "leak"), c.leakage, 1))
         return jobs
@@ -1012,6 +1073,8 @@ def plan(name: str, dut: Dut, corner: str, g: Grids) -> list:
         kinds = ["setup_rise", "setup_fall", "hold_rising_fall", "hold_falling_rise"]
         if m.sspd:
             kinds.append("hold_falling_fall")
+        if m.sspd and ed.inverted(dut.eval_edge()):     # the self-timed pulse: see Mux.constraint
+            kinds.append("hold_rising_held")
         if not m.sspd and pin == "S0":
             kinds = ["setup_rise", "hold_rising_fall"]
         for k in kinds:
@@ -1032,7 +1095,8 @@ def plan(name: str, dut: Dut, corner: str, g: Grids) -> list:
 
 # Development cache (--cache DIR): results keyed by corner, netlist text, job and the
 # version of the bench that made them; bump a version whenever its bench changes.
-KIND_VERSION = {"row": 5, "rowA": 3, "rowB": 3, "cons": 3, "mpw": 3, "caps": 1, "leak": 1, "static": 1}
+KIND_VERSION = {"row": 5, "rowA": 5, "rowB": 4, "rowC": 1, "cons": 3, "mpw": 3, "caps": 1, "leak": 1,
+                "static": 1}
 
 
 def _cached(job: Job, cache: Path | None):
@@ -1069,8 +1133,8 @@ def execute(jobs: list, workers: int, cache: Path | None = None) -> dict:
                 raise CharError(f"{j.key}: {e}") from e
             PROGRESS.done += 1
     for key in list(res):                  # rows of arcs -> one entry per (slew, load)
-        if key[1] in ("row", "rowA", "rowB"):
-            tag = {"row": "arc", "rowA": "arcA", "rowB": "arcB"}[key[1]]
+        if key[1] in ("row", "rowA", "rowB", "rowC"):
+            tag = "arc" + key[1][3:]
             for j, v in enumerate(res.pop(key)):
                 res[(key[0], tag, key[2], j)] = v
     return res
@@ -1130,62 +1194,96 @@ def build_cell(name: str, res: dict, g: Grids, dut: Dut, source: str) -> lv.Cell
             (" and pin capacitance" if any(p.direction == "input" for p in cell.pins) else "") + \
             f" from ngspice ({source})"
         return cell
+    cell.flags = {"dont_touch": True, "dont_use": True}
+    leak_note = _leak(cell, res[(name, "leak")])
     if kind == "cpg":
-        cell.flags = {"dont_touch": True, "dont_use": True}
-        leak_note = _leak(cell, res[(name, "leak")])
-        caps = res[(name, "caps")]
-        clk = lv.Pin("CLK", "input", {"clock": True, **_cap_attrs(caps["CLK"], g)})
-        clk.powers.append(lv.Power([
-            lv.Table("rise_power", PPOWER_T, g.pslew, [res[(name, "arcA", i, 0)]["clk_rise_power"]
-                                                       for i in range(len(g.slew))]),
-            lv.Table("fall_power", PPOWER_T, g.pslew, [res[(name, "arcA", i, 0)]["clk_fall_power"]
-                                                       for i in range(len(g.slew))])]))
-        cell.pins += [clk, lv.Pin("DYN1", "input", _cap_attrs(caps["DYN1"], g))]
-        for o in Cpg.OUTS:
-            key = "arcB" if o == "CLKi" else "arcA"
-            p = lv.Pin(o, "output", {"max_capacitance": g.load[-1]})
-            def tabs(edge):
-                sense = res[(name, key, 0, 0)][o][edge][2]
-                d = _grid(res, (name, key), g, lambda x: x[o][edge][0])
-                s = _grid(res, (name, key), g, lambda x: x[o][edge][1])
-                w = "rise" if sense > 0 else "fall"
-                return [_t(f"cell_{w}", DELAY_T, g, d), _t(f"{w}_transition", DELAY_T, g, s)]
-            if o == "CLKd":
-                p.attrs["function"] = "CLK"
-                p.timings.append(lv.Timing("CLK", "combinational", tabs("rclk") + tabs("fclk"),
-                                           timing_sense="positive_unate"))
-            else:
-                p.timings.append(lv.Timing("CLK", "rising_edge", tabs("rclk")))
-                p.timings.append(lv.Timing("CLK", "falling_edge", tabs("fclk")))
-            cell.pins.append(p)
+        return _cpg_cell(cell, name, res, g, dut.eval_edge(), source, leak_note)
+    return _mux_cell(cell, name, res, g, dut, source, leak_note)
+
+
+def _clk_power(edge: str, g: Grids, energy_of, when=None) -> lv.Power:
+    """The CLK pin's internal power: energy_of(i, "rise" | "fall") is the energy after the
+    bench clock's edge at slew index i, put under the pin's own edge."""
+    flip = ed.inverted(edge)
+    return lv.Power([lv.Table(f"{k}_power", PPOWER_T, g.pslew,
+                              [energy_of(i, {"rise": "fall", "fall": "rise"}[k] if flip else k)
+                               for i in range(len(g.slew))]) for k in ("rise", "fall")], when=when)
+
+
+def _cpg_cell(cell: lv.Cell, name: str, res: dict, g: Grids, edge: str, source: str,
+              leak_note: str) -> lv.Cell:
+    caps = res[(name, "caps")]
+    clk = lv.Pin("CLK", "input", {"clock": True, **_cap_attrs(caps["CLK"], g)})
+    clk.powers.append(_clk_power(edge, g, lambda i, k: res[(name, "arcA", i, 0)][f"clk_{k}_power"]))
+    cell.pins += [clk, lv.Pin("DYN1", "input", _cap_attrs(caps["DYN1"], g))]
+    ev, back = ed.pin_edge(edge, "rising"), ed.pin_edge(edge, "falling")
+    for o in Cpg.OUTS:
+        key = "arc" + Cpg.ROWS[o]
+        p = lv.Pin(o, "output", {"max_capacitance": g.load[-1]})
+
+        def tabs(bench_edge):
+            sense = res[(name, key, 0, 0)][o][bench_edge][2]
+            d = _grid(res, (name, key), g, lambda x: x[o][bench_edge][0])
+            s = _grid(res, (name, key), g, lambda x: x[o][bench_edge][1])
+            w = "rise" if sense > 0 else "fall"
+            return [_t(f"cell_{w}", DELAY_T, g, d), _t(f"{w}_transition", DELAY_T, g, s)]
+        if o == "CLKd":       # the evaluate clock: CLK delayed, or inverted on a falling-edge CPG
+            p.attrs["function"] = "!CLK" if ed.inverted(edge) else "CLK"
+            p.timings.append(lv.Timing("CLK", "combinational", tabs("rclk") + tabs("fclk"),
+                                       timing_sense="negative_unate" if ed.inverted(edge) else "positive_unate"))
+        else:
+            p.timings.append(lv.Timing("CLK", f"{ev}_edge", tabs("rclk")))
+            p.timings.append(lv.Timing("CLK", f"{back}_edge", tabs("fclk")))
+        cell.pins.append(p)
+    if ed.inverted(edge):
+        end = res[(name, "arcA", 1, 0)].get("pulse_end")
+        width = f" (PUb back high about {1e3 * end:.0f} ps after CLK falls, at CLK slew {g.slew[1]} ns)" \
+            if end else ""
+        cell.comment = (
+            f"cidra_cpg ({source}): CLKd = NOT CLK (combinational, negative_unate). CLKi rises and "
+            "PUb falls on CLK falling only if DYN1 was low at that edge (its latch follows DYN1 "
+            "while CLK is high and holds it while CLK is low; falling_edge arcs, measured with "
+            "DYN1 low); both return on CLK rising (rising_edge arcs). With DYN1 "
+            f"held low PUb ends by itself, a timer delay after CLKi rises{width}; PUb's arcs "
+            "are measured with DYN1 rising once falling CLK has reached 20 % of VDD (the latch "
+            "has closed), which holds the pulse until CLK rises, as in a mux whose output falls. "
+            "Each output's tables are measured with that output loaded, the others at the "
+            "smallest grid load." + leak_note)
+    else:
         cell.comment = (f"cidra_cpg ({source}): CLKd = CLK delayed (combinational); CLKi rises and PUb "
                         "falls on CLK rising only if DYN1 was low at the edge (rising_edge arcs, "
                         "measured with DYN1 low), both return on CLK falling (falling_edge arcs). "
                         "Each output's table is measured with that output loaded, the others at "
                         "the smallest grid load." + leak_note)
-        return cell
-    # mux
+    return cell
+
+
+def _mux_cell(cell: lv.Cell, name: str, res: dict, g: Grids, dut: Dut, source: str,
+              leak_note: str) -> lv.Cell:
+    """A mux's Liberty cell.  The benches' names (setup/hold kinds, arcs, mpw phases, CLK
+    energies) are the bench clock's, which rises to evaluate; they are put under the
+    pin's edges here: ev is the evaluating edge, back the edge that ends the phase."""
     m_sspd = "sspd" in name
+    edge = dut.eval_edge()
+    if ed.inverted(edge) and not m_sspd:
+        raise CharError(f"{name}: no Liberty text for a footless mux evaluating on CLK falling")
+    ev, back = ed.pin_edge(edge, "rising"), ed.pin_edge(edge, "falling")
     n = len([p for p in dut.pins() if re.fullmatch(r"S\d+", p)])
-    cell.flags = {"dont_touch": True, "dont_use": True}
-    leak_note = _leak(cell, res[(name, "leak")])
     caps = res[(name, "caps")]
     clk = lv.Pin("CLK", "input", {"clock": True, **_cap_attrs(caps["CLK"], g)})
     whiches = ["high_rise", "high_fall", "low"] if m_sspd else ["high_rise", "low"]
     hi = [max(res[(name, "mpw", w, i)] for w in whiches if w.startswith("high")) for i in range(len(g.mpw))]
     lo = [res[(name, "mpw", "low", i)] for i in range(len(g.mpw))]
+    # min_pulse_width: rise_constraint bounds the CLK-high pulse, fall_constraint the low one
+    high, low = (lo, hi) if ed.inverted(edge) else (hi, lo)
     clk.timings.append(lv.Timing("CLK", "min_pulse_width", [
-        lv.Table("rise_constraint", MPW_T, g.mpw, hi), lv.Table("fall_constraint", MPW_T, g.mpw, lo)]))
+        lv.Table("rise_constraint", MPW_T, g.mpw, high), lv.Table("fall_constraint", MPW_T, g.mpw, low)]))
     arc0 = lambda i: res[(name, "arc", i, 0)]
-
-    def clk_power(prefix, when=None):
-        return lv.Power([lv.Table(f"{k}_power", PPOWER_T, g.pslew,
-                                  [arc0(i)[f"{prefix}{k}_power"] for i in range(len(g.slew))])
-                         for k in ("rise", "fall")], when=when)
     if m_sspd:      # a held 1 costs the pull-up's fight with the leg: its own CLK energy
-        clk.powers += [clk_power("clk_", "!Z"), clk_power("held_", "Z")]
+        clk.powers += [_clk_power(edge, g, lambda i, k: arc0(i)[f"clk_{k}_power"], "!Z"),
+                       _clk_power(edge, g, lambda i, k: arc0(i)[f"held_{k}_power"], "Z")]
     else:
-        clk.powers.append(clk_power("clk_"))
+        clk.powers.append(_clk_power(edge, g, lambda i, k: arc0(i)[f"clk_{k}_power"]))
     cell.pins.append(clk)
 
     def cons(pin, k):
@@ -1198,16 +1296,19 @@ def build_cell(name: str, res: dict, g: Grids, dut: Dut, source: str) -> lv.Cell
     for pin in ("S0", "D0"):
         ts = []
         if not m_sspd and pin == "S0":
-            ts.append(lv.Timing("CLK", "setup_rising", [ct("rise_constraint", cons(pin, "setup_rise"))]))
-            ts.append(lv.Timing("CLK", "hold_rising", [ct("fall_constraint", cons(pin, "hold_rising_fall"))]))
+            ts.append(lv.Timing("CLK", f"setup_{ev}", [ct("rise_constraint", cons(pin, "setup_rise"))]))
+            ts.append(lv.Timing("CLK", f"hold_{ev}", [ct("fall_constraint", cons(pin, "hold_rising_fall"))]))
         else:
-            ts.append(lv.Timing("CLK", "setup_rising", [ct("rise_constraint", cons(pin, "setup_rise")),
-                                                        ct("fall_constraint", cons(pin, "setup_fall"))]))
-            ts.append(lv.Timing("CLK", "hold_rising", [ct("fall_constraint", cons(pin, "hold_rising_fall"))]))
+            ts.append(lv.Timing("CLK", f"setup_{ev}", [ct("rise_constraint", cons(pin, "setup_rise")),
+                                                       ct("fall_constraint", cons(pin, "setup_fall"))]))
+            early = cons(pin, "hold_rising_fall")
+            if m_sspd and ed.inverted(edge):     # and with Z = 1 held: the larger of the two
+                early = [[max(a, b) for a, b in zip(r, h)] for r, h in zip(early, cons(pin, "hold_rising_held"))]
+            ts.append(lv.Timing("CLK", f"hold_{ev}", [ct("fall_constraint", early)]))
             hf = [ct("rise_constraint", cons(pin, "hold_falling_rise"))]
             if m_sspd:
                 hf.append(ct("fall_constraint", cons(pin, "hold_falling_fall")))
-            ts.append(lv.Timing("CLK", "hold_falling", hf))
+            ts.append(lv.Timing("CLK", f"hold_{back}", hf))
         timing[pin[0]] = ts
     for i in range(n):
         for kind_ in ("S", "D"):
@@ -1220,16 +1321,38 @@ def build_cell(name: str, res: dict, g: Grids, dut: Dut, source: str) -> lv.Cell
     if m_sspd:
         fall = [_t("cell_fall", DELAY_T, g, _grid(res, a, g, lambda x: x["fall"][0])),
                 _t("fall_transition", DELAY_T, g, _grid(res, a, g, lambda x: x["fall"][1]))]
-        z.timings.append(lv.Timing("CLK", "rising_edge", rise + fall))
+        z.timings.append(lv.Timing("CLK", f"{ev}_edge", rise + fall))
     else:
-        z.timings.append(lv.Timing("CLK", "rising_edge", rise))
-        z.timings.append(lv.Timing("CLK", "falling_edge", [
+        z.timings.append(lv.Timing("CLK", f"{ev}_edge", rise))
+        z.timings.append(lv.Timing("CLK", f"{back}_edge", [
             _t("cell_fall", DELAY_T, g, _grid(res, a, g, lambda x: x["prech"][0])),
             _t("fall_transition", DELAY_T, g, _grid(res, a, g, lambda x: x["prech"][1]))]))
     z.powers.append(lv.Power([_t("rise_power", POWER_T, g, _grid(res, a, g, lambda x: x["rise_power"])),
                               _t("fall_power", POWER_T, g, _grid(res, a, g, lambda x: x["fall_power"]))],
                              related_pin="CLK"))
     cell.pins.append(z)
+    if ed.inverted(edge):
+        desc = ("SSPD evaluating while CLK is low: Z = OR(Si & Di) evaluated at CLK falling and held "
+                "through CLK high (static-like); CLK->Z falling_edge arc for Z rise and fall. S/D "
+                "settle while CLK is high (setup_falling, rise and fall). While CLK is low the cell "
+                "is open one way: a selected leg that starts conducting discharges DYN1 and Z rises; "
+                "one that stops during the self-timed pull-up pulse lets Z fall, after it leaves "
+                "Z = 1. S/D hold until M4 opens, one inverter delay after CLK rises: hold_rising "
+                "rise and fall constraints; hold_falling fall: data falling just after the "
+                "evaluation began, the larger of the case where Z rises and the case where Z = 1 "
+                "is held (the pulse fights the leg until its timer ends). Z = 1 held costs the pulse's fight with the selected leg: that "
+                "energy is the CLK pin's internal power when Z (a cycle that holds a 1); when !Z it "
+                "is a cycle that holds a 0. With CLK low the CPG's latch node floats: no leakage "
+                "state then")
+        cell.comment = (
+            f"{name} ({source}): {desc}. Constraints measured on leg 0 (S0, D0) and given to every "
+            f"leg, measured at a load of {g.load[1]} pF: setup_falling (rise/fall), hold_falling "
+            "(data falling after the evaluating edge), hold_rising (data changing after CLK "
+            "rises, until M4 opens). min_pulse_width: low = Z makes its evaluation; high = a "
+            "data change at the centre of the high pulse is evaluated correctly at the next fall "
+            "(within 1.10 x the delay); where even a triangular full-swing pulse passes, the "
+            "value is the ramp time slew/0.6." + leak_note)
+        return cell
     if m_sspd:
         desc = ("SSPD: Z = OR(Si & Di) evaluated at CLK rising and held (static-like); CLK->Z "
                 "rising_edge arc for Z rise and fall. The cell is transparent while CLK is high in "
@@ -1267,6 +1390,8 @@ def header_comment(corner: str, source: str) -> str:
         f"Setup/hold/min_pulse_width: bisection to {TOL * 1e12:.0f} ps; FAILURE CRITERION: Z must make",
         "exactly the expected 50 % crossing (or none), end on the right value, and cross no later",
         f"than {1 + PUSHOUT:.2f} x the CLK->Z delay measured with the data long settled.",
+        "A cell that evaluates on CLK falling (its comment says so) is measured with the benches'",
+        "clock inverted on its CLK pin; its tables are named by the pin's own edges.",
     ])
 
 
@@ -1279,17 +1404,24 @@ def measure(corner: str, names: list, duts: dict | None = None, workers: int | N
     jobs = []
     for n in names:
         dut = duts.get(n) or Dut(n)
-        tag = (corner, hashlib.sha256(dut.text().encode()).hexdigest(), repr(g.templates))
+        tag = (corner, hashlib.sha256(dut.text().encode()).hexdigest(), repr(g.templates), dut.eval_edge())
         for j in plan(n, dut, corner, g):
             j.tag = tag
             jobs.append(j)
     return execute(jobs, workers or cores(), cache)
 
 
-def assemble(corner: str, names: list, res: dict, pins: dict, source: str) -> lv.Library:
-    """The Liberty of `names` from measured results (pins: cell -> signal pin list)."""
+def assemble(corner: str, names: list, res: dict, pins: dict, source: str,
+             edges: dict | None = None) -> lv.Library:
+    """The Liberty of `names` from measured results (pins: cell -> signal pin list;
+    edges: cell -> the CLK edge its benches were run for, checked against the cell's)."""
     g = grids(corner)
-    cells = [build_cell(n, res, g, Dut(n, ports=pins[n] + ["VDD", "VSS"]), source) for n in names]
+    duts = {n: Dut(n, ports=pins[n] + ["VDD", "VSS"]) for n in names}
+    for n, d in duts.items():
+        if edges is not None and edges.get(n, "rise") != d.eval_edge():
+            raise CharError(f"{n}: its results were measured for CLK {edges.get(n, 'rise')}, the cell "
+                            f"evaluates on CLK {d.eval_edge()}: characterise it again")
+    cells = [build_cell(n, res, g, duts[n], source) for n in names]
     lib, vdd, temp = CORNERS[corner]
     return lv.Library(LIB_NAMES[corner], vdd, temp, 1, g.templates, cells,
                       comment=header_comment(corner, source),
@@ -1307,15 +1439,18 @@ def characterize(corner: str, names: list, duts: dict | None = None, workers: in
 # Liberty (and datasheets) can be rebuilt and compared without re-running ngspice.
 
 
-def save_results(path: Path, names: list, res: dict, pins: dict, source: str):
-    """Write (or merge into) a results file: cells in `names` replace their old entries."""
-    old = load_results(path) if path.is_file() else {"source": source, "cells": {}, "pins": {}, "res": {}}
+def save_results(path: Path, names: list, res: dict, pins: dict, source: str, edges: dict):
+    """Write (or merge into) a results file: cells in `names` replace their old entries.
+    edges: cell -> the evaluating CLK edge its benches were run for."""
+    empty = {"source": source, "cells": {}, "pins": {}, "res": {}, "edges": {}}
+    old = load_results(path) if path.is_file() else empty
     if old["source"] != source:
-        old = {"source": source, "cells": {}, "pins": {}, "res": {}}
+        old = empty
     keep = {k: v for k, v in old["res"].items() if k[0] not in names}
     keep.update(res)
     cells = [n for n in old["cells"] if n not in names] + list(names)
     data = {"source": source, "cells": cells, "pins": {**old["pins"], **pins},
+            "edges": {**old["edges"], **edges},
             "res": [[list(k), v] for k, v in sorted(keep.items(), key=lambda kv: repr(kv[0]))]}
     import json
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -1328,6 +1463,7 @@ def load_results(path: Path) -> dict:
         raise CharError(f"results file not found: {path} (run python -m cidra.flow.charlib)")
     data = json.loads(path.read_text())
     data["res"] = {tuple(k): v for k, v in data["res"]}
+    data.setdefault("edges", {})           # files from before the falling-edge cells: all rising
     return data
 
 
@@ -1341,7 +1477,7 @@ def liberty_from_results(lib_dir: Path, corner: str, order: list | None = None) 
     from ..cells import CELLS
     d = load_results(results_path(lib_dir, corner))
     names = [n for n in (order or list(CELLS)) if n in d["cells"]]
-    return lv.write_liberty(assemble(corner, names, d["res"], d["pins"], d["source"]))
+    return lv.write_liberty(assemble(corner, names, d["res"], d["pins"], d["source"], d["edges"]))
 
 
 def candidates() -> list:
@@ -1420,18 +1556,18 @@ def recheck(lib_text: str, cell: str, corner: str, dut: Dut | None = None, kind:
         key = (cell, corner, hash((dut.text(), dut.subckt, tuple(dut.port_list()))), o, ttype,
                tm.attrs.get("related_pin"), i1[i], i2[j])
         cache = {} if cache is None else cache
+        evaluating = ttype == f"{ed.word(dut.eval_edge())}_edge"     # else the phase's end
         if cell_kind(cell) == "mux":
             if key not in cache:
                 cache[key] = Mux(dut, corner, g).arc(i1[i], i2[j])
             r = cache[key]
-            k = "prech" if ttype == "falling_edge" else ("rise" if kind == "cell_rise" else "fall")
+            k = "prech" if not evaluating else ("rise" if kind == "cell_rise" else "fall")
             return label, table, r[k][0]
-        loaded = ("CLKi",) if o == "CLKi" else ("CLKd", "PUb")
         if key not in cache:
-            cache[key] = Cpg(dut, corner, g).arc(i1[i], i2[j], loaded)[o]
+            cache[key] = Cpg(dut, corner, g).arc(i1[i], i2[j], o)[o]
         r = cache[key]
-        edge = "fclk" if ttype == "falling_edge" else "rclk"
-        if ttype == "combinational":
+        edge = "rclk" if evaluating else "fclk"
+        if ttype == "combinational":      # CLKd: the output's rise comes from the bench rise
             edge = "rclk" if kind == "cell_rise" else "fclk"
         return label, table, r[edge][0]
     for pin in c.find("pin"):
@@ -1494,7 +1630,8 @@ def main(argv=None):
         PROGRESS.stop()
         dt = time.time() - t0
         pins = {n: (duts.get(n) or Dut(n)).pins() for n in names}
-        save_results(results_path(out, corner), names, res, pins, source)
+        edges = {n: (duts.get(n) or Dut(n)).eval_edge() for n in names}
+        save_results(results_path(out, corner), names, res, pins, source, edges)
         path = out / f"{LIB_NAMES[corner]}.lib"
         path.write_text(liberty_from_results(out, corner))
         line = (f"{corner}: {len(names)} cells, {PROGRESS.sims} simulations in {dt:.1f} s wall "
@@ -1514,20 +1651,21 @@ def mux_summary(lib_dir: Path, corners: list) -> str:
     libs = {c: lv.parse((Path(lib_dir) / f"{LIB_NAMES[c]}.lib").read_text()) for c in corners}
     i, j = 1, 1                     # CLK slew 0.0966 ns, load 0.0234 pF
     out = ["## The muxes", "",
-           "CLK->Z at CLK slew index 1 (0.0966 ns) and load index 1 (0.0234 pF); setup of D0 and "
-           "S0 (worst of rise and fall) at the fastest edges; energy per cycle = mean of the "
-           "rise and fall internal energy at that point + the CLK pin's energy of a cycle "
-           "(held-0 cycle for the SSPD), load charge excluded. A footless mux's fall is its "
-           "precharge (from CLK falling).", "",
-           "| cell | corner | CLK->Z rise ps | CLK->Z fall ps | setup D0 / S0 ps | energy fJ/cycle |",
-           "|---|---|---|---|---|---|"]
+           "CLK->Z from the evaluating CLK edge (column edge) at CLK slew index 1 (0.0966 ns) and "
+           "load index 1 (0.0234 pF); setup of D0 and S0 to that edge (worst of rise and fall) at "
+           "the fastest edges; energy per cycle = mean of the rise and fall internal energy at "
+           "that point + the CLK pin's energy of a cycle (held-0 cycle for the SSPD), load charge "
+           "excluded. A footless mux's fall is its precharge (from CLK falling).", "",
+           "| cell | corner | edge | CLK->Z rise ps | CLK->Z fall ps | setup D0 / S0 ps | energy fJ/cycle |",
+           "|---|---|---|---|---|---|---|"]
     for c, lib in libs.items():
         for cell in lib.find("cell"):
             if "mux" not in cell.args[0]:
                 continue
             z, clk = cell.one("pin", "Z"), cell.one("pin", "CLK")
             val = lambda g: lv.table_values(g)[i][j]
-            rise = [val(t.find("cell_rise")[0]) for t in z.find("timing") if t.find("cell_rise")][0]
+            ev = lv.eval_word(cell)
+            rise = val(lv.eval_arc(cell).find("cell_rise")[0])
             fall = [val(t.find("cell_fall")[0]) for t in z.find("timing") if t.find("cell_fall")][0]
             pw = z.one("internal_power")
             e = (val(pw.find("rise_power")[0]) + val(pw.find("fall_power")[0])) / 2
@@ -1535,9 +1673,10 @@ def mux_summary(lib_dir: Path, corners: list) -> str:
             e += sum(lv.table_values(cp.find(k)[0])[0][i] for k in ("rise_power", "fall_power"))
             setup = []
             for pin in ("D0", "S0"):
-                t = [t for t in cell.one("pin", pin).find("timing") if t.attrs["timing_type"] == "setup_rising"][0]
+                t = [t for t in cell.one("pin", pin).find("timing") if t.attrs["timing_type"] == f"setup_{ev}"][0]
                 setup.append(max(lv.table_values(g)[0][0] for g in t.groups))
-            out.append(f"| {cell.args[0]} | {c} | {1e3 * rise:.0f} | {1e3 * fall:.0f} | "
+            word = {"rising": "rise", "falling": "fall"}[ev]
+            out.append(f"| {cell.args[0]} | {c} | {word} | {1e3 * rise:.0f} | {1e3 * fall:.0f} | "
                        f"{1e3 * setup[0]:.0f} / {1e3 * setup[1]:.0f} | {1e3 * e:.1f} |")
     return "\n".join(out) + "\n"
 

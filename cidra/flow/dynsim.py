@@ -1,7 +1,10 @@
 """Cycle-based transient benches for the dynamic muxes (ngspice, kit models).
 
 A run is a list of cycles (select index, data word).  The clock has period T,
-high for the first half.  Timing contract, as written in schematics/README.md:
+high for the first half.  It is the bench clock: high = evaluate.  A cell that evaluates
+on CLK falling (cidra.flow.edge) gets it inverted on its CLK pin, so "CLK rises" below
+is its falling edge and "CLK low" its CLK-high phase.  Timing contract, as written in
+schematics/README.md:
   * SSPD: S and D change while CLK is low (at T/2 + T/8 after the rise), selects
     break before make; Z is valid T/4 after CLK rises and held until the next rise.
   * footless: S is the one-hot select ANDed with CLK (a clocked word line, low
@@ -18,6 +21,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import schematic
+from . import edge as ed
 from .spice import header, instance, run
 
 EDGE = 30e-12
@@ -35,10 +39,15 @@ class Bench:
     subckt: str | None = None    # ... its .subckt name and port order (extracted netlists)
     ports: list | None = None
     probes: tuple = ("z", "clk")
+    edge: str | None = None      # evaluating CLK edge; default: the registered cell's
 
     @property
     def sspd(self) -> bool:
         return "sspd" in self.cell
+
+    @property
+    def eval_edge(self) -> str:
+        return ed.eval_edge(self.cell, self.edge)
 
 
 def _pwl(points) -> str:
@@ -62,7 +71,7 @@ def deck(b: Bench, out: str) -> tuple[str, float]:
     stop = (nc + 0.5) * T
     # CLK: low for the first half period (set-up, precharge), then rises at T/2 + kT
     rises = [T / 2 + k * T for k in range(nc)]
-    clk = clock(rises, T, vdd)
+    clk = clock(rises, T, vdd, b.eval_edge)
     lines = [f"* {b.cell} cycle bench", head,
              b.netlist or schematic.netlist(b.cell),
              f".include sg13g2_stdcell.spice",
@@ -174,31 +183,22 @@ def clk_to_z(w: Waves) -> dict:
     return {k: float(np.mean(v)) if v else float("nan") for k, v in out.items()}
 
 
-def cpg_pulses(dyn1_high: bool, corner: str = "typ", cycles: int = 4, netlist=None,
-               subckt=None, ports=None, period: float = 2e-9) -> int:
-    """Pull-up pulses of cidra_cpg (PUb low at the end of CLK high) over `cycles` clock
-    cycles with DYN1 held low or high.  Expected: one per cycle, or none."""
-    s = cpg_samples([int(dyn1_high)] * cycles, corner, netlist, subckt, ports, period)
-    return sum(1 for _, _, pub in s[0::2] if pub == 0)
-
-
-def clock(rises: list, period: float, vdd: float) -> list:
-    """PWL points of a clock that rises at each of `rises` and falls half a period later."""
+def clock(rises: list, period: float, vdd: float, edge: str = "rise") -> list:
+    """PWL points of the CLK pin of a cell evaluating on `edge`: the bench clock rises at
+    each of `rises` and falls half a period later (inverted on the pin for "fall")."""
     pts = [(0.0, 0.0)]
     for r in rises:
         pts += [(r, 0.0), (r + EDGE, vdd), (r + period / 2, vdd), (r + period / 2 + EDGE, 0.0)]
-    return pts
+    return ed.pin_pwl(edge, pts, vdd)
 
 
-def cpg_samples(dyn1: list, corner: str = "typ", netlist=None, subckt=None, ports=None,
-                period: float = 2e-9) -> list:
-    """cidra_cpg driven by a DYN1 level per cycle (changing while CLK is low, T/8 after
-    the fall): (CLKd, CLKi, PUb) sampled at the end of each CLK high and CLK low phase,
-    as 0/1 -- two samples per cycle, the rows cidra.flow.vsim.cpg_verilog_samples gives."""
+def _cpg_run(dyn1: list, corner: str, netlist, subckt, ports, period: float, edge) -> tuple:
+    """cidra_cpg driven by a DYN1 level per cycle (changing while the bench clock is low,
+    T/8 after its fall): (time, {clkd, clki, pub}, bench clock rises, vdd)."""
     import tempfile
     head, vdd = header(corner)
     rises = [period / 2 + k * period for k in range(len(dyn1))]
-    clk = clock(rises, period, vdd)
+    clk = clock(rises, period, vdd, ed.eval_edge("cidra_cpg", edge))
     change = [r - period / 2 + period / 8 for r in rises]
     nets = {"CLK": "clk", "DYN1": "dyn1", "CLKd": "clkd", "CLKi": "clki", "PUb": "pub",
             "VDD": "vdd", "VSS": "0"}
@@ -213,6 +213,30 @@ def cpg_samples(dyn1: list, corner: str = "typ", netlist=None, subckt=None, port
     with tempfile.TemporaryDirectory() as tmp:
         run(text, Path(tmp))
         data = np.loadtxt(Path(tmp) / "waves.txt", skiprows=1)
-    times = [t for r in rises for t in (r + period / 2 - 40e-12, r + period - 40e-12)]
-    cols = [np.interp(times, data[:, 0], data[:, k]) for k in (1, 2, 3)]
+    return data[:, 0], {"clkd": data[:, 1], "clki": data[:, 2], "pub": data[:, 3]}, rises, vdd
+
+
+def cpg_pulses(dyn1_high: bool, corner: str = "typ", cycles: int = 4, netlist=None,
+               subckt=None, ports=None, period: float = 2e-9, edge: str | None = None) -> int:
+    """Pull-up pulses of cidra_cpg (PUb falling through VDD/2) over `cycles` clock cycles
+    with DYN1 held low or high.  Expected: one per cycle, or none.  (Counted as edges: the
+    falling-edge CPG's pulse ends by itself, before the phase does.)"""
+    t, v, _, vdd = _cpg_run([int(dyn1_high)] * cycles, corner, netlist, subckt, ports, period, edge)
+    hi = v["pub"] > vdd / 2
+    return int(np.count_nonzero(hi[:-1] & ~hi[1:]))
+
+
+PULSE_SAMPLE = 0.25e-9    # cpg_samples' sample inside the pull-up pulse, after the evaluating edge
+
+
+def cpg_samples(dyn1: list, corner: str = "typ", netlist=None, subckt=None, ports=None,
+                period: float = 2e-9, edge: str | None = None) -> list:
+    """cidra_cpg driven by a DYN1 level per cycle (changing while the bench clock is low,
+    T/8 after its fall): (CLKd, CLKi, PUb) sampled PULSE_SAMPLE after the evaluating edge
+    (inside the pull-up pulse, which may end by itself before the phase does) and at the
+    end of each phase, as 0/1 -- three samples per cycle, the rows
+    cidra.flow.vsim.cpg_verilog_samples gives."""
+    t, v, rises, vdd = _cpg_run(dyn1, corner, netlist, subckt, ports, period, edge)
+    times = [x for r in rises for x in (r + PULSE_SAMPLE, r + period / 2 - 40e-12, r + period - 40e-12)]
+    cols = [np.interp(times, t, v[k]) for k in ("clkd", "clki", "pub")]
     return [tuple(int(c[i] > vdd / 2) for c in cols) for i in range(len(times))]

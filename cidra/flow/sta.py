@@ -76,7 +76,9 @@ def mux_timing(kit_lib: Path, lib: Path, mux: str, n: int, period: float = 5.0,
     clock of `period` ns: {"through": the max path through Z into the output flop,
     "setup" / "hold": the worst setup / hold check over the mux's S and D pins,
     "hold_out": the min path through Z into the output flop} as Checks.  Any OpenSTA
-    warning or error stops with StaError."""
+    warning or error stops with StaError.  For a mux that evaluates on CLK falling the
+    setup is to CLK falling (half a cycle after the flops launch), Z is launched by CLK
+    falling, and the worst hold is its hold_rising check against the launching edge."""
     regs = [f"  {FLOP} r{p}{k} (.CLK(clk), .RESET_B(rst_n), .D(in{p}[{k}]), .Q({p.lower()}{k}));"
             for k in range(n) for p in ("S", "D")]
     ports = ", ".join(f".S{k}(s{k}), .D{k}(d{k})" for k in range(n))

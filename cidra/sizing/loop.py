@@ -43,7 +43,7 @@ from pathlib import Path
 
 from .. import cores
 from ..cells import CELLS
-from ..cells.sspd import WM1_FINGER
+from ..cells.sspd import m1_range
 from ..flow.charlib import CORNERS, Dut
 from ..flow.extract import extract_cell
 from . import measure
@@ -60,7 +60,6 @@ LEG_L, WMIN, LMAX = 0.13, 0.15, 2.6  # um: leg gate length, narrowest keeper, lo
 # reaches the inverter's Activ below L = 0.16 (Magic then extracts an L = 0 device);
 # wider keepers no longer fit the bands.
 KEEPER_LIMITS = {"sspd": (0.13, 0.35), "dmux": (0.16, 0.60)}
-WM1_RANGE = (0.15, 2 * WM1_FINGER)  # um: M1 widths the SSPD head draws (one or two fingers)
 DECAPS = ["cidra_decap_4", "cidra_decap_8", "cidra_decap_16"]
 MUXES = [n for n in CELLS if "mux" in n]
 
@@ -255,7 +254,8 @@ def size_cell(cell: str, seed: dict, target_ung: float, corner: str, tol_ung: fl
             if q.held > measure.DYN1_HELD_MAX:  # the pull-up lifts DYN1 against a held 1: too wide
                 return 1.0, q
             return (q.rise - q.fall) / q.rise, q     # grows with wm1 (the fall speeds up)
-        _, p, why2 = solve(delay_error, s["wm1"], *WM1_RANGE, tol_delay, max_iter, snap_m1)
+        n = int(re.search(r"mux(\d+)", cell).group(1))
+        _, p, why2 = solve(delay_error, s["wm1"], *m1_range(n), tol_delay, max_iter, snap_m1)
         if why2 != "converged" and any(q.held > measure.DYN1_HELD_MAX for q in cache.values()):
             p = max((q for q in cache.values() if q.held <= measure.DYN1_HELD_MAX),
                     key=lambda q: q.sizes["wm1"])
@@ -363,10 +363,13 @@ def write_table(result: dict, seed_path: Path, out: Path):
                        "generators. Written by the sizing loop (python -m cidra.sizing) from "
                        f"{seed_path.name}; 'measured' holds what the loop measured on the extracted "
                        "cells (typ corner); 'equal_ung' the footless muxes re-sized to the UNG of "
-                       "their SSPD counterpart (for the power study, not library cells).",
+                       "their SSPD counterpart (for the power study, not library cells); "
+                       "'first_circuit' the 16:1 SSPD as the loop first sized it on the first pulse "
+                       "generator (cidra_cpg_phase, rising edge), the power study's reference (kept, "
+                       "never re-sized).",
              "loop": {k: result[k] for k in ("target_ung_V", "corner", "tol_ung_V", "tol_delay", "max_iter")},
              "cells": cells, "measured": measured,
-             "equal_ung": equal}
+             "equal_ung": equal, "first_circuit": old.get("first_circuit", {})}
     out.write_text(json.dumps(table, indent=1, sort_keys=True) + "\n")
 
 

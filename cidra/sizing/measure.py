@@ -20,6 +20,9 @@ SLEW_NS and load LOAD_PF; energy per cycle = mean internal supply energy of a cy
 with alternating data (Pout(1) = 0.5, alpha = 1): (rise_power + fall_power) / 2 + the
 CLK pin's energy of one cycle, load charge excluded.
 Droop: see droop().
+Every CLK here is the bench clock, high = evaluate ("rising edge" = the evaluating edge):
+a falling-edge cell gets it inverted on its CLK pin (cidra.flow.edge), by charlib's Bench
+and by dynsim.clock.
 """
 from __future__ import annotations
 
@@ -121,7 +124,7 @@ def droop(dut: Dut, decaps: list, corner: str = CORNER) -> float:
         raise SizingError("droop bench: no diodes expected")
     r1, r2, r3 = PERIOD / 4, PERIOD / 4 + PERIOD, PERIOD / 4 + 2 * PERIOD
     e = EDGE
-    clk = clock([r1, r2, r3], PERIOD, vdd)
+    clk = clock([r1, r2, r3], PERIOD, vdd, dut.eval_edge())
     sspd = "sspd" in dut.cell
     if sspd:      # selects high for the second cycle (changed while CLK is low)
         s = [(0, 0), (r2 - PERIOD / 4, 0), (r2 - PERIOD / 4 + e, vdd), (r3 - PERIOD / 4, vdd),
@@ -151,9 +154,9 @@ def droop(dut: Dut, decaps: list, corner: str = CORNER) -> float:
 
 
 # ------------------------------------------------------------------ held-one contention
-# An SSPD mux that read a 1 pulses M1 again at the next rising edge (DYN1 was low), and
-# if the selected D is still 1 the pull-up fights the leg stack and M4 for the whole
-# high phase: the stack must win with margin, or DYN1 toggles without Z changing (the
+# An SSPD mux that read a 1 pulses M1 again at the next evaluating edge (DYN1 was low),
+# and if the selected D is still 1 the pull-up fights the leg stack and M4 for the whole
+# evaluate phase (the falling-edge CPG: for its self-timed pulse): the stack must win with margin, or DYN1 toggles without Z changing (the
 # static-switching property lost) and Z glitches.  Bench: select 0, D0 = 1 for
 # HELD_CYCLES cycles after a 0 (cidra.flow.dynsim's cycle bench, 2 sg13g2_inv_1 loads);
 # the result is the highest DYN1 in the repeated cycles over VDD.  M1 is acceptable
@@ -167,6 +170,6 @@ def held_dyn1(dut: Dut, corner: str) -> float:
     n = _inputs(dut)
     cycles = [(0, 0)] + [(0, 1)] * HELD_CYCLES
     b = CycleBench(dut.cell, n, cycles, corner=corner, netlist=dut.text(), subckt=dut.subckt,
-                   ports=dut.port_list(), probes=("z", "clk", "xdut.dyn1"))
+                   ports=dut.port_list(), probes=("z", "clk", "xdut.dyn1"), edge=dut.edge)
     w = simulate(b)
     return float(w.v["xdut.dyn1"][w.t >= w.rises[2]].max() / w.vdd)     # from the first repeated 1

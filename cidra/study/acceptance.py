@@ -9,7 +9,9 @@ Definitions (repeated in the report):
   * a run is N_CYCLES clock cycles at PERIOD after one warm-up cycle; the read selects
     row 0 throughout (SSPD: S0 static high; footless: S0 a clocked word line, high
     during every evaluate; tree: the selects static), other rows' S and D at 0, and
-    D0 carries the output sequence, changing while CLK is low;
+    D0 carries the output sequence, changing in the phase before the evaluating edge
+    (CLK low; CLK high for a falling-edge cell, whose CLK pin gets the bench clock
+    inverted: cidra.flow.dynsim.clock);
   * the output sequence has exactly N_CYCLES * Pout(1) ones and N_CYCLES * alpha
     output changes counted cyclically, alpha = 2 min(Pout(1), 1 - Pout(1)): for
     Pout(1) <= 0.5 the ones are isolated (each 1 between two 0s), above 0.5 the zeros
@@ -43,6 +45,7 @@ from ..flow.dynsim import EDGE, Bench, _pwl, clock, simulate
 from ..flow.spice import header, instance, run
 from ..schematic import SIZING
 from ..views.area import tree_levels
+from . import hold
 
 ROOT = Path(__file__).resolve().parents[2]
 PERIOD = 2e-9                         # 500 MHz
@@ -51,6 +54,8 @@ POUT = [round(0.1 * k, 1) for k in range(1, 10)]
 FO4 = {"2FO4": 8, "3FO4": 12}
 WIDTHS = (8, 16, 32)
 PAIR = "2 x SSPD16 + mux2"            # the 32:1 alternative to the split bitline
+FIRST = "SSPD, first circuit"         # the 16:1 on the first pulse generator (rising edge)
+DELAY_SLEW, DELAY_LOAD = 0.0966, 0.0234   # ns, pF: the delay grid's index 1 (2 FO4)
 TOGGLE_DATA = 0x65CAB38D              # the data word of the toggle test (n:1 reads its low n bits)
 
 
@@ -106,7 +111,7 @@ def pair_netlist(half: Dut) -> Dut:
         nets.update({f"{p}{i}": f"{p}{i + h * n // 2}" for p in "SD" for i in range(n // 2)})
         lines.append(instance(half.subckt or half.cell, nets, f"XH{h}", ports=half.port_list()).strip())
     lines += ["XMUX2 Z za zb VSS VDD VSS sg13g2_mux2_1", f".ends sspd_pair{n}"]
-    return Dut(f"{half.cell}_pair", "\n".join(lines) + "\n", f"sspd_pair{n}", ports)
+    return Dut(f"{half.cell}_pair", "\n".join(lines) + "\n", f"sspd_pair{n}", ports, edge=half.eval_edge())
 
 
 def devices(n: int, table: dict, work: Path) -> dict:
@@ -119,10 +124,42 @@ def devices(n: int, table: dict, work: Path) -> dict:
         raise RuntimeError(f"{foot} has no equal-UNG sizing in {SIZING}: run make size")
     out["footless (equal UNG)"] = extracted(foot, eq["sizes"], work / f"{foot}_eq")[0]
     out["kit tree"] = tree_netlist(n)
+    if n == 16:
+        out[FIRST] = first_circuit(table, work / "first_circuit")
     if n == 32:
         half = "cidra_sspd_mux16_x1"
         out[PAIR] = pair_netlist(extracted(half, table["cells"][half], work / f"{half}_pair")[0])
     return out
+
+
+def first_circuit(table: dict, work: Path) -> Dut:
+    """The 16:1 SSPD as first built, the reference of the new circuit: the first pulse
+    generator (cidra_cpg_phase: pulse for the whole CLK-high phase, evaluating on CLK
+    rising) and head, drawn with the sizes the loop gave it then (lib/sizing.json,
+    first_circuit), extracted like the library cells."""
+    from ..cells import CELLS
+    from ..cells.sspd import sspd_mux
+    from ..flow.extract import extract_cell
+    name = "cidra_sspd_mux16_x1"
+    sizes = table.get("first_circuit", {}).get(name, {}).get("sizes")
+    if sizes is None:
+        raise RuntimeError(f"{SIZING}: no first_circuit sizes of {name}")
+    lay = sspd_mux(16, 1, sizes=sizes, first=True)
+    helpers = {c: CELLS[c].build() for c in ("cidra_tap", "cidra_decap_4")}
+    text, top, ports = extract_cell(lay, helpers, work)
+    return Dut(name, text, top, ports, edge="rise")
+
+
+def clk_to_z(dev, n: int, corner: str) -> dict:
+    """{'rise', 'fall'} (ns) at CLK slew DELAY_SLEW and DELAY_LOAD: CLK->Z of a CIDRA mux from
+    its evaluating edge (charlib's arc bench; a footless mux's fall is its precharge),
+    the kit tree's select->Z from the kit Liberty (cidra.views.datasheet.kit_tree_delay)."""
+    from ..flow import charlib
+    from ..views.datasheet import kit_tree_delay
+    if isinstance(dev, tuple):
+        return {k: kit_tree_delay(corner, n, f"cell_{k}", DELAY_SLEW, DELAY_LOAD) for k in ("rise", "fall")}
+    arc = charlib.Mux(dev, corner, charlib.grids(corner)).arc(DELAY_SLEW, DELAY_LOAD)
+    return {"rise": arc["rise"][0], "fall": (arc["fall"] if "fall" in arc else arc["prech"])[0]}
 
 
 # ------------------------------------------------------------------ energy bench
@@ -149,7 +186,7 @@ def energy_run(dev, n: int, bits: list, loads: int, corner: str) -> float:
         lines += [text, instance(name, nets, "XDUT", ports=ports).strip()]
         clk_probe = []
     else:
-        clk = clock(rises, T, vdd)
+        clk = clock(rises, T, vdd, dev.eval_edge())
         nets = {p: "0" for p in dev.pins()}
         nets.update({"CLK": "clk", "D0": "d0", "Z": "z", "VDD": "vdd", "VSS": "0"})
         if "sspd" in dev.cell:
@@ -223,7 +260,7 @@ def toggle_counts(dut: Dut, corner: str = "typ", data: int = TOGGLE_DATA) -> dic
     probes = ("z", "clk", "xdut.dyn1", "xdut.pub") if sspd else ("z", "clk", "xdut.dyn")
     cycles = [(0, 0)] + [(k, data) for k in range(n)]
     b = Bench(dut.cell, n, cycles, corner=corner, netlist=dut.text(), subckt=dut.subckt,
-              ports=dut.port_list(), probes=probes)
+              ports=dut.port_list(), probes=probes, edge=dut.edge)
     w = simulate(b)
     start = w.rises[1] - w.period / 2                  # the low phase before the first vector
     zs = [0] + [(data >> k) & 1 for k in range(n)]
@@ -244,8 +281,12 @@ def toggle_counts(dut: Dut, corner: str = "typ", data: int = TOGGLE_DATA) -> dic
 
 def study(corners: list, jobs: int) -> dict:
     table = json.loads(SIZING.read_text())
+    from ..sizing.loop import extracted
     with tempfile.TemporaryDirectory(prefix="acceptance_") as work:     # the netlist texts are kept
         devs = {n: devices(n, table, Path(work)) for n in WIDTHS}
+        x2 = "cidra_sspd_mux16_x2"
+        hold_duts = {"cidra_sspd_mux16_x1": devs[16]["SSPD"],
+                     x2: extracted(x2, table["cells"][x2], Path(work) / x2)[0]}
     tasks = [(c, n, label, load, p) for c in corners for n in WIDTHS for label in devs[n]
              for load in FO4 for p in POUT]
     out, t0 = {}, time.time()
@@ -258,11 +299,15 @@ def study(corners: list, jobs: int) -> dict:
             out[task] = e
             if k % 20 == 0 or k == len(tasks):
                 print(f"[acceptance] {k}/{len(tasks)} runs, {time.time() - t0:.0f} s", file=sys.stderr, flush=True)
+    delays = {(c, label): clk_to_z(devs[16][label], 16, c) for c in corners for label in devs[16]}
+    holds = {(name, c): hold.worst(dut, c, jobs) for name, dut in hold_duts.items() for c in corners}
+    print(f"[acceptance] CLK->Z and holds of the 16:1 muxes, {time.time() - t0:.0f} s", file=sys.stderr)
     toggles = {}
     for n in WIDTHS:
         for label in ("SSPD", "footless (equal UNG)"):
             toggles[(n, label)] = toggle_counts(devs[n][label])
-    return {"energy": out, "toggles": toggles, "table": table, "seconds": time.time() - t0}
+    return {"energy": out, "toggles": toggles, "table": table, "delays": delays, "holds": holds,
+            "seconds": time.time() - t0}
 
 
 def labels(res: dict, n: int) -> list:
@@ -275,7 +320,7 @@ def plot(res: dict, corner: str, path: Path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, axs = plt.subplots(1, 2, figsize=(9, 3.6), sharey=True)
-    styles = {"SSPD": "-o", "footless (equal UNG)": "--s", "kit tree": ":^", PAIR: "-.v"}
+    styles = {"SSPD": "-o", "footless (equal UNG)": "--s", "kit tree": ":^", PAIR: "-.v", FIRST: "-.x"}
     colors = {8: "tab:blue", 16: "tab:red", 32: "tab:green"}
     for ax, load in zip(axs, FO4):
         for n in WIDTHS:
@@ -297,8 +342,10 @@ def plot(res: dict, corner: str, path: Path):
 def split_vs_pair(corner: str, slew: float = 0.0966, load: float = 0.0234) -> dict:
     """CLK->Z delays (ns) from the Liberty files: cidra_sspd_mux32_x1 at `load`, against
     cidra_sspd_mux16_x1 driving a kit sg13g2_mux2_1's A0, then that mux2's A0->X at `load`
-    with the 16-input mux's output transition as its input slew."""
+    with the 16-input mux's output transition as its input slew.  Each mux's delay is
+    from its own evaluating edge."""
     from ..flow.charlib import LIB_NAMES
+    from ..views import liberty as lv
     from ..views.datasheet import interp, kit_cap, kit_cell, pin, read_lib, timings
     lib = read_lib(ROOT / "lib" / f"{LIB_NAMES[corner]}.lib")
     mux2 = pin(kit_cell(corner, "sg13g2_mux2_1"), "X")
@@ -306,13 +353,51 @@ def split_vs_pair(corner: str, slew: float = 0.0966, load: float = 0.0234) -> di
     out = {}
     for kind, tr in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
         def clk_z(cell, c):
-            t = timings(pin(lib[cell], "Z"), "rising_edge")[0]
+            t = lv.eval_arc(lib[cell])
             return interp(t.find(kind)[0], slew, c), interp(t.find(tr)[0], slew, c)
         d32, _ = clk_z("cidra_sspd_mux32_x1", load)
         d16, s16 = clk_z("cidra_sspd_mux16_x1", cin)
         d2 = max(interp(t.find(kind)[0], s16, load) for t in timings(mux2, "combinational", "A0"))
         out[kind[5:]] = {"split": d32, "pair": d16 + d2, "mux16": d16, "mux2": d2}
     return out
+
+
+def areas16(table: dict) -> dict:
+    """Area (um2) of each 16:1 device: the drawn layouts (the footless one at its equal-UNG
+    sizes), the kit tree from the kit LEF."""
+    from ..cells.sspd import sspd_mux
+    from ..sizing.loop import layout
+    from ..views.area import kit_area, tree
+    area = lambda lay: lay.width * lay.height
+    return {"SSPD": area(layout("cidra_sspd_mux16_x1", table["cells"]["cidra_sspd_mux16_x1"])),
+            FIRST: area(sspd_mux(16, 1, sizes=table["first_circuit"]["cidra_sspd_mux16_x1"]["sizes"],
+                                 first=True)),
+            "footless (equal UNG)": area(layout("cidra_dmux16", table["equal_ung"]["cidra_dmux16"]["sizes"])),
+            "kit tree": sum(kit_area(c) * k for c, k in tree(16).items())}
+
+
+def sixteen_section(res: dict, corners: list) -> list:
+    """The 16:1 side by side: the new SSPD, the first circuit, the footless mux at equal UNG
+    and the kit tree (delays, energy at three Pout(1), area)."""
+    e, labs = res["energy"], ["SSPD", FIRST, "footless (equal UNG)", "kit tree"]
+    area = areas16(res["table"])
+    L = ["", "## 16:1 side by side: the new circuit, the first one, the footless mux and the kit tree", "",
+         f"CLK->Z at CLK slew {DELAY_SLEW} ns and {DELAY_LOAD} pF (2 FO4): the SSPD from its evaluating "
+         "edge (the new circuit: CLK falling; the first: CLK rising), charlib's arc bench on the "
+         "extraction; the footless mux's fall is its precharge (CLK falling); the kit tree's is "
+         "select->Z, chained through the kit Liberty. Energy per cycle (fJ) from the tables above.", "",
+         "| figure | " + " | ".join(labs) + " |", "|---|" + "---|" * len(labs)]
+    for c in corners:
+        L.append(f"| CLK->Z rise / fall ps, {c} | " + " | ".join(
+            f"{1e3 * res['delays'][(c, l)]['rise']:.0f} / {1e3 * res['delays'][(c, l)]['fall']:.0f}" for l in labs) + " |")
+    for c in corners:
+        for load in FO4:
+            L.append(f"| energy fJ, Pout(1) 0.1 / 0.5 / 0.9, {load}, {c} | " + " | ".join(
+                " / ".join(f"{1e15 * e[(c, 16, l, load, p)]:.1f}" for p in (0.1, 0.5, 0.9)) for l in labs) + " |")
+    tree_a = area["kit tree"]
+    L.append("| area um2 (x the kit tree) | " + " | ".join(
+        f"{area[l]:.1f} ({area[l] / tree_a:.2f})" for l in labs) + " |")
+    return L
 
 
 def write_report(res: dict, corners: list, out: Path) -> Path:
@@ -322,7 +407,8 @@ def write_report(res: dict, corners: list, out: Path) -> Path:
          "a Magic extraction (CIDRA) or the kit's SPICE netlist (tree). Definitions: "
          "`cidra/study/acceptance.py`.", "",
          f"* clock {1e-6 / PERIOD:.0f} MHz, {N_CYCLES} measured cycles after a warm-up, row 0 read "
-         "throughout, D0 carrying the output sequence (changing while CLK is low), other rows 0;",
+         "throughout, D0 carrying the output sequence (changing in the phase before the evaluating "
+         "edge: CLK low, or CLK high for a mux that evaluates on CLK falling), other rows 0;",
          "* sequences: exactly 20 Pout(1) ones and 20 alpha cyclic output changes, alpha = 2 min(Pout(1), "
          "1 - Pout(1)) (isolated ones below 0.5, isolated zeros above);",
          "* 1 FO4 = 4 sg13g2_inv_1 inputs: 2 FO4 = 8 and 3 FO4 = 12 kit inverter instances on Z, on their "
@@ -335,7 +421,10 @@ def write_report(res: dict, corners: list, out: Path) -> Path:
          "(8:1 = 2 x sg13g2_mux4_1 + sg13g2_mux2_1, 16:1 = 5 x sg13g2_mux4_1, 32:1 = 10 x "
          "sg13g2_mux4_1 + sg13g2_mux2_1), selects static; at 32:1 also the split bitline's "
          f"alternative, {PAIR}: two cidra_sspd_mux16_x1 (both clocked, the unselected half with "
-         "every S low) and a kit sg13g2_mux2_1 (select static) on their outputs.", ""]
+         "every S low) and a kit sg13g2_mux2_1 (select static) on their outputs; at 16:1 also the "
+         f"{FIRST}: the 16:1 on the first pulse generator (pull-up pulse for the whole CLK-high "
+         "phase, evaluating on CLK rising) with the sizes the loop first gave it "
+         "(`lib/sizing.json`, `first_circuit`).", ""]
     eq = res["table"].get("equal_ung", {})
     meas = res["table"]["measured"]
     L += ["| width | SSPD keeper ratio / UNG | footless (equal UNG) keeper ratio / UNG |", "|---|---|---|"]
@@ -357,18 +446,21 @@ def write_report(res: dict, corners: list, out: Path) -> Path:
         plot(res, c, png)
         L += ["", f"![power against Pout(1), {c}]({png.name})", ""]
         L += [f"Saving of SSPD ({c}): 1 - P(SSPD) / P(other), at Pout(1) = 0.1 / 0.5 / 0.9:", "",
-              f"| width | load | against footless (equal UNG) | against the kit tree | against {PAIR} |",
-              "|---|---|---|---|---|"]
+              f"| width | load | against footless (equal UNG) | against the kit tree | against {PAIR} "
+              f"| against the {FIRST} |", "|---|---|---|---|---|---|"]
         for n in WIDTHS:
             for load in FO4:
                 cells = []
-                for other in ("footless (equal UNG)", "kit tree", PAIR):
+                for other in ("footless (equal UNG)", "kit tree", PAIR, FIRST):
                     cells.append(" / ".join(
                         f"{100 * (1 - e[(c, n, 'SSPD', load, p)] / e[(c, n, other, load, p)]):+.0f} %"
                         for p in (0.1, 0.5, 0.9)) if (c, n, other, load, 0.1) in e else "-")
                 L.append(f"| {n} | {load} | {' | '.join(cells)} |")
+    L += sixteen_section(res, corners)
+    L += [""] + hold.section(res["holds"])
     L += ["", f"## 32:1: the split bitline against {PAIR}", "",
-          "CLK->Z delay (ps) from the Liberty files at CLK slew 0.0966 ns and 0.0234 pF (2 FO4): the "
+          "CLK->Z delay (ps, from each mux's evaluating edge) from the Liberty files at CLK slew "
+          "0.0966 ns and 0.0234 pF (2 FO4): the "
           "split cidra_sspd_mux32_x1, against cidra_sspd_mux16_x1 loaded by a kit sg13g2_mux2_1 "
           "(A0) plus that mux2's A0->X arc at the same load, with the 16:1 output transition as "
           "its input slew. Energy per cycle (fJ, simulated above, 2 FO4) at Pout(1) = 0.1 / 0.5 / 0.9.", "",
@@ -389,7 +481,7 @@ def write_report(res: dict, corners: list, out: Path) -> Path:
           "evaluate whose output is 1 and is precharged after it, so it crosses VDD/2 twice per 1 read "
           "(activity = P(out = 1)); the SSPD's DYN1 moves only when the output changes (activity = "
           "P(change)). Its pulse generator fires only in a cycle that follows a 1 (DYN1 low at the "
-          "edge).", "",
+          "evaluating edge).", "",
           "| width | device | node | vectors with Z = 1 | Z changes | expected node crossings | "
           "simulated node crossings | pull-up pulses expected / simulated |", "|---|---|---|---|---|---|---|---|"]
     for (n, label), t in res["toggles"].items():

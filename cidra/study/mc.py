@@ -30,7 +30,8 @@ Per sample (each bench its own ngspice process):
     (charlib Mux.arc) at CLK slew SLEW_NS and load LOAD_PF; footless fall = precharge;
   * function: cidra.flow.dynsim cycle bench with 2 sg13g2_inv_1 loads, reading 1, 0
     through S0 and 1, 0, 1 (a held 1) through the last select (other rows the opposite value);
-    fail = a wrong Z at the sample point (40 ps before CLK falls);
+    fail = a wrong Z at the sample point (40 ps before the evaluate phase ends: before CLK
+    falls, or rises for a falling-edge cell, whose benches get the clock inverted);
   * UNG: one cidra.sizing.measure.output_noise run at Vn = the sizing target
     (lib/sizing.json loop.target_ung_V); fail = output noise > Vn (UNG below target).
 A bench that cannot complete (Z never settles, hold state lost) counts as a failure
@@ -303,7 +304,7 @@ def report(res: dict, nominal: dict, cells: list, populations: list, samples: in
          f"Liberty CLK->Z arc (charlib Mux.arc via measure.delays, CLK slew {measure.SLEW_NS} ns, "
          f"load {measure.LOAD_PF} pF; footless fall = precharge from CLK falling); a 5-cycle function "
          "run (dynsim, 2 sg13g2_inv_1 loads: 1 and 0 through S0, 1, 0 and a held 1 through the last select; fail = "
-         f"wrong Z 40 ps before CLK falls); one measure.output_noise run at Vn = {vn:.4f} V (the "
+         f"wrong Z 40 ps before the evaluate phase ends); one measure.output_noise run at Vn = {vn:.4f} V (the "
          "sizing loop's UNG target, lib/sizing.json loop.target_ung_V); UNG fail = output noise > Vn. A bench that cannot finish "
          "counts as a failure of its measure (column errors).", "",
          "Populations, from the kit's cornerMOSlv.lib: **local** = `mos_tt_mismatch` (per-device "

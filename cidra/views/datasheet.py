@@ -24,6 +24,7 @@ from PIL import Image  # noqa: E402
 from . import liberty as lv  # noqa: E402
 from .area import tree as kit_tree, tree_levels  # noqa: E402
 from ..cells import CELLS  # noqa: E402
+from ..flow import edge as ed  # noqa: E402
 from ..flow.spice import CORNERS as SPICE_CORNERS, SIGNOFF_CORNERS, corner_stem  # noqa: E402
 
 CORNERS = {c: f"cidra_{corner_stem(c)}" for c in SPICE_CORNERS}
@@ -156,9 +157,11 @@ def delay_png(name: str, libs: dict, n: int, path: Path):
         if cell is None:
             continue
         slews, loads = delay_grid(cell)
+        ev = lv.eval_arc(cell).attrs["timing_type"]
         for t in timings(pin(cell, "Z"), None, "CLK"):
             for g in [g for g in t.groups if g.kind.startswith("cell_")]:
-                what = "precharge fall" if t.attrs["timing_type"] == "falling_edge" else g.kind
+                # a footless mux's arc on the other edge is its precharge
+                what = "precharge fall" if t.attrs["timing_type"] != ev else g.kind
                 ax.plot(loads, lv.table_values(g)[DELAY_I], ls, color=colors[what], marker=".",
                         label=f"CIDRA {what.replace('cell_', '')}, {corner}")
         for kind, color in (("cell_rise", "0.45"), ("cell_fall", "0.7")):
@@ -211,11 +214,12 @@ def key_rows(name: str, libs: dict) -> list:
         s, c = slews[DELAY_I], loads[DELAY_I]
         fo4 = 8 * kit_cap("typ", "sg13g2_inv_1", "A")
         points = ((c, f"{c} pF"), (fo4, f"{fo4:.4f} pF (2 x FO4)")) if mux else ((c, f"{c} pF"),)
+        ev = lv.eval_arc(ref).attrs["timing_type"] if mux else None
         for p in pins:
             for t in timings(p, None, "CLK"):
                 tt = t.attrs["timing_type"]
                 for kind in [g.kind for g in t.groups if g.kind in ("cell_rise", "cell_fall")]:
-                    label = "precharge fall" if mux and tt == "falling_edge" else kind[5:]
+                    label = "precharge fall" if mux and tt != ev else kind[5:]
                     for load, what in points:
                         add(f"CLK->{p.args[0]} {label} ({tt})", f"slew {s} ns, load {what}",
                             lambda cell, o=p.args[0], tt=tt, k=kind, b=load: interp(table(cell, o, tt, k), s, b))
@@ -301,7 +305,8 @@ def page(name: str, libs: dict, out: Path) -> tuple:
     L += ["## Function", ""]
     L += [f"    {o} = {e}" for o, e in spec.function.items()] or ["no logic"]
     if spec.clock:
-        L += ["", f"Outputs evaluated on the rising edge of {spec.clock} and held until the next."]
+        L += ["", f"Outputs evaluated on the {ed.word(spec.eval_edge)} edge of {spec.clock} and held "
+              "until the next."]
     L += ["", "## Pins", "", "| pin | direction | capacitance (typ) fF |", "|---|---|---|"]
     for p, d in lay.pins.items():
         cap = pin(typ, p).attrs.get("capacitance") if pin(typ, p) is not None else None

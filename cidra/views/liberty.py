@@ -315,3 +315,20 @@ def templates(text: str, names: list) -> dict:
         ix = [floats(s) for s in re.findall(r'index_\d\s*\(\s*"([^"]*)"\s*\)', body)]
         out[name] = ("power" if m.group(1) == "power_lut_template" else "lu", var, ix)
     return out
+
+
+def eval_arc(cell: Group, out: str = "Z", clock: str = "CLK") -> Group:
+    """The timing group of `out` on the clock's evaluating edge: the edge arc with a
+    cell_rise (a mux's output rises only by evaluating; a footless mux's other edge arc
+    is its precharge fall).  Its timing_type names the edge: rising_edge | falling_edge."""
+    pins = [p for p in cell.find("pin") if p.args[0] == out]
+    arcs = [t for p in pins for t in p.find("timing") if t.attrs.get("related_pin") == clock
+            and t.attrs.get("timing_type") in ("rising_edge", "falling_edge") and t.find("cell_rise")]
+    if len(arcs) != 1:
+        raise KeyError(f"cell {cell.args}: {len(arcs)} evaluating {clock}->{out} arcs")
+    return arcs[0]
+
+
+def eval_word(cell: Group, out: str = "Z") -> str:
+    """"rising" / "falling": the clock edge `out` is evaluated on (see eval_arc)."""
+    return eval_arc(cell, out).attrs["timing_type"].split("_")[0]

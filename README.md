@@ -71,10 +71,14 @@ are in `lib/`. In the design's `config.mk` (as `block/config.mk` does):
   stops the flow if a row is left with a gap over the pitch.
 * **Decaps and fill**: place the decaps each mux's datasheet asks for (its Sizing section)
   in the netlist, before routing; keep `FILL_CELLS` to the kit's fill cells.
-* **Hold**: the SSPD muxes' D and S inputs must hold for a while after CLK rises
-  (`hold_rising` in the Liberty). From kit flip-flops on the same clock edge that is
-  violated, and ORFS repairs it with delay cells (the count: `reports/block.md`; it is
-  in `reports/not_met.md`).
+* **Hold**: the rising-edge SSPD muxes' (8:1, 32:1) D and S inputs must hold for a
+  while after CLK rises (`hold_rising` in the Liberty). From kit flip-flops on the same
+  clock edge that is violated, and ORFS repairs it with delay cells (the count:
+  `reports/block.md`; it is in `reports/not_met.md`). The 16:1 SSPD muxes evaluate while
+  CLK is low (`eval_edge` in `cidra/cells/__init__.py`; contract in
+  `schematics/README.md`): flip-flops on CLK rising change S and D half a cycle before
+  the evaluation, past the hold (`hold_rising`, until M4 opens after CLK rises), with no
+  repair; Z changes after CLK falls, so the path to a flop on CLK rising has half a cycle.
 * **LVS**: `lib/cidra.cdl` beside the kit CDL as `write_cdl -masters`, with the CIDRA
   instances flattened in the LVS copy of the GDS so the tapless cells' bulks meet the
   taps (`block/run_lvs.py`). **Simulation**: `lib/cidra.v` (`iverilog -gspecify` for the
@@ -91,8 +95,9 @@ are in `lib/`. In the design's `config.mk` (as `block/config.mk` does):
 | cidra_antenna | 3 | antenna diode on the kit's `dantenna` (N+ to substrate), pin A; `CORE ANTENNACELL` |
 | cidra_spare | 8 | spare inverter, NAND2 and NOR2; INV and NOR2 inputs tied to VSS, NAND2 inputs to VDD, by Metal1 straps an ECO cuts |
 | cidra_dmux8, _16, _32 | 28, 38, 71 | conventional footless domino read muxes (reference), keepers sized by the loop |
-| cidra_cpg | 16 | conditional pulse generator (CLK, DYN1 in; CLKd, CLKi, PUb out) |
-| cidra_sspd_mux8_x1/_x2, cidra_sspd_mux16_x1/_x2 | 49, 50, 64, 65 | SSPD read muxes: CPG, M1 (one or two fingers), keeper M2, isolation M4, DYN2 keeper MN2, output inverter (1 or 2 fingers), legs |
+| cidra_cpg | 22 | conditional pulse generator of the 16:1 SSPD muxes: PUb pulses low for a timer (long-channel inverter) after CLK falls, only if DYN1 was low (CLK, DYN1 in; CLKd, CLKi, PUb out; each output with a via-high tab) |
+| cidra_sspd_mux8_x1/_x2 | 49, 50 | SSPD 8:1 read muxes: phase CPG, M1 (one or two fingers), keeper M2, isolation M4, DYN2 keeper MN2, output inverter (1 or 2 fingers), legs |
+| cidra_sspd_mux16_x1/_x2 | 67, 68 | SSPD 16:1 read muxes: timed CPG (cidra_cpg), M1, keeper M2 over the NMOS keeper stack K1/K2 (a latch with the inverter), isolation M4, long-channel DYN2 keeper MN2, output inverter (1 or 2 fingers), legs |
 | cidra_sspd_mux32_x1/_x2 | 106, 107 | SSPD 32:1 on a split local bitline: two 16-leg halves (DYN2A, DYN2B), each with its own isolation M4 and keeper MN2, merged at one DYN1 (one CPG, M1, M2, inverter); DYN2B reaches the far half on a Metal2 jumper below the pin rows (LEF OBS). Wider than a tap gap, so self-tapped: a tap's ties at both ends and between the halves |
 
 Logic cells are tapless: place a `cidra_tap` at least every `tap_pitch` (39.84 um,
@@ -196,8 +201,8 @@ sign-off row (`tap | cell | tap`), so its bulks are tied as in a real row. The n
 keeps every schematic port; its capacitors are sorted (Magic writes them in a
 different order each run), so one layout gives one netlist text and ngspice the same
 numbers; a zero-length device (poly touching Activ where no device was drawn) stops
-it. C only is the default: R+C (`extresist`) moved the widest cell's CLK->Z delay by
-about 1 % (`reports/extraction.md`, `python -m cidra.flow.extract --compare-rc CELL`).
+it. C only is the default: R+C (`extresist`) moved cidra_sspd_mux16_x1's CLK->Z delay
+by 1.3-1.4 % (`reports/extraction.md`, `python -m cidra.flow.extract --compare-rc CELL`).
 
 ## Characterisation and Liberty (`cidra/flow/charlib.py`, `cidra/views/liberty.py`)
 
@@ -281,9 +286,11 @@ read and what was measured.
 * **Step two** (SSPD): M1's width is set by regula falsi until the extracted fall delay
   equals the rise delay within 2 % (CLK slew 0.0966 ns, load 0.0234 pF), but never so
   wide that, with a selected 1 held for another cycle, the pull-up pulse (which then
-  fights the leg stack for the whole high phase) lifts DYN1 above 0.4 VDD at the
-  typical or the slow corner; there the step stops "contention-limited" at the widest
-  M1 that holds. M1 is drawn as two fingers above 0.70 um.
+  fights the leg stack: for the whole evaluate phase in the 8:1 and 32:1 muxes, for the
+  CPG's timer in the 16:1) lifts DYN1 above 0.4 VDD at the typical or the slow corner;
+  there the step stops "contention-limited" at the widest M1 that holds. The 8:1 and
+  32:1 heads draw M1 as two fingers above 0.70 um (up to 1.4 um), the 16:1 head one
+  finger up to 1.0 um (`cidra.cells.sspd.m1_range`).
 * Each step stops on convergence, on the layout grid, at a range end, at the contention
   limit or at the iteration cap, and says which. A zero tolerance, a target outside
   (0, VDD), a target no keeper reaches or a cell that is not a mux stop with a message
@@ -298,8 +305,10 @@ What the loop found (`lib/sizing.json`, `reports/sizing/*.tsv`): the SSPD muxes'
 is set by the isolation transistor and the DYN2 keeper MN2 rather than by M2 (0.47-0.49
 V for the 16-input mux over K = 1-10 %) and beats the footless reference's 0.456 V
 with the smallest keeper, so step one takes the smallest M2 (K = 1 %). Step two is
-contention-limited: M1 wide enough for equal delays (0.7-0.9 um) lets the pull-up beat
-a held 1, so M1 stays at 0.45-0.48 um and the fall is 11-19 % slower than the rise.
+contention-limited: M1 wide enough for equal delays lets the pull-up beat a held 1, so
+M1 stays at 0.45-0.49 um in the 8:1 and 32:1 muxes (fall 11-27 % slower than the rise)
+and at 0.76 / 0.81 um in the 16:1 x1 / x2 (fall 20 / 25 % slower: 359 / 432 ps and
+327 / 409 ps at typ, against 465 / 555 ps for the first 16:1 circuit).
 
 ## Monte Carlo (`make mc`, `cidra/study/mc.py`, `python -m cidra.sizing --mc N`)
 
@@ -314,7 +323,7 @@ sample's UNG is below the target). `reports/mc.md` gives mean, sigma, min and ma
 the delays and the fail fractions, with histograms (`reports/mc.png`); the sizing
 loop's `--mc N` runs the same on the cells it has just sized.
 
-What it found (500 samples): no sample of either mux fails its function. The SSPD
+What it found (500 samples, on the first 16:1 circuit: the self-timed one of issue 18 is not through the Monte Carlo yet): no sample of either mux fails its function. The SSPD
 mux's delay spreads by 8 ps (rise, 1 sigma) under local mismatch and 30 ps under
 global variation (465 ps mean); it never fails the UNG target under mismatch and fails
 it in 29 % of the global samples. The footless reference sits on the target by
@@ -335,12 +344,21 @@ footless word line's too) and the load inverters' own supply. The report also gi
 the dynamic-node toggle counts over an n-vector one-hot sequence against the counts
 worked out by hand.
 
-What it found: DYN1 toggles only with the output, as intended, but the SSPD muxes as
-built use more energy than the equal-UNG footless references at every Pout(1) (at
-typ), for two measured reasons: the CPG's clocked stages cost about 20 fJ a cycle
-even when nothing changes, and the pull-up pulse lasts the whole high phase, so a
-held 1 costs about 115 fJ of contention with the leg (the CLK pin's `when Z` energy in
-the Liberty). A pulse that ends by itself is the circuit change this points to.
+What it found: DYN1 toggles only with the output, as intended. The first SSPD circuit
+(still in the 8:1 and 32:1 muxes) uses more energy than the equal-UNG footless
+reference at every Pout(1), for two measured reasons: its CPG's clocked stages cost
+about 20 fJ a cycle even when nothing changes, and its pull-up pulse lasts the whole
+evaluate phase, so a held 1 costs about 115 fJ of contention with the leg. The
+self-timed 16:1 (issue 18) holds a 1 for about 88 fJ a cycle (typ, 2 FO4: Pout(1) 0.9
+costs 87.7 fJ against the first circuit's 121.4) and costs 32.0 fJ at Pout(1) 0.1
+(38.6); against the footless reference it is 10 % above at 2 FO4 and 10 % below at
+3 FO4 at Pout(1) 0.9, and at Pout(1) 0.5 (every cycle a rise or a fall) it is 2-3 %
+above the first circuit. What a held 1 still pays is mostly the fight of M1 against
+the leg through the timer's pulse (about 0.3 ns post-layout; the CLK pin's `when Z`
+energy in the Liberty, 81 fJ at typ). `reports/acceptance.md` has the 16:1 side by side
+(CLK->Z 359 / 432 ps against 465 / 555 ps, typ) and the hold table: the worst hold
+after any state is 183 ps before CLK rises at typ (257 ps at slow), 337 / 498 ps
+inside the kit flop's minimum CLK->Q.
 At 32:1 the split bitline is the better way to build an SSPD read port: against two
 cidra_sspd_mux16_x1 and a kit mux2 it uses 12-33 % less energy (typ, 2 FO4, Pout(1)
 0.9 ... 0.1) and is 2-4 % faster (545 / 648 ps against 555 / 676 ps rise / fall), from

@@ -7,11 +7,11 @@ Written by `python -m cidra.flow.signoff` (`make`) from the kit's DRC (`run_drc.
 | side | seams X\|K and K\|X, K every macro of the kit's stdcell LEF, unmirrored and mirrored, in N and FS rows | 6384 |
 | pair | seams between two CIDRA cells (A\|B, and A\|B mirrored) | 741 |
 | rail | a kit macro or CIDRA cell over and under a copy of X (across VDD and VSS) | 1957 |
-| rail, offset | of them, the first over a copy of X, starting 0, 1, 2 or 3 sites into it | 1131 |
+| rail, offset | of them, the first over a copy of X, starting 0, 1, 2 or 3 sites into it | 1119 |
 | fill | the kit's 1- and 2-site spacers between two X, X across the rail | 38 |
 | cell | each cell between two taps (cells with their own ties alone) | 19 |
 
-210 benches, 920 rows, 152.8 mm of row (0.578 mm2), 19 CIDRA cells.
+218 benches, 949 rows, 155.4 mm of row (0.588 mm2), 19 CIDRA cells.
 Markers: 0 (KLayout counts 0); outside every bench: 0.
 
 ## Markers by rule

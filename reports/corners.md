@@ -4,12 +4,12 @@ The sign-off corners typ and slow are characterised by `make lib` and checked in
 
 | corner | Liberty | OpenSTA read | max path through Z: arrival ns (slack) | worst setup at S/D: slack ns | worst hold at S/D: slack ns |
 |---|---|---|---|---|---|
-| typ | cidra_typ_1p20V_25C.lib | silent | 0.470 (4.384 MET) | 4.924 MET (u_mux/D1) | -0.163 VIOLATED (u_mux/S0) |
-| slow | cidra_slow_1p08V_125C.lib | silent | 0.757 (3.997 MET) | 4.891 MET (u_mux/D1) | -0.268 VIOLATED (u_mux/S0) |
-| fast | cidra_fast_1p32V_m40C.lib | silent | 0.304 (4.611 MET) | 4.944 MET (u_mux/D1) | -0.103 VIOLATED (u_mux/S0) |
-| typ_1p50 | cidra_typ_1p50V_25C.lib | silent | 0.317 (4.598 MET) | 4.949 MET (u_mux/D1) | -0.098 VIOLATED (u_mux/S0) |
-| slow_1p35 | cidra_slow_1p35V_125C.lib | silent | 0.487 (4.377 MET) | 4.924 MET (u_mux/D1) | -0.156 VIOLATED (u_mux/S0) |
-| fast_1p65 | cidra_fast_1p65V_m40C.lib | silent | 0.215 (4.732 MET) | 4.958 MET (u_mux/D1) | -0.067 VIOLATED (u_mux/S0) |
+| typ | cidra_typ_1p20V_25C.lib | silent | 2.855 (2.002 MET) | 2.276 MET (u_mux/D13) | 0.353 MET (u_mux/S0) |
+| slow | cidra_slow_1p08V_125C.lib | silent | 3.048 (1.712 MET) | 2.213 MET (u_mux/D1) | 0.501 MET (u_mux/S0) |
+| fast | cidra_fast_1p32V_m40C.lib | silent | 2.735 (2.181 MET) | 2.346 MET (u_mux/D1) | 0.234 MET (u_mux/S0) |
+| typ_1p50 | cidra_typ_1p50V_25C.lib | silent | 2.737 (2.179 MET) | 2.352 MET (u_mux/D1) | 0.229 MET (u_mux/S0) |
+| slow_1p35 | cidra_slow_1p35V_125C.lib | silent | 2.854 (2.014 MET) | 2.308 MET (u_mux/D13) | 0.313 MET (u_mux/S0) |
+| fast_1p65 | cidra_fast_1p65V_m40C.lib | silent | 2.663 (2.285 MET) | 2.390 MET (u_mux/D1) | 0.164 MET (u_mux/S0) |
 
 ## Characterisation runs
 
@@ -21,65 +21,72 @@ The sign-off corners typ and slow are characterised by `make lib` and checked in
 - slow_1p35: 19 cells, 13251 simulations in 1458.8 s wall (9.1 sims/s, 8 workers)
 - fast_1p65: 19 cells, 12890 simulations in 1477.3 s wall (8.7 sims/s, 8 workers)
 
+The three cells of the new 16:1 circuit (cidra_cpg, cidra_sspd_mux16_x1, cidra_sspd_mux16_x2) were then re-characterised alone at the four corners (`--cells`, 4 ngspice workers each, sharing the machine with other runs; cidra_cpg once more after its output pins grew via tabs):
+
+- fast: 3 cells, 4291 simulations in 753.4 s wall (5.7 sims/s, 4 workers)
+- typ_1p50: 3 cells, 4235 simulations in 1490.3 s wall (2.8 sims/s, 4 workers)
+- slow_1p35: 3 cells, 4278 simulations in 1205.3 s wall (3.5 sims/s, 4 workers)
+- fast_1p65: 3 cells, 4219 simulations in 574.9 s wall (7.3 sims/s, 4 workers)
+
 ## The muxes
 
-CLK->Z at CLK slew index 1 (0.0966 ns) and load index 1 (0.0234 pF); setup of D0 and S0 (worst of rise and fall) at the fastest edges; energy per cycle = mean of the rise and fall internal energy at that point + the CLK pin's energy of a cycle (held-0 cycle for the SSPD), load charge excluded. A footless mux's fall is its precharge (from CLK falling).
+CLK->Z from the evaluating CLK edge (column edge) at CLK slew index 1 (0.0966 ns) and load index 1 (0.0234 pF); setup of D0 and S0 to that edge (worst of rise and fall) at the fastest edges; energy per cycle = mean of the rise and fall internal energy at that point + the CLK pin's energy of a cycle (held-0 cycle for the SSPD), load charge excluded. A footless mux's fall is its precharge (from CLK falling).
 
-| cell | corner | CLK->Z rise ps | CLK->Z fall ps | setup D0 / S0 ps | energy fJ/cycle |
-|---|---|---|---|---|---|
-| cidra_dmux8 | typ | 200 | 244 | -10 / -19 | 17.0 |
-| cidra_dmux16 | typ | 234 | 281 | -13 / -23 | 19.2 |
-| cidra_dmux32 | typ | 350 | 377 | -25 / -35 | 32.1 |
-| cidra_sspd_mux8_x1 | typ | 464 | 517 | -127 / -132 | 56.2 |
-| cidra_sspd_mux8_x2 | typ | 453 | 509 | -126 / -134 | 60.4 |
-| cidra_sspd_mux16_x1 | typ | 465 | 555 | -83 / -89 | 59.5 |
-| cidra_sspd_mux16_x2 | typ | 452 | 540 | -85 / -91 | 63.6 |
-| cidra_sspd_mux32_x1 | typ | 545 | 648 | -102 / -107 | 68.5 |
-| cidra_sspd_mux32_x2 | typ | 497 | 632 | -99 / -104 | 72.7 |
-| cidra_dmux8 | slow | 318 | 371 | -15 / -31 | 13.6 |
-| cidra_dmux16 | slow | 379 | 431 | -24 / -38 | 15.6 |
-| cidra_dmux32 | slow | 578 | 587 | -43 / -58 | 26.1 |
-| cidra_sspd_mux8_x1 | slow | 721 | 812 | -207 / -215 | 43.5 |
-| cidra_sspd_mux8_x2 | slow | 706 | 795 | -210 / -219 | 46.7 |
-| cidra_sspd_mux16_x1 | slow | 723 | 870 | -142 / -150 | 46.2 |
-| cidra_sspd_mux16_x2 | slow | 704 | 842 | -144 / -152 | 49.4 |
-| cidra_sspd_mux32_x1 | slow | 853 | 1012 | -172 / -180 | 53.6 |
-| cidra_sspd_mux32_x2 | slow | 778 | 984 | -166 / -174 | 56.7 |
-| cidra_dmux8 | fast | 136 | 171 | -5 / -13 | 21.2 |
-| cidra_dmux16 | fast | 157 | 192 | -6 / -15 | 23.5 |
-| cidra_dmux32 | fast | 233 | 250 | -16 / -23 | 39.1 |
-| cidra_sspd_mux8_x1 | fast | 320 | 346 | -79 / -83 | 72.1 |
-| cidra_sspd_mux8_x2 | fast | 314 | 340 | -80 / -84 | 77.7 |
-| cidra_sspd_mux16_x1 | fast | 320 | 371 | -50 / -55 | 76.2 |
-| cidra_sspd_mux16_x2 | fast | 312 | 360 | -52 / -56 | 81.8 |
-| cidra_sspd_mux32_x1 | fast | 373 | 430 | -62 / -66 | 87.3 |
-| cidra_sspd_mux32_x2 | fast | 343 | 419 | -60 / -65 | 93.6 |
-| cidra_dmux8 | typ_1p50 | 137 | 177 | -6 / -13 | 27.0 |
-| cidra_dmux16 | typ_1p50 | 155 | 200 | -10 / -15 | 30.0 |
-| cidra_dmux32 | typ_1p50 | 226 | 262 | -16 / -22 | 49.7 |
-| cidra_sspd_mux8_x1 | typ_1p50 | 314 | 353 | -83 / -87 | 92.8 |
-| cidra_sspd_mux8_x2 | typ_1p50 | 304 | 345 | -85 / -89 | 99.8 |
-| cidra_sspd_mux16_x1 | typ_1p50 | 314 | 382 | -55 / -57 | 98.7 |
-| cidra_sspd_mux16_x2 | typ_1p50 | 302 | 369 | -54 / -54 | 105.8 |
-| cidra_sspd_mux32_x1 | typ_1p50 | 364 | 451 | -67 / -71 | 112.4 |
-| cidra_sspd_mux32_x2 | typ_1p50 | 332 | 437 | -65 / -66 | 121.2 |
-| cidra_dmux8 | slow_1p35 | 206 | 257 | -10 / -20 | 21.4 |
-| cidra_dmux16 | slow_1p35 | 239 | 292 | -13 / -23 | 24.2 |
-| cidra_dmux32 | slow_1p35 | 354 | 388 | -25 / -35 | 40.3 |
-| cidra_sspd_mux8_x1 | slow_1p35 | 464 | 530 | -131 / -134 | 71.3 |
-| cidra_sspd_mux8_x2 | slow_1p35 | 449 | 515 | -132 / -137 | 76.6 |
-| cidra_sspd_mux16_x1 | slow_1p35 | 464 | 572 | -85 / -91 | 75.9 |
-| cidra_sspd_mux16_x2 | slow_1p35 | 447 | 549 | -86 / -92 | 81.3 |
-| cidra_sspd_mux32_x1 | slow_1p35 | 542 | 674 | -103 / -109 | 87.5 |
-| cidra_sspd_mux32_x2 | slow_1p35 | 493 | 650 | -99 / -105 | 93.7 |
-| cidra_dmux8 | fast_1p65 | 98 | 129 | -6 / -10 | 34.0 |
-| cidra_dmux16 | fast_1p65 | 110 | 143 | -7 / -11 | 36.9 |
-| cidra_dmux32 | fast_1p65 | 159 | 183 | -12 / -16 | 60.8 |
-| cidra_sspd_mux8_x1 | fast_1p65 | 228 | 246 | -58 / -60 | 120.9 |
-| cidra_sspd_mux8_x2 | fast_1p65 | 222 | 240 | -58 / -61 | 131.3 |
-| cidra_sspd_mux16_x1 | fast_1p65 | 227 | 265 | -33 / -38 | 128.1 |
-| cidra_sspd_mux16_x2 | fast_1p65 | 220 | 256 | -36 / -38 | 138.9 |
-| cidra_sspd_mux32_x1 | fast_1p65 | 264 | 311 | -43 / -45 | 144.0 |
-| cidra_sspd_mux32_x2 | fast_1p65 | 243 | 301 | -40 / -42 | 158.5 |
+| cell | corner | edge | CLK->Z rise ps | CLK->Z fall ps | setup D0 / S0 ps | energy fJ/cycle |
+|---|---|---|---|---|---|---|
+| cidra_dmux8 | typ | rise | 200 | 244 | -10 / -19 | 17.0 |
+| cidra_dmux16 | typ | rise | 234 | 281 | -13 / -23 | 19.2 |
+| cidra_dmux32 | typ | rise | 350 | 377 | -25 / -35 | 32.1 |
+| cidra_sspd_mux8_x1 | typ | rise | 464 | 517 | -127 / -132 | 56.2 |
+| cidra_sspd_mux8_x2 | typ | rise | 453 | 509 | -126 / -134 | 60.4 |
+| cidra_sspd_mux16_x1 | typ | fall | 359 | 432 | 67 / 60 | 55.0 |
+| cidra_sspd_mux16_x2 | typ | fall | 327 | 409 | 72 / 24 | 60.4 |
+| cidra_sspd_mux32_x1 | typ | rise | 545 | 648 | -102 / -107 | 68.5 |
+| cidra_sspd_mux32_x2 | typ | rise | 497 | 632 | -99 / -104 | 72.7 |
+| cidra_dmux8 | slow | rise | 318 | 371 | -15 / -31 | 13.6 |
+| cidra_dmux16 | slow | rise | 379 | 431 | -24 / -38 | 15.6 |
+| cidra_dmux32 | slow | rise | 578 | 587 | -43 / -58 | 26.1 |
+| cidra_sspd_mux8_x1 | slow | rise | 721 | 812 | -207 / -215 | 43.5 |
+| cidra_sspd_mux8_x2 | slow | rise | 706 | 795 | -210 / -219 | 46.7 |
+| cidra_sspd_mux16_x1 | slow | fall | 551 | 647 | 38 / 32 | 43.6 |
+| cidra_sspd_mux16_x2 | slow | fall | 503 | 606 | 45 / 39 | 47.8 |
+| cidra_sspd_mux32_x1 | slow | rise | 853 | 1012 | -172 / -180 | 53.6 |
+| cidra_sspd_mux32_x2 | slow | rise | 778 | 984 | -166 / -174 | 56.7 |
+| cidra_dmux8 | fast | rise | 136 | 171 | -5 / -13 | 21.2 |
+| cidra_dmux16 | fast | rise | 157 | 192 | -6 / -15 | 23.5 |
+| cidra_dmux32 | fast | rise | 233 | 250 | -16 / -23 | 39.1 |
+| cidra_sspd_mux8_x1 | fast | rise | 320 | 346 | -79 / -83 | 72.1 |
+| cidra_sspd_mux8_x2 | fast | rise | 314 | 340 | -80 / -84 | 77.7 |
+| cidra_sspd_mux16_x1 | fast | fall | 247 | 296 | 50 / 45 | 70.4 |
+| cidra_sspd_mux16_x2 | fast | fall | 226 | 282 | 54 / 50 | 77.7 |
+| cidra_sspd_mux32_x1 | fast | rise | 373 | 430 | -62 / -66 | 87.3 |
+| cidra_sspd_mux32_x2 | fast | rise | 343 | 419 | -60 / -65 | 93.6 |
+| cidra_dmux8 | typ_1p50 | rise | 137 | 177 | -6 / -13 | 27.0 |
+| cidra_dmux16 | typ_1p50 | rise | 155 | 200 | -10 / -15 | 30.0 |
+| cidra_dmux32 | typ_1p50 | rise | 226 | 262 | -16 / -22 | 49.7 |
+| cidra_sspd_mux8_x1 | typ_1p50 | rise | 314 | 353 | -83 / -87 | 92.8 |
+| cidra_sspd_mux8_x2 | typ_1p50 | rise | 304 | 345 | -85 / -89 | 99.8 |
+| cidra_sspd_mux16_x1 | typ_1p50 | fall | 244 | 296 | 43 / 39 | 89.6 |
+| cidra_sspd_mux16_x2 | typ_1p50 | fall | 217 | 277 | 24 / 43 | 99.4 |
+| cidra_sspd_mux32_x1 | typ_1p50 | rise | 364 | 451 | -67 / -71 | 112.4 |
+| cidra_sspd_mux32_x2 | typ_1p50 | rise | 332 | 437 | -65 / -66 | 121.2 |
+| cidra_dmux8 | slow_1p35 | rise | 206 | 257 | -10 / -20 | 21.4 |
+| cidra_dmux16 | slow_1p35 | rise | 239 | 292 | -13 / -23 | 24.2 |
+| cidra_dmux32 | slow_1p35 | rise | 354 | 388 | -25 / -35 | 40.3 |
+| cidra_sspd_mux8_x1 | slow_1p35 | rise | 464 | 530 | -131 / -134 | 71.3 |
+| cidra_sspd_mux8_x2 | slow_1p35 | rise | 449 | 515 | -132 / -137 | 76.6 |
+| cidra_sspd_mux16_x1 | slow_1p35 | fall | 356 | 429 | 34 / 30 | 70.2 |
+| cidra_sspd_mux16_x2 | slow_1p35 | fall | 320 | 397 | 41 / 70 | 77.3 |
+| cidra_sspd_mux32_x1 | slow_1p35 | rise | 542 | 674 | -103 / -109 | 87.5 |
+| cidra_sspd_mux32_x2 | slow_1p35 | rise | 493 | 650 | -99 / -105 | 93.7 |
+| cidra_dmux8 | fast_1p65 | rise | 98 | 129 | -6 / -10 | 34.0 |
+| cidra_dmux16 | fast_1p65 | rise | 110 | 143 | -7 / -11 | 36.9 |
+| cidra_dmux32 | fast_1p65 | rise | 159 | 183 | -12 / -16 | 60.8 |
+| cidra_sspd_mux8_x1 | fast_1p65 | rise | 228 | 246 | -58 / -60 | 120.9 |
+| cidra_sspd_mux8_x2 | fast_1p65 | rise | 222 | 240 | -58 / -61 | 131.3 |
+| cidra_sspd_mux16_x1 | fast_1p65 | fall | 175 | 208 | 37 / 34 | 117.0 |
+| cidra_sspd_mux16_x2 | fast_1p65 | fall | 158 | 194 | 40 / 36 | 130.9 |
+| cidra_sspd_mux32_x1 | fast_1p65 | rise | 264 | 311 | -43 / -45 | 144.0 |
+| cidra_sspd_mux32_x2 | fast_1p65 | rise | 243 | 301 | -40 / -42 | 158.5 |
 
-Wall time of `make corners`: 5376 s on 6 cores (see above). The typ 1.50 V, slow 1.35 V and fast 1.32 V files it wrote equal the committed ones byte for byte; fast 1.65 V differs from the earlier run by at most 5e-4 relative (run-to-run numerical noise).
+Wall time of the last full `make corners`: 5376 s on 6 cores (see above); the 16:1 cells and the CPG re-characterised since, as listed above.

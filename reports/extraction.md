@@ -6,6 +6,7 @@ CLK->Z of cidra_sspd_mux16_x1 at typ, CLK slew 0.3294 ns, load 0.0648 pF:
 
 | extraction | resistors | rise ns | fall ns | rise change | fall change |
 |---|---|---|---|---|---|
-| C | 0 | 0.6545 | 0.7778 | +0.00 % | +0.00 % |
-| R+C | 130 | 0.6618 | 0.7834 | +1.12 % | +0.71 % |
+| C | 0 | 0.5545 | 0.5943 | +0.00 % | +0.00 % |
+| R+C | 136 | 0.5625 | 0.6018 | +1.44 % | +1.26 % |
+
 

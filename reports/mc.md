@@ -1,5 +1,7 @@
 # Monte Carlo: CLK->Z delay, function and UNG under the kit's variation (`make mc`)
 
+**Measured on the first 16:1 circuit** (the phase-long pull-up pulse, evaluating on CLK rising: cidra_sspd_mux16_x1 as committed up to 7086c57, now the acceptance study's "SSPD, first circuit"); the self-timed 16:1 of issue 18 has not been through the Monte Carlo yet (issue 21), so these rows describe the earlier cell. cidra_dmux16 is unchanged.
+
 Cells cidra_sspd_mux16_x1, cidra_dmux16 (Magic-extracted), corner typ (1.20 V, 25 C); N = 500 samples per cell and population, seed 1234 (sample k: the k-th integer of numpy default_rng(seed), given to ngspice as `.option seed=`; the same seeds in every cell and population).
 
 Method (cidra/study/mc.py): each sample runs three benches, each its own ngspice: the Liberty CLK->Z arc (charlib Mux.arc via measure.delays, CLK slew 0.0966 ns, load 0.0234 pF; footless fall = precharge from CLK falling); a 5-cycle function run (dynsim, 2 sg13g2_inv_1 loads: 1 and 0 through S0, 1, 0 and a held 1 through the last select; fail = wrong Z 40 ps before CLK falls); one measure.output_noise run at Vn = 0.4564 V (the sizing loop's UNG target, lib/sizing.json loop.target_ung_V); UNG fail = output noise > Vn. A bench that cannot finish counts as a failure of its measure (column errors).

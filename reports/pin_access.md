@@ -116,8 +116,8 @@
 | cidra.lef | cidra_dmux32 | S30 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_dmux32 | S31 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_dmux32 | D31 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
-| cidra.lef | cidra_cpg | CLK | INPUT | 2 | 2.57 | 2 | 2.00 | ok |
-| cidra.lef | cidra_cpg | DYN1 | INPUT | 3 | 3.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_cpg | DYN1 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
+| cidra.lef | cidra_cpg | CLK | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux8_x1 | D0 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux8_x1 | S0 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux8_x1 | S1 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
@@ -178,13 +178,13 @@
 | cidra.lef | cidra_sspd_mux16_x1 | D11 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux16_x1 | D12 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux16_x1 | S12 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
-| cidra.lef | cidra_sspd_mux16_x1 | S13 | INPUT | 2 | 2.43 | 2 | 2.00 | ok |
+| cidra.lef | cidra_sspd_mux16_x1 | S13 | INPUT | 2 | 2.43 | 3 | 3.00 | ok |
 | cidra.lef | cidra_sspd_mux16_x1 | D13 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux16_x1 | D14 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux16_x1 | S14 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux16_x1 | S15 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux16_x1 | D15 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
-| cidra.lef | cidra_sspd_mux16_x1 | CLK | INPUT | 2 | 2.57 | 2 | 2.00 | ok |
+| cidra.lef | cidra_sspd_mux16_x1 | CLK | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux16_x2 | D0 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux16_x2 | S0 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux16_x2 | S1 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
@@ -217,7 +217,7 @@
 | cidra.lef | cidra_sspd_mux16_x2 | S14 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux16_x2 | S15 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux16_x2 | D15 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
-| cidra.lef | cidra_sspd_mux16_x2 | CLK | INPUT | 2 | 2.57 | 2 | 2.00 | ok |
+| cidra.lef | cidra_sspd_mux16_x2 | CLK | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux32_x1 | D0 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux32_x1 | S0 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |
 | cidra.lef | cidra_sspd_mux32_x1 | S1 | INPUT | 2 | 2.29 | 2 | 2.00 | ok |

@@ -12,11 +12,11 @@
 | cidra_dmux8 | sg13g2_antennanp | FN | 40.991 |
 | cidra_dmux16 | sg13g2_antennanp | FN | 59.660 |
 | cidra_dmux32 | sg13g2_nor3_1 | FN | 111.234 |
-| cidra_cpg | sg13g2_o21ai_1 | N | 22.614 |
+| cidra_cpg | sg13g2_fill_1 | N | 30.567 |
 | cidra_sspd_mux8_x1 | sg13g2_o21ai_1 | N | 67.804 |
 | cidra_sspd_mux8_x2 | sg13g2_o21ai_1 | N | 70.064 |
-| cidra_sspd_mux16_x1 | sg13g2_o21ai_1 | N | 93.109 |
-| cidra_sspd_mux16_x2 | sg13g2_o21ai_1 | N | 95.374 |
+| cidra_sspd_mux16_x1 | sg13g2_fill_1 | N | 104.538 |
+| cidra_sspd_mux16_x2 | sg13g2_fill_1 | N | 107.137 |
 | cidra_sspd_mux32_x1 | sg13g2_antennanp | N | 156.936 |
 | cidra_sspd_mux32_x2 | sg13g2_antennanp | FN | 159.195 |
 

@@ -16,10 +16,10 @@ Read from cidra_typ_1p20V_25C.lib, cidra_slow_1p08V_125C.lib, cidra_fast_1p32V_m
 | cidra_dmux8 | 28 | 50.80 | CLK->Z rise (rising_edge): 316.7 ps | [cidra_dmux8.md](cidra_dmux8.md) |
 | cidra_dmux16 | 38 | 68.95 | CLK->Z rise (rising_edge): 355.4 ps | [cidra_dmux16.md](cidra_dmux16.md) |
 | cidra_dmux32 | 71 | 128.82 | CLK->Z rise (rising_edge): 489.8 ps | [cidra_dmux32.md](cidra_dmux32.md) |
-| cidra_cpg | 16 | 29.03 | CLK->PUb fall (rising_edge): 700.6 ps | [cidra_cpg.md](cidra_cpg.md) |
+| cidra_cpg | 22 | 39.92 | CLK->PUb fall (falling_edge): 657.7 ps | [cidra_cpg.md](cidra_cpg.md) |
 | cidra_sspd_mux8_x1 | 49 | 88.91 | CLK->Z rise (rising_edge): 680.3 ps | [cidra_sspd_mux8_x1.md](cidra_sspd_mux8_x1.md) |
 | cidra_sspd_mux8_x2 | 50 | 90.72 | CLK->Z rise (rising_edge): 617.7 ps | [cidra_sspd_mux8_x2.md](cidra_sspd_mux8_x2.md) |
-| cidra_sspd_mux16_x1 | 64 | 116.12 | CLK->Z rise (rising_edge): 683.5 ps | [cidra_sspd_mux16_x1.md](cidra_sspd_mux16_x1.md) |
-| cidra_sspd_mux16_x2 | 65 | 117.94 | CLK->Z rise (rising_edge): 618.8 ps | [cidra_sspd_mux16_x2.md](cidra_sspd_mux16_x2.md) |
+| cidra_sspd_mux16_x1 | 67 | 121.56 | CLK->Z rise (falling_edge): 554.5 ps | [cidra_sspd_mux16_x1.md](cidra_sspd_mux16_x1.md) |
+| cidra_sspd_mux16_x2 | 68 | 123.38 | CLK->Z rise (falling_edge): 473.2 ps | [cidra_sspd_mux16_x2.md](cidra_sspd_mux16_x2.md) |
 | cidra_sspd_mux32_x1 | 106 | 192.33 | CLK->Z rise (rising_edge): 815.1 ps | [cidra_sspd_mux32_x1.md](cidra_sspd_mux32_x1.md) |
 | cidra_sspd_mux32_x2 | 107 | 194.14 | CLK->Z rise (rising_edge): 717 ps | [cidra_sspd_mux32_x2.md](cidra_sspd_mux32_x2.md) |

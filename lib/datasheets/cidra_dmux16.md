@@ -97,7 +97,7 @@ Kit reference: the tree 5 x sg13g2_mux4_1 (2 levels), delay = the worst S->X arc
 
 ## Sizing (typ, extracted; `lib/sizing.json`)
 
-Keeper ratio 7.03 %, unity noise gain 0.456 V, CLK->Z rise 234 ps / fall 281 ps at 0.0966 ns, 0.0234 pF; energy 19.3 fJ per cycle (alternating data).
+Keeper ratio 7.03 %, unity noise gain 0.456 V, CLK->Z rise 234 ps / fall 281 ps at 0.0966 ns, 0.0234 pF; energy 19.2 fJ per cycle (alternating data).
 Place 2 x cidra_decap_16 beside each instance (rail droop 48.1 mV of the 60 mV allowed in a word of 8 muxes evaluating together). Step one: converged; step two: n/a (footless: no M1).
 
 ## Replaces
