@@ -1,6 +1,8 @@
 // Functional check of the hand netlist (zero-delay models): write 16 words, read them back,
 // then read bits 1:0 of every word through the 32-entry x 1-bit port rd32.
-// The SSPD read data for raddr presented before a rising clk edge appears after that edge.
+// The read port's 16:1 SSPD muxes evaluate while clk is low: raddr is presented after a
+// rising edge (as a flip-flop on clk would) and rdata is read after the falling edge. The
+// 32:1 mux of rd32 evaluates on the rising edge: raddr/rbit before it, rd32 after it.
 `timescale 1ns/1ps
 module tb;
   reg clk = 0, rst_n = 0, we = 0, rbit = 0;
@@ -20,8 +22,8 @@ module tb;
     end
     @(negedge clk); we = 0; wdata = 8'hff;   // we low: nothing written
     for (i = 0; i < 16; i = i + 1) begin
-      @(negedge clk); raddr = i;
-      @(posedge clk); #1;
+      @(posedge clk); #1 raddr = i;
+      @(negedge clk); #1;
       if (rdata !== mem[i]) begin errors = errors + 1;
         $display("FAIL raddr=%0d rdata=%h want %h", i, rdata, mem[i]); end
     end

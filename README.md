@@ -502,7 +502,10 @@ gate) and the list of figures not yet met. Measured on a clean clone (2026-12-17
 `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, i.e. 2 cores and an empty HOME, while
 other cores ran `make` on another clone: 32 min 4 s in all (venv included, 62
 CPU-minutes), 401 tests, 36/36 fault checks caught. The block stage is the critical
-path; the other files run beside it on the second worker.
+path; the other files run beside it on the second worker. After issue 18 (the new 16:1
+circuit, falling-edge benches, the hold study), on 8 cores with an empty HOME: 437
+tests in 18 min 12 s of pytest, 40/40 fault checks of 23 faults caught; the table
+below is the 2-core run's.
 
 | stage (test file) | what it checks | wall s on 2 cores |
 |---|---|---|
