@@ -503,7 +503,7 @@ gate) and the list of figures not yet met. Measured on a clean clone (2026-12-17
 other cores ran `make` on another clone: 32 min 4 s in all (venv included, 62
 CPU-minutes), 401 tests, 36/36 fault checks caught. The block stage is the critical
 path; the other files run beside it on the second worker. After issue 18 (the new 16:1
-circuit, falling-edge benches, the hold study), on 8 cores with an empty HOME: 437
+circuit, falling-edge benches, the hold study), on 8 cores with an empty HOME: 436
 tests in 18 min 12 s of pytest, 40/40 fault checks of 23 faults caught; the table
 below is the 2-core run's.
 
@@ -521,6 +521,7 @@ below is the 2-core run's.
 | test_router_access.py, test_pin_access.py | router and track-file pin access, 2 / 1 tracks, moved pin caught | 540, 110 |
 | test_timing.py, test_not_met.py | flop -> mux -> flop timing gate and its 1 ps cases, corners.md current; the not-met list measured again | 3, 7 |
 | test_toggles.py, test_mc.py, test_dc.py | toggle counts and their gate, Monte Carlo seeding, DC tests | 17, 29, 3 |
+| test_edges.py, test_hold.py (added with issue 18) | a falling-edge cell's benches, Liberty groups, Verilog model and specify lines; the 16:1's worst-state hold against the kit flop re-measured, the 50 ps gate at its limit, the cell clocked on the flop's edge caught | not yet run on 2 cores (3 s and 15 s of the 8-core run) |
 | test_setup.py, test_fault_gate.py, test_readme.py, test_tech.py | prerequisites, hygiene, make's exit status; the fault gate in nested runs; README figures; the rule table and a wrong kit | 2, 4, 0, 0 |
 
 Run one stage alone: `.venv/bin/python -m pytest tests/test_block.py` (any file).
