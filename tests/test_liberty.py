@@ -239,6 +239,6 @@ def test_cpg_model_timer_is_the_measured_pulse():
     Liberty reports from the characterisation, not the no-Liberty default."""
     from cidra.views import verilog
     text = (charlib.ROOT / "lib" / f"{charlib.LIB_NAMES['typ']}.lib").read_text()
-    width = verilog.pulse_width(text)
+    width = verilog.pulse_end(text)
     assert width is not None and width != verilog.TIMER_DEFAULT
     assert f"parameter TIMER = {width:.3f};" in (charlib.ROOT / "lib" / "cidra.v").read_text()

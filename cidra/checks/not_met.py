@@ -161,15 +161,20 @@ def energy_saving(text: str | None = None) -> tuple:
                    f"in {len(bad)} of {len(got)} width/load pairs")
 
 
-def energy_break_even(text: str | None = None) -> tuple:
-    """The lowest Pout(1) from which the SSPD uses no more energy than the footless mux at
-    equal UNG (typ, every width and load): at or below 0.75."""
-    text = text or _acceptance()
+def _energy_table(text: str) -> tuple:
+    """(Pout(1) points, {(width, load, device): fJ per point}) of the acceptance study's
+    typ energy table."""
     sec = text.split("Energy per cycle (fJ) and average power (uW), typ")[1].split("Saving of SSPD")[0]
     rows = [[c.strip() for c in r.strip("|").split("|")] for r in sec.splitlines() if r.startswith("| ") and
             r[2].isdigit()]
     head = [float(x) for x in sec.split("| device |")[1].splitlines()[0].strip(" |").split("|")]
-    e = {(int(r[0]), r[1], r[2]): [float(v.split("/")[0]) for v in r[3:]] for r in rows}
+    return head, {(int(r[0]), r[1], r[2]): [float(v.split("/")[0]) for v in r[3:]] for r in rows}
+
+
+def energy_break_even(text: str | None = None) -> tuple:
+    """The lowest Pout(1) from which the SSPD uses no more energy than the footless mux at
+    equal UNG (typ, every width and load): at or below 0.75."""
+    head, e = _energy_table(text or _acceptance())
     worst = {}
     for (w, load, dev), vals in e.items():
         if dev != "SSPD":
@@ -192,11 +197,8 @@ FIRST = "SSPD, first circuit"         # cidra.study.acceptance.FIRST (checked by
 def energy_vs_first(text: str | None = None) -> tuple:
     """The 16:1 SSPD's energy per cycle at or below the first circuit's at every Pout(1),
     2 and 3 FO4, typ (the acceptance study's energy table)."""
-    text = text or _acceptance()
-    sec = text.split("Energy per cycle (fJ) and average power (uW), typ")[1].split("Saving of SSPD")[0]
-    rows = {(r[1], r[2]): [float(v.split("/")[0]) for v in r[3:]]
-            for r in ([c.strip() for c in l.strip("|").split("|")] for l in sec.splitlines() if l.startswith("| 16 |"))}
-    pairs = [(load, rows[(load, "SSPD")], rows.get((load, FIRST))) for load in ("2FO4", "3FO4")]
+    _, rows = _energy_table(text or _acceptance())
+    pairs = [(load, rows[(16, load, "SSPD")], rows.get((16, load, FIRST))) for load in ("2FO4", "3FO4")]
     if any(o is None for _, _, o in pairs):
         raise NotMetError(f"reports/acceptance.md: no '{FIRST}' rows at 16:1")
     over = [(load, (n - o) / o) for load, new, old in pairs for n, o in zip(new, old) if n > o]

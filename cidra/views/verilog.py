@@ -21,11 +21,11 @@ from ..flow import edge as ed
 from . import liberty as lv
 
 # The pulse generator's timer (ns) when no Liberty is given (a model without specify
-# data still needs a pulse that ends); with the Liberty, the measured width.
+# data still needs a pulse that ends); with the Liberty, the measured end of the pulse.
 TIMER_DEFAULT = 0.3
 
 
-def pulse_width(liberty_text: str, cell: str = "cidra_cpg") -> float | None:
+def pulse_end(liberty_text: str, cell: str = "cidra_cpg") -> float | None:
     """When the self-timed pull-up pulse ends (ns after CLK falls; the model's TIMER, its
     pulse starting at the edge), as the cell's Liberty comment gives it from the
     characterisation (CLK slew index 1, smallest load)."""
@@ -112,7 +112,7 @@ def module(lay, lib_cell=None, timer: float | None = None) -> str:
     for b, idx in buses.items():
         lines.append(f"  wire [{max(idx)}:0] {b} = {{{', '.join(f'{b}{i}' for i in sorted(idx, reverse=True))}}};")
     falling = ed.inverted(spec.eval_edge)
-    if "TIMER" in spec.behaviour:       # the pulse generator's timer: the measured width
+    if "TIMER" in spec.behaviour:       # the pulse generator's timer: the measured end
         lines.append(f"  parameter TIMER = {timer if timer is not None else TIMER_DEFAULT:.3f};")
     if spec.behaviour:
         lines.append(spec.behaviour)
@@ -143,5 +143,5 @@ def write_verilog(layouts: dict, liberty_text: str | None = None) -> str:
             "// Specify values: typical-corner Liberty, delays at input slew index "
             f"{DELAY_POINT[0]} and load index {DELAY_POINT[1]} of the kit grid,\n"
             f"// constraints at index {CONSTRAINT_POINT}; use iverilog -gspecify to simulate with them.\n\n")
-    timer = pulse_width(liberty_text) if liberty_text else None    # None: TIMER_DEFAULT
+    timer = pulse_end(liberty_text) if liberty_text else None    # None: TIMER_DEFAULT
     return head + "\n".join(module(l, cells.get(n), timer) for n, l in layouts.items())
